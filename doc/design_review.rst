@@ -1,0 +1,101 @@
+Design review of the DAC
+========================
+
+The plan of the DAC was reviewed twice. The first review (Design review of the DAC plan, DR1 to DR11) worked
+cases through small ngspice decks with ideal stand-ins. The second review (SR1) read the plan and the
+specification without simulating. We keep every finding here with the case that fails, its severity, the fix we
+carry and the test or run that covers it. Where nothing in the project covers a finding yet, the last column says
+"not built yet", and the part is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The reference device M1 of the bias generator has no cascode, so its VSD follows the supply. On SG13G2 at
+       tt, with the outputs at 0.6 V and avdd stepped from 1.15 V to 1.25 V, the unit current moves by 3.0 %/V
+       against the 1 %/V of supply_dc.
+     - high
+     - M1 and the pMOS copy that feeds the vbn branch get a cascode at vcp.
+     - not built yet (bias generator); then the supply bench and the supply_dc row
+   * - DR2
+     - A supply bench that moves vcm and the loads with {vdd}/2 measures another quantity and reads worse
+       (1.24 to 1.32 %/V at 0 C on SG13G2).
+     - medium
+     - Only avdd and dvdd move; vcm and the loads stay at the nominal {vdd}/2.
+     - not built yet (supply bench)
+   * - DR3
+     - The SG13G2 sink was sized from a probe at 18.5 uA. At the unit's 2 uA the mismatch is 3.2 % at 0 C, so 8
+       units give about 1.1 % against 0.5 %.
+     - high
+     - Sources are sized from a Monte Carlo probe of the real series-parallel source at its own current, at ss
+       and 0 C, for 0.35 %.
+     - SKY130: the sizing probe in ``doc/sizing/`` sets ``source_series`` in the kit file; the unit_mismatch
+       row is not built yet. SG13G2: not built yet
+   * - DR4
+     - The bias resistor's corner and temperature spread moves the current: SG13G2 rhigh at its low corner and
+       85 C gives 3.05 uA, a swing change of 0.81 % and 67 uA of static current.
+     - high
+     - Rx is the kit's resistor with the smallest spread; headroom and swing are checked at the highest-current
+       corner; M1 gets at least 0.2 V of VDS.
+     - not built yet (bias generator, swing and static benches)
+   * - DR5
+     - A bias generator left in its zero-current state after a supply ramp passes every row, since idd_ua reads
+       near the latch leakage and no row looks for a minimum.
+     - high
+     - Locked row start_up, ramps of 1 us and 100 us with clk low, and the fault startup_leaker_removed.
+     - not built yet (bias generator, static bench, fault)
+   * - DR6
+     - The fault cascode_l_halved can't break swing_change: the row needs only 40 MOhm and halving the cascode's L
+       gives the source more VDS (SKY130 0.0099 % to 0.0095 %, SG13G2 0.14 % to 0.09 % at tt).
+     - high (fault)
+     - Carried as an expected miss with this analysis; the patch halves the L of the unit cascodes only.
+     - not built yet (fault); the cascodes of ``dac3_core`` are drawn from the kit's ``cascode`` size, so the
+       patch has one place to change
+   * - DR7
+     - With the latch ring left out, the outer dvss ring still has a closed hole around every latch, so a check
+       that looks for any closed ring passes.
+     - medium
+     - Every array declares its own ring by kind and nets in the placement, and the check fails an array whose
+       innermost closed ring is not its own.
+     - not built yet (own ring check, latches); ``dac3_core`` already records its ring in the placement file
+   * - DR8
+     - If the netlister writes a dummy's terminals from the routed nets, a dummy drawn onto outp is written onto
+       outp too, and LVS matches.
+     - medium
+     - The netlister writes every dummy terminal from the dummy's role, on its rail.
+     - ``tests/test_views.py`` (a dummy placed with its drain on outp is written on avss; every dummy of the
+       compiled core is on its rail); the fault dummy_on_output is not built yet
+   * - DR9
+     - The noise bench reads exactly 0 with outp held by an ideal source, and ``.noise i(Vload)`` aborts.
+     - medium
+     - The load current is sensed by a zero-volt source and a current-controlled voltage source of R_i.
+     - not built yet (noise bench)
+   * - DR10
+     - A whole run of the full DAC does not fit 60 minutes of CI on two cores (about 220 CPU minutes, most of it
+       the mismatch row).
+     - high
+     - The first whole run of a full-size DAC is timed under ``taskset -c 0,1`` and recorded; nothing is eased.
+     - not built yet (full DAC); the CI time of the core's sign-off is recorded with its issue
+   * - DR11
+     - A minimum switch drops 0.03 to 0.045 V at the highest-current corner, more than the 0.02 V planned.
+     - low
+     - The budget is 0.03 V, and switches are widened until the drop fits.
+     - SKY130 probe ``doc/probes/switch_drop.spice`` at 3 uA (W 1 um, L 0.15 um): pMOS 0.055 V at ss and 0 C,
+       0.024 V at ff and 85 C; nMOS 0.011 V or less. The SKY130 pMOS side has 0.7 V of headroom, so the
+       switches stay at W 1 um there; the swing_change row is not built yet
+   * - SR1
+     - At code all +1 outp carries only the pMOS sources and outn only the nMOS sinks. A supply or ripple bench
+       that reads one output reports the pMOS figure (0.5 %/V) while the sinks move by 3 %/V through a cascode
+       out of saturation in the bias copy, and the differential output moves by 1.75 %/V against 1 %/V. A
+       settling bench that reads one output misses a slow sink the same way.
+     - high
+     - The supply and ripple benches report the worst relative change of I(outp), I(outn) and
+       I(outp) - I(outn); the settling bench takes the later of the two outputs.
+     - not built yet (supply, ripple and settling benches); the rule is in ``doc/dac3.rst`` and on the
+       pending rows of supply_dc, supply_1mhz and settling

@@ -1,0 +1,26 @@
+* Steering switch drop at 3 uA, one pMOS and one nMOS switch, SKY130
+* Run from a folder holding the kit's spinit as .spiceinit, with the .lib path under PDK_ROOT and the corner
+* and temperature edited (ss, tt, ff at 0 and 85 C were run).
+
+.lib /path/to/PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.temp 0
+
+* PMOS SWITCH, source fed 3 uA, drain at VDD/2 + 200 mV
+Vb b 0 1.8
+Vg g 0 0
+Vd d 0 1.1
+Ip b s 3u
+XM1 d g s b sky130_fd_pr__pfet_01v8 W=1 L=0.15
+
+* NMOS SWITCH, source drawing 3 uA, drain at VDD/2 - 200 mV
+Vgn gn 0 1.8
+Vdn dn 0 0.7
+In sn 0 3u
+XM2 dn gn sn 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+
+.op
+.control
+run
+print v(s)-v(d) v(dn)-v(sn)
+.endc
+.end

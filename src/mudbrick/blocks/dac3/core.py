@@ -1,0 +1,246 @@
+from ...devices import TapStrip, UprightMos
+from ...placement import Cell, Device, Transform
+from ...primitives import CommonCentroid, GuardRing
+
+# Switch gates of one element: (gate name, polarity, output it steers to)
+SWITCHES = (("swpp", "p", "outp"), ("swpn", "p", "outn"), ("swpc", "p", "vcm"),
+            ("swnp", "n", "outp"), ("swnn", "n", "outn"), ("swnc", "n", "vcm"))
+OUTPUTS = ("outp", "outn", "vcm")
+
+
+def centre(box):
+    x, y = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+    return x - x % 5, y - y % 5
+
+
+class Dac3Core:
+    """The three-level elements: matched source and sink arrays, cascodes and steering switches, in one ring.
+
+    From the bottom: the nMOS sink array, the channel of sink buses, the nMOS cascode and switch row, the output
+    buses, the pMOS switch and cascode row, the channel of source buses, and the pMOS source array. Switch gates
+    leave on met4 to the bottom edge.
+    """
+
+    def __init__(self, kit, elements=7, unit_w=4.0, unit_l=2.0, dummies=1, ring="deep"):
+        if elements < 1:
+            raise ValueError("elements must be at least 1")
+        if unit_w <= 0 or unit_l <= 0:
+            raise ValueError("unit sizes must be positive")
+        if dummies < 0:
+            raise ValueError("dummies can't be negative")
+        if ring not in kit.ring_kinds:
+            raise ValueError(f"kit {kit.name} has no ring kind {ring!r} (it has {', '.join(kit.ring_kinds) or 'none'})")
+        if "dac3" not in kit.blocks:
+            raise ValueError(f"kit {kit.name} gives no [dac3] sizes")
+        sizes = kit.blocks["dac3"]
+        self.kit, self.elements, self.dummies, self.ring_kind = kit, elements, dummies, ring
+        self.unit_w, self.unit_l = unit_w, unit_l
+        self.series = dict(sizes["source_series"])
+        self.cascode, self.switch = dict(sizes["cascode"]), dict(sizes["switch"])
+        self.controls = []
+
+    @property
+    def ports(self):
+        controls = [f"{name}{element}" for name, _, _ in SWITCHES for element in range(self.elements)]
+        return ["avdd", "avss", "vbp", "vcp", "vbn", "vcn", "vcm", *controls, "outp", "outn"]
+
+    # WIRING HELPERS
+    def via(self, cell, layer, x, y, net):
+        size = self.kit.rule({"via1": "via1_size", "via2": "via2_size", "via3": "via3_size"}[layer])
+        cell.draw(layer, (x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size), net)
+
+    def drop(self, cell, net, x, bus, strap):
+        """met2 from a met3 bus at height bus down or up to a via1 on a met1 strap at height strap."""
+        up = self.kit.up
+        self.via(cell, "via2", x, bus, net)
+        self.via(cell, "via1", x, strap, net)
+        low, high = min(bus, strap), max(bus, strap)
+        cell.draw("met2", (x - up(0.15), low - up(0.2), x + up(0.15), high + up(0.2)), net)
+
+    def stack(self, cell, net, x, y):
+        """Gate pad up to met4: the met4 line is drawn later, down to the bottom edge."""
+        up = self.kit.up
+        cell.draw("met1", (x - up(0.16), y - up(0.16), x + up(0.16), y + up(0.16)), net)
+        self.via(cell, "via1", x, y, net)
+        cell.draw("met2", (x - up(0.2), y - up(0.2), x + up(0.2), y + up(0.2)), net)
+        self.via(cell, "via2", x, y, net)
+        cell.draw("met3", (x - up(0.25), y - up(0.25), x + up(0.25), y + up(0.25)), net)
+        self.via(cell, "via3", x, y, net)
+        self.controls.append((net, x, y))
+
+    # ONE ELEMENT
+    def element(self, cell, k, plan, x_n, x_p):
+        kit, up = self.kit, self.kit.up
+        t = plan["templates"]
+        pitch, width = plan["switch_pitch"], plan["width"]
+
+        # nMOS cascode and switches
+        cascode = cell.add(Device(f"e{k}_mcn", "nfet", {"d": f"ncas{k}", "g": "vcn", "s": f"nsrc{k}", "b": "avss"},
+                                  params=dict(self.cascode), template=t["cn"], at=Transform(x_n, plan["sink_row"])))
+        gate = centre(cascode.pin_box("gate"))
+        plan["bias"]["vcn"] = gate[1]
+        nmos = [(name, out) for name, polarity, out in SWITCHES if polarity == "n"]
+        for j, (name, out) in enumerate(nmos):
+            switch = cell.add(Device(f"e{k}_m{name}", "nfet", {"d": out, "g": f"{name}{k}", "s": f"ncas{k}", "b": "avss"},
+                                     params=dict(self.switch), template=t["sn"], at=Transform(x_n + j * pitch, plan["sink_switches"])))
+            strap = centre(switch.pin_box("top"))
+            self.drop(cell, out, strap[0], plan["outputs"][out], strap[1])
+            self.stack(cell, f"{name}{k}", *centre(switch.pin_box("gate")))
+        low = cascode.pin_box("top")
+        last = x_n + (len(nmos) - 1) * pitch + t["sn"].width
+        cell.draw("met1", (low[0], plan["sink_row"] + t["cn"].height, last - up(0.15), plan["sink_switches"]), f"ncas{k}")
+
+        # pMOS switches and cascode
+        cascode = cell.add(Device(f"e{k}_mcp", "pfet", {"d": f"pcas{k}", "g": "vcp", "s": f"psrc{k}", "b": "avdd"},
+                                  params=dict(self.cascode), template=t["cp"], at=Transform(x_p, plan["source_cascodes"])))
+        plan["bias"]["vcp"] = centre(cascode.pin_box("gate"))[1]
+        pmos = [(name, out) for name, polarity, out in SWITCHES if polarity == "p"]
+        for j, (name, out) in enumerate(pmos):
+            switch = cell.add(Device(f"e{k}_m{name}", "pfet", {"d": out, "g": f"{name}{k}", "s": f"pcas{k}", "b": "avdd"},
+                                     params=dict(self.switch), template=t["sp"], at=Transform(x_p + j * pitch, plan["source_switches"])))
+            strap = centre(switch.pin_box("bottom"))
+            self.drop(cell, out, strap[0], plan["outputs"][out], strap[1])
+            self.stack(cell, f"{name}{k}", *centre(switch.pin_box("gate")))
+        high = cascode.pin_box("bottom")
+        last = x_p + (len(pmos) - 1) * pitch + t["sp"].width
+        cell.draw("met1", (high[0], plan["source_switches"] + t["sp"].height, last - up(0.15), plan["source_cascodes"]), f"pcas{k}")
+
+    def cell(self):
+        kit, up = self.kit, self.kit.up
+        n = self.elements
+
+        # SOURCE ARRAYS
+        sinks = CommonCentroid(kit, "n", self.unit_w, self.unit_l, n, self.series["n"], self.series["n"], self.dummies,
+                               "msink_", "vbn", "avss", "avss", [f"nsrc{k}" for k in range(n)])
+        sources = CommonCentroid(kit, "p", self.unit_w, self.unit_l, n, self.series["p"], self.series["p"], self.dummies,
+                                 "msource_", "vbp", "avdd", "avdd", [f"psrc{k}" for k in range(n)])
+        sink_cell, source_cell = sinks.cell(), sources.cell()
+        sink_array, source_array = sinks.array, sources.array
+        templates = {
+            "cn": UprightMos(kit, "n", self.cascode["w"], self.cascode["l"], gate_line=False).template(),
+            "cp": UprightMos(kit, "p", self.cascode["w"], self.cascode["l"], gate_line=False).template(),
+            "sn": UprightMos(kit, "n", self.switch["w"], self.switch["l"], gate_line=False).template(),
+            "sp": UprightMos(kit, "p", self.switch["w"], self.switch["l"], gate_line=False).template(),
+        }
+        switch_pitch = templates["sn"].width + up(1.0)
+        group = up(1.0) + 3 * switch_pitch
+        width = max(sink_array.span, source_array.span, n * (2 * group + up(2.0)))
+        sink_x = kit.snap((width - sink_array.span) // 2)
+        source_x = kit.snap((width - source_array.span) // 2)
+
+        # VERTICAL PLAN
+        bus_width, bus_pitch, margin = up(0.4), up(0.8), up(0.6)
+        channel = 2 * margin + (n - 1) * bus_pitch + bus_width
+        link, room = up(0.4), up(1.2)
+        plan = {"templates": templates, "width": width, "bias": {}}
+        plan["sink_channel"] = sink_array.height
+        plan["sink_row"] = plan["sink_channel"] + channel
+        plan["sink_switches"] = plan["sink_row"] + templates["cn"].height + link
+        # Tap strips along both switch rows, so every switch has a tap within the latch-up distance
+        tap = TapStrip(kit, "p", width).template()
+        beside = up(0.15)
+        sink_tap = plan["sink_switches"] + templates["sn"].height + beside
+        output_base = sink_tap + tap.height + room
+        plan["outputs"] = {net: output_base + margin + index * bus_pitch + bus_width // 2 for index, net in enumerate(OUTPUTS)}
+        source_tap = output_base + 2 * margin + (len(OUTPUTS) - 1) * bus_pitch + bus_width + room
+        plan["source_switches"] = source_tap + tap.height + beside
+        plan["source_cascodes"] = plan["source_switches"] + templates["sp"].height + link
+        plan["source_channel"] = plan["source_cascodes"] + templates["cp"].height
+        source_y = plan["source_channel"] + channel
+        top = source_y + source_array.height
+
+        content = Cell("dac3_core_content")
+        content.place("msink", sink_cell, Transform(sink_x, 0))
+        content.place("msource", source_cell, Transform(source_x, source_y))
+        content.add(Device("row_ptap", "ptap", {"t": "avss"}, "tap", template=tap, at=Transform(0, sink_tap)))
+        ntap = TapStrip(kit, "n", width).template()
+        content.add(Device("row_ntap", "ntap", {"t": "avdd"}, "tap", template=ntap, at=Transform(0, source_tap)))
+        strap = tap.pins["t"][0]
+
+        # The sink array's side straps rise to the row's p-tap strip
+        for x in sink_array.sides:
+            x += sink_x
+            content.draw("met2", (x - up(0.15), sink_array.height - up(0.2), x + up(0.15), sink_tap + strap[3]), "avss")
+            self.via(content, "via1", x, sink_tap + (strap[1] + strap[3]) // 2, "avss")
+
+        def bus_y(base, k):
+            return base + margin + k * bus_pitch + bus_width // 2
+
+        # ELEMENTS ACROSS THE WIDTH
+        sink_stubs = [(owner, sink_x + x) for owner, x in sink_array.ends]
+        source_stubs = [(owner, source_x + x) for owner, x in source_array.ends]
+        plan["switch_pitch"] = switch_pitch
+        slot = width // n
+
+        def clear_of(x, stubs):
+            while any(abs(x - stub) < up(1.0) for _, stub in stubs):
+                x += up(0.1)
+            return x
+
+        half = {key: (t.pins["top"][0][0] + t.pins["top"][0][2]) // 2 for key, t in templates.items()}
+        for k in range(n):
+            start = kit.snap(k * slot + (slot - 2 * group) // 2)
+            x_n = kit.snap(clear_of(start + half["cn"], sink_stubs) - half["cn"])
+            x_p = kit.snap(clear_of(x_n + group + half["cp"], source_stubs) - half["cp"])
+            self.element(content, k, plan, x_n, x_p)
+            self.drop(content, f"nsrc{k}", x_n + half["cn"], bus_y(plan["sink_channel"], k),
+                      plan["sink_row"] + centre(templates["cn"].pins["bottom"][0])[1])
+            self.drop(content, f"psrc{k}", x_p + half["cp"], bus_y(plan["source_channel"], k),
+                      plan["source_cascodes"] + centre(templates["cp"].pins["top"][0])[1])
+
+        # CHANNEL BUSES AND STUBS
+        for k in range(n):
+            for stubs, base, edge, net in ((sink_stubs, plan["sink_channel"], plan["sink_channel"], f"nsrc{k}"),
+                                           (source_stubs, plan["source_channel"], source_y, f"psrc{k}")):
+                y = bus_y(base, k)
+                xs = [x for owner, x in stubs if owner == k]
+                drops = [centre(shape.box)[0] for shape in content.shapes if shape.net == net and shape.layer == "via1"]
+                left, right = min(xs + drops) - up(0.3), max(xs + drops) + up(0.3)
+                content.draw("met3", (left, y - bus_width // 2, right, y + bus_width // 2), net)
+                for x in xs:
+                    self.via(content, "via2", x, y, net)
+                    low, high = min(y, edge), max(y, edge)
+                    content.draw("met2", (x - up(0.15), low - up(0.2), x + up(0.15), high + up(0.2)), net)
+
+        # OUTPUT BUSES AND BIAS LINES
+        for net, y in plan["outputs"].items():
+            content.draw("met3", (0, y - bus_width // 2, width, y + bus_width // 2), net)
+        half_line = up(0.145)
+        for net, y in plan["bias"].items():
+            content.draw("met1", (0, y - half_line, width, y + half_line), net)
+
+        # WELL OF THE PMOS HALF
+        nwell_bottom = source_tap - up(0.3)
+        content.draw("nwell", (0, nwell_bottom, width, top), "avdd")
+
+        # RING
+        ring = GuardRing(kit, content, self.ring_kind, "avdd", "avss", clearance=0.6, name="dac3_core")
+        cell = ring.cell()
+        hole = ring.hole
+        cell.draw("nwell", (hole[0], nwell_bottom, hole[2], hole[3]), "avdd")
+        for low, high in source_array.tap_metal:
+            cell.draw("met1", (ring.box[0] + ring.tap_at, source_y + low, source_x + up(0.2), source_y + high), "avdd")
+            cell.draw("met1", (source_x + source_array.span - up(0.2), source_y + low, ring.box[2] - ring.tap_at, source_y + high), "avdd")
+        cell.draw("met1", (ring.box[0] + ring.tap_at, source_tap + strap[1], up(0.2), source_tap + strap[3]), "avdd")
+        cell.draw("met1", (width - up(0.2), source_tap + strap[1], ring.box[2] - ring.tap_at, source_tap + strap[3]), "avdd")
+
+        # SWITCH GATES TO THE BOTTOM EDGE
+        for net, x, y in self.controls:
+            cell.draw("met4", (x - up(0.2), ring.box[1], x + up(0.2), y + up(0.2)), net)
+            cell.label(net, "met4_label", x, ring.box[1] + up(0.2))
+
+        # PORT LABELS
+        low, high = sink_array.tap_metal[0]
+        cell.label("avss", "met1_label", sink_x + sink_array.span // 2, (low + high) // 2)
+        cell.label("avdd", "met1_label", (ring.box[0] + ring.box[2]) // 2, ring.box[3] - ring.tap_at - ring.tap_thick // 2)
+        x, y = centre(sink_array.bus)
+        cell.label("vbn", "met2_label", sink_x + x, y)
+        x, y = centre(source_array.bus)
+        cell.label("vbp", "met2_label", source_x + x, source_y + y)
+        for net, y in plan["bias"].items():
+            cell.label(net, "met1_label", up(0.5), y)
+        for net, y in plan["outputs"].items():
+            cell.label(net, "met3_label", width // 2, y)
+        cell.port(*self.ports)
+        self.ring, self.width, self.height = ring, ring.box[2] - ring.box[0], ring.box[3] - ring.box[1]
+        return cell

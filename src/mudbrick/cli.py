@@ -1,0 +1,84 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .kit import Kit, KitError
+
+
+class ArgumentError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise ArgumentError(message)
+
+
+def positive_int(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive whole number")
+    return value
+
+
+def positive_float(text):
+    value = float(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def natural(text):
+    value = int(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text} is negative")
+    return value
+
+
+def parser():
+    top = Parser(prog="mudbrick", description="Layout and netlist compiler for data-converter front ends")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+    compile_ = commands.add_parser("compile", help="write GDS, SPICE and the placement of a block")
+    compile_.add_argument("block", choices=["dac3"])
+    compile_.add_argument("--kit", required=True)
+    compile_.add_argument("--elements", type=positive_int, default=7)
+    compile_.add_argument("--unit-w", type=positive_float, default=4.0)
+    compile_.add_argument("--unit-l", type=positive_float, default=2.0)
+    compile_.add_argument("--dummies", type=natural, default=1)
+    compile_.add_argument("--ring", default="deep")
+    compile_.add_argument("--out", default="build")
+    return top
+
+
+def compile_dac3(args):
+    from .blocks.dac3 import Dac3Core
+    from .draw import write_gds
+    from .netlist import write_spice
+
+    kit = Kit.load(args.kit)
+    if args.ring not in kit.ring_kinds:
+        raise ArgumentError(f"kit {kit.name} has no ring kind {args.ring!r} (it has {', '.join(kit.ring_kinds)})")
+    core = Dac3Core(kit, args.elements, args.unit_w, args.unit_l, args.dummies, args.ring)
+    cell = core.cell()
+    folder = Path(args.out) / kit.name / "dac3"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_gds(kit, cell, folder / "dac3_core.gds")
+    write_spice(kit, cell, folder / "dac3_core.spice")
+    cell.write_record(kit, folder / "dac3_core.placement.json")
+    print(f"{folder}: dac3_core {core.width / 1000:.2f} x {core.height / 1000:.2f} um")
+    return 0
+
+
+def main(argv=None):
+    try:
+        args = parser().parse_args(argv)
+        if args.command == "compile":
+            return compile_dac3(args)
+    except (ArgumentError, KitError) as error:
+        print(f"mudbrick: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

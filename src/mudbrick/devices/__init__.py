@@ -1,0 +1,4 @@
+from .mos import UprightMos
+from .tap import TapStrip
+
+__all__ = ["UprightMos", "TapStrip"]

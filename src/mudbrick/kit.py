@@ -1,0 +1,133 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KITS = Path(__file__).parent / "kits"
+BLOCKS = ("dac3",)
+
+REQUIRED_RULES = (
+    "dnwell_width", "nwell_over_dnwell_out", "nwell_over_dnwell_in", "nwell_width", "nwell_space",
+    "diff_space", "nwell_enclose_pdiff", "ndiff_to_nwell", "nwell_enclose_ntap", "ptap_to_nwell", "tap_reach",
+    "poly_space", "poly_to_diff", "diff_past_gate", "poly_endcap", "licon_size", "licon_space",
+    "diff_enclose_licon", "diff_enclose_licon_one", "tap_enclose_licon_one", "poly_enclose_licon",
+    "poly_enclose_licon_one", "psdm_to_poly_licon", "licon_to_gate", "poly_licon_to_diff",
+    "npc_enclose_poly_licon", "npc_to_diff_licon", "implant_enclose_diff", "implant_space", "li_width",
+    "li_space", "li_enclose_licon_one", "mcon_size", "mcon_space", "met1_width", "met1_space",
+    "met1_enclose_mcon", "met1_enclose_mcon_one", "via1_size", "via1_space", "met1_enclose_via1_one",
+    "met2_width", "met2_space", "met2_enclose_via1_one", "via2_size", "via2_space", "met2_enclose_via2_one",
+    "met3_enclose_via2", "met3_width", "met3_space", "via3_size", "via3_space", "met3_enclose_via3_one",
+    "met4_enclose_via3", "met4_width", "met4_space",
+)
+REQUIRED_LAYERS = (
+    "dnwell", "nwell", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm", "li", "mcon", "met1", "via1",
+    "met2", "via2", "met3", "via3", "met4", "boundary",
+)
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass
+class Rule:
+    value: float
+    name: str
+
+
+@dataclass
+class Kit:
+    name: str
+    grid: float
+    dbu: float
+    vdd: float
+    magic_tech: Path
+    ring_kinds: list
+    layers: dict
+    rules: dict
+    models: dict
+    blocks: dict = field(default_factory=dict)
+    source: Path = field(repr=False, default=None)
+
+    @classmethod
+    def load(cls, name, folder=KITS):
+        path = Path(folder) / f"{name}.toml"
+        if not re.fullmatch(r"[a-z0-9_]+", name or "") or not path.is_file():
+            known = ", ".join(sorted(p.stem for p in Path(folder).glob("*.toml")))
+            raise KitError(f"no kit named {name!r} (known kits: {known})")
+        try:
+            table = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise KitError(f"kit {name}: {path.name} is not valid TOML ({error})") from None
+
+        tech = table.get("magic_tech")
+        if not tech:
+            raise KitError(f"kit {name}: no Magic tech file is named (magic_tech)")
+        tech_path = Path(_expand(tech, name))
+        if not tech_path.is_file():
+            raise KitError(f"kit {name}: the Magic tech file {tech_path} does not exist")
+
+        layers = table.get("layers", {})
+        missing = [layer for layer in REQUIRED_LAYERS if layer not in layers]
+        if missing:
+            raise KitError(f"kit {name}: missing layer {', '.join(missing)}")
+
+        rules = {}
+        for key, entry in table.get("rules", {}).items():
+            if not (isinstance(entry, list) and len(entry) == 2 and isinstance(entry[0], (int, float)) and isinstance(entry[1], str)):
+                raise KitError(f"kit {name}: rule {key} must be [value in um, rule name]")
+            rules[key] = Rule(float(entry[0]), entry[1])
+        missing = [rule for rule in REQUIRED_RULES if rule not in rules]
+        if missing:
+            raise KitError(f"kit {name}: missing rule {', '.join(missing)}")
+
+        for key in ("grid", "dbu"):
+            if not isinstance(table.get(key), (int, float)) or table[key] <= 0:
+                raise KitError(f"kit {name}: {key} must be a positive number")
+        return cls(
+            name=table.get("name", name),
+            grid=float(table["grid"]),
+            dbu=float(table["dbu"]),
+            vdd=float(table.get("supply", {}).get("vdd", 0)),
+            magic_tech=tech_path,
+            ring_kinds=list(table.get("ring_kinds", [])),
+            layers={key: tuple(value) for key, value in layers.items()},
+            rules=rules,
+            models=dict(table.get("models", {})),
+            blocks={key: value for key, value in table.items() if key in BLOCKS},
+            source=path,
+        )
+
+    def rule(self, key):
+        """A rule value in database units, rounded up to the manufacturing grid."""
+        return self.up(self.rules[key].value)
+
+    def nm(self, microns):
+        return int(round(microns / self.dbu))
+
+    @property
+    def step(self):
+        return self.nm(self.grid)
+
+    def up(self, microns):
+        step = self.step
+        units = self.nm(microns)
+        return -(-units // step) * step
+
+    def snap(self, units):
+        step = self.step
+        return (int(units) + step // 2) // step * step
+
+    def model(self, kind):
+        return self.models[kind]
+
+
+def _expand(text, name):
+    def value(match):
+        key = match[1]
+        if key not in os.environ:
+            raise KitError(f"kit {name}: {key} is not set, so {text} can't be found")
+        return os.environ[key]
+
+    return re.sub(r"\$(\w+)", value, text)

@@ -1,0 +1,200 @@
+import json
+from dataclasses import dataclass, field
+
+ROLES = ("active", "dummy", "tap", "ring")
+ORIENTATIONS = ("R0", "MX", "MY", "R180")
+
+
+@dataclass(frozen=True)
+class Transform:
+    x: int = 0
+    y: int = 0
+    orient: str = "R0"
+
+    def point(self, x, y):
+        if self.orient in ("MY", "R180"):
+            x = -x
+        if self.orient in ("MX", "R180"):
+            y = -y
+        return x + self.x, y + self.y
+
+    def box(self, box):
+        x1, y1 = self.point(box[0], box[1])
+        x2, y2 = self.point(box[2], box[3])
+        return min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
+
+    def then(self, outer):
+        """This transform followed by outer."""
+        x, y = outer.point(self.x, self.y)
+        flips = {"R0": (False, False), "MX": (False, True), "MY": (True, False), "R180": (True, True)}
+        mine, theirs = flips[self.orient], flips[outer.orient]
+        both = (mine[0] != theirs[0], mine[1] != theirs[1])
+        return Transform(x, y, {value: key for key, value in flips.items()}[both])
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: tuple
+    net: str = None
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    x: int
+    y: int
+
+
+@dataclass
+class Template:
+    """Geometry of one drawn device, in its own frame, with its boundary at (0, 0, width, height)."""
+
+    name: str
+    width: int
+    height: int
+    shapes: list
+    pins: dict = field(default_factory=dict)
+
+    def pin(self, terminal):
+        return self.pins[terminal]
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str  # nfet, pfet, ntap, ptap
+    terminals: dict
+    role: str = "active"
+    rail: str = None  # every terminal of a dummy goes here
+    params: dict = field(default_factory=dict)
+    template: Template = None
+    at: Transform = Transform()
+
+    def __post_init__(self):
+        if self.role not in ROLES:
+            raise ValueError(f"device {self.name}: role {self.role!r} is not one of {', '.join(ROLES)}")
+        if self.role == "dummy" and not self.rail:
+            raise ValueError(f"dummy {self.name} names no rail")
+
+    @property
+    def is_transistor(self):
+        return self.kind in ("nfet", "pfet")
+
+    def netlist_terminals(self):
+        """A dummy's terminals come from its role, never from the nets that it is drawn on."""
+        if self.role == "dummy":
+            return {terminal: self.rail for terminal in self.terminals}
+        return dict(self.terminals)
+
+    def pin_box(self, terminal, index=0):
+        return self.at.box(self.template.pins[terminal][index])
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: "Cell"
+    at: Transform = Transform()
+
+
+@dataclass
+class Ring:
+    """The ring that an array needs, declared by kind and nets."""
+
+    array: str
+    kind: str
+    nets: tuple
+
+
+class Cell:
+    def __init__(self, name):
+        self.name = name
+        self.devices = []
+        self.instances = []
+        self.shapes = []
+        self.labels = []
+        self.ports = []
+        self.rings = []
+
+    def add(self, device):
+        if any(other.name == device.name for other in self.devices):
+            raise ValueError(f"cell {self.name} already has a device {device.name}")
+        self.devices.append(device)
+        return device
+
+    def place(self, name, cell, at=Transform()):
+        instance = Instance(name, cell, at)
+        self.instances.append(instance)
+        return instance
+
+    def draw(self, layer, box, net=None):
+        x1, y1, x2, y2 = box
+        if x2 <= x1 or y2 <= y1:
+            raise ValueError(f"cell {self.name}: empty box {box} on {layer}")
+        self.shapes.append(Shape(layer, (x1, y1, x2, y2), net))
+
+    def label(self, text, layer, x, y):
+        self.labels.append(Label(text, layer, x, y))
+
+    def port(self, *names):
+        for name in names:
+            if name not in self.ports:
+                self.ports.append(name)
+
+    def flat(self, at=Transform(), prefix=""):
+        """(devices, shapes, labels) in this cell's frame, with devices named by their path."""
+        devices, shapes, labels = [], [], []
+        for device in self.devices:
+            copy = Device(prefix + device.name, device.kind, dict(device.terminals), device.role, device.rail,
+                          dict(device.params), device.template, device.at.then(at))
+            devices.append(copy)
+        shapes += [Shape(shape.layer, at.box(shape.box), shape.net) for shape in self.shapes]
+        labels += [Label(label.text, label.layer, *at.point(label.x, label.y)) for label in self.labels]
+        for instance in self.instances:
+            inner = instance.cell.flat(instance.at.then(at), f"{prefix}{instance.name}_" if instance.name else prefix)
+            devices += inner[0]
+            shapes += inner[1]
+            labels += inner[2]
+        if not prefix:
+            seen = set()
+            for device in devices:
+                if device.name in seen:
+                    raise ValueError(f"cell {self.name}: two devices are named {device.name}")
+                seen.add(device.name)
+        return devices, shapes, labels
+
+    def all_rings(self):
+        found = list(self.rings)
+        for instance in self.instances:
+            found += instance.cell.all_rings()
+        return found
+
+    def bbox(self):
+        devices, shapes, _ = self.flat()
+        boxes = [shape.box for shape in shapes] + [device.at.box((0, 0, device.template.width, device.template.height))
+                                                    for device in devices if device.template]
+        if not boxes:
+            return (0, 0, 0, 0)
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def record(self, kit):
+        """The placement file: every device with its terminals, role and place, and the rings."""
+        devices, _, _ = self.flat()
+        return {
+            "cell": self.name,
+            "kit": kit.name,
+            "ports": self.ports,
+            "devices": [
+                {"name": device.name, "kind": device.kind, "role": device.role, "rail": device.rail,
+                 "terminals": device.terminals, "params": device.params,
+                 "template": device.template.name if device.template else None,
+                 "x": device.at.x, "y": device.at.y, "orient": device.at.orient}
+                for device in devices
+            ],
+            "rings": [{"array": ring.array, "kind": ring.kind, "nets": list(ring.nets)} for ring in self.all_rings()],
+        }
+
+    def write_record(self, kit, path):
+        path.write_text(json.dumps(self.record(kit), indent=1) + "\n")

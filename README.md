@@ -1,0 +1,45 @@
+# mudbrick
+
+mudbrick is a library of layout primitives and an array compiler for data-converter front ends. A block is
+described once, as a placement of devices with named nets, and the same placement is written as GDS (through
+klayout.db) and as a SPICE netlist with the same instance names. Every dimension comes from a kit description in
+`src/mudbrick/kits/`.
+
+The first block is the feedback DAC of the third-order audio modulator of the thesis (Continuous-Time ΣΔ Modulator
+for MEMS Microphones, section 3.4). Its core cell `dac3_core` is built on SKY130: seven three-level current-steering
+elements with their cascodes and switches, matched source arrays placed common-centroid, inside a deep n-well ring.
+The bias generator, the retiming latches, the top cell and SG13G2 follow in later work (see `signoff/pending`).
+
+## Commands
+
+```
+make         # creates .venv with the package and compiles dac3_core into build/sky130/dac3/
+make test    # unit tests, compile, `signoff run signoff/dac3_sky130.toml`, then prints signoff/pending
+```
+
+`make` runs `mudbrick compile dac3 --kit sky130 --elements 7 --unit-w 4 --unit-l 2 --dummies 1 --ring deep`,
+which writes `dac3_core.gds`, `dac3_core.spice` and `dac3_core.placement.json`.
+
+## Sign-off
+
+`signoff` is a tool that the project needs. It is installed on the machine (not in this repository) and it is the
+project's sign-off: it runs DRC, LVS, extraction and the specification table. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+The corners and specification rows in `signoff/*.limits.toml` are copies of the locked files, made with
+`rsync -rl --exclude pending ../shared/lock/ .`, and are never edited here.
+
+## Requirements
+
+- `PDK_ROOT` holding `sky130A`, and Magic, netgen, KLayout, ngspice and `signoff` on `PATH`.
+- Python 3.11 or newer. The package imports klayout, numpy and jinja2, and the tests use pytest.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `src/mudbrick/` | kit loader, placement, devices, primitives, tiler, GDS and SPICE writers, command line |
+| `src/mudbrick/blocks/dac3/` | the DAC core |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | unit tests (`tests/cases/` for own inputs, `tests/fixtures/` for files taken from elsewhere) |
+| `doc/` | datasheet, source sizing probe, design review table |

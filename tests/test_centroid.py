@@ -22,3 +22,18 @@ def test_odd_columns_per_owner_are_refused():
 def test_centroid_tells_the_sides_apart():
     assert centroid([0, 1, 1, 1], 0) < centroid([0, 1, 1, 1], 1)
     assert centroid([1, 1, 1, 0], 0) > centroid([1, 1, 1, 0], 1)
+
+
+def test_placed_arrays_have_every_centroid_on_the_centre(kit):
+    from mudbrick.primitives import CommonCentroid
+    from mudbrick.primitives.common_centroid import check_centroids
+
+    array = CommonCentroid(kit, "n", 4, 2, 3, 2, 4, 1, "m", "vbn", "avss", "avss", ["a", "b", "c"])
+    cell = array.cell()
+    check_centroids(cell)
+
+    # One unit of owner 0 moved by a column: its centroid leaves the centre
+    unit = next(device for device in cell.devices if device.group == "0")
+    unit.at = type(unit.at)(unit.at.x + unit.template.width, unit.at.y)
+    with pytest.raises(AssertionError, match="owner 0"):
+        check_centroids(cell)

@@ -33,3 +33,14 @@ def test_unit_boundaries_are_on_grid(kit):
         for dummy in (False, True):
             unit = UprightMos(kit, polarity, 4, 2, dummy=dummy).template()
             assert unit.width % kit.step == 0 and unit.height % kit.step == 0
+
+
+def test_drawer_refuses_a_device_off_the_grid(kit, tmp_path):
+    from mudbrick.draw import write_gds
+    from mudbrick.placement import Cell, Device, Transform
+
+    unit = UprightMos(kit, "n", 4, 2).template()
+    cell = Cell("crooked")
+    cell.add(Device("m1", "nfet", {"d": "a", "g": "b", "s": "c", "b": "c"}, template=unit, at=Transform(1, 0)))
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        write_gds(kit, cell, tmp_path / "crooked.gds")

@@ -1,4 +1,4 @@
 from .kit import Kit, KitError
-from .placement import Cell, Device, Instance, Ring, Template, Transform
+from .placement import Cell, Device, Guard, Instance, Ring, Template, Transform
 
-__all__ = ["Kit", "KitError", "Cell", "Device", "Instance", "Ring", "Template", "Transform"]
+__all__ = ["Kit", "KitError", "Cell", "Device", "Guard", "Instance", "Ring", "Template", "Transform"]

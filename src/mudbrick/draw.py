@@ -24,6 +24,8 @@ def layout_of(kit, cell):
         template = device.template
         if template is None:
             raise ValueError(f"device {device.name} has no drawing")
+        if device.at.x % kit.step or device.at.y % kit.step:
+            raise ValueError(f"device {device.name} is placed off the {kit.step} nm grid at ({device.at.x}, {device.at.y})")
         if template.name not in drawn:
             sub = layout.create_cell(template.name)
             for shape in template.shapes:

@@ -1,19 +1,29 @@
+from pathlib import Path
+
+import jinja2
+
 from .draw import instance_name
+
+TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+TERMINALS = ("d", "g", "s", "b")  # order of the kit's MOS subcircuits
 
 
 def spice(kit, cell):
     """The cell as a SPICE subcircuit. Dummies are written from their role, taps are wires and are left out."""
     devices, _, _ = cell.flat()
-    lines = [f"* {cell.name}: written by mudbrick from its placement, with the instance names of its GDS", ""]
-    lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
+    cards = []
     for device in devices:
         if not device.is_transistor:
             continue
         nets = device.netlist_terminals()
-        params = " ".join(f"{key.upper()}={value:g}" for key, value in device.params.items())
-        lines.append(f"{instance_name(kit, device)} {nets['d']} {nets['g']} {nets['s']} {nets['b']} {kit.model(device.kind)} {params}")
-    lines.append(f".ends {cell.name}")
-    return "\n".join(lines) + "\n"
+        cards.append({
+            "name": instance_name(kit, device),
+            "nets": [nets[terminal] for terminal in TERMINALS],
+            "model": kit.model(device.kind),
+            "params": [(key.upper(), f"{value:g}") for key, value in device.params.items()],
+        })
+    return TEMPLATES.get_template("subckt.spice.j2").render(cell=cell.name, ports=cell.ports, cards=cards)
 
 
 def write_spice(kit, cell, path):

@@ -71,6 +71,7 @@ class Device:
     params: dict = field(default_factory=dict)
     template: Template = None
     at: Transform = Transform()
+    group: str = None  # owner in a matched array, for its own checks only
 
     def __post_init__(self):
         if self.role not in ROLES:
@@ -101,11 +102,21 @@ class Instance:
 
 @dataclass
 class Ring:
-    """The ring that an array needs, declared by kind and nets."""
+    """The ring that an array needs, declared by kind (analogue or digital) and nets."""
 
     array: str
     kind: str
     nets: tuple
+
+
+@dataclass
+class Guard:
+    """A guard ring as drawn: its kit kind, nets and outer box."""
+
+    name: str
+    kind: str
+    nets: tuple
+    box: tuple
 
 
 class Cell:
@@ -117,6 +128,7 @@ class Cell:
         self.labels = []
         self.ports = []
         self.rings = []
+        self.guards = []
 
     def add(self, device):
         if any(other.name == device.name for other in self.devices):
@@ -148,7 +160,7 @@ class Cell:
         devices, shapes, labels = [], [], []
         for device in self.devices:
             copy = Device(prefix + device.name, device.kind, dict(device.terminals), device.role, device.rail,
-                          dict(device.params), device.template, device.at.then(at))
+                          dict(device.params), device.template, device.at.then(at), device.group)
             devices.append(copy)
         shapes += [Shape(shape.layer, at.box(shape.box), shape.net) for shape in self.shapes]
         labels += [Label(label.text, label.layer, *at.point(label.x, label.y)) for label in self.labels]
@@ -169,6 +181,12 @@ class Cell:
         found = list(self.rings)
         for instance in self.instances:
             found += instance.cell.all_rings()
+        return found
+
+    def all_guards(self):
+        found = list(self.guards)
+        for instance in self.instances:
+            found += instance.cell.all_guards()
         return found
 
     def bbox(self):
@@ -194,6 +212,8 @@ class Cell:
                 for device in devices
             ],
             "rings": [{"array": ring.array, "kind": ring.kind, "nets": list(ring.nets)} for ring in self.all_rings()],
+            "guards": [{"name": guard.name, "kind": guard.kind, "nets": list(guard.nets), "box": list(guard.box)}
+                       for guard in self.all_guards()],
         }
 
     def write_record(self, kit, path):

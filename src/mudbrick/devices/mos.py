@@ -13,27 +13,37 @@ def cuts(low, high, size, space):
 
 
 class UprightMos:
-    """A transistor with its diffusion upright, gate across, and the gate contact in the gap on its right.
+    """A transistor with its diffusion upright, gates across it, and the gate contacts in the gap on its right.
 
-    The top and bottom diffusion ends are strapped on met1 up to the boundary, so units abutted in a column are in
-    series. In an array (gate_line) the gate contact lands on a met1 line that runs the full height of the gap, so
-    units abutted in a column share their gate; otherwise it lands on a met1 pad. A dummy has no met1: its
-    diffusion ends and gate are tied on li, and an li line in the gap runs to the top and bottom of the boundary
-    to reach a tap strip.
+    Contact rows and gates alternate up the diffusion. The bottom and top rows are strapped on met1 out to the
+    boundary, so single-finger units abutted in a column are in series. With several fingers the even rows
+    (the ends) are one terminal and the odd rows the other; each set is joined on met2 over the diffusion, the
+    even rows on the left quarter and the odd rows on the right quarter. In an array (gate_line) the gate contacts
+    land on a met1 line that runs the full height of the gap, so units abutted in a column share their gate;
+    otherwise on a met1 bar over the contacts. A dummy has no met1: its diffusion rows and gate are tied on li,
+    and an li line in the gap runs to the top and bottom of the boundary to reach a tap strip.
     """
 
-    def __init__(self, kit, polarity, width, length, dummy=False, gate_line=True):
-        self.kit, self.polarity, self.dummy, self.gate_line = kit, polarity, dummy, gate_line
+    def __init__(self, kit, polarity, width, length, dummy=False, gate_line=True, fingers=1):
+        if fingers < 1:
+            raise ValueError("a transistor needs at least one finger")
+        if fingers > 1 and (dummy or gate_line):
+            raise ValueError("only a lone transistor (no gate line, no dummy) has several fingers")
+        self.kit, self.polarity, self.dummy, self.gate_line, self.fingers = kit, polarity, dummy, gate_line, fingers
         self.w, self.l = kit.nm(width), kit.nm(length)
         rule = kit.rule
         if self.w < rule("gate_width_min"):
-            raise ValueError(f"unit width {width} um is under the kit's {kit.rules['gate_width_min'].value} um")
+            raise ValueError(f"finger width {width} um is under the kit's {kit.rules['gate_width_min'].value} um")
         self.licon, self.licon_space = rule("licon_size"), rule("licon_space")
-        self.end = rule("licon_to_gate") + self.licon + rule("diff_enclose_licon_one")
-        if self.end < rule("diff_past_gate"):
-            self.end = rule("diff_past_gate")
+        self.to_gate = rule("licon_to_gate")
+        self.end = max(self.to_gate + self.licon + rule("diff_enclose_licon_one"), rule("diff_past_gate"))
         self.margin = kit.up(rule("diff_space") / 2 / 1000)
-        self.height = 2 * self.margin + self.l + 2 * self.end
+        self.pitch = self.l + 2 * self.to_gate + self.licon
+        self.height = 2 * self.margin + 2 * self.end + self.l + (fingers - 1) * self.pitch
+        if fingers > 1 and self.pitch - self.licon - 2 * self.strap_reach() < rule("met1_space"):
+            raise ValueError(f"gate length {length} um leaves no room between the straps of several fingers")
+        if fingers > 1 and self.w < kit.up(1.5):
+            raise ValueError("several fingers need a finger width of 1.5 um or more for their two met2 joins")
 
         # Gap on the right: poly contact, kept off both implants and both diffusions
         implant = rule("implant_enclose_diff")
@@ -45,38 +55,52 @@ class UprightMos:
         self.gap = kit.up((gap + 50) / 1000)  # 50 nm more than the tightest rule, for the met1 gate line
         self.width = self.w + self.gap
         style = "_dummy" if dummy else "" if gate_line else "_pad"
-        self.name = f"{'p' if polarity == 'p' else 'n'}mos_w{width:g}_l{length:g}{style}".replace(".", "p")
+        many = f"_f{fingers}" if fingers > 1 else ""
+        self.name = f"{'p' if polarity == 'p' else 'n'}mos_w{width:g}_l{length:g}{many}{style}".replace(".", "p")
+
+    def strap_reach(self):
+        """How far an inner row's strap reaches beyond its contacts, to hold a via1."""
+        rule = self.kit.rule
+        need = (rule("via1_size") + 2 * rule("met1_enclose_via1_one") - self.licon + 1) // 2
+        return max(rule("met1_enclose_mcon"), need + need % 5)
+
+    def rows(self):
+        """(bottom, top) of every contact row, from the bottom."""
+        first = self.margin + self.kit.rule("diff_enclose_licon_one")
+        return [(first + index * self.pitch, first + index * self.pitch + self.licon) for index in range(self.fingers + 1)]
 
     def template(self):
-        kit, rule = self.kit, self.kit.rule
-        shapes, pins = [], {}
-        w, l, m, end = self.w, self.l, self.margin, self.end
-        bottom_cut = (m + rule("diff_enclose_licon_one"), m + rule("diff_enclose_licon_one") + self.licon)
-        gate = (bottom_cut[1] + rule("licon_to_gate"), bottom_cut[1] + rule("licon_to_gate") + l)
-        top_cut = (gate[1] + rule("licon_to_gate"), gate[1] + rule("licon_to_gate") + self.licon)
+        rule = self.kit.rule
+        shapes, pins = [], {"rows": []}
+        w, m = self.w, self.margin
+        rows = self.rows()
+        gates = [(row[1] + self.to_gate, row[1] + self.to_gate + self.l) for row in rows[:-1]]
 
         # DEVICE
-        shapes.append(Shape("diff", (0, m, w, m + l + 2 * end)))
+        shapes.append(Shape("diff", (0, m, w, self.height - m)))
         implant = "psdm" if self.polarity == "p" else "nsdm"
         shapes.append(Shape(implant, (-rule("implant_enclose_diff"), 0, w + rule("implant_enclose_diff"), self.height)))
         gate_cut_x = (w + self.gate_cut, w + self.gate_cut + self.licon)
         pad_right = gate_cut_x[1] + rule("poly_enclose_licon_one")
-        shapes.append(Shape("poly", (-rule("poly_endcap"), gate[0], pad_right, gate[1])))
-        middle = (gate[0] + gate[1]) // 2
-        middle -= middle % 5
-        gate_cut_y = (middle - self.licon // 2 - 5, middle - self.licon // 2 - 5 + self.licon)
-        pad = (gate_cut_y[0] - rule("poly_enclose_licon"), gate_cut_y[1] + rule("poly_enclose_licon"))
-        if pad[0] < gate[0] or pad[1] > gate[1]:
-            # A short gate is widened into a pad around its contact, clear of the diffusion.
-            shapes.append(Shape("poly", (w + self.gate_cut - rule("poly_enclose_licon_one"), min(pad[0], gate[0]),
-                                         pad_right, max(pad[1], gate[1]))))
-        shapes.append(Shape("licon", (gate_cut_x[0], gate_cut_y[0], gate_cut_x[1], gate_cut_y[1])))
+        pad_left = w + self.gate_cut - rule("poly_enclose_licon_one")
+        cut_ys = []
+        for gate in gates:
+            shapes.append(Shape("poly", (-rule("poly_endcap"), gate[0], pad_right, gate[1])))
+            middle = (gate[0] + gate[1]) // 2
+            middle -= middle % 5
+            cut_ys.append((middle - self.licon // 2 - 5, middle - self.licon // 2 - 5 + self.licon))
+        pad = (cut_ys[0][0] - rule("poly_enclose_licon"), cut_ys[-1][1] + rule("poly_enclose_licon"))
+        if pad[0] < gates[0][0] or pad[1] > gates[-1][1] or len(gates) > 1:
+            # A short gate is widened into a pad around its contact, and several gates share one bar in the gap.
+            shapes.append(Shape("poly", (pad_left, min(pad[0], gates[0][0]), pad_right, max(pad[1], gates[-1][1]))))
         npc = rule("npc_enclose_poly_licon")
-        shapes.append(Shape("npc", (gate_cut_x[0] - npc, gate_cut_y[0] - npc, gate_cut_x[1] + npc, gate_cut_y[1] + npc)))
+        for cut in cut_ys:
+            shapes.append(Shape("licon", (gate_cut_x[0], cut[0], gate_cut_x[1], cut[1])))
+        shapes.append(Shape("npc", (gate_cut_x[0] - npc, cut_ys[0][0] - npc, gate_cut_x[1] + npc, cut_ys[-1][1] + npc)))
 
         # DIFFUSION CONTACTS
         xs = cuts(rule("diff_enclose_licon_one"), w - rule("diff_enclose_licon_one"), self.licon, self.licon_space)
-        for row in (bottom_cut, top_cut):
+        for row in rows:
             for x in xs:
                 shapes.append(Shape("licon", (x, row[0], x + self.licon, row[1])))
         li_left = xs[0] - rule("li_enclose_licon_one")
@@ -84,34 +108,53 @@ class UprightMos:
 
         if self.dummy:
             # TIES ON LI
-            for row in (bottom_cut, top_cut):
+            for row in rows:
                 shapes.append(Shape("li", (li_left, row[0], gate_cut_x[1], row[1])))
             shapes.append(Shape("li", (gate_cut_x[0], 0, gate_cut_x[1], self.height)))
             pins["tie"] = [(gate_cut_x[0], 0, gate_cut_x[1], self.height)]
+            return Template(self.name, self.width, self.height, shapes, pins)
+
+        # STRAPS ON MET1
+        mcon, mcon_space = rule("mcon_size"), rule("mcon_space")
+        strap_left = self.kit.up(0.15)
+        strap_right = w - strap_left
+        one = rule("met1_enclose_mcon_one")
+        mx = cuts(max(li_left, strap_left + one), min(li_right, strap_right - one), mcon, mcon_space)
+        reach = self.strap_reach() if self.fingers > 1 else rule("met1_enclose_mcon")
+        for index, row in enumerate(rows):
+            shapes.append(Shape("li", (li_left, row[0], li_right, row[1])))
+            for x in mx:
+                shapes.append(Shape("mcon", (x, row[0], x + mcon, row[1])))
+            low = 0 if index == 0 else row[0] - reach
+            high = self.height if index == len(rows) - 1 else row[1] + reach
+            box = (strap_left, low, strap_right, high)
+            shapes.append(Shape("met1", box))
+            pins["rows"].append(box)
+        pins["bottom"], pins["top"] = [pins["rows"][0]], [pins["rows"][-1]]
+
+        # JOINS OF SEVERAL FINGERS
+        if self.fingers > 1:
+            via, half = rule("via1_size"), self.kit.up(0.15)
+            for parity, x in ((0, w // 4), (1, 3 * w // 4)):
+                x -= x % 5
+                members = [(box[1] + box[3]) // 2 for index, box in enumerate(pins["rows"]) if index % 2 == parity]
+                members = [y - y % 5 for y in members]
+                for y in members:
+                    shapes.append(Shape("via1", (x - via // 2, y - via // 2, x - via // 2 + via, y - via // 2 + via)))
+                low, high = members[0] - via // 2 - 90, members[-1] + via // 2 + 90
+                shapes.append(Shape("met2", (x - half, low, x + half, high)))
+                pins["even" if parity == 0 else "odd"] = [(x - half, low, x + half, high)]
+
+        # GATE CONTACTS
+        li_pad = (gate_cut_x[0], cut_ys[0][0] - 100, gate_cut_x[1], cut_ys[-1][1] + 100)
+        shapes.append(Shape("li", li_pad))
+        for cut in cut_ys:
+            shapes.append(Shape("mcon", (gate_cut_x[0], cut[0], gate_cut_x[1], cut[1])))
+        if self.gate_line:
+            line = (gate_cut_x[0] - one, 0, gate_cut_x[1] + one, self.height)
         else:
-            # STRAPS ON MET1
-            mcon, mcon_space = rule("mcon_size"), rule("mcon_space")
-            strap_left = self.kit.up(0.15)
-            strap_right = w - strap_left
-            one = rule("met1_enclose_mcon_one")
-            mx = cuts(max(li_left, strap_left + one), min(li_right, strap_right - one), mcon, mcon_space)
-            enclose = rule("met1_enclose_mcon")
-            for row, edge in ((bottom_cut, "bottom"), (top_cut, "top")):
-                shapes.append(Shape("li", (li_left, row[0], li_right, row[1])))
-                for x in mx:
-                    shapes.append(Shape("mcon", (x, row[0], x + mcon, row[1])))
-                box = (strap_left, 0, strap_right, row[1] + enclose) if edge == "bottom" else \
-                      (strap_left, row[0] - enclose, strap_right, self.height)
-                shapes.append(Shape("met1", box))
-                pins[edge] = [box]
-            li_pad = (gate_cut_x[0], gate_cut_y[0] - 100, gate_cut_x[1], gate_cut_y[1] + 100)
-            shapes.append(Shape("li", li_pad))
-            shapes.append(Shape("mcon", (gate_cut_x[0], gate_cut_y[0], gate_cut_x[1], gate_cut_y[1])))
-            one = rule("met1_enclose_mcon_one")
-            if self.gate_line:
-                line = (gate_cut_x[0] - one, 0, gate_cut_x[1] + one, self.height)
-            else:
-                line = (gate_cut_x[0] - one, gate_cut_y[0] - one, gate_cut_x[1] + one, gate_cut_y[1] + one)
-            shapes.append(Shape("met1", line))
-            pins["gate"] = [line]
+            line = (gate_cut_x[0] - one, cut_ys[0][0] - one, gate_cut_x[1] + one, cut_ys[-1][1] + one)
+        shapes.append(Shape("met1", line))
+        pins["gate"] = [line]
+        pins["gates"] = [(gate_cut_x[0] - one, cut[0] - one, gate_cut_x[1] + one, cut[1] + one) for cut in cut_ys]
         return Template(self.name, self.width, self.height, shapes, pins)

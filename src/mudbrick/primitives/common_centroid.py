@@ -1,3 +1,5 @@
+import numpy
+
 from .unit_array import UnitArray
 
 
@@ -35,8 +37,25 @@ class CommonCentroid:
         self.array = UnitArray(kit, polarity, width, length, self.order, series, dummies, name, gate, rail, body, ends)
 
     def cell(self):
-        return self.array.cell()
+        cell = self.array.cell()
+        check_centroids(cell)
+        return cell
 
     @property
     def ends(self):
         return self.array.ends
+
+
+def check_centroids(cell, tolerance=1):
+    """Every owner's placed units have their centroid, in x and y, within tolerance (nm) of that of all units."""
+    devices = [device for device in cell.flat()[0] if device.role == "active"]
+    boxes = numpy.array([device.at.box((0, 0, device.template.width, device.template.height)) for device in devices],
+                        dtype=float)
+    centres = numpy.column_stack(((boxes[:, 0] + boxes[:, 2]) / 2, (boxes[:, 1] + boxes[:, 3]) / 2))
+    groups = numpy.array([device.group for device in devices])
+    middle = centres.mean(axis=0)
+    for group in sorted(set(groups)):
+        offset = numpy.abs(centres[groups == group].mean(axis=0) - middle)
+        if (offset > tolerance).any():
+            raise AssertionError(f"{cell.name}: owner {group} has its centroid {offset.round(1).tolist()} nm off the centre")
+    return middle

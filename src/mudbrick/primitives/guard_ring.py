@@ -1,5 +1,5 @@
 from ..devices import TapStrip
-from ..placement import Cell, Device, Ring, Transform
+from ..placement import Cell, Device, Guard, Transform
 
 
 class GuardRing:
@@ -60,5 +60,5 @@ class GuardRing:
             cell.draw("li", (x + li[1], y0 + tap_at + li[1], x + li[3], y1 - tap_at - tap_thick + li[3]), self.supply)
         self.strap = strap[3] - strap[1]
         self.tap_at, self.tap_thick, self.width = tap_at, tap_thick, width
-        cell.rings.append(Ring(self.content.name, self.kind, (self.supply, self.well_net)))
+        cell.guards.append(Guard(self.name, self.kind, (self.supply, self.well_net), self.box))
         return cell

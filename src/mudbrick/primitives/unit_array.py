@@ -68,7 +68,8 @@ class UnitArray:
             below, above = self.node(column - d, position), self.node(column - d, position + 1)
             source, drain = (above, below) if self.rail_side == "top" else (below, above)
             terminals = {"d": drain, "g": self.gate, "s": source, "b": self.body}
-            cell.add(Device(f"r{position}_c{column - d}", kind, terminals, params=params, template=unit, at=at))
+            cell.add(Device(f"r{position}_c{column - d}", kind, terminals, params=params, template=unit, at=at,
+                            group=str(self.order[column - d])))
 
         # DUMMY TIES TO THE TAP STRIPS
         tie = dummy.pins["tie"][0]

@@ -1,6 +1,7 @@
 from ...devices import TapStrip, UprightMos
-from ...placement import Cell, Device, Transform
+from ...placement import Cell, Device, Ring, Transform
 from ...primitives import CommonCentroid, GuardRing
+from ...tiler import Tiler
 
 # Switch gates of one element: (gate name, polarity, output it steers to)
 SWITCHES = (("swpp", "p", "outp"), ("swpn", "p", "outn"), ("swpc", "p", "vcm"),
@@ -35,9 +36,17 @@ class Dac3Core:
         sizes = kit.blocks["dac3"]
         self.kit, self.elements, self.dummies, self.ring_kind = kit, elements, dummies, ring
         self.unit_w, self.unit_l = unit_w, unit_l
-        self.series = dict(sizes["source_series"])
+        self.series, self.parallel = dict(sizes["source_series"]), dict(sizes["source_parallel"])
         self.cascode, self.switch = dict(sizes["cascode"]), dict(sizes["switch"])
+        self.cascode.setdefault("fingers", 1)
+        self.tiler = Tiler(kit)
         self.controls = []
+
+    def cascode_params(self):
+        params = {"w": self.cascode["w"], "l": self.cascode["l"]}
+        if self.cascode["fingers"] > 1:
+            params["nf"] = self.cascode["fingers"]
+        return params
 
     @property
     def ports(self):
@@ -49,11 +58,12 @@ class Dac3Core:
         size = self.kit.rule({"via1": "via1_size", "via2": "via2_size", "via3": "via3_size"}[layer])
         cell.draw(layer, (x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size), net)
 
-    def drop(self, cell, net, x, bus, strap):
+    def drop(self, cell, net, x, bus, strap, via1=True):
         """met2 from a met3 bus at height bus down or up to a via1 on a met1 strap at height strap."""
         up = self.kit.up
         self.via(cell, "via2", x, bus, net)
-        self.via(cell, "via1", x, strap, net)
+        if via1:
+            self.via(cell, "via1", x, strap, net)
         low, high = min(bus, strap), max(bus, strap)
         cell.draw("met2", (x - up(0.15), low - up(0.2), x + up(0.15), high + up(0.2)), net)
 
@@ -76,13 +86,12 @@ class Dac3Core:
 
         # nMOS cascode and switches
         cascode = cell.add(Device(f"e{k}_mcn", "nfet", {"d": f"ncas{k}", "g": "vcn", "s": f"nsrc{k}", "b": "avss"},
-                                  params=dict(self.cascode), template=t["cn"], at=Transform(x_n, plan["sink_row"])))
-        gate = centre(cascode.pin_box("gate"))
-        plan["bias"]["vcn"] = gate[1]
+                                  params=self.cascode_params(), template=t["cn"], at=self.tiler.at(x_n, plan["sink_row"])))
+        plan["bias"]["vcn"] = centre(cascode.at.box(t["cn"].pins["gates"][0]))[1]
         nmos = [(name, out) for name, polarity, out in SWITCHES if polarity == "n"]
         for j, (name, out) in enumerate(nmos):
             switch = cell.add(Device(f"e{k}_m{name}", "nfet", {"d": out, "g": f"{name}{k}", "s": f"ncas{k}", "b": "avss"},
-                                     params=dict(self.switch), template=t["sn"], at=Transform(x_n + j * pitch, plan["sink_switches"])))
+                                     params=dict(self.switch), template=t["sn"], at=self.tiler.at(x_n + j * pitch, plan["sink_switches"])))
             strap = centre(switch.pin_box("top"))
             self.drop(cell, out, strap[0], plan["outputs"][out], strap[1])
             self.stack(cell, f"{name}{k}", *centre(switch.pin_box("gate")))
@@ -92,12 +101,12 @@ class Dac3Core:
 
         # pMOS switches and cascode
         cascode = cell.add(Device(f"e{k}_mcp", "pfet", {"d": f"pcas{k}", "g": "vcp", "s": f"psrc{k}", "b": "avdd"},
-                                  params=dict(self.cascode), template=t["cp"], at=Transform(x_p, plan["source_cascodes"])))
-        plan["bias"]["vcp"] = centre(cascode.pin_box("gate"))[1]
+                                  params=self.cascode_params(), template=t["cp"], at=self.tiler.at(x_p, plan["source_cascodes"])))
+        plan["bias"]["vcp"] = centre(cascode.at.box(t["cp"].pins["gates"][-1]))[1]
         pmos = [(name, out) for name, polarity, out in SWITCHES if polarity == "p"]
         for j, (name, out) in enumerate(pmos):
             switch = cell.add(Device(f"e{k}_m{name}", "pfet", {"d": out, "g": f"{name}{k}", "s": f"pcas{k}", "b": "avdd"},
-                                     params=dict(self.switch), template=t["sp"], at=Transform(x_p + j * pitch, plan["source_switches"])))
+                                     params=dict(self.switch), template=t["sp"], at=self.tiler.at(x_p + j * pitch, plan["source_switches"])))
             strap = centre(switch.pin_box("bottom"))
             self.drop(cell, out, strap[0], plan["outputs"][out], strap[1])
             self.stack(cell, f"{name}{k}", *centre(switch.pin_box("gate")))
@@ -110,15 +119,17 @@ class Dac3Core:
         n = self.elements
 
         # SOURCE ARRAYS
-        sinks = CommonCentroid(kit, "n", self.unit_w, self.unit_l, n, self.series["n"], self.series["n"], self.dummies,
+        sinks = CommonCentroid(kit, "n", self.unit_w, self.unit_l, n, self.series["n"], self.parallel["n"], self.dummies,
                                "msink_", "vbn", "avss", "avss", [f"nsrc{k}" for k in range(n)])
-        sources = CommonCentroid(kit, "p", self.unit_w, self.unit_l, n, self.series["p"], self.series["p"], self.dummies,
+        sources = CommonCentroid(kit, "p", self.unit_w, self.unit_l, n, self.series["p"], self.parallel["p"], self.dummies,
                                  "msource_", "vbp", "avdd", "avdd", [f"psrc{k}" for k in range(n)])
         sink_cell, source_cell = sinks.cell(), sources.cell()
         sink_array, source_array = sinks.array, sources.array
         templates = {
-            "cn": UprightMos(kit, "n", self.cascode["w"], self.cascode["l"], gate_line=False).template(),
-            "cp": UprightMos(kit, "p", self.cascode["w"], self.cascode["l"], gate_line=False).template(),
+            "cn": UprightMos(kit, "n", self.cascode["w"] / self.cascode["fingers"], self.cascode["l"], gate_line=False,
+                             fingers=self.cascode["fingers"]).template(),
+            "cp": UprightMos(kit, "p", self.cascode["w"] / self.cascode["fingers"], self.cascode["l"], gate_line=False,
+                             fingers=self.cascode["fingers"]).template(),
             "sn": UprightMos(kit, "n", self.switch["w"], self.switch["l"], gate_line=False).template(),
             "sp": UprightMos(kit, "p", self.switch["w"], self.switch["l"], gate_line=False).template(),
         }
@@ -150,6 +161,8 @@ class Dac3Core:
         top = source_y + source_array.height
 
         content = Cell("dac3_core_content")
+        for array in ("msink", "msource", "elements"):
+            content.rings.append(Ring(array, "analogue", ("avdd", "avss")))
         content.place("msink", sink_cell, Transform(sink_x, 0))
         content.place("msource", source_cell, Transform(source_x, source_y))
         content.add(Device("row_ptap", "ptap", {"t": "avss"}, "tap", template=tap, at=Transform(0, sink_tap)))
@@ -177,16 +190,20 @@ class Dac3Core:
                 x += up(0.1)
             return x
 
-        half = {key: (t.pins["top"][0][0] + t.pins["top"][0][2]) // 2 for key, t in templates.items()}
+        # The channel drops land on the cascodes' source rows, which are the odd rows of two or more fingers.
+        landing = {key: centre(templates[key].pins["odd"][0] if "odd" in templates[key].pins else templates[key].pins[edge][0])
+                   for key, edge in (("cn", "bottom"), ("cp", "top"))}
+        own_via = {key: "odd" in templates[key].pins for key in ("cn", "cp")}
+        half = {key: landing[key][0] for key in ("cn", "cp")}
         for k in range(n):
             start = kit.snap(k * slot + (slot - 2 * group) // 2)
             x_n = kit.snap(clear_of(start + half["cn"], sink_stubs) - half["cn"])
             x_p = kit.snap(clear_of(x_n + group + half["cp"], source_stubs) - half["cp"])
             self.element(content, k, plan, x_n, x_p)
             self.drop(content, f"nsrc{k}", x_n + half["cn"], bus_y(plan["sink_channel"], k),
-                      plan["sink_row"] + centre(templates["cn"].pins["bottom"][0])[1])
+                      plan["sink_row"] + landing["cn"][1], via1=not own_via["cn"])
             self.drop(content, f"psrc{k}", x_p + half["cp"], bus_y(plan["source_channel"], k),
-                      plan["source_cascodes"] + centre(templates["cp"].pins["top"][0])[1])
+                      plan["source_cascodes"] + landing["cp"][1], via1=not own_via["cp"])
 
         # CHANNEL BUSES AND STUBS
         for k in range(n):
@@ -194,7 +211,7 @@ class Dac3Core:
                                            (source_stubs, plan["source_channel"], source_y, f"psrc{k}")):
                 y = bus_y(base, k)
                 xs = [x for owner, x in stubs if owner == k]
-                drops = [centre(shape.box)[0] for shape in content.shapes if shape.net == net and shape.layer == "via1"]
+                drops = [centre(shape.box)[0] for shape in content.shapes if shape.net == net and shape.layer == "via2"]
                 left, right = min(xs + drops) - up(0.3), max(xs + drops) + up(0.3)
                 content.draw("met3", (left, y - bus_width // 2, right, y + bus_width // 2), net)
                 for x in xs:

@@ -1,0 +1,160 @@
+DAC core on SKY130
+==================
+
+``dac3_core`` holds the seven three-level current-steering elements of the feedback DAC (Continuous-Time ΣΔ
+Modulator for MEMS Microphones, section 3.4 and Figure 3.28). Each element has a pMOS source with its cascode and
+an nMOS sink with its cascode, and six switches steer the two currents into outp, outn or vcm. The bias
+generator, the retiming latches and the top cell ``dac3`` are not built yet, so the bias and cascode voltages and
+the 42 switch gates are ports of the core.
+
+Element
+-------
+
+The unit current is 2 uA. A pMOS switch conducts with its gate low and an nMOS switch with its gate high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Switches on
+     - pMOS current goes to
+     - nMOS current comes from
+   * - +1
+     - swppK, swnnK
+     - outp
+     - outn
+   * - -1
+     - swpnK, swnpK
+     - outn
+     - outp
+   * - 0
+     - swpcK, swncK
+     - vcm
+     - vcm
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Size
+     - Drain, gate, source
+   * - source (M1)
+     - sky130_fd_pr__pfet_01v8
+     - 6 chains of 8 units of W 4 um, L 2 um (48 units)
+     - psrcK, vbp, avdd
+   * - cascode (M2)
+     - sky130_fd_pr__pfet_01v8
+     - W 4 um, L 1 um, two fingers of 2 um
+     - pcasK, vcp, psrcK
+   * - swppK, swpnK, swpcK
+     - sky130_fd_pr__pfet_01v8
+     - W 1 um, L 0.15 um
+     - outp, outn, vcm; gate; pcasK
+   * - sink (M3)
+     - sky130_fd_pr__nfet_01v8
+     - 6 chains of 8 units of W 4 um, L 2 um (48 units)
+     - nsrcK, vbn, avss
+   * - cascode (M4)
+     - sky130_fd_pr__nfet_01v8
+     - W 4 um, L 1 um, two fingers of 2 um
+     - ncasK, vcn, nsrcK
+   * - swnpK, swnnK, swncK
+     - sky130_fd_pr__nfet_01v8
+     - W 1 um, L 0.15 um
+     - outp, outn, vcm; gate; ncasK
+
+The source and sink sizes come from the Monte Carlo probe in ``doc/sizing/``: 0.293 % (pMOS) and 0.284 % (nMOS)
+for one composite at ss and 0 C, against an aim of 0.35 %. Eight units in series by six in parallel run each
+unit at a higher overdrive than a square arrangement, which lowers gm/Id and the spread for the same area. The
+switch size follows the probe ``doc/probes/switch_drop.spice``: at 3 uA a pMOS switch drops at most 0.055 V (ss,
+0 C) and an nMOS switch at most 0.011 V, inside the 0.7 V that the pMOS side has between avdd and the highest
+output voltage.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer of its label
+     - Description
+   * - avdd, avss
+     - supply
+     - met1
+     - analogue supply and ground; avss is the isolated p-well inside the deep n-well
+   * - vbp, vbn
+     - input
+     - met2
+     - gate voltages of the source and sink arrays
+   * - vcp, vcn
+     - input
+     - met1
+     - gate voltages of the cascodes
+   * - vcm
+     - input
+     - met3
+     - dump node of idle elements, at avdd/2
+   * - swppK, swpnK, swpcK, swnpK, swnnK, swncK (K = 0 to 6)
+     - input
+     - met4, at the bottom edge
+     - switch gates, 42 in all
+   * - outp, outn
+     - output
+     - met3
+     - currents into the virtual grounds of the loop filter
+
+Layout
+------
+
+From the bottom, the core holds the sink array, a channel of seven met3 buses (nsrcK), the nMOS cascode and switch
+row, the three output buses, the pMOS switch and cascode row, a channel of seven met3 buses (psrcK) and the source
+array. A deep n-well lies under all of it, with an n-well ring tapped to avdd on its edge. The p-well inside is
+tapped to avss by strips above and below the sink array and beside the nMOS switch row. The pMOS half shares one
+n-well with the ring, tapped by strips above and below the source array and beside the pMOS switch row, so every
+diffusion lies within the 15 um latch-up distance of a tap.
+
+Each array has 44 columns of 10 units: six chains of each element, ordered so that the right half mirrors the
+left and every element's centroid lies on the centre line, closed by one dummy row and one dummy column on every
+side. A chain is one column of units abutted on a pitch equal to their boundary (4.875 um by 2.84 um), strapped in
+series on met1. Dummies have their gate, source and drain tied on li to the array's tap strips, and the netlister
+writes every dummy terminal on its rail (avdd or avss) from its role, never from the drawn nets. The cascodes
+have two fingers each, with their drains on the outer contact rows, so the drain meets the switch row by
+abutment and the source is reached on met2 from the channel. Switch gates leave on met4 to labelled pins on the
+bottom edge, where the latch strip will sit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 219.16 um by 92.54 um
+   * - Area
+     - 20,281 um2
+   * - Wiring capacitance in the extracted netlist
+     - 5,340 fF
+   * - Transistors
+     - 728 active, 208 dummies
+
+The size is printed by ``mudbrick compile dac3 --kit sky130``, and the area and wiring capacitance are the
+figures ``dac3_core.area_um2`` and ``dac3_core.wiring_fF`` of ``signoff run signoff/dac3_sky130.toml`` on this
+layout.
+
+Sign-off
+--------
+
+``signoff run signoff/dac3_sky130.toml`` passes drc (KLayout sky130A_mr deck and Magic's full rules), lvs (Magic
+and netgen) and pex for ``dac3_core``, and its lock check. Its verdict is SIGNOFF OPEN, because every row of the
+specification needs the whole DAC and its benches, which are not built yet. Each open row is named in
+``signoff/pending``.
+
+Benches to come
+---------------
+
+The benches of the specification are not built yet. Besides the plan, they follow this rule from the second
+review (SR1 in ``doc/design_review.rst``): at code all +1, outp carries only the pMOS sources and outn only the
+nMOS sinks, so the supply and ripple benches report the worst relative change of I(outp), I(outn) and
+I(outp) - I(outn), and the settling bench takes the later of the two outputs.

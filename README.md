@@ -42,4 +42,4 @@ The corners and specification rows in `signoff/*.limits.toml` are copies of the 
 | `src/mudbrick/blocks/dac3/` | the DAC core |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests (`tests/cases/` for own inputs, `tests/fixtures/` for files taken from elsewhere) |
-| `doc/` | datasheet, source sizing probe, design review table |
+| `doc/` | datasheet of the core (`dac3.rst`), source sizing probe, design review table |

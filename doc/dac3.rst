@@ -111,10 +111,11 @@ Layout
 
 From the bottom, the core holds the sink array, a channel of seven met3 buses (nsrcK), the nMOS cascode and switch
 row, the three output buses, the pMOS switch and cascode row, a channel of seven met3 buses (psrcK) and the source
-array. A deep n-well lies under all of it, with an n-well ring tapped to avdd on its edge. The p-well inside is
-tapped to avss by strips above and below the sink array and beside the nMOS switch row. The pMOS half shares one
-n-well with the ring, tapped by strips above and below the source array and beside the pMOS switch row, so every
-diffusion lies within the 15 um latch-up distance of a tap.
+array. A deep n-well lies under all of it, with an n-well ring tapped to avdd on its edge and a closed p-tap ring
+at avss just inside that. The p-well inside is also tapped to avss by strips above and below the sink array and
+beside the nMOS switch row, which reach the p-tap ring on met1. The pMOS half is an n-well island, tapped by
+strips above and below the source array and beside the pMOS switch row, which cross the p-tap ring on met2 to the
+n-tap ring. Every diffusion lies within the 15 um latch-up distance of a tap.
 
 Each array has 44 columns of 10 units: six chains of each element, ordered so that the right half mirrors the
 left and every element's centroid lies on the centre line, closed by one dummy row and one dummy column on every
@@ -131,11 +132,11 @@ bottom edge, where the latch strip will sit.
    * - Figure
      - Value
    * - Size
-     - 219.16 um by 92.54 um
+     - 220.50 um by 94.00 um
    * - Area
-     - 20,281 um2
+     - 20,728 um2
    * - Wiring capacitance in the extracted netlist
-     - 5,340 fF
+     - 5,530 fF
    * - Transistors
      - 728 active, 208 dummies
 

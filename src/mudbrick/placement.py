@@ -60,6 +60,10 @@ class Template:
     def pin(self, terminal):
         return self.pins[terminal]
 
+    def extent(self):
+        boxes = [(0, 0, self.width, self.height)] + [shape.box for shape in self.shapes]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
 
 @dataclass
 class Device:
@@ -190,8 +194,9 @@ class Cell:
         return found
 
     def bbox(self):
+        """Extent of everything drawn, implants and wells of the devices included."""
         devices, shapes, _ = self.flat()
-        boxes = [shape.box for shape in shapes] + [device.at.box((0, 0, device.template.width, device.template.height))
+        boxes = [shape.box for shape in shapes] + [device.at.box(device.template.extent())
                                                     for device in devices if device.template]
         if not boxes:
             return (0, 0, 0, 0)

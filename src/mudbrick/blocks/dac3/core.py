@@ -228,18 +228,32 @@ class Dac3Core:
 
         # WELL OF THE PMOS HALF
         nwell_bottom = source_tap - up(0.3)
-        content.draw("nwell", (0, nwell_bottom, width, top), "avdd")
+        margin = up(0.3)
+        content.draw("nwell", (-margin, nwell_bottom, width + margin, top + margin), "avdd")
 
         # RING
-        ring = GuardRing(kit, content, self.ring_kind, "avdd", "avss", clearance=0.6, name="dac3_core")
+        ring = GuardRing(kit, content, self.ring_kind, "avdd", "avss", name="dac3_core")
         cell = ring.cell()
-        hole = ring.hole
-        cell.draw("nwell", (hole[0], nwell_bottom, hole[2], hole[3]), "avdd")
-        for low, high in source_array.tap_metal:
-            cell.draw("met1", (ring.box[0] + ring.tap_at, source_y + low, source_x + up(0.2), source_y + high), "avdd")
-            cell.draw("met1", (source_x + source_array.span - up(0.2), source_y + low, ring.box[2] - ring.tap_at, source_y + high), "avdd")
-        cell.draw("met1", (ring.box[0] + ring.tap_at, source_tap + strap[1], up(0.2), source_tap + strap[3]), "avdd")
-        cell.draw("met1", (width - up(0.2), source_tap + strap[1], ring.box[2] - ring.tap_at, source_tap + strap[3]), "avdd")
+
+        # SUPPLY LINKS
+        # avss strips reach the inner p-tap ring on met1; avdd strips cross it on met2 to the outer n-tap ring.
+        inner_left, inner_right = ring.inner[0][0], ring.inner[1][1]
+        outer_left, outer_right = (sum(ring.outer[0]) // 2, sum(ring.outer[1]) // 2)
+        outer_left, outer_right = outer_left - outer_left % 5, outer_right - outer_right % 5
+        strips = [(sink_x, sink_x + sink_array.span, low, high) for low, high in sink_array.tap_metal]
+        strips.append((0, width, sink_tap + strap[1], sink_tap + strap[3]))
+        for left, right, low, high in strips:
+            cell.draw("met1", (inner_left, low, left + up(0.2), high), "avss")
+            cell.draw("met1", (right - up(0.2), low, inner_right, high), "avss")
+        strips = [(source_x, source_x + source_array.span, source_y + low, source_y + high) for low, high in source_array.tap_metal]
+        strips.append((0, width, source_tap + strap[1], source_tap + strap[3]))
+        for left, right, low, high in strips:
+            middle = (low + high) // 2
+            middle -= middle % 5
+            for x, end in ((left + up(0.2), outer_left), (right - up(0.2), outer_right)):
+                self.via(cell, "via1", x, middle, "avdd")
+                self.via(cell, "via1", end, middle, "avdd")
+                cell.draw("met2", (min(x, end) - up(0.16), middle - up(0.16), max(x, end) + up(0.16), middle + up(0.16)), "avdd")
 
         # SWITCH GATES TO THE BOTTOM EDGE
         for net, x, y in self.controls:

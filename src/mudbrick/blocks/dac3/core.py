@@ -1,5 +1,5 @@
 from ...devices import TapStrip, UprightMos
-from ...placement import Cell, Device, Ring, Transform
+from ...placement import Cell, Device, Ring
 from ...primitives import CommonCentroid, GuardRing
 from ...tiler import Tiler
 
@@ -80,9 +80,9 @@ class Dac3Core:
 
     # ONE ELEMENT
     def element(self, cell, k, plan, x_n, x_p):
-        kit, up = self.kit, self.kit.up
+        up = self.kit.up
         t = plan["templates"]
-        pitch, width = plan["switch_pitch"], plan["width"]
+        pitch = plan["switch_pitch"]
 
         # nMOS cascode and switches
         cascode = cell.add(Device(f"e{k}_mcn", "nfet", {"d": f"ncas{k}", "g": "vcn", "s": f"nsrc{k}", "b": "avss"},
@@ -163,11 +163,11 @@ class Dac3Core:
         content = Cell("dac3_core_content")
         for array in ("msink", "msource", "elements"):
             content.rings.append(Ring(array, "analogue", ("avdd", "avss")))
-        content.place("msink", sink_cell, Transform(sink_x, 0))
-        content.place("msource", source_cell, Transform(source_x, source_y))
-        content.add(Device("row_ptap", "ptap", {"t": "avss"}, "tap", template=tap, at=Transform(0, sink_tap)))
+        content.place("msink", sink_cell, self.tiler.at(sink_x, 0))
+        content.place("msource", source_cell, self.tiler.at(source_x, source_y))
+        content.add(Device("row_ptap", "ptap", {"t": "avss"}, "tap", template=tap, at=self.tiler.at(0, sink_tap)))
         ntap = TapStrip(kit, "n", width).template()
-        content.add(Device("row_ntap", "ntap", {"t": "avdd"}, "tap", template=ntap, at=Transform(0, source_tap)))
+        content.add(Device("row_ntap", "ntap", {"t": "avdd"}, "tap", template=ntap, at=self.tiler.at(0, source_tap)))
         strap = tap.pins["t"][0]
 
         # The sink array's side straps rise to the row's p-tap strip
@@ -228,8 +228,8 @@ class Dac3Core:
 
         # WELL OF THE PMOS HALF
         nwell_bottom = source_tap - up(0.3)
-        margin = up(0.3)
-        content.draw("nwell", (-margin, nwell_bottom, width + margin, top + margin), "avdd")
+        well_margin = up(0.3)
+        content.draw("nwell", (-well_margin, nwell_bottom, width + well_margin, top + well_margin), "avdd")
 
         # RING
         ring = GuardRing(kit, content, self.ring_kind, "avdd", "avss", name="dac3_core")

@@ -11,7 +11,6 @@ setup: $(BIN)/mudbrick
 
 $(BIN)/mudbrick: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 

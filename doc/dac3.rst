@@ -67,9 +67,8 @@ The unit current is 2 uA. A pMOS switch conducts with its gate low and an nMOS s
 The source and sink sizes come from the Monte Carlo probe in ``doc/sizing/``: 0.293 % (pMOS) and 0.284 % (nMOS)
 for one composite at ss and 0 C, against an aim of 0.35 %. Eight units in series by six in parallel run each
 unit at a higher overdrive than a square arrangement, which lowers gm/Id and the spread for the same area. The
-switch size follows the probe ``doc/probes/switch_drop.spice``: at 3 uA a pMOS switch drops at most 0.055 V (ss,
-0 C) and an nMOS switch at most 0.011 V, inside the 0.7 V that the pMOS side has between avdd and the highest
-output voltage.
+switches keep W 1 um, because their drop at 3 uA (finding DR11 in ``doc/design_review.rst``) fits well inside
+the 0.7 V that the pMOS side has between avdd and the highest output voltage.
 
 Ports
 -----

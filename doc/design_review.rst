@@ -1,9 +1,9 @@
 Design review of the DAC
 ========================
 
-The plan of the DAC was reviewed twice. The first review (Design review of the DAC plan, DR1 to DR11) worked
-cases through small ngspice decks with ideal stand-ins. The second review (SR1) read the plan and the
-specification without simulating. We keep every finding here with the case that fails, its severity, the fix we
+Two reviews of the plan found the cases below. The first (Design review of the DAC plan, DR1 to DR11) worked
+cases through small ngspice decks with ideal stand-ins. The second (SR1) read the plan and the specification
+and simulated nothing. We keep every finding here with the case that fails, its severity, the fix we
 carry and the test or run that covers it. Where nothing in the project covers a finding yet, the last column says
 "not built yet", and the part is on ``signoff/pending``.
 
@@ -86,9 +86,11 @@ carry and the test or run that covers it. Where nothing in the project covers a 
      - A minimum switch drops 0.03 to 0.045 V at the highest-current corner, more than the 0.02 V planned.
      - low
      - The budget is 0.03 V, and switches are widened until the drop fits.
-     - SKY130 probe ``doc/probes/switch_drop.spice`` at 3 uA (W 1 um, L 0.15 um): pMOS 0.055 V at ss and 0 C,
-       0.024 V at ff and 85 C; nMOS 0.011 V or less. The SKY130 pMOS side has 0.7 V of headroom, so the
-       switches stay at W 1 um there; the swing_change row is not built yet
+     - SKY130 probe ``doc/probes/switch_drop.spice`` at 3 uA (W 1 um, L 0.15 um), run at ss, tt and ff at 0 C
+       and 85 C: pMOS 0.055 V at ss and 0 C, 0.024 V at ff and 85 C; nMOS 0.011 V or less. At ss and 0 C the
+       current over the channel conductance gives 0.061 V and 0.0098 V, a second estimate within 11 %. The
+       SKY130 pMOS side has 0.7 V of headroom, so the switches stay at W 1 um there; the swing_change row is
+       not built yet
    * - SR1
      - At code all +1 outp carries only the pMOS sources and outn only the nMOS sinks. A supply or ripple bench
        that reads one output reports the pMOS figure (0.5 %/V) while the sinks move by 3 %/V through a cascode

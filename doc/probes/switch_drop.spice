@@ -22,5 +22,7 @@ XM2 dn gn sn 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 .control
 run
 print v(s)-v(d) v(dn)-v(sn)
+* Second estimate of the same drops: the current over the channel conductance at the operating point
+print 3e-6/@m.xm1.msky130_fd_pr__pfet_01v8[gds] 3e-6/@m.xm2.msky130_fd_pr__nfet_01v8[gds]
 .endc
 .end

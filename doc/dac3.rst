@@ -147,9 +147,24 @@ Sign-off
 --------
 
 ``signoff run signoff/dac3_sky130.toml`` passes drc (KLayout sky130A_mr deck and Magic's full rules), lvs (Magic
-and netgen) and pex for ``dac3_core``, and its lock check. Its verdict is SIGNOFF OPEN, because every row of the
-specification needs the whole DAC and its benches, which are not built yet. Each open row is named in
-``signoff/pending``.
+and netgen) and pex for ``dac3_core``, and its lock check. Two planted faults guard what this cell already has,
+and both are caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - dummy_on_output
+     - the drawer wires the top diffusion row of one sink dummy to outp
+     - lvs: avss and outp shorted through the dummy's ties
+   * - tiler_offset
+     - the tiler places the fourth column of every array one 5 nm grid step off its pitch
+     - drc: li.1, where a dummy's tie line meets its tap bridge
+
+The verdict is SIGNOFF OPEN, because every row of the specification needs the whole DAC and its benches, which
+are not built yet. Each open row is named in ``signoff/pending``.
 
 Benches to come
 ---------------

@@ -70,7 +70,8 @@ carry and the test or run that covers it. Where nothing in the project covers a 
      - medium
      - The netlister writes every dummy terminal from the dummy's role, on its rail.
      - ``tests/test_views.py`` (a dummy placed with its drain on outp is written on avss; every dummy of the
-       compiled core is on its rail); the fault dummy_on_output is not built yet
+       compiled core is on its rail), and the fault dummy_on_output of ``signoff/dac3_sky130.toml``, which
+       lvs catches on SKY130 (avss and outp shorted through the dummy's ties); SG13G2 not built yet
    * - DR9
      - The noise bench reads exactly 0 with outp held by an ideal source, and ``.noise i(Vload)`` aborts.
      - medium

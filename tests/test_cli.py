@@ -11,6 +11,8 @@ BAD = [
     (["--dummies", "-1"], "--dummies"),
     (["--ring", "buried"], "no ring kind 'buried'"),
     (["--kit", "nokit"], "no kit named 'nokit'"),
+    (["--unit-w", "0.3"], "under the kit's 0.42 um"),
+    (["--elements", "two"], "--elements"),
 ]
 
 

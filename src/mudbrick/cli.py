@@ -58,8 +58,11 @@ def compile_dac3(args):
     kit = Kit.load(args.kit)
     if args.ring not in kit.ring_kinds:
         raise ArgumentError(f"kit {kit.name} has no ring kind {args.ring!r} (it has {', '.join(kit.ring_kinds)})")
-    core = Dac3Core(kit, args.elements, args.unit_w, args.unit_l, args.dummies, args.ring)
-    cell = core.cell()
+    try:
+        core = Dac3Core(kit, args.elements, args.unit_w, args.unit_l, args.dummies, args.ring)
+        cell = core.cell()
+    except ValueError as error:
+        raise ArgumentError(str(error)) from None
     folder = Path(args.out) / kit.name / "dac3"
     folder.mkdir(parents=True, exist_ok=True)
     write_gds(kit, cell, folder / "dac3_core.gds")

@@ -9,6 +9,8 @@ BAD = [
     (["--unit-w", "0"], "--unit-w"),
     (["--unit-l", "-2"], "--unit-l"),
     (["--dummies", "-1"], "--dummies"),
+    (["--dummies", "0"], "dummies must be at least 1"),
+    (["--dummies", "2"], "past the kit's 15 um (LU.2)"),
     (["--ring", "buried"], "no ring kind 'buried'"),
     (["--kit", "nokit"], "no kit named 'nokit'"),
     (["--unit-w", "0.3"], "under the kit's 0.42 um"),

@@ -14,8 +14,8 @@ class UnitArray:
     def __init__(self, kit, polarity, width, length, order, series, dummies, name, gate, rail, body, ends):
         if series < 1 or not order:
             raise ValueError(f"{name}: an array needs at least one row and one column")
-        if dummies < 0:
-            raise ValueError(f"{name}: dummies can't be negative")
+        if dummies < 1:
+            raise ValueError(f"{name}: an array needs at least one dummy row and column, which carry its gate bus and tap ties")
         self.kit, self.polarity, self.order, self.series, self.dummies = kit, polarity, list(order), series, dummies
         self.name, self.gate, self.rail, self.body, self.end_nets = name, gate, rail, body, ends
         self.width, self.length = width, length
@@ -44,6 +44,11 @@ class UnitArray:
         columns, rows = active + 2 * d, self.series + 2 * d
         tap = TapStrip(kit, "n" if self.polarity == "p" else "p", columns * width).template()
         gap = kit.up(0.3)
+        # The middle row must lie within the latch-up distance of the tap strips above and below
+        farthest = gap + (rows * height) // 2
+        if farthest > rule("tap_reach"):
+            raise ValueError(f"{self.name.rstrip('_')}: {rows} rows put units {farthest / 1000:.1f} um from the tap strips, past the "
+                             f"kit's {kit.rules['tap_reach'].value:g} um ({kit.rules['tap_reach'].name})")
         grid_y = tap.height + gap
         top_tap_y = grid_y + rows * height + gap
         self.height = top_tap_y + tap.height

@@ -27,8 +27,8 @@ class Dac3Core:
             raise ValueError("elements must be at least 1")
         if unit_w <= 0 or unit_l <= 0:
             raise ValueError("unit sizes must be positive")
-        if dummies < 0:
-            raise ValueError("dummies can't be negative")
+        if dummies < 1:
+            raise ValueError("dummies must be at least 1: the dummy rows carry the arrays' gate buses and tap ties")
         if ring not in kit.ring_kinds:
             raise ValueError(f"kit {kit.name} has no ring kind {ring!r} (it has {', '.join(kit.ring_kinds) or 'none'})")
         if "dac3" not in kit.blocks:

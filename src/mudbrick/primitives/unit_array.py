@@ -124,10 +124,8 @@ class UnitArray:
 
         # SIDE STRAPS JOINING THE TAP STRIPS
         half = kit.up(0.15)
-        self.sides = []
         for x in (width // 2, self.span - width // 2):
             x -= x % 5
-            self.sides.append(x)
             cell.draw("met2", (x - half, tap_metal[1], x + half, top_tap_y + tap_metal[3]), self.rail)
             for y in ((tap_metal[1] + tap_metal[3]) // 2, top_tap_y + (tap_metal[1] + tap_metal[3]) // 2):
                 y -= y % 5

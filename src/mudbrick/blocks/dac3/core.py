@@ -170,11 +170,6 @@ class Dac3Core:
         content.add(Device("row_ntap", "ntap", {"t": "avdd"}, "tap", template=ntap, at=self.tiler.at(0, source_tap)))
         strap = tap.pins["t"][0]
 
-        # The sink array's side straps rise to the row's p-tap strip
-        for x in sink_array.sides:
-            x += sink_x
-            content.draw("met2", (x - up(0.15), sink_array.height - up(0.2), x + up(0.15), sink_tap + strap[3]), "avss")
-            self.via(content, "via1", x, sink_tap + (strap[1] + strap[3]) // 2, "avss")
 
         def bus_y(base, k):
             return base + margin + k * bus_pitch + bus_width // 2

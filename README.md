@@ -41,5 +41,5 @@ The corners and specification rows in `signoff/*.limits.toml` are copies of the 
 | `src/mudbrick/` | kit loader, placement, devices, primitives, tiler, GDS and SPICE writers, command line |
 | `src/mudbrick/blocks/dac3/` | the DAC core |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | unit tests (`tests/cases/` for own inputs, `tests/fixtures/` for files taken from elsewhere) |
+| `tests/` | unit tests, and planted faults in `tests/faults/` that signoff applies to a copy of the project |
 | `doc/` | datasheet of the core (`dac3.rst`), source sizing probe, design review table |

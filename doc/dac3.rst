@@ -121,8 +121,8 @@ left and every element's centroid lies on the centre line, closed by one dummy r
 side. A chain is one column of units abutted on a pitch equal to their boundary (4.875 um by 2.84 um), strapped in
 series on met1. Dummies have their gate, source and drain tied on li to the array's tap strips, and the netlister
 writes every dummy terminal on its rail (avdd or avss) from its role, never from the drawn nets. The cascodes
-have two fingers each, with their drains on the outer contact rows, so the drain meets the switch row by
-abutment and the source is reached on met2 from the channel. Switch gates leave on met4 to labelled pins on the
+have two fingers each, with their drains on the outer contact rows, so the drain meets the met1 link to its
+switches and the source row in the middle is reached on met2 from the channel. Switch gates leave on met4 to labelled pins on the
 bottom edge, where the latch strip will sit.
 
 .. list-table::

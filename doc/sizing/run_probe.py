@@ -113,17 +113,21 @@ def run_one(rundir, case, seed, pdk_root, tag=""):
     return {"seed": seed, "gate": gate, "currents": currents, "seconds": elapsed}
 
 
-def read_run(stdout, stderr, returncode, copies=COPIES):
-    """The gate voltage and the copy currents of one run's output. Anything doubtful raises RuntimeError."""
+def run_problems(stdout, stderr, returncode):
+    """What makes a run's output doubtful: no hsa mode, a nonzero exit, or an error or warning line."""
     problems = []
     if "Compatibility modes selected: hs a" not in stdout:
         problems.append("hsa mode not set from .spiceinit")
     if returncode != 0:
         problems.append(f"exit code {returncode}")
-    for line in (stdout + stderr).splitlines():
-        if re.search(r"error|warning|fatal|singular|not converge|abort", line, re.IGNORECASE):
-            problems.append(line.strip())
+    problems += [line.strip() for line in (stdout + stderr).splitlines()
+                 if re.search(r"error|warning|fatal|singular|not converge|abort", line, re.IGNORECASE)]
+    return problems
 
+
+def read_run(stdout, stderr, returncode, copies=COPIES):
+    """The gate voltage and the copy currents of one run's output. Anything doubtful raises RuntimeError."""
+    problems = run_problems(stdout, stderr, returncode)
     values = {}
     for match in re.finditer(rf"^\s*(v\(g\)|i\(vsense\d+\))\s*=\s*(\S+)\s*$", stdout, re.IGNORECASE | re.MULTILINE):
         if not re.fullmatch(NUMBER, match.group(2)):
@@ -228,13 +232,7 @@ def render_gm_deck(polarity, series, parallel, pdk_root):
 
 
 def read_step(stdout, stderr, returncode):
-    problems = []
-    if "Compatibility modes selected: hs a" not in stdout:
-        problems.append("hsa mode not set from .spiceinit")
-    if returncode != 0:
-        problems.append(f"exit code {returncode}")
-    problems += [line.strip() for line in (stdout + stderr).splitlines()
-                 if re.search(r"error|warning|fatal|singular|not converge|abort", line, re.IGNORECASE)]
+    problems = run_problems(stdout, stderr, returncode)
     match = re.search(rf"^\s*step\s*=\s*(\S+)\s*$", stdout, re.MULTILINE)
     if not match or not re.fullmatch(NUMBER, match.group(1)) or float(match.group(1)) <= 0:
         problems.append("missing or unreadable gate step")

@@ -56,8 +56,6 @@ def compile_dac3(args):
     from .netlist import write_spice
 
     kit = Kit.load(args.kit)
-    if args.ring not in kit.ring_kinds:
-        raise ArgumentError(f"kit {kit.name} has no ring kind {args.ring!r} (it has {', '.join(kit.ring_kinds)})")
     try:
         core = Dac3Core(kit, args.elements, args.unit_w, args.unit_l, args.dummies, args.ring)
         cell = core.cell()

@@ -25,11 +25,10 @@ class GuardRing:
         thick = TapStrip(kit, kind, 1000).thick
         level = TapStrip(kit, kind, x1 - x0).template()
         upright = TapStrip(kit, kind, y1 - y0 - 2 * thick, upright=True, inset=kit.up(0.3)).template()
-        role = "ring"
         pieces = ((f"{prefix}_bottom", level, x0, y0), (f"{prefix}_top", level, x0, y1 - thick),
                   (f"{prefix}_left", upright, x0, y0 + thick), (f"{prefix}_right", upright, x1 - thick, y0 + thick))
         for name, template, x, y in pieces:
-            cell.add(Device(name, f"{kind}tap", {"t": net}, role, template=template, at=Transform(x, y)))
+            cell.add(Device(name, f"{kind}tap", {"t": net}, "ring", template=template, at=Transform(x, y)))
 
         # Sides joined to top and bottom
         strap, li = level.pins["t"][0], level.pins["li"][0]

@@ -70,6 +70,51 @@ unit at a higher overdrive than a square arrangement, which lowers gm/Id and the
 switches keep W 1 um, because their drop at 3 uA (finding DR11 in ``doc/design_review.rst``) fits well inside
 the 0.7 V that the pMOS side has between avdd and the highest output voltage.
 
+Sizes and counts
+----------------
+
+``mudbrick compile dac3`` and the class ``Dac3Core`` check every size and count against the kit before anything
+is drawn. A refusal ends the command with exit status 2 and one line that names the argument and the rule, and
+nothing is written. Sizes must lie on the kit's 0.005 um grid, so the GDS and the SPICE netlist always carry the
+same W and L.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Argument
+     - Least
+     - Greatest at the other defaults
+     - Set by
+   * - ``--unit-w``
+     - 0.59 um
+     - none
+     - difftap.2 (0.42 um), and an mcon (ct.1) with its met1 enclosure (m1.5) inside the unit's straps, which
+       are inset by 0.15 um so that abutted columns keep their met1 spacing
+   * - ``--unit-l``
+     - 0.15 um
+     - 2.1 um
+     - poly.1a, and the 15 um latch-up distance (LU.2) from the tap strips to the middle row of an array
+   * - ``--dummies``
+     - 1
+     - 1
+     - the dummy rows carry the gate buses and tap ties; a second row puts the middle row past LU.2
+   * - ``--elements``
+     - 1
+     - 113
+     - the drop along the output buses at full scale
+
+The output buses outp and outn are met3 lines 0.4 um wide across the whole core, with the port in the middle.
+At full scale every element feeds one of them at its own slot, so the current falls linearly towards each end
+and the far element sits r I W / 8 above the port, for a bus of r ohm per um, a total current I and a length
+W. We hold that drop to 20 mV, a tenth of the 200 mV by which the swing row moves the outputs, so every element
+sees nearly the swing that the row applies. The figures are the met3 sheet resistance of Magic's high-resistance
+extraction variants (0.056 ohm per square, in the kit file) and 3 uA a unit, the highest-current corner of the
+switch probe. The seven-element core is 214.5 um wide inside its ring and drops 0.079 mV. At W 4 um and L 2 um
+each element adds about 31 um of width, and 113 elements drop 19.67 mV. The test
+``test_output_drop_against_a_ladder_of_the_drawn_core`` in ``tests/test_sizes.py`` sums the drops of the seven
+drawn switch feeds to the port label one by one. It holds the two within 5 %, and they differ by 0.03 %. The same sum on a
+113-element build, run once while the limit was set, gave 19.69 mV.
+
 Ports
 -----
 

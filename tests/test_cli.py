@@ -1,21 +1,12 @@
 import subprocess
 import sys
+import tomllib
+from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-BAD = [
-    (["--elements", "0"], "--elements"),
-    (["--elements", "-3"], "--elements"),
-    (["--unit-w", "0"], "--unit-w"),
-    (["--unit-l", "-2"], "--unit-l"),
-    (["--dummies", "-1"], "--dummies"),
-    (["--dummies", "0"], "dummies must be at least 1"),
-    (["--dummies", "2"], "past the kit's 15 um (LU.2)"),
-    (["--ring", "buried"], "no ring kind 'buried'"),
-    (["--kit", "nokit"], "no kit named 'nokit'"),
-    (["--unit-w", "0.3"], "under the kit's 0.42 um"),
-    (["--elements", "two"], "--elements"),
-]
+CASES = tomllib.loads((Path(__file__).parent / "cases" / "compile_arguments.toml").read_text())["case"]
 
 
 def run(arguments, folder):
@@ -23,19 +14,33 @@ def run(arguments, folder):
     return subprocess.run(command, capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("arguments, says", BAD)
-def test_bad_arguments_stop_with_one_line_and_write_nothing(tmp_path, arguments, says):
+@pytest.mark.parametrize("case", CASES, ids=[" ".join(case["arguments"]) for case in CASES])
+def test_compile_arguments(tmp_path, case):
     out = tmp_path / "build"
-    done = run(arguments, out)
-    assert done.returncode == 2
-    lines = done.stderr.strip().splitlines()
-    assert len(lines) == 1 and says in lines[0]
-    assert not out.exists()
+    done = run(case["arguments"], out)
+    if "says" in case:
+        assert done.returncode == 2
+        lines = done.stderr.strip().splitlines()
+        assert len(lines) == 1 and case["says"] in lines[0], done.stderr
+        assert not out.exists()
+    else:
+        assert done.returncode == 0, done.stderr
+        names = sorted(path.name for path in (out / "sky130" / "dac3").iterdir())
+        assert names == ["dac3_core.gds", "dac3_core.placement.json", "dac3_core.spice"]
 
 
-def test_good_arguments_write_both_views_and_the_placement(tmp_path):
+def test_both_views_carry_the_size_that_was_asked_for(tmp_path):
     out = tmp_path / "build"
-    done = run(["--elements", "1", "--dummies", "1"], out)
+    done = run(["--elements", "1", "--unit-w", "4.005", "--unit-l", "2.01"], out)
     assert done.returncode == 0, done.stderr
-    names = sorted(path.name for path in (out / "sky130" / "dac3").iterdir())
-    assert names == ["dac3_core.gds", "dac3_core.placement.json", "dac3_core.spice"]
+    folder = out / "sky130" / "dac3"
+    cards = [line for line in (folder / "dac3_core.spice").read_text().splitlines() if line.startswith("Xmsink_r0_c0 ")]
+    assert cards and "W=4.005" in cards[0] and "L=2.01" in cards[0]
+
+    layout = db.Layout()
+    layout.read(str(folder / "dac3_core.gds"))
+    unit = layout.cell("nmos_w4p005_l2p01")
+    diff = [shape.box for shape in unit.shapes(layout.layer(65, 20)).each()]
+    poly = [shape.box for shape in unit.shapes(layout.layer(66, 20)).each() if shape.box.left < 0]
+    assert [box.width() for box in diff] == [4005]
+    assert [box.height() for box in poly] == [2010]

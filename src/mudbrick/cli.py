@@ -2,7 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from .kit import Kit, KitError
+from .kit import Kit, KitError, SizeError
+
+# Arguments of the block that the command line takes as options of the same name
+OPTIONS = ("elements", "unit_w", "unit_l", "dummies")
 
 
 class ArgumentError(Exception):
@@ -14,37 +17,16 @@ class Parser(argparse.ArgumentParser):
         raise ArgumentError(message)
 
 
-def positive_int(text):
-    value = int(text)
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text} is not a positive whole number")
-    return value
-
-
-def positive_float(text):
-    value = float(text)
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
-    return value
-
-
-def natural(text):
-    value = int(text)
-    if value < 0:
-        raise argparse.ArgumentTypeError(f"{text} is negative")
-    return value
-
-
 def parser():
     top = Parser(prog="mudbrick", description="Layout and netlist compiler for data-converter front ends")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
     compile_ = commands.add_parser("compile", help="write GDS, SPICE and the placement of a block")
     compile_.add_argument("block", choices=["dac3"])
     compile_.add_argument("--kit", required=True)
-    compile_.add_argument("--elements", type=positive_int, default=7)
-    compile_.add_argument("--unit-w", type=positive_float, default=4.0)
-    compile_.add_argument("--unit-l", type=positive_float, default=2.0)
-    compile_.add_argument("--dummies", type=natural, default=1)
+    compile_.add_argument("--elements", type=int, default=7)
+    compile_.add_argument("--unit-w", type=float, default=4.0)
+    compile_.add_argument("--unit-l", type=float, default=2.0)
+    compile_.add_argument("--dummies", type=int, default=1)
     compile_.add_argument("--ring", default="deep")
     compile_.add_argument("--out", default="build")
     return top
@@ -59,6 +41,10 @@ def compile_dac3(args):
     try:
         core = Dac3Core(kit, args.elements, args.unit_w, args.unit_l, args.dummies, args.ring)
         cell = core.cell()
+    except SizeError as error:
+        if error.argument in OPTIONS:
+            raise ArgumentError(f"--{error.argument.replace('_', '-')} {error.problem}") from None
+        raise ArgumentError(str(error)) from None
     except ValueError as error:
         raise ArgumentError(str(error)) from None
     folder = Path(args.out) / kit.name / "dac3"

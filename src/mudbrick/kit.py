@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import tomllib
@@ -9,9 +10,9 @@ BLOCKS = ("dac3",)
 
 REQUIRED_RULES = (
     "dnwell_width", "nwell_over_dnwell_out", "nwell_over_dnwell_in", "nwell_width", "nwell_space",
-    "diff_space", "nwell_enclose_pdiff", "ndiff_to_nwell", "nwell_enclose_ntap", "ptap_to_nwell", "tap_reach",
-    "poly_space", "poly_to_diff", "diff_past_gate", "poly_endcap", "licon_size", "licon_space",
-    "diff_enclose_licon", "diff_enclose_licon_one", "tap_enclose_licon_one", "poly_enclose_licon",
+    "gate_width_min", "poly_width", "diff_space", "nwell_enclose_pdiff", "ndiff_to_nwell", "nwell_enclose_ntap",
+    "ptap_to_nwell", "tap_reach", "poly_space", "poly_to_diff", "diff_past_gate", "poly_endcap", "licon_size",
+    "licon_space", "diff_enclose_licon", "diff_enclose_licon_one", "tap_enclose_licon_one", "poly_enclose_licon",
     "poly_enclose_licon_one", "psdm_to_poly_licon", "licon_to_gate", "poly_licon_to_diff",
     "npc_enclose_poly_licon", "npc_to_diff_licon", "implant_enclose_diff", "implant_space", "li_width",
     "li_space", "li_enclose_licon_one", "mcon_size", "mcon_space", "met1_width", "met1_space",
@@ -28,6 +29,20 @@ REQUIRED_LAYERS = (
 
 class KitError(Exception):
     pass
+
+
+class SizeError(ValueError):
+    """A size or count that the kit can't draw. argument is the name that the caller gave it."""
+
+    def __init__(self, argument, problem):
+        super().__init__(f"{argument} {problem}")
+        self.argument, self.problem = argument, problem
+
+
+def shown(value):
+    """A number as it was given: 4.0001 stays 4.0001, 2.0 becomes 2."""
+    text = repr(value)
+    return text[:-2] if text.endswith(".0") else text
 
 
 @dataclass
@@ -47,6 +62,7 @@ class Kit:
     layers: dict
     rules: dict
     models: dict
+    sheets: dict = field(default_factory=dict)
     blocks: dict = field(default_factory=dict)
     source: Path = field(repr=False, default=None)
 
@@ -82,6 +98,12 @@ class Kit:
         if missing:
             raise KitError(f"kit {name}: missing rule {', '.join(missing)}")
 
+        sheets = {}
+        for key, entry in table.get("sheets", {}).items():
+            if not (isinstance(entry, list) and len(entry) == 2 and isinstance(entry[0], (int, float)) and isinstance(entry[1], str)):
+                raise KitError(f"kit {name}: sheet resistance {key} must be [value in ohm per square, source]")
+            sheets[key] = Rule(float(entry[0]), entry[1])
+
         for key in ("grid", "dbu"):
             if not isinstance(table.get(key), (int, float)) or table[key] <= 0:
                 raise KitError(f"kit {name}: {key} must be a positive number")
@@ -95,6 +117,7 @@ class Kit:
             layers={key: tuple(value) for key, value in layers.items()},
             rules=rules,
             models=dict(table.get("models", {})),
+            sheets=sheets,
             blocks={key: value for key, value in table.items() if key in BLOCKS},
             source=path,
         )
@@ -118,6 +141,18 @@ class Kit:
     def snap(self, units):
         step = self.step
         return (int(units) + step // 2) // step * step
+
+    def check_size(self, argument, value, least, what):
+        """A drawn size in um, in database units, refused when it is off the grid or under the rule named least."""
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizeError(argument, f"{shown(value)} is not a positive size in um")
+        steps = value / self.grid
+        if abs(steps - round(steps)) > 1e-6:
+            raise SizeError(argument, f"{shown(value)} um is off the kit's {self.grid:g} um grid")
+        rule = self.rules[least]
+        if self.nm(value) < self.nm(rule.value):
+            raise SizeError(argument, f"{shown(value)} um is under the kit's least {what}, {rule.value:g} um ({rule.name})")
+        return self.nm(value)
 
     def model(self, kind):
         return self.models[kind]

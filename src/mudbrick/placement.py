@@ -127,6 +127,7 @@ class Cell:
     def __init__(self, name):
         self.name = name
         self.devices = []
+        self.names = set()
         self.instances = []
         self.shapes = []
         self.labels = []
@@ -135,8 +136,9 @@ class Cell:
         self.guards = []
 
     def add(self, device):
-        if any(other.name == device.name for other in self.devices):
+        if device.name in self.names:
             raise ValueError(f"cell {self.name} already has a device {device.name}")
+        self.names.add(device.name)
         self.devices.append(device)
         return device
 

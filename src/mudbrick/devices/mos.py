@@ -1,4 +1,18 @@
+from ..kit import SizeError, shown
 from ..placement import Shape, Template
+
+STRAP_INSET = 0.15  # um, met1 straps kept off the boundary, so that abutted columns keep their met1 spacing
+
+
+def check_width(kit, argument, width):
+    """A finger width in database units, at least the kit's least gate width and wide enough for a strap contact."""
+    w = kit.check_size(argument, width, "gate_width_min", "gate width")
+    mcon, enclose = kit.rules["mcon_size"], kit.rules["met1_enclose_mcon_one"]
+    least = 2 * kit.up(STRAP_INSET) + 2 * kit.rule("met1_enclose_mcon_one") + kit.rule("mcon_size")
+    if w < least:
+        raise SizeError(argument, f"{shown(width)} um is under {least / 1000:g} um, the least that holds an mcon ({mcon.name}) "
+                                  f"with its met1 enclosure ({enclose.name}) inside straps inset by {STRAP_INSET:g} um")
+    return w
 
 
 def cuts(low, high, size, space):
@@ -30,10 +44,9 @@ class UprightMos:
         if fingers > 1 and (dummy or gate_line):
             raise ValueError("only a lone transistor (no gate line, no dummy) has several fingers")
         self.kit, self.polarity, self.dummy, self.gate_line, self.fingers = kit, polarity, dummy, gate_line, fingers
-        self.w, self.l = kit.nm(width), kit.nm(length)
+        self.w = check_width(kit, "finger width", width)
+        self.l = kit.check_size("gate length", length, "poly_width", "gate length")
         rule = kit.rule
-        if self.w < rule("gate_width_min"):
-            raise ValueError(f"finger width {width} um is under the kit's {kit.rules['gate_width_min'].value} um")
         self.licon, self.licon_space = rule("licon_size"), rule("licon_space")
         self.to_gate = rule("licon_to_gate")
         self.end = max(self.to_gate + self.licon + rule("diff_enclose_licon_one"), rule("diff_past_gate"))
@@ -116,7 +129,7 @@ class UprightMos:
 
         # STRAPS ON MET1
         mcon, mcon_space = rule("mcon_size"), rule("mcon_space")
-        strap_left = self.kit.up(0.15)
+        strap_left = self.kit.up(STRAP_INSET)
         strap_right = w - strap_left
         one = rule("met1_enclose_mcon_one")
         mx = cuts(max(li_left, strap_left + one), min(li_right, strap_right - one), mcon, mcon_space)

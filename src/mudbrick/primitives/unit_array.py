@@ -1,4 +1,7 @@
+import numbers
+
 from ..devices import TapStrip, UprightMos
+from ..kit import SizeError
 from ..placement import Cell, Device, Transform
 from ..tiler import Tiler
 
@@ -12,10 +15,14 @@ class UnitArray:
     """
 
     def __init__(self, kit, polarity, width, length, order, series, dummies, name, gate, rail, body, ends):
+        label = name.rstrip("_")
+        for argument, value in (("series", series), ("dummies", dummies)):
+            if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+                raise SizeError(f"{label}: {argument}", f"{value!r} is not a whole number")
         if series < 1 or not order:
-            raise ValueError(f"{name}: an array needs at least one row and one column")
+            raise ValueError(f"{label}: an array needs at least one row and one column")
         if dummies < 1:
-            raise ValueError(f"{name}: an array needs at least one dummy row and column, which carry its gate bus and tap ties")
+            raise ValueError(f"{label}: an array needs at least one dummy row and column, which carry its gate bus and tap ties")
         self.kit, self.polarity, self.order, self.series, self.dummies = kit, polarity, list(order), series, dummies
         self.name, self.gate, self.rail, self.body, self.end_nets = name, gate, rail, body, ends
         self.width, self.length = width, length
@@ -23,6 +30,17 @@ class UnitArray:
         self.dummy = UprightMos(kit, polarity, width, length, dummy=True).template()
         self.rail_side = "top" if polarity == "p" else "bottom"
         self.ends = []
+
+        # The middle row must lie within the latch-up distance of the tap strips above and below
+        self.gap = kit.up(0.3)
+        rows = series + 2 * dummies
+        farthest = self.gap + (rows * self.unit.height) // 2
+        if farthest > kit.rule("tap_reach"):
+            reach = kit.rules["tap_reach"]
+            raise SizeError(label, f"has {rows} rows of {self.unit.height / 1000:g} um, which put units {farthest / 1000:.2f} um "
+                                   f"from its tap strips, past the kit's {reach.value:g} um ({reach.name})")
+        self.columns, self.rows = len(self.order) + 2 * dummies, rows
+        self.span = self.columns * self.unit.width
 
     def node(self, column, index):
         owner = self.order[column]
@@ -41,18 +59,11 @@ class UnitArray:
         if (dummy.width, dummy.height) != (width, height):
             raise AssertionError("a dummy must have the boundary of the unit it stands beside")
         d, active = self.dummies, len(self.order)
-        columns, rows = active + 2 * d, self.series + 2 * d
+        columns, rows, gap = self.columns, self.rows, self.gap
         tap = TapStrip(kit, "n" if self.polarity == "p" else "p", columns * width).template()
-        gap = kit.up(0.3)
-        # The middle row must lie within the latch-up distance of the tap strips above and below
-        farthest = gap + (rows * height) // 2
-        if farthest > rule("tap_reach"):
-            raise ValueError(f"{self.name.rstrip('_')}: {rows} rows put units {farthest / 1000:.1f} um from the tap strips, past the "
-                             f"kit's {kit.rules['tap_reach'].value:g} um ({kit.rules['tap_reach'].name})")
         grid_y = tap.height + gap
         top_tap_y = grid_y + rows * height + gap
         self.height = top_tap_y + tap.height
-        self.span = columns * width
         kind = "pfet" if self.polarity == "p" else "nfet"
         tap_kind = "ntap" if self.polarity == "p" else "ptap"
         params = {"w": self.width, "l": self.length}

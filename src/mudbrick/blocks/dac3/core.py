@@ -1,4 +1,8 @@
+import numbers
+
 from ...devices import TapStrip, UprightMos
+from ...devices.mos import check_width
+from ...kit import SizeError
 from ...placement import Cell, Device, Ring
 from ...primitives import CommonCentroid, GuardRing
 from ...tiler import Tiler
@@ -7,6 +11,10 @@ from ...tiler import Tiler
 SWITCHES = (("swpp", "p", "outp"), ("swpn", "p", "outn"), ("swpc", "p", "vcm"),
             ("swnp", "n", "outp"), ("swnn", "n", "outn"), ("swnc", "n", "vcm"))
 OUTPUTS = ("outp", "outn", "vcm")
+BUS_WIDTH = 0.4  # um, met3 buses of the outputs and channels
+
+# A tenth of the 200 mV that the swing row moves the outputs by, so that the far elements see nearly the same swing
+OUTPUT_DROP = 0.02
 
 
 def centre(box):
@@ -23,12 +31,15 @@ class Dac3Core:
     """
 
     def __init__(self, kit, elements=7, unit_w=4.0, unit_l=2.0, dummies=1, ring="deep"):
+        for argument, value in (("elements", elements), ("dummies", dummies)):
+            if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+                raise SizeError(argument, f"{value!r} is not a whole number")
         if elements < 1:
-            raise ValueError("elements must be at least 1")
-        if unit_w <= 0 or unit_l <= 0:
-            raise ValueError("unit sizes must be positive")
+            raise SizeError("elements", f"{elements} is under 1")
+        check_width(kit, "unit_w", unit_w)
+        kit.check_size("unit_l", unit_l, "poly_width", "gate length")
         if dummies < 1:
-            raise ValueError("dummies must be at least 1: the dummy rows carry the arrays' gate buses and tap ties")
+            raise SizeError("dummies", f"{dummies} is under 1: the dummy rows carry the arrays' gate buses and tap ties")
         if ring not in kit.ring_kinds:
             raise ValueError(f"kit {kit.name} has no ring kind {ring!r} (it has {', '.join(kit.ring_kinds) or 'none'})")
         if "dac3" not in kit.blocks:
@@ -41,6 +52,54 @@ class Dac3Core:
         self.cascode.setdefault("fingers", 1)
         self.tiler = Tiler(kit)
         self.controls = []
+
+        # Every size is checked here, before anything is drawn
+        n = elements
+        self.sinks = CommonCentroid(kit, "n", unit_w, unit_l, n, self.series["n"], self.parallel["n"], dummies,
+                                    "msink_", "vbn", "avss", "avss", [f"nsrc{k}" for k in range(n)])
+        self.sources = CommonCentroid(kit, "p", unit_w, unit_l, n, self.series["p"], self.parallel["p"], dummies,
+                                      "msource_", "vbp", "avdd", "avdd", [f"psrc{k}" for k in range(n)])
+        fingers = self.cascode["fingers"]
+        self.templates = {
+            "cn": UprightMos(kit, "n", self.cascode["w"] / fingers, self.cascode["l"], gate_line=False, fingers=fingers).template(),
+            "cp": UprightMos(kit, "p", self.cascode["w"] / fingers, self.cascode["l"], gate_line=False, fingers=fingers).template(),
+            "sn": UprightMos(kit, "n", self.switch["w"], self.switch["l"], gate_line=False).template(),
+            "sp": UprightMos(kit, "p", self.switch["w"], self.switch["l"], gate_line=False).template(),
+        }
+        self.switch_pitch = self.templates["sn"].width + kit.up(1.0)
+        self.group = kit.up(1.0) + 3 * self.switch_pitch
+        self.check_output_drop()
+
+    # WIDTH AND OUTPUT BUS DROP
+    def content_width(self, elements):
+        """Width inside the ring: the wider source array, or the element slots of switches and cascodes."""
+        spans = [(elements * self.parallel[side] + 2 * self.dummies) * array.array.unit.width
+                 for side, array in (("n", self.sinks), ("p", self.sources))]
+        return max(*spans, elements * (2 * self.group + self.kit.up(2.0)))
+
+    def output_drop(self, elements):
+        """Drop (V) at full scale from the far end of an output bus to its port in the middle.
+
+        Every element feeds the bus at its own slot, so the current falls linearly towards each end and the far
+        element sees r I W / 8 for a bus of resistance r per um, total current I and length W.
+        """
+        sheet = self.kit.sheets["met3"].value
+        current = self.kit.blocks["dac3"]["unit_current_max"] * 1e-6 * elements
+        length = self.content_width(elements) / 1000
+        return sheet / BUS_WIDTH * current * length / 8
+
+    def check_output_drop(self):
+        if "met3" not in self.kit.sheets or "unit_current_max" not in self.kit.blocks["dac3"]:
+            raise ValueError(f"kit {self.kit.name} gives no met3 sheet resistance or dac3 unit_current_max")
+        drop = self.output_drop(self.elements)
+        if drop <= OUTPUT_DROP:
+            return
+        most = 0
+        while self.output_drop(most + 1) <= OUTPUT_DROP:
+            most += 1
+        fits = f"at these unit sizes the core holds at most {most}" if most else "at these unit sizes not even one element fits"
+        raise SizeError("elements", f"{self.elements} would drop {drop * 1000:.2f} mV along the output buses at full scale, "
+                                    f"over the core's {OUTPUT_DROP * 1000:.0f} mV; {fits}")
 
     def cascode_params(self):
         params = {"w": self.cascode["w"], "l": self.cascode["l"]}
@@ -119,28 +178,18 @@ class Dac3Core:
         n = self.elements
 
         # SOURCE ARRAYS
-        sinks = CommonCentroid(kit, "n", self.unit_w, self.unit_l, n, self.series["n"], self.parallel["n"], self.dummies,
-                               "msink_", "vbn", "avss", "avss", [f"nsrc{k}" for k in range(n)])
-        sources = CommonCentroid(kit, "p", self.unit_w, self.unit_l, n, self.series["p"], self.parallel["p"], self.dummies,
-                                 "msource_", "vbp", "avdd", "avdd", [f"psrc{k}" for k in range(n)])
-        sink_cell, source_cell = sinks.cell(), sources.cell()
-        sink_array, source_array = sinks.array, sources.array
-        templates = {
-            "cn": UprightMos(kit, "n", self.cascode["w"] / self.cascode["fingers"], self.cascode["l"], gate_line=False,
-                             fingers=self.cascode["fingers"]).template(),
-            "cp": UprightMos(kit, "p", self.cascode["w"] / self.cascode["fingers"], self.cascode["l"], gate_line=False,
-                             fingers=self.cascode["fingers"]).template(),
-            "sn": UprightMos(kit, "n", self.switch["w"], self.switch["l"], gate_line=False).template(),
-            "sp": UprightMos(kit, "p", self.switch["w"], self.switch["l"], gate_line=False).template(),
-        }
-        switch_pitch = templates["sn"].width + up(1.0)
-        group = up(1.0) + 3 * switch_pitch
-        width = max(sink_array.span, source_array.span, n * (2 * group + up(2.0)))
+        sink_cell, source_cell = self.sinks.cell(), self.sources.cell()
+        sink_array, source_array = self.sinks.array, self.sources.array
+        templates = self.templates
+        switch_pitch, group = self.switch_pitch, self.group
+        width = self.content_width(n)
+        if max(sink_array.span, source_array.span) > width:
+            raise AssertionError("an array is wider than the width planned for the core")
         sink_x = kit.snap((width - sink_array.span) // 2)
         source_x = kit.snap((width - source_array.span) // 2)
 
         # VERTICAL PLAN
-        bus_width, bus_pitch, margin = up(0.4), up(0.8), up(0.6)
+        bus_width, bus_pitch, margin = up(BUS_WIDTH), up(0.8), up(0.6)
         channel = 2 * margin + (n - 1) * bus_pitch + bus_width
         link, room = up(0.4), up(1.2)
         plan = {"templates": templates, "width": width, "bias": {}}

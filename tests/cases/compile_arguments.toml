@@ -1,0 +1,115 @@
+# Arguments of `mudbrick compile dac3 --kit sky130`, each read by tests/test_cli.py. A case with `says` must end
+# with exit status 2, that one line on stderr and nothing written; a case without it must build both views.
+
+# COUNTS
+[[case]]
+arguments = ["--elements", "0"]
+says = "--elements 0 is under 1"
+
+[[case]]
+arguments = ["--elements", "-3"]
+says = "--elements -3 is under 1"
+
+[[case]]
+arguments = ["--elements", "two"]
+says = "--elements"
+
+[[case]]
+arguments = ["--elements", "1000"]
+says = "--elements 1000 would drop"
+
+[[case]]
+arguments = ["--elements", "114"]
+says = "the core holds at most 113"
+
+[[case]]
+arguments = ["--elements", "113"]
+
+[[case]]
+arguments = ["--dummies", "-1"]
+says = "--dummies -1 is under 1"
+
+[[case]]
+arguments = ["--dummies", "0"]
+says = "--dummies 0 is under 1"
+
+[[case]]
+arguments = ["--dummies", "2"]
+says = "past the kit's 15 um (LU.2)"
+
+# Ten rows of units 2.94 um high put the middle row exactly 15 um from the tap strips
+[[case]]
+arguments = ["--unit-l", "2.105"]
+says = "which put units 15.03 um from its tap strips, past the kit's 15 um (LU.2)"
+
+[[case]]
+arguments = ["--unit-l", "2.1"]
+
+# GATE LENGTH
+[[case]]
+arguments = ["--unit-l", "0.01"]
+says = "--unit-l 0.01 um is under the kit's least gate length, 0.15 um (poly.1a)"
+
+[[case]]
+arguments = ["--unit-l", "0.145"]
+says = "--unit-l 0.145 um is under the kit's least gate length, 0.15 um (poly.1a)"
+
+[[case]]
+arguments = ["--unit-l", "0.15"]
+
+[[case]]
+arguments = ["--unit-l", "-2"]
+says = "--unit-l -2 is not a positive size in um"
+
+# GATE WIDTH
+[[case]]
+arguments = ["--unit-w", "0"]
+says = "--unit-w 0 is not a positive size in um"
+
+[[case]]
+arguments = ["--unit-w", "nan"]
+says = "--unit-w nan is not a positive size in um"
+
+[[case]]
+arguments = ["--unit-w", "0.3"]
+says = "--unit-w 0.3 um is under the kit's least gate width, 0.42 um (difftap.2)"
+
+[[case]]
+arguments = ["--unit-w", "0.415"]
+says = "--unit-w 0.415 um is under the kit's least gate width, 0.42 um (difftap.2)"
+
+[[case]]
+arguments = ["--unit-w", "0.42"]
+says = "--unit-w 0.42 um is under 0.59 um, the least that holds an mcon (ct.1)"
+
+[[case]]
+arguments = ["--unit-w", "0.585"]
+says = "--unit-w 0.585 um is under 0.59 um"
+
+[[case]]
+arguments = ["--unit-w", "0.59"]
+
+# GRID
+[[case]]
+arguments = ["--unit-w", "4.0001"]
+says = "--unit-w 4.0001 um is off the kit's 0.005 um grid"
+
+[[case]]
+arguments = ["--unit-w", "4.003", "--unit-l", "2.002"]
+says = "--unit-w 4.003 um is off the kit's 0.005 um grid"
+
+[[case]]
+arguments = ["--unit-l", "2.002"]
+says = "--unit-l 2.002 um is off the kit's 0.005 um grid"
+
+[[case]]
+arguments = ["--unit-w", "4.005"]
+
+# KIT AND RING
+[[case]]
+arguments = ["--ring", "buried"]
+says = "no ring kind 'buried'"
+
+[[case]]
+arguments = ["--kit", "nokit"]
+says = "no kit named 'nokit'"

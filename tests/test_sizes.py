@@ -1,0 +1,90 @@
+import math
+import re
+
+import pytest
+
+from mudbrick.blocks.dac3 import Dac3Core
+from mudbrick.devices import UprightMos
+from mudbrick.kit import Kit, KitError, SizeError
+from mudbrick.primitives import UnitArray
+
+
+@pytest.mark.parametrize("arguments, argument, says", [
+    ({"unit_w": 4.0001}, "unit_w", "4.0001 um is off the kit's 0.005 um grid"),
+    ({"unit_w": 4.003, "unit_l": 2.002}, "unit_w", "4.003 um is off the kit's 0.005 um grid"),
+    ({"unit_l": 2.002}, "unit_l", "2.002 um is off the kit's 0.005 um grid"),
+    ({"unit_l": 0.145}, "unit_l", "0.145 um is under the kit's least gate length, 0.15 um (poly.1a)"),
+    ({"unit_w": 0.415}, "unit_w", "0.415 um is under the kit's least gate width, 0.42 um (difftap.2)"),
+    ({"unit_w": 0.585}, "unit_w", "0.585 um is under 0.59 um"),
+    ({"unit_w": math.inf}, "unit_w", "inf is not a positive size"),
+    ({"unit_l": math.nan}, "unit_l", "nan is not a positive size"),
+    ({"unit_l": "2"}, "unit_l", "'2' is not a positive size"),
+    ({"elements": 114}, "elements", "the core holds at most 113"),
+    ({"elements": 2.5}, "elements", "2.5 is not a whole number"),
+    ({"elements": True}, "elements", "True is not a whole number"),
+    ({"elements": 0}, "elements", "0 is under 1"),
+    ({"dummies": 1.0}, "dummies", "1.0 is not a whole number"),
+])
+def test_the_api_refuses_before_drawing(kit, arguments, argument, says):
+    with pytest.raises(SizeError) as caught:
+        Dac3Core(kit, **arguments)
+    assert caught.value.argument == argument and says in caught.value.problem
+
+
+@pytest.mark.parametrize("arguments", [{"unit_w": 4.005}, {"unit_l": 0.15}, {"unit_w": 0.59}, {"elements": 113}])
+def test_the_api_takes_sizes_just_inside(kit, arguments):
+    Dac3Core(kit, **arguments)
+
+
+def test_devices_and_arrays_refuse_sizes_of_their_own(kit):
+    with pytest.raises(SizeError, match="finger width 4.0001 um is off"):
+        UprightMos(kit, "n", 4.0001, 2)
+    with pytest.raises(SizeError, match="gate length 0.145 um is under"):
+        UprightMos(kit, "p", 4, 0.145)
+    with pytest.raises(SizeError, match="series 2.0 is not a whole number"):
+        UnitArray(kit, "n", 4, 2, [0, 0], 2.0, 1, "m_", "g", "avss", "avss", ["a"])
+    with pytest.raises(SizeError, match=r"past the kit's 15 um \(LU.2\)"):
+        UnitArray(kit, "n", 4, 2, [0, 0], 8, 2, "m_", "g", "avss", "avss", ["a"])
+
+
+def test_output_drop_against_a_ladder_of_the_drawn_core(kit):
+    """The r I W / 8 of the check against the sum over the drawn switch drops, each 3 uA, to the port label."""
+    core = Dac3Core(kit, elements=7)
+    devices, _, labels = core.cell().flat()
+    port = next(label.x for label in labels if label.text == "outp")
+    feeds = [(device.pin_box("bottom")[0] + device.pin_box("bottom")[2]) / 2 for device in devices
+             if device.name.endswith("_mswpp")]
+    assert len(feeds) == 7
+    per_nm = 0.056 / 0.4 / 1000
+    left = sum(port - x for x in feeds if x < port)
+    right = sum(x - port for x in feeds if x >= port)
+    ladder = per_nm * 3e-6 * max(left, right)
+    assert ladder == pytest.approx(core.output_drop(7), rel=0.05)
+    assert 0.07e-3 < ladder < 0.09e-3
+
+
+@pytest.mark.parametrize("parallel", [(8, 6), (6, 8)])
+def test_planned_width_is_the_wider_array_in_either_order(kit_folder, parallel):
+    path = kit_folder / "sky130.toml"
+    text = re.sub(r"source_parallel = .*", f"source_parallel = {{ p = {parallel[0]}, n = {parallel[1]} }}", path.read_text())
+    path.write_text(text)
+    core = Dac3Core(Kit.load("sky130", kit_folder), elements=1)
+    _, shapes, _ = core.cell().flat()
+    bus = [shape.box for shape in shapes if shape.net == "outp" and shape.layer == "met3"]
+    spans = {side: (count + 2) * core.sinks.array.unit.width for side, count in zip("pn", parallel)}
+    assert core.content_width(1) == max(spans.values()) == bus[0][2] - bus[0][0]
+    assert max(core.sinks.array.span, core.sources.array.span) == max(spans.values())
+
+
+def test_missing_sheet_resistance_fails(kit_folder):
+    path = kit_folder / "sky130.toml"
+    path.write_text(re.sub(r"(?m)^met3 = \[0\.056.*\n", "", path.read_text()))
+    with pytest.raises(ValueError, match="no met3 sheet resistance"):
+        Dac3Core(Kit.load("sky130", kit_folder), elements=1)
+
+
+def test_garbled_sheet_resistance_fails(kit_folder):
+    path = kit_folder / "sky130.toml"
+    path.write_text(re.sub(r"(?m)^met3 = \[0\.056.*\n", "met3 = 0.056\n", path.read_text()))
+    with pytest.raises(KitError, match="sheet resistance met3 must be"):
+        Kit.load("sky130", kit_folder)

@@ -18,7 +18,9 @@ make test    # unit tests, compile, `signoff run signoff/dac3_sky130.toml`, then
 ```
 
 `make` runs `mudbrick compile dac3 --kit sky130 --elements 7 --unit-w 4 --unit-l 2 --dummies 1 --ring deep`,
-which writes `dac3_core.gds`, `dac3_core.spice` and `dac3_core.placement.json`.
+which writes `dac3_core.gds`, `dac3_core.spice` and `dac3_core.placement.json`. A size off the kit's grid or
+under its rules, or a count that the core can't hold, ends with exit status 2 and one line naming the rule, and
+nothing is written (the limits are in `doc/dac3.rst`, Sizes and counts).
 
 ## Sign-off
 
@@ -41,5 +43,5 @@ The corners and specification rows in `signoff/*.limits.toml` are copies of the 
 | `src/mudbrick/` | kit loader, placement, devices, primitives, tiler, GDS and SPICE writers, command line |
 | `src/mudbrick/blocks/dac3/` | the DAC core |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | unit tests, and planted faults in `tests/faults/` that signoff applies to a copy of the project |
+| `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` that signoff applies to a copy of the project |
 | `doc/` | datasheet of the core (`dac3.rst`), source sizing probe, design review table |

@@ -1,4 +1,5 @@
 import math
+import numbers
 import os
 import re
 import tomllib
@@ -89,20 +90,12 @@ class Kit:
         if missing:
             raise KitError(f"kit {name}: missing layer {', '.join(missing)}")
 
-        rules = {}
-        for key, entry in table.get("rules", {}).items():
-            if not (isinstance(entry, list) and len(entry) == 2 and isinstance(entry[0], (int, float)) and isinstance(entry[1], str)):
-                raise KitError(f"kit {name}: rule {key} must be [value in um, rule name]")
-            rules[key] = Rule(float(entry[0]), entry[1])
+        rules = _named_values(table, "rules", name, "rule {} must be [value in um, rule name]")
         missing = [rule for rule in REQUIRED_RULES if rule not in rules]
         if missing:
             raise KitError(f"kit {name}: missing rule {', '.join(missing)}")
 
-        sheets = {}
-        for key, entry in table.get("sheets", {}).items():
-            if not (isinstance(entry, list) and len(entry) == 2 and isinstance(entry[0], (int, float)) and isinstance(entry[1], str)):
-                raise KitError(f"kit {name}: sheet resistance {key} must be [value in ohm per square, source]")
-            sheets[key] = Rule(float(entry[0]), entry[1])
+        sheets = _named_values(table, "sheets", name, "sheet resistance {} must be [value in ohm per square, source]")
 
         for key in ("grid", "dbu"):
             if not isinstance(table.get(key), (int, float)) or table[key] <= 0:
@@ -156,6 +149,23 @@ class Kit:
 
     def model(self, kind):
         return self.models[kind]
+
+
+def _named_values(table, section, name, shape):
+    """Entries [value, source] of one section, as Rules; shape words the refusal of a bad entry."""
+    values = {}
+    for key, entry in table.get(section, {}).items():
+        if not (isinstance(entry, list) and len(entry) == 2 and isinstance(entry[0], (int, float)) and isinstance(entry[1], str)):
+            raise KitError(f"kit {name}: {shape.format(key)}")
+        values[key] = Rule(float(entry[0]), entry[1])
+    return values
+
+
+def check_whole(argument, value):
+    """A count, refused unless it is a whole number (True and 2.0 are not)."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise SizeError(argument, f"{value!r} is not a whole number")
+    return value
 
 
 def _expand(text, name):

@@ -1,7 +1,5 @@
-import numbers
-
 from ..devices import TapStrip, UprightMos
-from ..kit import SizeError
+from ..kit import SizeError, check_whole
 from ..placement import Cell, Device, Transform
 from ..tiler import Tiler
 
@@ -16,9 +14,8 @@ class UnitArray:
 
     def __init__(self, kit, polarity, width, length, order, series, dummies, name, gate, rail, body, ends):
         label = name.rstrip("_")
-        for argument, value in (("series", series), ("dummies", dummies)):
-            if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-                raise SizeError(f"{label}: {argument}", f"{value!r} is not a whole number")
+        check_whole(f"{label}: series", series)
+        check_whole(f"{label}: dummies", dummies)
         if series < 1 or not order:
             raise ValueError(f"{label}: an array needs at least one row and one column")
         if dummies < 1:

@@ -1,8 +1,6 @@
-import numbers
-
 from ...devices import TapStrip, UprightMos
 from ...devices.mos import check_width
-from ...kit import SizeError
+from ...kit import SizeError, check_whole
 from ...placement import Cell, Device, Ring
 from ...primitives import CommonCentroid, GuardRing
 from ...tiler import Tiler
@@ -31,9 +29,8 @@ class Dac3Core:
     """
 
     def __init__(self, kit, elements=7, unit_w=4.0, unit_l=2.0, dummies=1, ring="deep"):
-        for argument, value in (("elements", elements), ("dummies", dummies)):
-            if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-                raise SizeError(argument, f"{value!r} is not a whole number")
+        check_whole("elements", elements)
+        check_whole("dummies", dummies)
         if elements < 1:
             raise SizeError("elements", f"{elements} is under 1")
         check_width(kit, "unit_w", unit_w)

@@ -34,7 +34,7 @@ def layout_of(kit, cell):
         trans = db.Trans({"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}[device.at.orient],
                          device.at.x, device.at.y)
         instance = db.CellInstArray(drawn[template.name].cell_index(), trans)
-        if device.is_transistor:
+        if device.is_transistor or device.is_resistor:
             top.insert(instance, layout.properties_id([[NAME_PROPERTY, instance_name(kit, device)]]))
         else:
             top.insert(instance)

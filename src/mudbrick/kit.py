@@ -64,6 +64,7 @@ class Kit:
     rules: dict
     models: dict
     sheets: dict = field(default_factory=dict)
+    resistance: dict = field(default_factory=dict)
     blocks: dict = field(default_factory=dict)
     source: Path = field(repr=False, default=None)
 
@@ -96,6 +97,7 @@ class Kit:
             raise KitError(f"kit {name}: missing rule {', '.join(missing)}")
 
         sheets = _named_values(table, "sheets", name, "sheet resistance {} must be [value in ohm per square, source]")
+        resistance = _named_values(table, "resistance", name, "resistance {} must be [value in ohm or ohm per um, source]")
 
         for key in ("grid", "dbu"):
             if not isinstance(table.get(key), (int, float)) or table[key] <= 0:
@@ -111,6 +113,7 @@ class Kit:
             rules=rules,
             models=dict(table.get("models", {})),
             sheets=sheets,
+            resistance=resistance,
             blocks={key: value for key, value in table.items() if key in BLOCKS},
             source=path,
         )

@@ -6,21 +6,24 @@ from .draw import instance_name
 
 TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-TERMINALS = ("d", "g", "s", "b")  # order of the kit's MOS subcircuits
+TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "resistor": ("r0", "r1", "b")}  # kit's order
 
 
 def spice(kit, cell):
-    """The cell as a SPICE subcircuit. Dummies are written from their role, taps are wires and are left out."""
+    """The cell as a SPICE subcircuit. Dummies are written from their role, taps are wires and are left out.
+
+    Every segment of a poly resistor is a device, so it has a card of its own, as Magic extracts it.
+    """
     devices, _, _ = cell.flat()
     cards = []
     for device in devices:
-        if not device.is_transistor:
+        if device.kind not in TERMINALS:
             continue
         nets = device.netlist_terminals()
         cards.append({
             "name": instance_name(kit, device),
-            "nets": [nets[terminal] for terminal in TERMINALS],
-            "model": kit.model(device.kind),
+            "nets": [nets[terminal] for terminal in TERMINALS[device.kind]],
+            "model": device.model or kit.model(device.kind),
             "params": [(key.upper(), f"{value:g}") for key, value in device.params.items()],
         })
     return TEMPLATES.get_template("subckt.spice.j2").render(cell=cell.name, ports=cell.ports, cards=cards)

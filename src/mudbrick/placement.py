@@ -68,7 +68,7 @@ class Template:
 @dataclass
 class Device:
     name: str
-    kind: str  # nfet, pfet, ntap, ptap
+    kind: str  # nfet, pfet, resistor, ntap, ptap
     terminals: dict
     role: str = "active"
     rail: str = None  # every terminal of a dummy goes here
@@ -76,6 +76,7 @@ class Device:
     template: Template = None
     at: Transform = Transform()
     group: str = None  # owner in a matched array, for its own checks only
+    model: str = None  # in place of the kit's model of the kind
 
     def __post_init__(self):
         if self.role not in ROLES:
@@ -86,6 +87,10 @@ class Device:
     @property
     def is_transistor(self):
         return self.kind in ("nfet", "pfet")
+
+    @property
+    def is_resistor(self):
+        return self.kind == "resistor"
 
     def netlist_terminals(self):
         """A dummy's terminals come from its role, never from the nets that it is drawn on."""
@@ -166,7 +171,7 @@ class Cell:
         devices, shapes, labels = [], [], []
         for device in self.devices:
             copy = Device(prefix + device.name, device.kind, dict(device.terminals), device.role, device.rail,
-                          dict(device.params), device.template, device.at.then(at), device.group)
+                          dict(device.params), device.template, device.at.then(at), device.group, device.model)
             devices.append(copy)
         shapes += [Shape(shape.layer, at.box(shape.box), shape.net) for shape in self.shapes]
         labels += [Label(label.text, label.layer, *at.point(label.x, label.y)) for label in self.labels]
@@ -212,8 +217,8 @@ class Cell:
             "kit": kit.name,
             "ports": self.ports,
             "devices": [
-                {"name": device.name, "kind": device.kind, "role": device.role, "rail": device.rail,
-                 "terminals": device.terminals, "params": device.params,
+                {"name": device.name, "kind": device.kind, "model": device.model, "role": device.role,
+                 "rail": device.rail, "terminals": device.terminals, "params": device.params,
                  "template": device.template.name if device.template else None,
                  "x": device.at.x, "y": device.at.y, "orient": device.at.orient}
                 for device in devices

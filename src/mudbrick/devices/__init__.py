@@ -1,4 +1,5 @@
 from .mos import UprightMos
+from .resistor import PolyResistor
 from .tap import TapStrip
 
-__all__ = ["UprightMos", "TapStrip"]
+__all__ = ["UprightMos", "PolyResistor", "TapStrip"]

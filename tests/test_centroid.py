@@ -1,22 +1,30 @@
 import pytest
 
-from mudbrick.primitives.common_centroid import centroid, mirrored_order
+from mudbrick.primitives import CommonCentroid, Mirror
+from mudbrick.primitives.common_centroid import centroid, check_centroids, mirrored_order
 
 
-@pytest.mark.parametrize("elements, per_element", [(7, 2), (7, 6), (7, 8), (3, 4), (1, 2)])
-def test_every_owner_sits_on_the_centre(elements, per_element):
-    order = mirrored_order(elements, per_element)
-    assert len(order) == elements * per_element
+@pytest.mark.parametrize("counts", [[2] * 7, [6] * 7, [8] * 7, [4] * 3, [2], [6, 2], [2, 4, 8]])
+def test_every_owner_sits_on_the_centre(counts):
+    order = mirrored_order(counts)
+    assert len(order) == sum(counts)
     assert order == order[::-1]
     middle = (len(order) - 1) / 2
-    for owner in range(elements):
-        assert order.count(owner) == per_element
+    for owner, count in enumerate(counts):
+        assert order.count(owner) == count
         assert centroid(order, owner) == pytest.approx(middle)
 
 
-def test_odd_columns_per_owner_are_refused():
-    with pytest.raises(ValueError, match="mirrored halves"):
-        mirrored_order(7, 5)
+def test_equal_counts_sweep_back_and_forth():
+    assert mirrored_order([4, 4, 4]) == [0, 1, 2, 2, 1, 0, 0, 1, 2, 2, 1, 0]
+    assert mirrored_order([2, 2]) == [0, 1, 1, 0]
+
+
+@pytest.mark.parametrize("counts, says", [([6, 5], "5 columns of owner 1"), ([3], "3 columns of owner 0"),
+                                          ([2, 0], "at least one owner"), ([], "at least one owner")])
+def test_odd_or_missing_columns_are_refused(counts, says):
+    with pytest.raises(ValueError, match=says):
+        mirrored_order(counts)
 
 
 def test_centroid_tells_the_sides_apart():
@@ -25,11 +33,8 @@ def test_centroid_tells_the_sides_apart():
 
 
 def test_placed_arrays_have_every_centroid_on_the_centre(kit):
-    from mudbrick.primitives import CommonCentroid
-    from mudbrick.primitives.common_centroid import check_centroids
-
-    array = CommonCentroid(kit, "n", 4, 2, 3, 2, 4, 1, "m", "vbn", "avss", "avss", ["a", "b", "c"])
-    cell = array.cell()
+    mirror = Mirror(kit, 4, 2, (4, 4, 4), "n", drains=["a", "b", "c"], name="m")
+    cell = CommonCentroid(mirror, rows=2).cell()
     check_centroids(cell)
 
     # One unit of owner 0 moved by a column: its centroid leaves the centre

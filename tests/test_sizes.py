@@ -6,7 +6,7 @@ import pytest
 from mudbrick.blocks.dac3 import Dac3Core
 from mudbrick.devices import UprightMos
 from mudbrick.kit import Kit, KitError, SizeError
-from mudbrick.primitives import UnitArray
+from mudbrick.primitives import Mirror, UnitArray
 
 
 @pytest.mark.parametrize("arguments, argument, says", [
@@ -41,10 +41,12 @@ def test_devices_and_arrays_refuse_sizes_of_their_own(kit):
         UprightMos(kit, "n", 4.0001, 2)
     with pytest.raises(SizeError, match="gate length 0.145 um is under"):
         UprightMos(kit, "p", 4, 0.145)
-    with pytest.raises(SizeError, match="series 2.0 is not a whole number"):
-        UnitArray(kit, "n", 4, 2, [0, 0], 2.0, 1, "m_", "g", "avss", "avss", ["a"])
+    mirror = Mirror(kit, 4, 2, (2,), "n", drains=["a"], name="m")
+    with pytest.raises(SizeError, match="m: rows 2.0 is not a whole number"):
+        UnitArray(mirror, rows=2.0)
     with pytest.raises(SizeError, match=r"past the kit's 15 um \(LU.2\)"):
-        UnitArray(kit, "n", 4, 2, [0, 0], 8, 2, "m_", "g", "avss", "avss", ["a"])
+        UnitArray(mirror, rows=8, dummies=2)
+    UnitArray(mirror, rows=8, dummies=1)
 
 
 def test_output_drop_against_a_ladder_of_the_drawn_core(kit):
@@ -71,9 +73,9 @@ def test_planned_width_is_the_wider_array_in_either_order(kit_folder, parallel):
     core = Dac3Core(Kit.load("sky130", kit_folder), elements=1)
     _, shapes, _ = core.cell().flat()
     bus = [shape.box for shape in shapes if shape.net == "outp" and shape.layer == "met3"]
-    spans = {side: (count + 2) * core.sinks.array.unit.width for side, count in zip("pn", parallel)}
+    spans = {side: (count + 2) * core.sinks.unit.width for side, count in zip("pn", parallel)}
     assert core.content_width(1) == max(spans.values()) == bus[0][2] - bus[0][0]
-    assert max(core.sinks.array.span, core.sources.array.span) == max(spans.values())
+    assert max(core.sinks.span, core.sources.span) == max(spans.values())
 
 
 def test_missing_sheet_resistance_fails(kit_folder):

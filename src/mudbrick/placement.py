@@ -124,8 +124,8 @@ class Guard:
 
 
 class Cell:
-    def __init__(self, name):
-        self.name = name
+    def __init__(self, name, kit=None):
+        self.name, self.kit = name, kit
         self.devices = []
         self.names = set()
         self.instances = []
@@ -162,7 +162,11 @@ class Cell:
                 self.ports.append(name)
 
     def flat(self, at=Transform(), prefix=""):
-        """(devices, shapes, labels) in this cell's frame, with devices named by their path."""
+        """(devices, shapes, labels) in this cell's frame, with devices named by their path.
+
+        Only this cell's own labels are kept. A placed cell's labels name its ports, and the cell that places it
+        labels again whichever of them it exports.
+        """
         devices, shapes, labels = [], [], []
         for device in self.devices:
             copy = Device(prefix + device.name, device.kind, dict(device.terminals), device.role, device.rail,
@@ -174,7 +178,6 @@ class Cell:
             inner = instance.cell.flat(instance.at.then(at), f"{prefix}{instance.name}_" if instance.name else prefix)
             devices += inner[0]
             shapes += inner[1]
-            labels += inner[2]
         if not prefix:
             seen = set()
             for device in devices:

@@ -3,20 +3,27 @@ import numpy
 from .unit_array import UnitArray
 
 
-def mirrored_order(elements, per_element):
-    """Owner of each column, the right half a mirror image of the left, every owner spread along each half.
+def mirrored_order(counts):
+    """Owner of each column for counts[owner] columns each, the right half a mirror image of the left.
 
-    Each owner then has its centroid on the array's centre line. An odd number of columns per owner can't be
-    split into mirrored halves, so it is refused.
+    Each owner then has its centroid on the array's centre line, and the halves are filled in sweeps that
+    spread every owner along each half. An odd number of columns can't be split into mirrored halves, so it is
+    refused.
     """
-    if elements < 1 or per_element < 1:
+    if not len(counts) or min(counts) < 1:
         raise ValueError("a common-centroid array needs at least one owner and one column each")
-    if per_element % 2:
-        raise ValueError(f"{per_element} columns for each owner can't be split into mirrored halves")
+    for owner, count in enumerate(counts):
+        if count % 2:
+            raise ValueError(f"{count} columns of owner {owner} can't be split into mirrored halves")
+    left = [count // 2 for count in counts]
     half = []
-    for turn in range(per_element // 2):
-        sweep = list(range(elements))
+    turn = 0
+    while any(left):
+        sweep = [owner for owner, count in enumerate(left) if count]
+        for owner in sweep:
+            left[owner] -= 1
         half += sweep if turn % 2 == 0 else sweep[::-1]
+        turn += 1
     return half + half[::-1]
 
 
@@ -25,25 +32,24 @@ def centroid(order, owner):
     return sum(columns) / len(columns)
 
 
-class CommonCentroid:
-    """Source arrays of several owners, one series chain to a column, columns ordered about the centre."""
+class CommonCentroid(UnitArray):
+    """A UnitArray with its columns ordered about the centre, so every owner shares one centroid."""
 
-    def __init__(self, kit, polarity, width, length, elements, series, parallel, dummies, name, gate, rail, body, ends):
-        self.order = mirrored_order(elements, parallel)
-        centre = (len(self.order) - 1) / 2
-        for owner in range(elements):
-            if abs(centroid(self.order, owner) - centre) > 1e-9:
-                raise AssertionError(f"owner {owner} is off the centre of {name}")
-        self.array = UnitArray(kit, polarity, width, length, self.order, series, dummies, name, gate, rail, body, ends)
+    def column_order(self, counts):
+        try:
+            order = mirrored_order(counts)
+        except ValueError as error:
+            raise ValueError(f"{self.name}: {error}") from None
+        centre = (len(order) - 1) / 2
+        for owner in range(len(counts)):
+            if abs(centroid(order, owner) - centre) > 1e-9:
+                raise AssertionError(f"owner {owner} is off the centre of {self.name}")
+        return order
 
     def cell(self):
-        cell = self.array.cell()
+        cell = super().cell()
         check_centroids(cell)
         return cell
-
-    @property
-    def ends(self):
-        return self.array.ends
 
 
 def check_centroids(cell, tolerance=1):

@@ -1,20 +1,40 @@
 from ..devices import TapStrip
 from ..placement import Cell, Device, Guard, Transform
+from .unit_array import UnitArray
 
 
 class GuardRing:
-    """Closed tap rings around a cell's bounding box.
+    """Closed tap rings around the bounding box of an array, or of a Cell that carries its kit.
 
     Kind 'deep' puts deep n-well under everything inside, with an n-well ring on its edge tapped to the supply,
-    and a p-tap ring just inside it that ties the isolated p-well to well_net. The content keeps the n-well
+    and a p-tap ring just inside it that ties the isolated p-well to the well net. The content keeps the n-well
     spacing from the outer ring, so an n-well of its own stays an island inside.
+
+    An array's tap strips are linked to the rings: those on the well net on met1 to the p-tap ring, those on the
+    supply on met2 across it to the n-tap ring. The ring then exports the array's ports with its own two nets. A
+    Cell is placed as it is, and its block links and labels it.
     """
 
-    def __init__(self, kit, content, kind="deep", supply="avdd", well_net="avss", clearance=0.5, name=None):
+    def __init__(self, content, supply="avdd", well="avss", kind=None, clearance=0.5, name=None):
+        if not isinstance(content, (UnitArray, Cell)):
+            raise ValueError(f"a guard ring holds an array or a Cell, not {type(content).__name__}")
+        kit = content.kit
+        if kit is None:
+            raise ValueError(f"{content.name}: a guard ring needs content that carries its kit")
+        if kind is None:
+            if not kit.ring_kinds:
+                raise ValueError(f"kit {kit.name} has no ring kinds")
+            kind = kit.ring_kinds[0]
         if kind not in kit.ring_kinds:
             raise ValueError(f"kit {kit.name} has no ring kind {kind!r} (it has {', '.join(kit.ring_kinds) or 'none'})")
+        if isinstance(content, UnitArray):
+            # Every n-well inside deep n-well joins it, and the p-well inside is the p-tap ring's.
+            own = {"p": supply, "n": well}[content.polarity]
+            if content.devices.body != own:
+                raise ValueError(f"{content.name}: a {content.polarity}MOS body inside a {kind} ring is {own}, "
+                                 f"not {content.devices.body}")
         self.kit, self.content, self.kind = kit, content, kind
-        self.supply, self.well_net = supply, well_net
+        self.supply, self.well = supply, well
         self.clearance = max(kit.up(clearance), kit.rule("nwell_space"))
         self.name = name or f"{content.name}_ring"
 
@@ -39,7 +59,9 @@ class GuardRing:
 
     def cell(self):
         kit, rule = self.kit, self.kit.rule
-        inner = self.content.bbox()
+        array = isinstance(self.content, UnitArray)
+        content = self.content.cell() if array else self.content
+        inner = content.bbox()
         outside = rule("nwell_over_dnwell_out")
         tap_thick = TapStrip(kit, "n", 1000).thick
         tap_at = outside + kit.up(0.1)
@@ -51,9 +73,9 @@ class GuardRing:
         self.box = (x0, y0, x1, y1)
         self.hole = (x0 + width, y0 + width, x1 - width, y1 - width)
 
-        cell = Cell(self.name)
+        cell = Cell(self.name, kit)
         # The content's devices keep their own names: the ring adds no level to the path.
-        cell.place("", self.content)
+        cell.place("", content)
 
         # WELLS
         cell.draw("dnwell", (x0 + outside, y0 + outside, x1 - outside, y1 - outside), self.supply)
@@ -66,9 +88,36 @@ class GuardRing:
         gap = rule("ptap_to_nwell") + kit.up(0.12)
         hole = self.hole
         self.inner = self.rectangle(cell, (hole[0] + gap, hole[1] + gap, hole[2] - gap, hole[3] - gap), "p",
-                                    self.well_net, "well")
+                                    self.well, "well")
         if hole[0] + gap + tap_thick + kit.up(0.3) > inner[0]:
             raise AssertionError(f"{self.name}: no room for the p-tap ring inside the n-well ring")
         self.tap_at, self.tap_thick, self.width = tap_at, tap_thick, width
-        cell.guards.append(Guard(self.name, self.kind, (self.supply, self.well_net), self.box))
+        cell.guards.append(Guard(self.name, self.kind, (self.supply, self.well), self.box))
+        if array:
+            self.link(cell, self.content.taps)
+            for label in content.labels:
+                cell.label(label.text, label.layer, label.x, label.y)
+            middle = (x0 + x1) // 2
+            middle -= middle % 5
+            cell.label(self.supply, "met1_label", middle, y1 - tap_at - tap_thick // 2)
+            cell.label(self.well, "met1_label", middle, hole[3] - gap - tap_thick // 2)
+            cell.port(*content.ports, self.supply, self.well)
         return cell
+
+    def link(self, cell, taps):
+        """Tap strips of the content (net, met1 box) to the ring of their net."""
+        up, size = self.kit.up, self.kit.rule("via1_size")
+        inner_left, inner_right = self.inner[0][0], self.inner[1][1]
+        outer_left, outer_right = (sum(self.outer[0]) // 2, sum(self.outer[1]) // 2)
+        outer_left, outer_right = outer_left - outer_left % 5, outer_right - outer_right % 5
+        for net, (left, low, right, high) in taps:
+            if net == self.well:
+                cell.draw("met1", (inner_left, low, left + up(0.2), high), net)
+                cell.draw("met1", (right - up(0.2), low, inner_right, high), net)
+            elif net == self.supply:
+                middle = (low + high) // 2
+                middle -= middle % 5
+                for x, end in ((left + up(0.2), outer_left), (right - up(0.2), outer_right)):
+                    for at in (x, end):
+                        cell.draw("via1", (at - size // 2, middle - size // 2, at - size // 2 + size, middle - size // 2 + size), net)
+                    cell.draw("met2", (min(x, end) - up(0.16), middle - up(0.16), max(x, end) + up(0.16), middle + up(0.16)), net)

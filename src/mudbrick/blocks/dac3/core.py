@@ -2,7 +2,7 @@ from ...devices import TapStrip, UprightMos
 from ...devices.mos import check_width
 from ...kit import SizeError, check_whole
 from ...placement import Cell, Device, Ring
-from ...primitives import CommonCentroid, GuardRing
+from ...primitives import CommonCentroid, GuardRing, Mirror
 from ...tiler import Tiler
 
 # Switch gates of one element: (gate name, polarity, output it steers to)
@@ -50,12 +50,15 @@ class Dac3Core:
         self.tiler = Tiler(kit)
         self.controls = []
 
-        # Every size is checked here, before anything is drawn
+        # Every size is checked here, before anything is drawn. The arrays leave each column's drain open,
+        # because the channels below and above them join every element's stubs.
         n = elements
-        self.sinks = CommonCentroid(kit, "n", unit_w, unit_l, n, self.series["n"], self.parallel["n"], dummies,
-                                    "msink_", "vbn", "avss", "avss", [f"nsrc{k}" for k in range(n)])
-        self.sources = CommonCentroid(kit, "p", unit_w, unit_l, n, self.series["p"], self.parallel["p"], dummies,
-                                      "msource_", "vbp", "avdd", "avdd", [f"psrc{k}" for k in range(n)])
+        sinks = Mirror(kit, unit_w, unit_l, (self.parallel["n"],) * n, "n", gate="vbn", source="avss",
+                       drains=[f"nsrc{k}" for k in range(n)], name="msink")
+        sources = Mirror(kit, unit_w, unit_l, (self.parallel["p"],) * n, "p", gate="vbp", source="avdd",
+                         drains=[f"psrc{k}" for k in range(n)], name="msource")
+        self.sinks = CommonCentroid(sinks, rows=self.series["n"], dummies=dummies, joined=False)
+        self.sources = CommonCentroid(sources, rows=self.series["p"], dummies=dummies, joined=False)
         fingers = self.cascode["fingers"]
         self.templates = {
             "cn": UprightMos(kit, "n", self.cascode["w"] / fingers, self.cascode["l"], gate_line=False, fingers=fingers).template(),
@@ -70,7 +73,7 @@ class Dac3Core:
     # WIDTH AND OUTPUT BUS DROP
     def content_width(self, elements):
         """Width inside the ring: the wider source array, or the element slots of switches and cascodes."""
-        spans = [(elements * self.parallel[side] + 2 * self.dummies) * array.array.unit.width
+        spans = [(elements * self.parallel[side] + 2 * self.dummies) * array.unit.width
                  for side, array in (("n", self.sinks), ("p", self.sources))]
         return max(*spans, elements * (2 * self.group + self.kit.up(2.0)))
 
@@ -176,7 +179,7 @@ class Dac3Core:
 
         # SOURCE ARRAYS
         sink_cell, source_cell = self.sinks.cell(), self.sources.cell()
-        sink_array, source_array = self.sinks.array, self.sources.array
+        sink_array, source_array = self.sinks, self.sources
         templates = self.templates
         switch_pitch, group = self.switch_pitch, self.group
         width = self.content_width(n)
@@ -206,7 +209,7 @@ class Dac3Core:
         source_y = plan["source_channel"] + channel
         top = source_y + source_array.height
 
-        content = Cell("dac3_core_content")
+        content = Cell("dac3_core_content", kit)
         for array in ("msink", "msource", "elements"):
             content.rings.append(Ring(array, "analogue", ("avdd", "avss")))
         content.place("msink", sink_cell, self.tiler.at(sink_x, 0))
@@ -273,7 +276,7 @@ class Dac3Core:
         content.draw("nwell", (-well_margin, nwell_bottom, width + well_margin, top + well_margin), "avdd")
 
         # RING
-        ring = GuardRing(kit, content, self.ring_kind, "avdd", "avss", name="dac3_core")
+        ring = GuardRing(content, "avdd", "avss", self.ring_kind, name="dac3_core")
         cell = ring.cell()
 
         # SUPPLY LINKS
@@ -305,9 +308,9 @@ class Dac3Core:
         low, high = sink_array.tap_metal[0]
         cell.label("avss", "met1_label", sink_x + sink_array.span // 2, (low + high) // 2)
         cell.label("avdd", "met1_label", (ring.box[0] + ring.box[2]) // 2, ring.box[3] - ring.tap_at - ring.tap_thick // 2)
-        x, y = centre(sink_array.bus)
+        x, y = centre(sink_array.buses["vbn"][1])
         cell.label("vbn", "met2_label", sink_x + x, y)
-        x, y = centre(source_array.bus)
+        x, y = centre(source_array.buses["vbp"][1])
         cell.label("vbp", "met2_label", source_x + x, source_y + y)
         for net, y in plan["bias"].items():
             cell.label(net, "met1_label", up(0.5), y)

@@ -1,0 +1,166 @@
+from collections import Counter
+
+import pytest
+
+from mudbrick.draw import instance_names as gds_names
+from mudbrick.draw import write_gds
+from mudbrick.kit import Kit, SizeError
+from mudbrick.netlist import instance_names as spice_names
+from mudbrick.netlist import write_spice
+from mudbrick.placement import Cell
+from mudbrick.primitives import CommonCentroid, GuardRing, Mirror, Pair, UnitArray
+from mudbrick.primitives.matched import Matched
+
+
+def examples():
+    kit = Kit.load("sky130")
+    sources = UnitArray(Mirror(kit, w=4, l=2, ratio=(6, 1)), rows=2, dummies=1)
+    analogue = GuardRing(sources, supply="avdd")
+    pair = CommonCentroid(Pair(kit, w=4, l=2))
+    return {"sources": sources, "analogue": analogue, "pair": pair}
+
+
+@pytest.mark.parametrize("name", ["sources", "analogue", "pair"])
+def test_the_three_calls_give_both_views_with_one_set_of_names(kit, tmp_path, name):
+    cell = examples()[name].cell()
+    write_gds(kit, cell, tmp_path / f"{name}.gds")
+    text = write_spice(kit, cell, tmp_path / f"{name}.spice")
+    in_gds, in_spice = gds_names(tmp_path / f"{name}.gds"), spice_names(text)
+    assert in_gds and Counter(in_gds) == Counter(in_spice)
+    assert len(set(in_gds)) == len(in_gds)
+    assert set(cell.ports) == {label.text for label in cell.labels}
+
+
+def test_the_examples_take_their_defaults(kit):
+    made = examples()
+    assert made["sources"].order == [0] * 6 + [1]
+    assert made["sources"].cell().ports == ["vbp", "avdd", "out1"]
+    assert made["analogue"].cell().ports == ["vbp", "avdd", "out1", "avss"]
+    assert made["pair"].order == [0, 1, 1, 0]
+    assert made["pair"].cell().ports == ["inp", "inn", "tail", "outn", "outp", "avdd"]
+
+
+def test_ends_and_buses_are_exposed(kit):
+    array = UnitArray(Mirror(kit, 4, 2, (2, 2), "n", source="vx", body="avss", drains=["a", "b"]), rows=2)
+    cell = array.cell()
+    assert array.edge == array.height
+    assert [owner for owner, _ in array.ends] == [0, 0, 1, 1]
+    stubs = [shape.box for shape in cell.shapes if shape.layer == "met2" and shape.net in ("a", "b")]
+    assert sorted((box[0] + box[2]) // 2 for box in stubs) == sorted(x for _, x in array.ends)
+    assert all(box[3] == array.edge for box in stubs)
+    assert set(array.buses) == {"vbn", "vx"} and set(array.tracks) == {"a", "b"}
+    assert {net for net, _ in array.taps} == {"avss"}
+
+
+def test_a_capacitor_has_its_drains_on_the_tap_strips(kit):
+    array = UnitArray(Mirror(kit, 4, 2, (3,), drains=["avdd"], name="decap"), rows=2)
+    cell = array.cell()
+    assert cell.ports == ["vbp", "avdd"] and not array.tracks
+    straps = [shape.box for shape in cell.shapes if shape.layer == "met1" and shape.net == "avdd"]
+    assert sum(box[1] == array.tap_metal[0][0] for box in straps) == 3
+    assert sum(box[3] == array.tap_metal[1][1] for box in straps) == 3
+
+
+def test_open_ends_are_left_to_the_block(kit):
+    mirror = Mirror(kit, 4, 2, (2, 2), drains=["a", "b"])
+    assert set(UnitArray(mirror, joined=True).tracked) == {"a", "b"}
+    assert UnitArray(mirror, joined=False).tracked == []
+
+
+# ARGUMENT CHECKS
+@pytest.mark.parametrize("arguments, error, says", [
+    ({"ratio": (6, 0)}, SizeError, r"ratio \(6, 0\) gives a device 0 chains"),
+    ({"ratio": (6, 1.5)}, SizeError, "ratio 1.5 is not a whole number"),
+    ({"ratio": (6, True)}, SizeError, "ratio True is not a whole number"),
+    ({"ratio": ()}, SizeError, "is not a list of chain counts"),
+    ({"ratio": 6}, SizeError, "is not a list of chain counts"),
+    ({"ratio": (6, 1), "drains": ["a"]}, ValueError, "must be 2 net names"),
+    ({"ratio": (6, 1), "drains": "ab"}, ValueError, "must be 2 net names"),
+    ({"ratio": (6, 1), "gate": "avdd"}, ValueError, "gate avdd is also the source or body"),
+    ({"ratio": (6, 1), "gate": "v bp"}, ValueError, "'v bp' is not a net name"),
+    ({"ratio": (6, 1), "polarity": "x"}, ValueError, "polarity 'x' is p or n"),
+    ({"ratio": (6, 1), "w": 0.585}, SizeError, "w 0.585 um is under 0.59 um"),
+    ({"ratio": (6, 1), "l": 0.145}, SizeError, "l 0.145 um is under the kit's least gate length"),
+])
+def test_a_mirror_refuses(kit, arguments, error, says):
+    sizes = {"w": 4, "l": 2}
+    sizes.update(arguments)
+    with pytest.raises(error, match=says):
+        Mirror(kit, **sizes)
+
+
+@pytest.mark.parametrize("arguments, error, says", [
+    ({"gates": ("inp",)}, ValueError, "gates .* must be 2 net names"),
+    ({"gates": ("inp", "inn", "inx")}, ValueError, "gates .* must be 2 net names"),
+    ({"drains": ("outn",)}, ValueError, "drains .* must be 2 net names"),
+    ({"gates": ("inp", "inp")}, ValueError, "names one net twice"),
+    ({"drains": ("inp", "outp")}, ValueError, "must differ from the gates and the source"),
+    ({"source": "outp"}, ValueError, "must differ from the gates and the source"),
+    ({"gates": ("inp", "avdd")}, ValueError, "gate avdd is also the source or body"),
+    ({"units": 0}, SizeError, "units 0 is under 1"),
+    ({"units": 2.0}, SizeError, "units 2.0 is not a whole number"),
+])
+def test_a_pair_refuses(kit, arguments, error, says):
+    with pytest.raises(error, match=says):
+        Pair(kit, 4, 2, **arguments)
+
+
+def test_a_pair_takes_one_unit_but_not_in_a_common_centroid(kit):
+    UnitArray(Pair(kit, 4, 2, units=1))
+    with pytest.raises(ValueError, match="pair: 1 columns of owner 0 can't be split into mirrored halves"):
+        CommonCentroid(Pair(kit, 4, 2, units=1))
+
+
+def test_an_odd_chain_count_is_refused_by_a_common_centroid(kit):
+    CommonCentroid(Mirror(kit, 4, 2, (6, 2)))
+    with pytest.raises(ValueError, match="mirror: 1 columns of owner 1 can't be split"):
+        CommonCentroid(Mirror(kit, 4, 2, (6, 1)))
+
+
+@pytest.mark.parametrize("arguments, error, says", [
+    ({"rows": 0}, ValueError, "at least one row"),
+    ({"rows": 1.0}, SizeError, "rows 1.0 is not a whole number"),
+    ({"dummies": 0}, ValueError, "at least one dummy row"),
+    ({"rows": 9}, SizeError, r"past the kit's 15 um \(LU.2\)"),
+])
+def test_an_array_refuses(kit, arguments, error, says):
+    with pytest.raises(error, match=says):
+        UnitArray(Mirror(kit, 4, 2, (2,)), **arguments)
+
+
+def test_met3_joins_stop_short_of_the_buses(kit):
+    UnitArray(Mirror(kit, 4, 2, (2,) * 9, "n", drains=[f"d{index}" for index in range(9)]))
+    with pytest.raises(SizeError, match="rows 1 leaves no room for the met3 joins of 10 drains"):
+        UnitArray(Mirror(kit, 4, 2, (2,) * 10, "n", drains=[f"d{index}" for index in range(10)]))
+
+
+class Gates(Matched):
+    """One chain for each of count gates."""
+
+    def __init__(self, kit, count):
+        super().__init__(kit, 4, 2, "p", "gates")
+        self.gates = [f"g{index}" for index in range(count)]
+        self.drains = [f"d{index}" for index in range(count)]
+        self.counts = [1] * count
+        self.source, self.body = "avdd", "avdd"
+
+
+def test_buses_must_fit_over_the_dummy_rows(kit):
+    UnitArray(Gates(kit, 6))
+    with pytest.raises(SizeError, match="dummies 1 leaves no room over the dummy rows for 7 gate buses"):
+        UnitArray(Gates(kit, 7))
+
+
+def test_a_guard_ring_refuses(kit):
+    sources = UnitArray(Mirror(kit, 4, 2, (2,)))
+    with pytest.raises(ValueError, match="no ring kind 'buried'"):
+        GuardRing(sources, kind="buried")
+    with pytest.raises(ValueError, match="pMOS body inside a deep ring is avdd, not vx"):
+        GuardRing(UnitArray(Mirror(kit, 4, 2, (2,), body="vx")))
+    with pytest.raises(ValueError, match="nMOS body inside a deep ring is avss, not vx"):
+        GuardRing(UnitArray(Mirror(kit, 4, 2, (2,), "n", body="vx")))
+    with pytest.raises(ValueError, match="needs content that carries its kit"):
+        GuardRing(Cell("bare"))
+    with pytest.raises(ValueError, match="holds an array or a Cell, not GuardRing"):
+        GuardRing(GuardRing(sources))
+    assert GuardRing(Cell("block", kit)).kind == "deep"

@@ -1,0 +1,90 @@
+Matched-device primitives
+=========================
+
+A matched group of transistors is described once, as a ``Mirror`` or a ``Pair`` that knows its kit, its unit
+size and its nets. An array then places the group's chains, and a guard ring can close around the array. Every
+unit is an upright transistor of the same W and L, and every chain is ``rows`` units in series.
+
+.. code-block:: python
+
+   kit = Kit.load("sky130")
+   sources = UnitArray(Mirror(kit, w=4, l=2, ratio=(6, 1)), rows=2, dummies=1)
+   analogue = GuardRing(sources, supply="avdd")
+   pair = CommonCentroid(Pair(kit, w=4, l=2))
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Owners
+     - Defaults
+   * - ``Mirror(kit, w, l, ratio, polarity="p", gate=None, source=None, body=None, drains=None, name="mirror")``
+     - one for each entry of ``ratio``, which gives its chain count; the first is the reference
+     - gate vbp (vbn for ``polarity="n"``), source avdd (avss), body on the source, the reference's drain on
+       the gate (a diode) and the copies on out1, out2 and so on
+   * - ``Pair(kit, w, l, polarity="p", gates=("inp", "inn"), drains=("outn", "outp"), source="tail", body=None, units=2, name="pair")``
+     - two, ``units`` chains each
+     - body avdd (avss for ``polarity="n"``), so the tail is not the body
+
+Sizes are checked against the kit when the group is made, with the same rules as the DAC core. A chain count
+must be a whole number of at least 1. A Pair needs two different gates and two different drains, and its drains
+can be neither its gates nor its tail. A gate on the source or body is refused, because it holds the devices
+off.
+
+Arrays
+------
+
+``UnitArray(devices, rows=1, dummies=1, joined=True)`` places each owner's chains side by side.
+``CommonCentroid`` takes the same arguments and orders the columns so that the right half mirrors the left,
+which puts every owner's centroid on the centre line. It refuses an odd chain count. Two chains on each side of
+a Pair give ABBA.
+
+The chains run from the source at the rail side (top for pMOS, bottom for nMOS) to the drains at the far edge.
+The wiring is as follows:
+
+- Each gate has a met2 bus over the rail-side dummy rows.
+- A source on the body is strapped on met1 to the rail-side tap strip. Any other source has a met2 bus over the
+  source row of the chains' last units.
+- Every drain leaves on a met2 stub at the far edge.
+- A drain on the body is strapped to the far tap strip, so a Mirror whose drains are its source (on the body)
+  is a MOS capacitor from the gate to that supply.
+- A drain on its own gate is joined to the column's gate line on met1.
+- Any other drain with several columns is joined on a met3 track across its stubs, 0.65 um apart from the far
+  edge inwards. A drain on a source off the body gets a track too, with a met3 riser to the source bus.
+
+``joined=False`` leaves the columns of an ordinary drain apart. The DAC core uses it, because its channels join
+each element's stubs outside the arrays. At W 4 um and L 2 um, one dummy row holds up to six gate buses, and an
+array of one row leaves room for nine met3 tracks. Past either limit the array refuses to be built.
+
+After ``cell()`` an array gives the places where a block reaches its nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Contents
+   * - ``ends``
+     - (owner, x) of every drain stub, which leaves at height ``edge``
+   * - ``buses``
+     - net to (layer, box) of each gate bus and of the source (the rail-side tap strip when it is the body)
+   * - ``tracks``
+     - net to the met3 box of each drain joined on a track
+   * - ``taps``
+     - (net, met1 box) of both tap strips
+
+The array's cell labels these nets and declares them as ports, gates first, then the source, drains and body.
+A cell that places the array labels again the ports that it exports, because labels of placed cells are not
+written.
+
+Guard ring
+----------
+
+``GuardRing(content, supply="avdd", well="avss", kind=None, clearance=0.5, name=None)`` takes an array, or a
+Cell that carries its kit (``Cell(name, kit)``). The kind defaults to the kit's first ring kind. Around an
+array, the ring links the tap strips on the well net to the p-tap ring on met1 and those on the supply to the
+n-tap ring on met2, and it exports the array's ports with its own two nets. Every n-well inside deep n-well
+joins it, so a pMOS array inside must have its body on the supply, and an nMOS array its body on the well net.
+A Cell is placed as it is, and its block draws its own links and labels, as ``dac3_core`` does.

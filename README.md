@@ -44,4 +44,4 @@ The corners and specification rows in `signoff/*.limits.toml` are copies of the 
 | `src/mudbrick/blocks/dac3/` | the DAC core |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` that signoff applies to a copy of the project |
-| `doc/` | datasheet of the core (`dac3.rst`), source sizing probe, design review table |
+| `doc/` | datasheet of the core (`dac3.rst`), the matched-device primitives (`primitives.rst`), source sizing probe, design review table |

@@ -26,7 +26,8 @@ def test_compile_arguments(tmp_path, case):
     else:
         assert done.returncode == 0, done.stderr
         names = sorted(path.name for path in (out / "sky130" / "dac3").iterdir())
-        assert names == ["dac3_core.gds", "dac3_core.placement.json", "dac3_core.spice"]
+        assert names == ["bias.spice", "bias_noise.spice", "bias_startup.spice",
+                         "dac3_core.gds", "dac3_core.placement.json", "dac3_core.spice"]
 
 
 def test_both_views_carry_the_size_that_was_asked_for(tmp_path):

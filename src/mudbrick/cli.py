@@ -33,6 +33,7 @@ def parser():
 
 
 def compile_dac3(args):
+    from .benches import write_bias_benches
     from .blocks.dac3 import Dac3Core
     from .draw import write_gds
     from .netlist import write_spice
@@ -52,6 +53,7 @@ def compile_dac3(args):
     write_gds(kit, cell, folder / "dac3_core.gds")
     write_spice(kit, cell, folder / "dac3_core.spice")
     cell.write_record(kit, folder / "dac3_core.placement.json")
+    write_bias_benches(core, folder)
     print(f"{folder}: dac3_core {core.width / 1000:.2f} x {core.height / 1000:.2f} um")
     return 0
 

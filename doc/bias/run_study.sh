@@ -1,0 +1,17 @@
+#!/bin/bash
+# Runs the bias generator's benches with signoff sim on the schematic and on the extracted cell, at every corner
+# and at 0, 27 and 85 C, and keeps each run's printed figures in doc/bias/runs/.
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+config=signoff/dac3_sky130.toml
+for bench in bias bias_startup bias_noise; do
+    for netlist in schematic extracted; do
+        flag=""
+        [ "$netlist" = schematic ] && flag="--schematic"
+        out=doc/bias/runs/${bench}_${netlist}.txt
+        signoff sim "$config" "$bench" $flag --at temp=0,27,85 | tee "$out.part"
+        grep -q "^$bench " "$out.part" || { echo "run_study: $bench on the $netlist printed no figures" >&2; exit 1; }
+        mv "$out.part" "$out"
+    done
+done
+"${PYTHON:-python3}" doc/bias/tables.py doc/bias/runs > doc/bias/tables.rst

@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 BUILD := build
 
-.PHONY: all setup compile test pytest signoff pending clean
+.PHONY: all setup compile test pytest signoff pending bias-study clean
 
 all: setup compile
 
@@ -28,6 +28,10 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+# Schematic and extracted runs of the bias generator's benches, hand checks and variants for doc/bias.rst
+bias-study: compile
+	PYTHON=$(BIN)/python doc/bias/run_study.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,7 @@
 #!/bin/bash
 # Runs the bias generator's benches with signoff sim on the schematic and on the extracted cell, at every corner
-# and at 0, 27 and 85 C, and keeps each run's printed figures in doc/bias/runs/.
+# and at 0, 27 and 85 C, and keeps each run's printed figures in doc/bias/runs/. Then the tables of doc/bias.rst,
+# the hand checks and the variants at tt and 27 C. Run it from a compiled tree (make compile).
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 config=signoff/dac3_sky130.toml
@@ -14,4 +15,7 @@ for bench in bias bias_startup bias_noise; do
         mv "$out.part" "$out"
     done
 done
-"${PYTHON:-python3}" doc/bias/tables.py doc/bias/runs > doc/bias/tables.rst
+python="${PYTHON:-.venv/bin/python}"
+"$python" doc/bias/tables.py doc/bias/runs > doc/bias/tables.rst
+"$python" doc/bias/hand_check.py | tee doc/bias/runs/hand_check.md
+"$python" doc/bias/variants.py | tee doc/bias/runs/variants.md

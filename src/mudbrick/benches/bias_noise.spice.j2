@@ -17,7 +17,6 @@ Hn nout sense vn {-ri}
 
 .control
 noise v(nout) vref dec 20 20 20k 1
-setplot noise2
 
 * The bias generator's share is the whole minus the stand-in's own devices, whose names the deck fixes.
 let own = 0

@@ -27,6 +27,7 @@ def test_compile_arguments(tmp_path, case):
         assert done.returncode == 0, done.stderr
         names = sorted(path.name for path in (out / "sky130" / "dac3").iterdir())
         assert names == ["bias.spice", "bias_noise.spice", "bias_startup.spice",
+                         "dac3_bias.gds", "dac3_bias.placement.json", "dac3_bias.spice",
                          "dac3_core.gds", "dac3_core.placement.json", "dac3_core.spice"]
 
 

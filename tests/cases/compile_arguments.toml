@@ -45,6 +45,14 @@ says = "which put units 15.03 um from its tap strips, past the kit's 15 um (LU.2
 [[case]]
 arguments = ["--unit-l", "2.1"]
 
+# The bias generator's pMOS mirror grows with the unit width until the right-hand side no longer fits over its pair
+[[case]]
+arguments = ["--unit-w", "6.765"]
+says = "--unit-w 6.765 um makes the pMOS mirror 160.44 um wide"
+
+[[case]]
+arguments = ["--unit-w", "6.76"]
+
 # GATE LENGTH
 [[case]]
 arguments = ["--unit-l", "0.01"]

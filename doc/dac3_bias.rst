@@ -1,0 +1,226 @@
+Bias generator layout on SKY130
+===============================
+
+``dac3_bias`` is the bias generator of the feedback DAC. OA_b holds vx at vref, so the reference current vref / Rx
+flows in M1. The pMOS mirror copies it into M3, whose current sets vbn through M4, and into M5, which feeds the
+vcn replica. The nMOS mirror copies it into the tail of OA_b, into M6, which feeds the vcp replica, and into the
+sense device of the start-up leaker. M1, M3 and M4 are cascoded at vcp and vcn. The circuit is the one of the
+schematic study. This note covers how it is drawn.
+
+Every size comes from the ``[dac3.bias]`` table of the kit, except the mirror unit, which is the DAC's own unit
+(``--unit-w`` and ``--unit-l``) so that the bias mirrors match the elements' sources and sinks.
+``mudbrick compile dac3`` writes ``dac3_bias.gds``, ``dac3_bias.spice`` and ``dac3_bias.placement.json`` beside the
+core's views.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer of its label
+     - Description
+   * - avdd, avss
+     - supply
+     - met1
+     - analogue supply and ground; avss is the isolated p-well inside the deep n-well
+   * - vref
+     - input
+     - met2
+     - reference voltage, 0.6 V
+   * - vbp, vbn
+     - output
+     - met2
+     - gate voltages of the source and sink arrays
+   * - vcp, vcn
+     - output
+     - met3
+     - gate voltages of the cascodes
+
+The ports are written in the order avdd, avss, vref, vbp, vcp, vbn, vcn. vx and p1 are labelled on met3 as well,
+because the benches probe them (``xdut.vx``, ``xdut.p1``), and ``signoff extract`` keeps both names.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Drawn as
+   * - pMOS mirror
+     - M1 (p1), M3 (p3), M5 (vcn)
+     - one UnitArray of 9, 9 and 1 chains of 4 units of W 4 um, L 2 um, M1 and M3 interleaved ABBA
+   * - nMOS mirror
+     - M4 (n4), Mt (tail), M6 (vcp), Msk (kick)
+     - one UnitArray of 9, 3, 1 and 1 chains of 4 units
+   * - cascodes
+     - M1c, M3c (pMOS), M4c (nMOS)
+     - lone transistors of W 12 um, L 1 um, six fingers of 2 um
+   * - OA_b pair
+     - Ma (da), Mb (vbp)
+     - CommonCentroid of 4 units of W 8 um, L 2 um each, ABBAABBA
+   * - OA_b load
+     - Mla (diode on da), Mlb (vbp)
+     - UnitArray of one unit each, W 4 um, L 4 um
+   * - replicas
+     - vcp stack, vcn stack
+     - UnitArrays of one chain of 6 (pMOS) and 8 (nMOS) units of W 0.6 um, L 2 um
+   * - start-up leaker
+     - Msw (pMOS, L 2 um), Msl1 and Msl2 (nMOS, L 1 um)
+     - lone transistors of W 0.6 um
+   * - decoupling
+     - vbp and vcp to avdd, vbn and vcn to avss
+     - one lone transistor each, four fingers of W 5 um, L 5 um, between tap strips
+   * - Rx
+     - vx to avss
+     - 14 straight segments of 6.21 um of the 0.35 um p+ poly resistor, 99.98 kohm at tt
+
+The cell has 166 active transistors, 162 dummies and 14 resistor segments. Each decoupling capacitor is one
+four-finger device rather than a UnitArray of four units, which would take five times its area with its dummies.
+It keeps the same gate, four units of W 5 um and L 5 um.
+
+Layout
+------
+
+The pMOS mirror sits on the nMOS mirror with their drain edges facing, so every drain of both mirrors leaves into
+the same line between them. The OA_b pair lies to the right of the nMOS mirror, and the load stands on the pair
+with its drain stubs dropping onto the pair's da and vbp tracks. The cascodes and the start-up devices fill the
+space between the pair and the pMOS mirror. M4c, Msl1 and Msl2 use the pair's top tap strip. M1c, M3c and Msw
+sit in an n-well joined to the mirror's and use its bottom tap strip. Rx stands above the load. The decoupling
+and the vcp replica follow to the right, and the vcn replica closes the row at the right-hand edge.
+
+- Seven met3 lanes run below the meeting line, 0.65 um apart. The top two are the nMOS mirror's own n4 and tail
+  tracks, carried on to the right. Below them come vcp, kick, vcn, vbn and vx.
+- M1c and M3c reach the pMOS mirror's p1 and p3 tracks on met2 between its stubs. The mirror's vcn stub drops
+  into the vcn lane.
+- tail and vx go down to the pair's buses on met4. vx rises on met4 to Rx as well. vbp runs on met3 over the top
+  of the pMOS mirror, from its gate bus to the load and the decoupling.
+- Everything stands in one deep n-well ring. avss strips reach the p-tap ring on met1, and avdd strips cross it
+  on met2 to the n-tap ring.
+
+The floorplan is computed from the arrays as drawn, so it follows the unit size. The order of the lanes and the
+tracks follows the drains that each mirror joins on met3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size, ring included
+     - 178.26 um by 43.20 um
+   * - Area
+     - 7,702 um2
+   * - Wiring capacitance in the extracted netlist
+     - 1,969 fF
+
+The width is set by the nMOS mirror (78.0 um) and the pair (88.75 um) side by side, plus the vcn replica. At
+29.8 um the vcn replica is too tall for the 27.6 um above the pair. The three fixed arrays alone (both mirrors and
+the pair) cover 4,330 um2 of bounding boxes, so the aim of about 6,000 um2 can't be met with these forms. The
+strip stays under 45 um, which lets it run along the 220.5 um side of ``dac3_core``.
+
+Sizes and limits
+----------------
+
+A missing key of ``[dac3.bias]``, or one that is not a number, ends the compile with one line that names it. Sizes
+and counts then go through the checks of the devices and arrays. We add three limits of the floorplan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Refused at
+     - Builds at
+     - Set by
+   * - rows, replica p and n
+     - 9
+     - 8
+     - the 15 um latch-up distance (LU.2) of the middle row of an array with one dummy row
+   * - ``--unit-w``
+     - 6.765 um
+     - 6.76 um
+     - the load, the decoupling and the vcp replica must fit over the pair beside the pMOS mirror
+   * - pair w
+     - 3.705 um
+     - (3.71 um)
+     - the drain of Msl1 must drop between the pair's side strap and its first stub
+   * - pair w
+     - 4.255 um
+     - (4.26 um)
+     - the load's drain stubs must land on the pair's da and vbp tracks
+
+A pair under 6.62 um also runs into the ``--unit-w`` limit, so the two pair widths in brackets pass their own
+limit but are still refused by the next one. The tests in ``tests/test_bias.py`` hold every limit at both
+values.
+
+Against the hand schematic
+--------------------------
+
+The compiled netlist simulated with ``signoff sim signoff/dac3_sky130.toml bias --schematic --corner tt`` at
+27 C gives iunit_p_ua 1.985, iunit_n_ua 1.980, bias_ua 15.05, m1_vsd 0.411, headroom_mv 159.2, pm_deg 80.9,
+dc_p_pct_per_v 0.0105 and ac_p_pct_per_v 0.796. Every figure is within 1 % of the hand schematic
+except dc_p_pct_per_v, which reads 0.0105 against 0.0080. The kit's table differs from the hand schematic in two sizes:
+
+- The vcn replica has 8 units where the hand schematic has 9. Nine would put the array's middle row 15.92 um from
+  its tap strips, past LU.2.
+- The pair is made of 4 units of W 8 um where the hand schematic has 2 of W 16 um. The total width is the same,
+  in another model bin.
+
+With both changes made to the hand schematic, it gives the compiled netlist's figures to five digits, so the
+wiring is the same. The smaller replica lowers headroom_mv at 0 C from 182.8 to 161.5. The pair's units move
+dc_p_pct_per_v the most, still far under its 0.5 %/V.
+
+Sign-off
+--------
+
+``signoff run signoff/dac3_sky130.toml`` passes drc, lvs and pex for ``dac3_bias`` and ``dac3_core``, with lock
+and both planted faults. The bias rows are stretch rows, printed on the extracted netlist and gating nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, 27 C
+     - All corners, 0 to 85 C
+   * - bias_unit_current_p (uA)
+     - 1.985
+     - 1.759 to 2.265
+   * - bias_unit_current_n (uA)
+     - 1.980
+     - 1.749 to 2.265
+   * - bias_dac_current (uA)
+     - 28.95
+     - 25.71 to 33.01
+   * - bias_m1_vsd (V)
+     - 0.411
+     - 0.387 to 0.458
+   * - bias_headroom (mV)
+     - 159.2
+     - 95.8 to 169.4
+   * - bias_phase_margin (deg)
+     - 79.2
+     - 78.2 to 81.1
+   * - bias_step_settling (ns)
+     - 502
+     - 409 to 696
+   * - bias_supply_dc_p (%/V)
+     - 0.0067
+     - 0.0056 to 0.0127
+   * - bias_supply_dc_n (%/V)
+     - 0.026
+     - 0.022 to 0.034
+   * - bias_supply_1mhz_p (%/V)
+     - 0.95
+     - 0.78 to 1.12
+   * - bias_supply_1mhz_n (%/V)
+     - 1.62
+     - 1.51 to 1.86
+
+Note that bias_supply_1mhz_n is over its 1.5 %/V at every corner on the layout, against 0.59 on the schematic.
+Without the wiring capacitors of the extracted netlist it reads 0.73 at tt and 27 C, so most of the rise comes
+from coupling of a few fF each between avdd, vbn, vcn, vcp and vbp. Dropping every capacitor from vbn to a net
+other than avss brings it to 1.18. No single coupling dominates, so shorter vbn and vcn lanes or avss shields
+between the lanes would each recover part of it.

@@ -1,0 +1,288 @@
+import json
+import re
+from collections import Counter
+from dataclasses import dataclass
+
+import pytest
+
+from mudbrick.blocks.dac3 import Dac3Bias
+from mudbrick.blocks.dac3.bias import Interleaved
+from mudbrick.draw import instance_names as gds_names
+from mudbrick.draw import write_gds
+from mudbrick.kit import Kit, KitError, SizeError
+from mudbrick.netlist import instance_names as spice_names
+from mudbrick.netlist import write_spice
+from mudbrick.primitives import Mirror
+
+PORTS = ["avdd", "avss", "vref", "vbp", "vcp", "vbn", "vcn"]
+PFET, NFET = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
+
+
+@dataclass
+class Card:
+    name: str
+    nets: list
+    model: str
+    params: dict
+
+    def other(self, net):
+        """The far end of a transistor's channel, or of a resistor, from net."""
+        ends = self.nets[::2] if len(self.nets) == 4 else self.nets[:2]
+        return ends[1] if ends[0] == net else ends[0]
+
+
+def read_cards(text):
+    cards = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        params = dict(word.split("=") for word in words if "=" in word)
+        nets = [word for word in words[1:] if "=" not in word]
+        cards.append(Card(words[0][1:], nets[:-1], nets[-1], {key: float(value) for key, value in params.items()}))
+    return cards
+
+
+@pytest.fixture(scope="module")
+def views(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bias")
+    bias = Dac3Bias(kit)
+    cell = bias.cell()
+    write_gds(kit, cell, folder / "dac3_bias.gds")
+    text = write_spice(kit, cell, folder / "dac3_bias.spice")
+    cell.write_record(kit, folder / "dac3_bias.placement.json")
+    return bias, cell, folder, read_cards(text)
+
+
+def chains(cards, group, drain, source):
+    """Units in each series chain of the group's active devices from net drain to net source."""
+    units = [card for card in cards if card.name.startswith(f"{group}_r")]
+    lengths = []
+    for first in [card for card in units if drain in (card.nets[0], card.nets[2])]:
+        card, net, length = first, first.other(drain), 1
+        while net != source:
+            following = [other for other in units if other is not card and net in (other.nets[0], other.nets[2])]
+            assert len(following) == 1, f"{group}: node {net} joins {len(following) + 1} units"
+            card, net, length = following[0], following[0].other(net), length + 1
+        lengths.append(length)
+    return lengths
+
+
+# VIEWS
+def test_the_cell_has_its_ports_in_order(views):
+    _, cell, _, _ = views
+    assert cell.name == "dac3_bias" and cell.ports == PORTS
+
+
+def test_ports_and_probed_nets_are_labelled_on_metal_in_the_top_cell(views):
+    _, cell, _, _ = views
+    labels = {label.text: label.layer for label in cell.labels}
+    assert set(labels) == set(PORTS) | {"vx", "p1"}
+    assert all(re.fullmatch(r"met[1-4]_label", layer) for layer in labels.values())
+
+
+def test_gds_and_spice_have_the_same_instance_names(views):
+    _, _, folder, cards = views
+    in_gds = gds_names(folder / "dac3_bias.gds")
+    assert in_gds and Counter(in_gds) == Counter(spice_names((folder / "dac3_bias.spice").read_text()))
+    assert len(set(in_gds)) == len(in_gds) == len(cards)
+
+
+def test_the_placement_records_the_ring_of_every_array(views):
+    _, _, folder, _ = views
+    record = json.loads((folder / "dac3_bias.placement.json").read_text())
+    arrays = {ring["array"] for ring in record["rings"]}
+    assert {"pmirror", "nmirror", "pair", "load", "vcp_replica", "vcn_replica"} <= arrays
+    assert all(ring["nets"] == ["avdd", "avss"] for ring in record["rings"])
+    assert [guard["name"] for guard in record["guards"]] == ["dac3_bias"]
+
+
+def test_the_block_is_a_strip_under_45_um(views):
+    bias, _, _, _ = views
+    assert bias.height <= 45000 and bias.width <= 220000
+
+
+# CONNECTIVITY OF THE WRITTEN NETLIST
+@pytest.mark.parametrize("group, model, gate, source, body, size, drains", [
+    ("pmirror", PFET, "vbp", "avdd", "avdd", (4, 2), {"p1": 9, "p3": 9, "vcn": 1}),
+    ("nmirror", NFET, "vbn", "avss", "avss", (4, 2), {"n4": 9, "tail": 3, "vcp": 1, "kick": 1}),
+])
+def test_mirror_chains(views, group, model, gate, source, body, size, drains):
+    _, _, _, cards = views
+    units = [card for card in cards if card.name.startswith(f"{group}_r")]
+    for drain, count in drains.items():
+        assert chains(cards, group, drain, source) == [4] * count
+    assert len(units) == 4 * sum(drains.values())
+    assert {(card.model, card.nets[1], card.nets[3], card.params["W"], card.params["L"]) for card in units} == \
+           {(model, gate, body, *size)}
+
+
+@pytest.mark.parametrize("group, model, gate, source, body, size, drain, rows", [
+    ("vcp_replica", PFET, "vcp", "avdd", "avdd", (0.6, 2), "vcp", 6),
+    ("vcn_replica", NFET, "vcn", "avss", "avss", (0.6, 2), "vcn", 8),
+])
+def test_replica_stacks(views, group, model, gate, source, body, size, drain, rows):
+    _, _, _, cards = views
+    units = [card for card in cards if card.name.startswith(f"{group}_r")]
+    assert chains(cards, group, drain, source) == [rows] and len(units) == rows
+    assert {(card.model, card.nets[1], card.nets[3], card.params["W"], card.params["L"]) for card in units} == \
+           {(model, gate, body, *size)}
+
+
+@pytest.mark.parametrize("group, drain, gate, source, count, size", [
+    ("pair", "da", "vx", "tail", 4, (8, 2)),
+    ("pair", "vbp", "vref", "tail", 4, (8, 2)),
+    ("load", "da", "da", "avdd", 1, (4, 4)),
+    ("load", "vbp", "da", "avdd", 1, (4, 4)),
+])
+def test_oa_pair_and_load(views, group, drain, gate, source, count, size):
+    _, _, _, cards = views
+    units = [card for card in cards if card.name.startswith(f"{group}_r") and card.nets[0] == drain]
+    body = "avss" if group == "pair" else "avdd"
+    assert len(units) == count
+    assert {(*card.nets, card.params["W"], card.params["L"]) for card in units} == {(drain, gate, source, body, *size)}
+    assert chains(cards, group, drain, source) == [1] * count
+
+
+@pytest.mark.parametrize("name, model, nets, params", [
+    ("m1c", PFET, ["vx", "vcp", "p1", "avdd"], {"W": 12, "L": 1, "NF": 6}),
+    ("m3c", PFET, ["vbn", "vcp", "p3", "avdd"], {"W": 12, "L": 1, "NF": 6}),
+    ("m4c", NFET, ["vbn", "vcn", "n4", "avss"], {"W": 12, "L": 1, "NF": 6}),
+    ("msw", PFET, ["kick", "vcn", "avdd", "avdd"], {"W": 0.6, "L": 2}),
+    ("msl1", NFET, ["vbp", "kick", "avss", "avss"], {"W": 0.6, "L": 1}),
+    ("msl2", NFET, ["vcp", "kick", "avss", "avss"], {"W": 0.6, "L": 1}),
+    ("dec_bp", PFET, ["avdd", "vbp", "avdd", "avdd"], {"W": 20, "L": 5, "NF": 4}),
+    ("dec_cp", PFET, ["avdd", "vcp", "avdd", "avdd"], {"W": 20, "L": 5, "NF": 4}),
+    ("dec_bn", NFET, ["avss", "vbn", "avss", "avss"], {"W": 20, "L": 5, "NF": 4}),
+    ("dec_cn", NFET, ["avss", "vcn", "avss", "avss"], {"W": 20, "L": 5, "NF": 4}),
+])
+def test_lone_devices(views, name, model, nets, params):
+    _, _, _, cards = views
+    found = [card for card in cards if card.name == name]
+    assert len(found) == 1 and found[0].model == model and found[0].nets == nets and found[0].params == params
+
+
+def test_rx_is_14_segments_in_series_from_vx_to_avss(views):
+    _, _, _, cards = views
+    segments = [card for card in cards if card.name.startswith("rx_")]
+    assert len(segments) == 14
+    assert {(card.model, card.nets[2], card.params["L"]) for card in segments} == \
+           {("sky130_fd_pr__res_high_po_0p35", "avss", 6.21)}
+    net, seen = "vx", 0
+    while net != "avss":
+        following = [card for card in segments if net in card.nets[:2]]
+        following = [card for card in following if card.nets.index(net) == 0]
+        assert len(following) == 1
+        net, seen = following[0].nets[1], seen + 1
+    assert seen == 14
+
+
+def test_nothing_else_is_in_the_netlist(views):
+    _, _, _, cards = views
+    dummies = [card for card in cards if "_dummy_" in card.name]
+    assert all(len(set(card.nets)) == 1 and card.nets[0] in ("avdd", "avss") for card in dummies)
+    active = len(cards) - len(dummies)
+    assert active == 4 * 19 + 4 * 14 + 8 + 2 + 6 + 8 + 3 + 3 + 4 + 14
+
+
+# INTERLEAVED MIRROR
+def test_m1_and_m3_alternate_in_pairs_with_one_centroid(views):
+    bias, _, _, _ = views
+    order = bias.pmirror.order
+    assert order == [0, 1, 1, 0] * 4 + [0, 1, 2]
+    centroids = [sum(index for index, owner in enumerate(order) if owner == one) / 9 for one in (0, 1)]
+    assert abs(centroids[0] - centroids[1]) <= 1 / 9
+
+
+def test_only_two_equal_owners_are_interleaved(kit):
+    with pytest.raises(ValueError, match=r"only two owners of equal chain counts can be interleaved, not \[9, 8, 1\]"):
+        Interleaved(Mirror(kit, 4, 2, (9, 8, 1), drains=["a", "b", "c"], name="pmirror"))
+
+
+# SIZES FROM THE KIT
+def damaged(kit_folder, pattern, replacement):
+    path = kit_folder / "sky130.toml"
+    text, count = re.subn(pattern, replacement, path.read_text(), flags=re.M)
+    assert count == 1, pattern
+    path.write_text(text)
+    return Kit.load("sky130", kit_folder)
+
+
+@pytest.mark.parametrize("pattern, replacement, says", [
+    (r"^rows = 4 *\n", "", "kit sky130: [dac3.bias] has no rows"),
+    (r"^\[dac3\.bias\]\n", "[dac3.other]\n", "kit sky130 gives no [dac3.bias] sizes"),
+    (r"p = 6, n = 8 }", "p = 6 }", "[dac3.bias] replica has no n"),
+    (r"^rx = 100\.0", 'rx = "100k"', "[dac3.bias] rx must be a number, not '100k'"),
+    (r"^rows = 4", "rows = true", "[dac3.bias] rows must be a number, not True"),
+    (r"^cascode = \{ w = 12\.0.*", "cascode = 12.0", "[dac3.bias] cascode must be a table of w, l, fingers"),
+    (r"pull_l = 2\.0", 'pull_l = "2"', "[dac3.bias] leaker.pull_l must be a number, not '2'"),
+])
+def test_a_missing_or_garbled_table_is_refused(kit_folder, pattern, replacement, says):
+    kit = damaged(kit_folder, pattern, replacement)
+    with pytest.raises(KitError) as caught:
+        Dac3Bias(kit)
+    assert says in str(caught.value)
+
+
+@pytest.mark.parametrize("pattern, replacement, argument, says", [
+    (r"^rows = 4", "rows = 4.0", "rows", "4.0 is not a whole number"),
+    (r"^rows = 4", "rows = 9", "pmirror", r"has 11 rows of 2.84 um, which put units 15.92 um from its tap strips, past the kit's 15 um (LU.2)"),
+    (r"p = 6, n = 8", "p = 6, n = 9", "vcn_replica", "past the kit's 15 um (LU.2)"),
+    (r"p = 6, n = 8", "p = 9, n = 8", "vcp_replica", "past the kit's 15 um (LU.2)"),
+    (r"^cascode = \{ w = 12\.0", "cascode = { w = 12.1", "finger width", "2.0166666666666666 um is off the kit's 0.005 um grid"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 3.705", "pair.w", "leaves no room for the drain of Msl1"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 4.255", "unit_w", "past the end of the pair's vbp track at"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 6.615", "unit_w", "past the vcn replica at"),
+])
+def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argument, says):
+    kit = damaged(kit_folder, pattern, replacement)
+    with pytest.raises(SizeError) as caught:
+        Dac3Bias(kit)
+    assert caught.value.argument.startswith(argument) and says in caught.value.problem
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r"^rows = 4", "rows = 8"),
+    (r"p = 6, n = 8", "p = 8, n = 8"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 6.62"),
+])
+def test_a_size_just_inside_a_limit_builds(kit_folder, pattern, replacement):
+    Dac3Bias(damaged(kit_folder, pattern, replacement)).cell()
+
+
+@pytest.mark.parametrize("width, refusal", [(3.71, "Msl1"), (4.26, "vbp track")])
+def test_a_pair_just_wider_than_a_limit_gets_past_it(kit_folder, width, refusal):
+    kit = damaged(kit_folder, r"pair = \{ w = 8\.0", f"pair = {{ w = {width}")
+    with pytest.raises(SizeError) as caught:
+        Dac3Bias(kit)
+    assert refusal not in caught.value.problem
+
+
+def test_the_pmos_mirror_may_grow_until_the_right_hand_side_is_full(kit):
+    Dac3Bias(kit, unit_w=6.76).cell()
+    with pytest.raises(SizeError) as caught:
+        Dac3Bias(kit, unit_w=6.765)
+    assert caught.value.argument == "unit_w"
+    assert "makes the pMOS mirror 160.44 um wide, and the load, the decoupling and the vcp replica beside it would " \
+           "reach 212.28 um, past the vcn replica at 212.25 um" in caught.value.problem
+
+
+@pytest.mark.parametrize("arguments, argument, says", [
+    ({"dummies": 0}, "dummies", "0 is under 1"),
+    ({"dummies": 4}, "pmirror", "has 12 rows of 2.84 um, which put units 17.34 um from its tap strips"),
+    ({"unit_w": 0.585}, "pmirror: w", "0.585 um is under 0.59 um"),
+    ({"unit_l": 2.002}, "pmirror: l", "2.002 um is off the kit's 0.005 um grid"),
+])
+def test_the_arguments_are_checked(kit, arguments, argument, says):
+    with pytest.raises(SizeError) as caught:
+        Dac3Bias(kit, **arguments)
+    assert caught.value.argument == argument and says in caught.value.problem
+
+
+def test_three_dummy_rows_still_build(kit):
+    Dac3Bias(kit, dummies=3).cell()
+
+
+def test_an_unknown_ring_kind_is_refused(kit):
+    with pytest.raises(ValueError, match="no ring kind 'buried'"):
+        Dac3Bias(kit, ring="buried")

@@ -8,19 +8,21 @@ klayout.db) and as a SPICE netlist with the same instance names. Every dimension
 The first block is the feedback DAC of the third-order audio modulator of the thesis (Continuous-Time ΣΔ Modulator
 for MEMS Microphones, section 3.4). Its core cell `dac3_core` is built on SKY130: seven three-level current-steering
 elements with their cascodes and switches, matched source arrays placed common-centroid, inside a deep n-well ring.
-The bias generator, the retiming latches, the top cell and SG13G2 follow in later work (see `signoff/pending`).
+The bias generator `dac3_bias` is drawn as a strip of its own in the same kind of ring. The retiming latches, the
+top cell and SG13G2 follow in later work (see `signoff/pending`).
 
 ## Commands
 
 ```
-make         # creates .venv with the package and compiles dac3_core into build/sky130/dac3/
+make         # creates .venv with the package and compiles dac3_core and dac3_bias into build/sky130/dac3/
 make test    # unit tests, compile, `signoff run signoff/dac3_sky130.toml`, then prints signoff/pending
 ```
 
 `make` runs `mudbrick compile dac3 --kit sky130 --elements 7 --unit-w 4 --unit-l 2 --dummies 1 --ring deep`,
-which writes `dac3_core.gds`, `dac3_core.spice` and `dac3_core.placement.json`. A size off the kit's grid or
-under its rules, or a count that the core can't hold, ends with exit status 2 and one line naming the rule, and
-nothing is written (the limits are in `doc/dac3.rst`, Sizes and counts).
+which writes the GDS, SPICE netlist and placement file of each cell (`dac3_core.gds`, `dac3_bias.gds` and so on)
+and the bias generator's benches. A size off the kit's grid or under its rules, or a count that a cell can't
+hold, ends with exit status 2 and one line naming the rule, and nothing is written (the limits are in
+`doc/dac3.rst`, Sizes and counts, and `doc/dac3_bias.rst`).
 
 ## Sign-off
 
@@ -41,7 +43,7 @@ The corners and specification rows in `signoff/*.limits.toml` are copies of the 
 | Path | Contents |
 |---|---|
 | `src/mudbrick/` | kit loader, placement, devices, primitives, tiler, GDS and SPICE writers, command line |
-| `src/mudbrick/blocks/dac3/` | the DAC core |
+| `src/mudbrick/blocks/dac3/` | the DAC core and its bias generator |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` that signoff applies to a copy of the project |
-| `doc/` | datasheet of the core (`dac3.rst`), the matched-device primitives (`primitives.rst`), source sizing probe, corner probes of the switch drop and the bias resistor in `doc/probes/`, design review table |
+| `doc/` | datasheets of the core (`dac3.rst`) and the bias generator's layout (`dac3_bias.rst`), the matched-device primitives (`primitives.rst`), source sizing probe, corner probes of the switch drop and the bias resistor in `doc/probes/`, design review table |

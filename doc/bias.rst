@@ -90,9 +90,9 @@ source or sink is six chains of eight, so nine chains of four carry three unit c
 
 The loop of OA_b and M1 holds vx at vref. Vx drives the diode side of OA_b, so a rise of vx raises vbp and lowers
 Iref. Because the input pair is nMOS and its load is a pMOS mirror from avdd, OA_b's output follows avdd with no
-offset of its own, and the loop keeps Iref still when avdd moves. A first version with a pMOS input pair and an
-nMOS load left 0.4 to 0.9 %/V of DC supply sensitivity in the unit current. The pair's offset changed with avdd
-because its tail sat within 0.25 V of its saturation limit under vref = 0.6 V.
+offset of its own, and the loop keeps Iref still when avdd moves. Our first schematic had a pMOS input pair with an
+nMOS load, and it left 0.4 to 0.9 %/V of DC supply sensitivity in the unit current at tt and 27 C, because the
+pair's offset moved with avdd. That netlist was written by hand for the study and is not kept.
 
 M1 and M3 each have a cascode at vcp, as the DAC sources do (design review DR1). Their drains then sit at the same
 voltage as the sources' drains, so the mirror ratio does not move with the supply. M4 has a cascode at vcn with its
@@ -106,7 +106,8 @@ vcm, above their saturation voltages of 0.19 V and 0.11 V.
 OA_b's tail, the cascode feeds and the start-up sense are all mirrored from the reference branch, so the circuit has
 a second stable state with no current. In that state vbn and vcn are at avss, so Msw pulls kick up, and Msl1 and
 Msl2 pull vbp and vcp down. M1 and M3 then turn on, the current flows, vbn rises, Msk pulls kick down and the
-leakers turn off. Msw is off in normal operation because vcn holds its gate within 0.85 V of avdd.
+leakers turn off. In normal operation vcn holds the gate of Msw about 0.8 V below avdd, under its threshold, so
+Msk holds kick near avss.
 
 Currents
 --------
@@ -132,3 +133,258 @@ nMOS units return their current to vcm and do not load avdd.
      - 1.3 uA
    * - Total
      - 29.0 uA against 80 uA
+
+Bias resistor
+-------------
+
+Rx sets every current of the DAC, so it is the kit's poly resistor with the smallest spread over the three corners
+that signoff builds (ss with the high resistors, ff with the low ones) and 0 to 85 C (design review DR4). We
+measured the candidates at the length that gives about 100 kohm at tt and 27 C with ``doc/probes/rx_candidates.py``,
+which loads each corner as signoff does and puts 1 V across each resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - l (um)
+     - tt 0 / 27 / 85 C (kohm)
+     - ss 0 / 27 / 85 C (kohm)
+     - ff 0 / 27 / 85 C (kohm)
+     - (max - min) / nominal
+   * - res_xhigh_po_0p35
+     - 13.59
+     - 100.01 / 100.01 / 99.99
+     - 115.00 / 115.00 / 114.99
+     - 85.01 / 85.01 / 85.00
+     - 30.00 %
+   * - res_xhigh_po_0p69
+     - 31.7
+     - 99.99 / 99.99 / 99.97
+     - 114.98 / 114.98 / 114.97
+     - 84.99 / 84.99 / 84.98
+     - 30.00 %
+   * - res_xhigh_po_1p41
+     - 67.67
+     - 100.00 / 100.00 / 99.99
+     - 115.00 / 115.00 / 114.99
+     - 85.00 / 85.00 / 85.00
+     - 30.00 %
+   * - res_high_po_0p35
+     - 99.54
+     - 98.73 / 100.00 / 103.33
+     - 108.73 / 110.13 / 113.80
+     - 87.09 / 88.22 / 91.15
+     - 26.70 %
+   * - res_high_po_0p69
+     - 211.21
+     - 98.72 / 100.00 / 103.34
+     - 110.62 / 112.05 / 115.80
+     - 85.52 / 86.62 / 89.52
+     - 30.28 %
+   * - res_high_po_1p41
+     - 433
+     - 98.72 / 100.00 / 103.35
+     - 111.52 / 112.96 / 116.74
+     - 84.81 / 85.91 / 88.78
+     - 31.93 %
+   * - drawn Rx, 14 segments of res_high_po_0p35
+     - 6.21 each
+     - 98.83 / 99.99 / 103.00
+     - 108.83 / 110.10 / 113.43
+     - 87.31 / 88.33 / 90.99
+     - 26.12 %
+
+Note that ngspice 45 shows no temperature change for res_xhigh_po. Its body is a resistor whose value depends on
+node voltages, and ngspice then drops the model's tc1 and tc2 (about -0.25 %/K in the card), so its real spread is
+wider than the table shows. The 0.35 um res_high_po wins partly because the ss and ff corners also shift the poly
+width by 5.5 nm, which moves a narrow resistor against its sheet corner. Magic extracts the drawn Rx as the same 14
+segments, 99.99 kohm at tt and 27 C.
+
+Benches
+-------
+
+The benches are Jinja2 templates in ``src/mudbrick/benches/``, rendered by ``mudbrick compile`` into
+``build/sky130/dac3/`` as plain ngspice decks with a title line. Each instantiates ``dac3_bias`` by name and carries
+no models, temperature or seed, so ``signoff sim`` runs it on the schematic (``--schematic``) or on the extracted
+cell. The bias generator drives a stand-in element: one pMOS source composite of ``dac3_core`` (six chains of
+eight units) with its cascode, and one nMOS sink composite with its cascode, each into a voltage source at vcm. The
+other six elements' composites and cascodes hang on vbp, vbn, vcp and vcn as one multiplied copy, so OA_b sees the
+gate load of all 14 source composites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analyses
+     - Figures
+   * - ``bias``
+     - operating points at vcm and at vcm +/- 200 mV; avdd at 1.8 V +/- 50 mV; AC from vref; transient with a
+       10 mV step of vref; transient with 10 mV of 1 MHz ripple on avdd, read over five whole periods
+     - iunit_p_ua, iunit_n_ua, bias_ua, dac_ua, m1_vsd, headroom_mv, pm_deg, step_na, overshoot_pct,
+       settle_ns, dc_p_pct_per_v, dc_n_pct_per_v, ac_p_pct_per_v, ac_n_pct_per_v
+   * - ``bias_startup``
+     - avdd ramped from 0 V in 1 us and in 100 us, 200 us each
+     - fast_start_us and slow_start_us, when the unit currents enter 1 % of their final values for the last time
+   * - ``bias_noise``
+     - ``.noise`` of R_i (I(outp) - I(outn)), 20 Hz to 20 kHz, R_i = 0.7 V / (7 Iunit) = 50 kohm
+     - element_uv, and bias_uv, the generator's share: the total less the stand-in's own devices
+
+The loop gain comes from the closed loop. Vx follows vref, so with H the AC gain from vref to vx the loop gain is
+H / (1 - H), and the bench reads its unity-gain frequency and phase there. The load is at the real gate
+capacitance of every source, because the loop is never opened.
+
+``signoff run signoff/dac3_sky130.toml`` runs ``bias`` on the extracted cell at tt, ss and ff and at 0, 27 and
+85 C, and prints its figures as stretch rows (``bias_*``), which gate nothing. The specification's rows need the
+top cell ``dac3`` and stay in ``signoff/pending``. ``make bias-study`` (``doc/bias/run_study.sh``) runs all three
+benches on the schematic and on the extracted cell at the nine points and keeps what they print in
+``doc/bias/runs/``. The tables below are generated from those files by ``doc/bias/tables.py``. Then it runs the hand
+checks, the variants and the headroom detail, also kept in ``doc/bias/runs/``.
+
+Results
+-------
+
+All figures in this section come from the run of ``make bias-study`` whose output is in ``doc/bias/runs/``, on the
+layout committed with it.
+
+Unit current
+~~~~~~~~~~~~
+
+The unit current is 1.985 uA (source) and 1.980 uA (sink) at tt and 27 C, and it spans 1.759 to 2.265 uA over the
+nine points, -11.4 % to +14.1 %. The spread is Rx's: the high-resistance corner at 85 C gives the least current and
+the low one at 0 C the most. The extracted cell gives the same currents to four digits. The whole DAC draws 25.7
+to 33.0 uA from avdd (28.95 uA at tt and 27 C), under our aim of 35 uA at every point.
+
+Headroom
+~~~~~~~~
+
+M1 keeps 0.387 V of VSD or more at every point (DR4 asks for 0.2 V). The least VDS - Vdsat of the stand-in's
+drain-side source and sink units and their cascodes, over both swing ends, is 96 mV (ff, 85 C) on both netlists.
+``doc/bias/headroom.py`` reads every device at the highest-current point, ff and 0 C, on the schematic:
+
+.. include:: bias/runs/headroom.md
+   :literal:
+
+Every device of the bias path and of the element is saturated with at least 157 mV to spare, except the tail of
+OA_b. Its drain sits at vref less the pair's VGS, 0.06 to 0.14 V, below the tail stack's saturation voltage, so
+the tail runs in triode and carries 1.38 to 2.08 uA instead of three chains' 2 uA. The loop figures below include
+this. An input pair of low-threshold devices would give the tail its headroom back.
+
+Loop
+~~~~
+
+The loop crosses unity at 0.73 to 1.11 MHz with 78.2 to 81.1 degrees of phase margin on the extracted cell (79.97
+to 82.62 on the schematic), above our aim of 60 degrees at every point. A 10 mV step of vref moves the unit current
+by 29 to 37 nA, overshoots by at most 0.27 % of the step, and settles within 1 % in 409 to 696 ns.
+
+Supply sensitivity
+~~~~~~~~~~~~~~~~~~
+
+With avdd moved by 50 mV each way and vcm and the loads held at 0.9 V (DR2), the unit current moves by at most
+0.013 %/V (source) and 0.034 %/V (sink) on the extracted cell, against our aim of 0.5 %/V, half of the
+specification's 1 %/V. The cascodes of M1 and M3 (DR1) keep the mirror ratio still, and OA_b's output follows avdd.
+
+With 10 mV of 1 MHz ripple on avdd, the source's current moves by 0.78 to 1.12 %/V on the extracted cell (0.69 to
+0.89 on the schematic), inside our aim of 1.5 %/V. The sink's moves by 1.51 to 1.86 %/V on the extracted cell
+against 0.56 to 0.68 on the schematic, over the aim at every point. The ripple reaches the sink through vbn, which
+is low in impedance only at DC. An AC probe of the extracted netlist at tt and 27 C gave 1.62 %/V as drawn,
+1.23 %/V with vbn's wiring capacitance to avdd, vcp, p3 and vbp taken out, and 0.73 %/V with all wiring capacitance
+taken out. See Open items.
+
+Start-up
+~~~~~~~~
+
+After avdd ramps from 0 V in 1 us, both unit currents are within 1 % of their final values from 2.8 to 3.1 us on
+the extracted cell. With the 100 us ramp they are within 1 % from 73 to 76 us, while avdd is still rising through
+about 1.3 V. With the two leakers Msl1 and Msl2 taken out of the netlist (``doc/bias/variants.py``), both currents
+stay at about 1 pA after either ramp at tt and 27 C, the zero-current state that the leaker removes.
+
+Noise
+~~~~~
+
+The generator alone puts 10.52 uV at the modulator input at tt and 27 C (9.82 to 11.49 uV over the nine points on
+the extracted cell), and the element with its bias 12.91 uV. The thesis gives 2.84 uV for its bias generator and
+5.07 uV for one element with it (Table 3.7 and section 3.4.3). ``doc/bias/variants.py`` splits our figure by part
+on the schematic (flicker, and all noise of the part, in uV at the modulator input):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Flicker
+     - All
+   * - M4
+     - 5.98
+     - 6.51
+   * - OA_b pair
+     - 4.68
+     - 5.15
+   * - M1
+     - 3.58
+     - 5.08
+   * - M3
+     - 1.79
+     - 2.55
+   * - OA_b load
+     - 2.09
+     - 2.42
+   * - Rx
+     - 0
+     - 1.87
+
+Flicker noise dominates, and most of it comes from nMOS devices (M4 and the pair), whose flicker coefficient is the
+higher one on SKY130. Iref is three unit currents, not the thesis's six, to hold the DAC near 29 uA. The same run
+doubled M1, M3, M4, their cascodes and Rx, which makes Iref six unit currents: the generator's noise fell to
+8.45 uV (1.9 dB) and the whole DAC rose to 40.95 uA, over our aim of 35 uA. Halving the flicker of M4 and the pair
+needs four times their gate area. The noise row of the specification is a stretch row, and its bench on the whole
+DAC comes with the specification's benches.
+
+Decoupling
+~~~~~~~~~~
+
+Each bias line has a MOS capacitor of four 5 um by 5 um gates (about 0.85 pF) to its own rail. vbp already carries
+about 20 pF of source gates, so its decoupling matters little, and no decoupling filters the noise below 20 kHz.
+``doc/bias/variants.py`` scaled all four capacitors together:
+
+.. include:: bias/runs/variants.md
+   :literal:
+
+The drawn size takes 0.15 %/V off the source's ripple and 0.07 off the sink's, and four times the size adds little
+more while it slows the step. That is why the capacitors stay at this size.
+
+Hand checks
+~~~~~~~~~~~
+
+``doc/bias/hand_check.py`` compares one point of each kind of figure with a hand calculation or a second
+simulation, at tt and 27 C on the schematic, and fails past the ratio it allows (1.03 for the current, 1.05 for the
+noise, 1.3 for the rest).
+
+.. include:: bias/runs/hand_check.md
+   :literal:
+
+- Unit current: vref / Rx is 6.0 uA, a third of it 2.0 uA, against 1.985 uA simulated. The 0.7 % is the mirror's
+  error between chains of four and chains of eight.
+- Loop: with OA_b's transconductance gm_a (the input device at its operating point), M1's gm/Id from an open-loop
+  copy of M1 at the same VSG and VSD, Rx, and the gate capacitance on vbp, the two-pole estimate gm_a gm1 Rx / (2 pi
+  C_vbp) lands within 13 % of the unity-gain frequency of the AC run.
+- Ripple: an AC analysis at 1 MHz agrees with the transient's Fourier figure to 0.1 %, and M1's gm/Id times the
+  simulated VSG ripple is within 13 % of it. The decoupling's capacitive divider at vbp gives only a quarter of the
+  VSG ripple that the AC run shows. The rest comes from OA_b's own nodes, which carry the ripple into the loop (the
+  last note of the run gives da and vx), so the divider is a lower bound and not the mechanism.
+- Noise: Rx's thermal noise, 4 k T / Rx over 20 Hz to 20 kHz, divided by three into the source and into the sink,
+  added in phase and taken through R_i, is 1.918 uV against 1.867 uV from ``.noise``.
+
+Tables
+------
+
+.. include:: bias/tables.rst
+
+Open items
+----------
+
+- The sink's 1 MHz supply sensitivity on the extracted cell is over our aim of 1.5 %/V (1.51 to 1.86 %/V). The
+  specification's 3 %/V applies to the whole DAC with its latches clocking, measured in the next issues.
+- OA_b's tail runs in triode at every point, as described under Headroom.
+- The bias generator is 178.26 um by 43.20 um, 7,702 um2, which is more than the 2,000 um2 that the plan budgets.
+  The mirrors are chains of the DAC's 4 um by 2 um unit, and the shorter source composites of the next issue will
+  shrink them with the sources.
+- No mismatch was run on the generator. Its mismatch moves every unit together, which is a gain error of the DAC.

@@ -57,7 +57,7 @@ def test_thermal_noise_of_rx_matches_the_formula_by_hand():
 
 def test_bench_ripple_reads_one_corner_and_fails_on_a_missing_or_garbled_line(tmp_path):
     runs = tmp_path / "bias_schematic.txt"
-    runs.write_text("bias tt temp=0: ac_p_pct_per_v=0.70\nbias tt temp=27: iunit_p_ua=1.98, ac_p_pct_per_v=0.7968\n")
+    runs.write_text("bias tt temp=0.0: ac_p_pct_per_v=0.70\nbias tt temp=27.0: iunit_p_ua=1.98, ac_p_pct_per_v=0.7968\n")
     assert hand_check.bench_ripple(runs) == 0.7968
     with pytest.raises(hand_check.CheckError, match="no line of ss"):
         hand_check.bench_ripple(runs, corner="ss")
@@ -97,3 +97,66 @@ def test_decoupling_is_found_by_its_nets_and_scaled_by_whole_copies():
         variants.scaled_decaps(text, 1.5)
     with pytest.raises(variants.CheckError, match="no MOS capacitor"):
         variants.decaps(NETLIST)
+
+
+def test_headroom_keeps_the_least_margin_of_each_group_in_either_order():
+    headroom = load("headroom")
+    groups = [("M1", ["a", "b"]), ("M1c", ["c"])]
+    for first, second in ((120.0, 80.0), (80.0, 120.0)):
+        got = {"m0_0_0": first, "m0_0_1": second, "m1_0_0": 5.0, "m1_0_1": -3.0, "m0_1_0": 600.0, "m1_1_0": 700.0}
+        assert headroom.least_margins(got, groups) == [("M1", [80.0, -3.0]), ("M1c", [600.0, 700.0])]
+    with pytest.raises(headroom.CheckError, match="no margin m1_1_0"):
+        headroom.least_margins({"m0_0_0": 1.0, "m0_0_1": 1.0, "m1_0_0": 1.0, "m1_0_1": 1.0, "m0_1_0": 1.0}, groups)
+
+
+def test_every_headroom_group_is_found_in_the_compiled_bias_netlist(kit):
+    from mudbrick.blocks.dac3 import Dac3Bias
+    from mudbrick.netlist import spice
+
+    headroom = load("headroom")
+    devices = headroom.hand_check.cards(spice(kit, Dac3Bias(kit).cell()), "dac3_bias")
+    for label, kind, nets in headroom.BIAS_DEVICES:
+        assert headroom.hand_check.find(devices, kit.model(kind), **nets), label
+
+
+CHAINS = NETLIST.replace(".ends", """Xp_a m1_n vbp avdd avdd sky130_fd_pr__pfet_01v8 W=4 L=2
+Xp_b p1 vbp m1_n avdd sky130_fd_pr__pfet_01v8 W=4 L=2
+Xp_c p3 vbp avdd avdd sky130_fd_pr__pfet_01v8 W=4 L=2
+Xn_a n4 vbn avss avss sky130_fd_pr__nfet_01v8 W=4 L=2
+Xm1c vx vcp p1 avdd sky130_fd_pr__pfet_01v8 W=12 L=1 NF=6
+Xm3c vbn vcp p3 avdd sky130_fd_pr__pfet_01v8 W=12 L=1 NF=6
+Xm4c vbn vcn n4 avss sky130_fd_pr__nfet_01v8 W=12 L=1 NF=6
+.ends""")
+
+
+def test_a_chain_is_followed_from_its_drain_to_its_rail():
+    variants = load("variants")
+    assert [line.split()[0] for line in variants.chain(CHAINS, "p1", "vbp", "avdd")] == ["Xm1_0", "Xp_b", "Xp_a"]
+    with pytest.raises(variants.CheckError, match="no chain on vbn drains to p1"):
+        variants.chain(CHAINS, "p1", "vbn", "avss")
+
+
+def test_doubling_the_reference_adds_a_parallel_twin_of_each_part():
+    variants = load("variants")
+    doubled = variants.doubled_reference(CHAINS, "sky130_fd_pr__res_high_po")
+    assert "Xp_a_twin m1_n_twin vbp avdd avdd" in doubled and "Xp_b_twin p1 vbp m1_n_twin avdd" in doubled
+    assert "Xm4c_twin vbn vcn n4 avss" in doubled and "Xrx_1_twin vx avss avss" in doubled
+    assert sum(line.split()[0].endswith("_twin") for line in doubled.splitlines() if line) == 9
+    with pytest.raises(variants.CheckError, match="reference cascodes"):
+        variants.doubled_reference(CHAINS.replace("Xm3c", "*"), "sky130_fd_pr__res_high_po")
+
+
+def test_noise_breakdown_sums_each_part_and_fails_without_a_total():
+    variants = load("variants")
+    printed = "\n".join([
+        "onoise_total = 5.0e-06",
+        "onoise_total.m.xdut.xp_a.msky130_fd_pr__pfet_01v8 = 3.0e-06",
+        "onoise_total.m.xdut.xp_a.msky130_fd_pr__pfet_01v8.1overf = 2.0e-06",
+        "onoise_total.m.xdut.xp_b.msky130_fd_pr__pfet_01v8 = 4.0e-06",
+        "onoise_total_r.xdut.xrx_1.x0.rbody = 1.0e-06",
+        "onoise_total.m.xsp0.msky130_fd_pr__pfet_01v8 = 9.0e-06"])
+    rows = variants.breakdown(printed, {"M1": ["xp_a", "xp_b"], "Rx": ["xrx_1"]})
+    assert rows[0][0] == "M1" and rows[0][1] == pytest.approx(2.0) and rows[0][2] == pytest.approx(5.0)
+    assert rows[1][1:] == (0.0, pytest.approx(1.0))
+    with pytest.raises(variants.CheckError, match="no onoise_total"):
+        variants.breakdown(printed.replace("onoise_total =", "onoise_sum ="), {"M1": ["xp_a"]})

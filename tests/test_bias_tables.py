@@ -16,7 +16,7 @@ def line(corner, temperature, **figures):
 def test_runs_are_read_by_corner_and_temperature(tmp_path):
     (tmp_path / "bias_schematic.txt").write_text(
         "row bias_unit_current_p, measured on the schematic\n" + line("tt", 27, iunit_p_ua=1.985, pm_deg=80.9) + "\n"
-        + line("ss", 0, iunit_p_ua=1.82, settled="2.5e-06..3.1e-06") + "\n")
+        + line("ss", "0.0", iunit_p_ua=1.82, settled="2.5e-06..3.1e-06") + "\n")
     runs = tables.read_runs(tmp_path)
     assert runs[("bias", "schematic")][("tt", "27")]["iunit_p_ua"] == 1.985
     assert tables.value(runs, "bias", "schematic", "ss", "0", "iunit_p_ua") == 1.82

@@ -156,7 +156,8 @@ def bench_ripple(path, corner="tt", temperature="27"):
     if not path.is_file():
         raise CheckError(f"{path} is missing: run doc/bias/run_study.sh")
     for line in path.read_text().splitlines():
-        if line.startswith(f"bias {corner} temp={temperature}:"):
+        found = re.match(rf"bias {corner} temp=({NUMBER}):", line)
+        if found and float(found[1]) == float(temperature):
             found = re.search(rf"\bac_p_pct_per_v=({NUMBER})(?:,|$)", line)
             if not found:
                 raise CheckError(f"{path.name}: the line of {corner} at {temperature} C has no ac_p_pct_per_v")
@@ -218,13 +219,15 @@ def run(build, rundir, pdk_root, transient_ripple):
               "let loop_mag = mag(loop)", "meas ac ugf_hz when loop_mag=1 fall=1",
               "alter @vref[acmag] = 0", "alter @vdd[acmag] = 1", "ac lin 1 1meg 1meg",
               "let vsg_ripple = mag(v(avdd) - v(vbp))", "let unit_ripple = mag(i(vp))", "print vsg_ripple unit_ripple",
+              "let da_ripple = mag(v(avdd) - v(xdut.da))", "let vx_ripple = mag(v(xdut.vx))", "print da_ripple vx_ripple",
               "noise v(nout) vref dec 20 20 20k 1", "let rx_sq = 0"]
     for name, _ in rx:
         for part in ("rbody", "rhead"):
             lines.append(f"let rx_sq = rx_sq + onoise_total_r.xdut.{name}.x0.{part}^2")
     lines += ["let rx_uv = 1e6*sqrt(rx_sq)", "print rx_uv", ".endc", ".end"]
     first = ngspice(rundir / "closed", "\n".join(lines) + "\n", corner)
-    names = ["i(vp)", "v(avdd)", "v(vbp)", "v(xdut.p1)", "vsg_ripple", "unit_ripple", "rx_uv", "ugf_hz"] + idents
+    names = ["i(vp)", "v(avdd)", "v(vbp)", "v(xdut.p1)", "vsg_ripple", "unit_ripple", "da_ripple", "vx_ripple", "rx_uv",
+             "ugf_hz"] + idents
     got = values(first, names)
 
     # M1 REPLICA, OPEN LOOP, FOR GM/ID
@@ -274,7 +277,8 @@ def run(build, rundir, pdk_root, transient_ripple):
     notes = [f"gm/Id of M1 {gm_per_id:.2f} /V at {1e6 * iref:.3f} uA, gm_a {1e6 * gm_a:.2f} uS, C_vbp {1e12 * avdd_side:.2f} pF, "
              f"Rx {resistance / 1e3:.2f} kohm.",
              f"The capacitive divider at vbp, C_g / (C_a + C_g) = {1e15 * ground:.1f} fF / {1e12 * (avdd_side + ground):.2f} pF, "
-             f"gives {divider:.3g} of the avdd ripple across VSG, against {got['vsg_ripple']:.3g} in the AC run."]
+             f"gives {divider:.3g} of the avdd ripple across VSG, against {got['vsg_ripple']:.3g} in the AC run. In the same run "
+             f"avdd - da carries {got['da_ripple']:.3g} and vx {got['vx_ripple']:.3g} of the ripple."]
     return rows, notes
 
 if __name__ == "__main__":

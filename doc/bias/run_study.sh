@@ -5,6 +5,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 config=signoff/dac3_sky130.toml
+mkdir -p doc/bias/runs
 for bench in bias bias_startup bias_noise; do
     for netlist in schematic extracted; do
         flag=""
@@ -19,3 +20,5 @@ python="${PYTHON:-.venv/bin/python}"
 "$python" doc/bias/tables.py doc/bias/runs > doc/bias/tables.rst
 "$python" doc/bias/hand_check.py | tee doc/bias/runs/hand_check.md
 "$python" doc/bias/variants.py | tee doc/bias/runs/variants.md
+"$python" doc/bias/headroom.py | tee doc/bias/runs/headroom.md
+"$python" doc/bias/headroom.py --corner ss --temp 0 | tee doc/bias/runs/headroom_ss_0.md

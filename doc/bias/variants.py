@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Variants of the compiled dac3_bias schematic at tt and 27 C: start-up without the leaker, and the decoupling."""
 import argparse
+import math
 import importlib.util
 import os
 import re
@@ -68,13 +69,92 @@ def scaled_decaps(text, factor, cell="dac3_bias"):
     return "\n".join(out) + "\n"
 
 
-def run_bench(build, rundir, netlist_text, bench, names, corner):
+def card_nets(line):
+    words = line.split()
+    return words[0], [word for word in words[1:] if "=" not in word][:-1]
+
+
+def chain(text, drain, gate, rail, cell="dac3_bias"):
+    """Every card of the series chains from rail to drain whose gates are on gate."""
+    cards = [line for line, device in subcircuit_lines(text, cell) if device]
+    found, frontier = [], {drain}
+    while frontier:
+        step = [line for line in cards if card_nets(line)[1][0] in frontier and card_nets(line)[1][1] == gate and line not in found]
+        found += step
+        frontier = {card_nets(line)[1][2] for line in step} - {rail}
+    if not found:
+        raise CheckError(f"no chain on {gate} drains to {drain}")
+    return found
+
+
+def twin(line, keep):
+    """A copy of a card in parallel: its name and every net outside keep get a suffix."""
+    name, nets = card_nets(line)
+    words = line.split()
+    renamed = [name + "_twin"] + [net if net in keep else net + "_twin" for net in nets] + words[1 + len(nets):]
+    return " ".join(renamed)
+
+
+def doubled_reference(text, kit_resistor, cell="dac3_bias"):
+    """The netlist with M1, M3 and M4, their cascodes and Rx doubled in parallel, so Iref is six unit currents."""
+    ports = {"avdd", "avss", "vref", "vbp", "vcp", "vbn", "vcn", "p1", "p3", "n4", "vx"}
+    extra = []
+    for drain, gate, rail in (("p1", "vbp", "avdd"), ("p3", "vbp", "avdd"), ("n4", "vbn", "avss")):
+        extra += [twin(line, ports) for line in chain(text, drain, gate, rail, cell)]
+    cascodes = [line for line, device in subcircuit_lines(text, cell) if device and tuple(card_nets(line)[1][1:3]) in
+                (("vcp", "p1"), ("vcp", "p3"), ("vcn", "n4"))]
+    resistors = [line for line, device in subcircuit_lines(text, cell) if device and line.split()[4].startswith(kit_resistor)]
+    if len(cascodes) != 3 or not resistors:
+        raise CheckError(f"found {len(cascodes)} of the three reference cascodes and {len(resistors)} resistor cards")
+    extra += [twin(line, ports) for line in cascodes + resistors]
+    return text.replace(f".ends {cell}", "\n".join(extra) + f"\n.ends {cell}", 1)
+
+
+def noise_groups(text, kit, cell="dac3_bias"):
+    """Instance names of dac3_bias by the part they belong to, for the noise breakdown."""
+    groups = {"M1": chain(text, "p1", "vbp", "avdd", cell), "M3": chain(text, "p3", "vbp", "avdd", cell),
+              "M4": chain(text, "n4", "vbn", "avss", cell)}
+    devices = [line for line, device in subcircuit_lines(text, cell) if device]
+    groups["OA_b pair"] = [line for line in devices if card_nets(line)[1][1] in ("vx", "vref") and card_nets(line)[1][2] == "tail"]
+    groups["OA_b load"] = [line for line in devices if card_nets(line)[1][1] == "da" and card_nets(line)[1][2] == "avdd"]
+    groups["Rx"] = [line for line in devices if line.split()[4].startswith(kit.model("resistor"))]
+    named = {line for lines in groups.values() for line in lines}
+    groups["the rest"] = [line for line in devices if line not in named]
+    return {part: [card_nets(line)[0].lower() for line in lines] for part, lines in groups.items()}
+
+
+def breakdown(printed, groups):
+    """(part, flicker uV, all uV) from the 'onoise_total...' lines that print all wrote after .noise."""
+    values = {}
+    for match in re.finditer(r"(?m)^(onoise_total\S*)\s*=\s*(\S+)$", printed):
+        values[match[1].lower()] = float(match[2])
+    if "onoise_total" not in values:
+        raise CheckError("the noise run printed no onoise_total")
+    rows = []
+    for part, names in groups.items():
+        flicker = whole = 0.0
+        for key, value in values.items():
+            instance = re.match(r"onoise_total[._][mr]\.xdut\.([^.]+)\.", key)
+            if not instance or instance[1] not in names:
+                continue
+            if key.endswith("1overf"):
+                flicker += value * value
+            elif re.fullmatch(r"onoise_total\.m\.xdut\.[^.]+\.m\w+|onoise_total_r\.xdut\.[^.]+\.x0\.r(body|head)", key):
+                whole += value * value
+        rows.append((part, 1e6 * math.sqrt(flicker), 1e6 * math.sqrt(whole)))
+    return rows
+
+
+def run_bench(build, rundir, netlist_text, bench, names, corner, extra_control=""):
     rundir.mkdir(parents=True, exist_ok=True)
     netlist = rundir / "dac3_bias_variant.spice"
     netlist.write_text(netlist_text)
     deck = (build / f"{bench}.spice").read_text()
     deck = deck.replace("\n.control", f"\n.include {netlist.resolve()}\n.control", 1).replace("\n", "\n.include corner.spice\n", 1)
-    return hand_check.values(hand_check.ngspice(rundir / "run", deck, corner), names)
+    if extra_control:
+        deck = deck.replace("\n.endc", f"\n{extra_control}\n.endc", 1)
+    printed = hand_check.ngspice(rundir / "run", deck, corner)
+    return (hand_check.values(printed, names), printed) if extra_control else hand_check.values(printed, names)
 
 
 def main():
@@ -106,6 +186,16 @@ def main():
                                 ["ac_p_pct_per_v", "ac_n_pct_per_v", "pm_deg", "settle_ns"], corner)
             figures |= run_bench(build, rundir / f"decap_{factor}_noise", variant, "bias_noise", ["bias_uv"], corner)
             rows.append((factor, figures))
+
+        # NOISE BY PART, AND THE REFERENCE DOUBLED
+        sys.path.insert(0, str(hand_check.ROOT / "src"))
+        from mudbrick.kit import Kit
+        kit = Kit.load("sky130")
+        figures, printed = run_bench(build, rundir / "noise_parts", text, "bias_noise", ["bias_uv"], corner, "print all")
+        parts = breakdown(printed, noise_groups(text, kit))
+        doubled = doubled_reference(text, kit.model("resistor"))
+        double = run_bench(build, rundir / "doubled", doubled, "bias", ["iunit_p_ua", "dac_ua", "ac_p_pct_per_v", "ac_n_pct_per_v"], corner)
+        double |= run_bench(build, rundir / "doubled_noise", doubled, "bias_noise", ["bias_uv", "element_uv"], corner)
     except CheckError as error:
         sys.exit(f"variants: {error}")
 
@@ -118,6 +208,19 @@ def main():
         label = {0: "none", 1: "as drawn"}.get(factor, f"{factor} times")
         print(f"| {label} | {figures['ac_p_pct_per_v']:.3f} | {figures['ac_n_pct_per_v']:.3f} | {figures['pm_deg']:.1f} | "
               f"{figures['settle_ns']:.0f} | {figures['bias_uv']:.2f} |")
+    print(f"\nNoise of the generator by part, at the modulator input (bias alone {figures_total(parts):.2f} uV):")
+    print("| Part | Flicker (uV) | All (uV) |")
+    print("|---|---|---|")
+    for part, flicker, whole in parts:
+        print(f"| {part} | {flicker:.2f} | {whole:.2f} |")
+    print(f"\nWith M1, M3, M4, their cascodes and Rx doubled (Iref of six unit currents): unit current "
+          f"{double['iunit_p_ua']:.3f} uA, whole DAC {double['dac_ua']:.2f} uA, bias alone {double['bias_uv']:.2f} uV, "
+          f"element with bias {double['element_uv']:.2f} uV, 1 MHz ripple {double['ac_p_pct_per_v']:.3f} (p) and "
+          f"{double['ac_n_pct_per_v']:.3f} (n) %/V.")
+
+
+def figures_total(parts):
+    return math.sqrt(sum(whole * whole for _, _, whole in parts))
 
 
 if __name__ == "__main__":

@@ -18,6 +18,10 @@ make         # creates .venv with the package and compiles dac3_core and dac3_bi
 make test    # unit tests, compile, `signoff run signoff/dac3_sky130.toml`, then prints signoff/pending
 ```
 
+`make bias-study` runs the bias generator's benches with `signoff sim` on the schematic and on the extracted cell
+at every corner and temperature, then its hand checks and variants, and keeps what they print in `doc/bias/runs/`
+for `doc/bias.rst`. It is a study, not part of `make test`, and it takes about 20 minutes.
+
 `make` runs `mudbrick compile dac3 --kit sky130 --elements 7 --unit-w 4 --unit-l 2 --dummies 1 --ring deep`,
 which writes the GDS, SPICE netlist and placement file of each cell (`dac3_core.gds`, `dac3_bias.gds` and so on)
 and the bias generator's benches. A size off the kit's grid or under its rules, or a count that a cell can't
@@ -46,4 +50,4 @@ The corners and specification rows in `signoff/*.limits.toml` are copies of the 
 | `src/mudbrick/blocks/dac3/` | the DAC core and its bias generator |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` that signoff applies to a copy of the project |
-| `doc/` | datasheets of the core (`dac3.rst`) and the bias generator's layout (`dac3_bias.rst`), the matched-device primitives (`primitives.rst`), source sizing probe, corner probes of the switch drop and the bias resistor in `doc/probes/`, design review table |
+| `doc/` | datasheets of the core (`dac3.rst`) and the bias generator's layout (`dac3_bias.rst`), the bias generator's design and study (`bias.rst`, with its scripts and runs in `doc/bias/`), the matched-device primitives (`primitives.rst`), source sizing probe, corner probes of the switch drop and the bias resistor in `doc/probes/`, design review table |

@@ -89,12 +89,17 @@ Layout
 The pMOS mirror sits on the nMOS mirror with their drain edges facing, so every drain of both mirrors leaves into
 the same line between them. The OA_b pair lies to the right of the nMOS mirror, and the load stands on the pair
 with its drain stubs dropping onto the pair's da and vbp tracks. The cascodes and the start-up devices fill the
-space between the pair and the pMOS mirror. M4c, Msl1 and Msl2 use the pair's top tap strip. M1c, M3c and Msw
-sit in an n-well joined to the mirror's and use its bottom tap strip. Rx stands above the load. The decoupling
-and the vcp replica follow to the right, and the vcn replica closes the row at the right-hand edge.
+space between the pair and the pMOS mirror. M4c, Msl1 and Msl2 use the pair's top tap strip. Msw, M3c and M1c
+sit in that order in an n-well joined to the mirror's and use its bottom tap strip. Rx stands above the load. The
+pMOS decoupling and the vcp replica follow to the right in one n-well with the load. The nMOS decoupling stands
+against the vcn replica, which closes the row at the right-hand edge.
 
-- Seven met3 lanes run below the meeting line, 0.65 um apart. The top two are the nMOS mirror's own n4 and tail
-  tracks, carried on to the right. Below them come vcp, kick, vcn, vbn and vx.
+- Six met3 lanes run below the meeting line, 0.65 um apart. The top two are the nMOS mirror's own tail and n4
+  tracks, carried on to the right. Below them come kick, vcp, vx and vcn.
+- Two floor lanes on met3 run over the pair's bottom tap strip, vbn at its centre and vcn 0.65 um above. vbn
+  comes down from the nMOS mirror's gate bus and rises on met4 to the drains of M4c and M3c and to its
+  capacitor. vcn comes down on met4 from its lane after the tail and vx drops, and rises to its capacitor and to
+  the vcn replica's gate bus.
 - M1c and M3c reach the pMOS mirror's p1 and p3 tracks on met2 between its stubs. The mirror's vcn stub drops
   into the vcn lane.
 - tail and vx go down to the pair's buses on met4. vx rises on met4 to Rx as well. vbp runs on met3 over the top
@@ -103,7 +108,7 @@ and the vcp replica follow to the right, and the vcn replica closes the row at t
   on met2 to the n-tap ring.
 
 The floorplan is computed from the arrays as drawn, so it follows the unit size. The order of the lanes and the
-tracks follows the drains that each mirror joins on met3.
+tracks is chosen for supply coupling, as described below.
 
 .. list-table::
    :header-rows: 1
@@ -115,12 +120,66 @@ tracks follows the drains that each mirror joins on met3.
    * - Area
      - 7,702 um2
    * - Wiring capacitance in the extracted netlist
-     - 1,969 fF
+     - 1,977 fF
 
 The width is set by the nMOS mirror (78.0 um) and the pair (88.75 um) side by side, plus the vcn replica. At
 29.8 um the vcn replica is too tall for the 27.6 um above the pair. The three fixed arrays alone (both mirrors and
 the pair) cover 4,330 um2 of bounding boxes, so the aim of about 6,000 um2 can't be met with these forms. The
 strip stays under 45 um, which lets it run along the 220.5 um side of ``dac3_core``.
+
+Supply coupling
+---------------
+
+Ripple on avdd reaches the sink current through vbn, which is a low-impedance node only at DC. At 1 MHz the 1/gm
+of M4 (about 14 kohm) is shunted by about 16 pF of sink gates, so wiring capacitance from any net that follows
+avdd moves vbn. The same holds for n4, because charge put on n4 passes through M4c into vbn. The nets that follow
+avdd are avdd itself with the n-wells, vbp, vcp, da and p1. p3 does not, and tail, vx and vcn hardly matter. By
+an AC probe of the extracted netlist at tt and 27 C, each fF from such a net adds about 0.05 %/V to
+bias_supply_1mhz_n when it lands on vbn or n4, and about 0.01 %/V when it lands on vcn.
+
+The layout keeps to four rules:
+
+- The nMOS mirror's tail track, not its n4 track, faces the pMOS mirror's p1 track across the meeting line. n4
+  there picked up 4.9 fF from p1, worth 0.24 %/V. p1 needs its capacitance to a quiet net, however: without the
+  5.7 fF that it now has to tail, the probe's p side rises from 0.95 to 1.30 %/V.
+- Neither n4 nor vcn runs beside vcp, and vbn has no lane under the meeting line.
+- vbn and vcn reach the decoupling and the vcn replica on the floor lanes over avss, not over the load, the pMOS
+  decoupling and their n-wells.
+- vbn's capacitor stands against the vcn replica. Beside the vcp capacitor or an n-well its edge picked up
+  about 0.9 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - First layout (fF)
+     - Now (fF)
+   * - vbn to avdd
+     - 2.98
+     - 1.88
+   * - vbn to vcp
+     - 3.40
+     - 1.61
+   * - vbn to vbp, da
+     - 0.50, 0.74
+     - 0.14, 0.04
+   * - n4 to p1
+     - 4.89
+     - 0.12
+   * - vcn to avdd
+     - 3.84
+     - 1.67
+   * - vcn to vcp
+     - 4.84
+     - 1.30
+   * - vcn to vbp
+     - 0.65
+     - 0.97
+
+The probe reads 1.08 %/V at tt and 27 C, against 1.62 %/V for the first layout and 0.73 %/V with every wiring
+capacitance removed. We have not located what is left on vbn (1.9 fF to avdd, 1.6 fF to vcp). Its wires now run
+over avss, so we expect most of it inside M3c, whose drain is vbn in the n-well beside the vcp gates, and in the
+nMOS mirror's vcp column, where routing does not reach.
 
 Sizes and limits
 ----------------
@@ -201,11 +260,11 @@ and both planted faults. The bias rows are stretch rows, printed on the extracte
      - 159.2
      - 95.8 to 169.4
    * - bias_phase_margin (deg)
-     - 79.2
-     - 78.2 to 81.1
+     - 79.3
+     - 78.2 to 81.2
    * - bias_step_settling (ns)
      - 502
-     - 409 to 696
+     - 410 to 696
    * - bias_supply_dc_p (%/V)
      - 0.0067
      - 0.0056 to 0.0127
@@ -214,13 +273,30 @@ and both planted faults. The bias rows are stretch rows, printed on the extracte
      - 0.022 to 0.034
    * - bias_supply_1mhz_p (%/V)
      - 0.95
-     - 0.78 to 1.12
+     - 0.78 to 1.10
    * - bias_supply_1mhz_n (%/V)
-     - 1.62
-     - 1.51 to 1.86
+     - 1.08
+     - 1.00 to 1.28
 
-Note that bias_supply_1mhz_n is over its 1.5 %/V at every corner on the layout, against 0.59 on the schematic.
-Without the wiring capacitors of the extracted netlist it reads 0.73 at tt and 27 C, so most of the rise comes
-from coupling of a few fF each between avdd, vbn, vcn, vcp and vbp. Dropping every capacitor from vbn to a net
-other than avss brings it to 1.18. No single coupling dominates, so shorter vbn and vcn lanes or avss shields
-between the lanes would each recover part of it.
+bias_supply_1mhz_n is within its 1.5 %/V at every corner, against 0.59 %/V on the schematic at tt and 27 C. It
+was 1.51 to 1.86 %/V before the lanes were reordered. The worst corner is ss at 0 C in both cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bias_supply_1mhz_n (%/V)
+     - 0 C
+     - 27 C
+     - 85 C
+   * - tt
+     - 1.13
+     - 1.08
+     - 1.12
+   * - ss
+     - 1.28
+     - 1.21
+     - 1.16
+   * - ff
+     - 1.02
+     - 1.00
+     - 1.10

@@ -199,6 +199,28 @@ def test_only_two_equal_owners_are_interleaved(kit):
         Interleaved(Mirror(kit, 4, 2, (9, 8, 1), drains=["a", "b", "c"], name="pmirror"))
 
 
+# SUPPLY COUPLING
+def test_tail_faces_the_pmos_mirror_and_no_vbn_side_net_runs_beside_vcp(views):
+    bias, _, _, _ = views
+    lanes = sorted(bias.lanes, key=bias.lanes.get, reverse=True)
+    index = lanes.index("vcp")
+    assert lanes[0] == "tail" and "vbn" not in lanes
+    assert not {"n4", "vcn"} & set(lanes[index - 1:index + 2])
+
+
+def test_vbn_and_vcn_keep_off_the_load_and_the_pmos_decoupling(views):
+    _, cell, _, _ = views
+    devices, shapes, _ = cell.flat()
+    keep_out = [device.at.box((0, 0, device.template.width, device.template.height)) for device in devices
+                if device.name.startswith(("load_", "vcp_replica_")) or device.name in ("dec_bp", "dec_cp")]
+    assert len(keep_out) > 4
+    for shape in shapes:
+        if shape.net in ("vbn", "vcn") and shape.layer.startswith(("met", "via")):
+            box = shape.box
+            assert not any(box[0] < other[2] and other[0] < box[2] and box[1] < other[3] and other[1] < box[3]
+                           for other in keep_out), f"{shape.net} on {shape.layer} at {box}"
+
+
 # SIZES FROM THE KIT
 def damaged(kit_folder, pattern, replacement):
     path = kit_folder / "sky130.toml"
@@ -264,7 +286,7 @@ def test_the_pmos_mirror_may_grow_until_the_right_hand_side_is_full(kit):
         Dac3Bias(kit, unit_w=6.765)
     assert caught.value.argument == "unit_w"
     assert "makes the pMOS mirror 160.44 um wide, and the load, the decoupling and the vcp replica beside it would " \
-           "reach 212.28 um, past the vcn replica at 212.25 um" in caught.value.problem
+           "reach 212.26 um, past the vcn replica at 212.25 um" in caught.value.problem
 
 
 @pytest.mark.parametrize("arguments, argument, says", [

@@ -16,8 +16,12 @@ TABLE = {
     "rx": None, "rx_width": None,
 }
 
-# Met3 lanes below the mirrors' meeting line, from the top, after the tracks of the nMOS mirror's drains
-LANES = ("n4", "tail", "vcp", "kick", "vcn", "vbn", "vx")
+# Met3 lanes below the mirrors' meeting line, from the top, after the tracks of the nMOS mirror's drains. n4 and
+# vcn must not run beside vcp, because any charge that they pick up from a net that follows avdd ends up on vbn.
+LANES = ("tail", "n4", "kick", "vcp", "vx", "vcn")
+
+# Met3 lanes over the pair's bottom tap strip, from the bottom
+FLOORS = ("vbn", "vcn")
 
 CLEAR = 440  # nm between the centres of two met2 lines 0.3 um wide
 REACH = 185  # nm of met2 past the centre of a via at the end of a line
@@ -71,7 +75,8 @@ class Dac3Bias:
     The pMOS mirror (M1, M3, M5) sits on the nMOS mirror (M4, Mt, M6, Msk), their drain edges facing. The OA_b
     pair lies to the right of the nMOS mirror with its load above it, and the cascodes and start-up devices fill
     the space between the pair and the pMOS mirror. The decoupling, the replica stacks and Rx take the rest of
-    the right-hand side. Nets leave the mirrors on met3 lanes under their meeting line.
+    the right-hand side. Nets leave the mirrors on met3 lanes under their meeting line, except vbn and vcn, which
+    run to the right-hand side on floor lanes over the pair's bottom tap strip.
     """
 
     def __init__(self, kit, unit_w=4.0, unit_l=2.0, dummies=1, ring="deep"):
@@ -96,8 +101,9 @@ class Dac3Bias:
         self.pmirror = Interleaved(Mirror(kit, unit_w, unit_l, (reference, reference, feed), "p", gate="vbp",
                                           source="avdd", drains=("p1", "p3", "vcn"), name="pmirror"),
                                    rows=rows, dummies=dummies)
-        self.nmirror = UnitArray(Mirror(kit, unit_w, unit_l, (reference, tail, feed, feed), "n", gate="vbn",
-                                        source="avss", drains=("n4", "tail", "vcp", "kick"), name="nmirror"),
+        # tail comes first, so that its track rather than n4's faces the pMOS mirror's p1 track
+        self.nmirror = UnitArray(Mirror(kit, unit_w, unit_l, (tail, reference, feed, feed), "n", gate="vbn",
+                                        source="avss", drains=("tail", "n4", "vcp", "kick"), name="nmirror"),
                                  rows=rows, dummies=dummies)
         pair, load, replica = sizes["pair"], sizes["load"], sizes["replica"]
         self.pair = CommonCentroid(Pair(kit, pair["w"], pair["l"], "n", gates=("vx", "vref"), drains=("da", "vbp"),
@@ -176,6 +182,9 @@ class Dac3Bias:
         x_pair = place["pair"][0]
         order = nmirror.tracked + [net for net in LANES if net not in nmirror.tracked]
         self.lanes = {net: top - up(0.325) - index * up(0.65) for index, net in enumerate(order)}
+        low, high = pair.tap_metal[0]
+        floor = place["pair"][1] + (low + high) // 2
+        self.floors = {net: floor + index * up(0.65) for index, net in enumerate(FLOORS)}
         order = pmirror.tracked + [net for net in ("p1", "p3") if net not in pmirror.tracked]
         self.p_lanes = {net: self.meet + up(0.325) + index * up(0.65) for index, net in enumerate(order)}
 
@@ -213,13 +222,14 @@ class Dac3Bias:
             source = centre(t["cp"].pins["odd"][0])[0]
             gate = centre(t["cp"].pins["gate"][0])[0]
             column = x
-            for name in ("m1c", "m3c"):
+            # M3c comes first, so that vbn drops from its drain to the floor lane before the pair's da track
+            for name in ("m3c", "m1c"):
                 while any(abs(column + source - stub) < CLEAR for stub in stubs):
                     column += 100
                 place[name] = (column, self.p_cascode_y)
                 column += t["cp"].width + up(0.6)
             feed = pmirror_x + pmirror.ends[-1][1]
-            needed = place["m3c"][0] + gate + CLEAR + REACH
+            needed = place["m1c"][0] + gate + CLEAR + REACH
             if feed >= needed:
                 break
             pmirror_x = kit.snap(pmirror_x + needed - feed + 100)
@@ -227,8 +237,8 @@ class Dac3Bias:
             raise AssertionError("no place of the pMOS mirror clears its vcn stub of the cascodes")
         place["pmirror"] = (pmirror_x, self.meet)
         self.feed_x = pmirror_x + pmirror.ends[-1][1]
-        self.well_right = place["m3c"][0] + t["cp"].width + margin
-        # tail and vx drop on met4 to the pair's buses, past the vcn stub
+        self.well_right = place["m1c"][0] + t["cp"].width + margin
+        # tail and vx drop on met4 to the pair's buses past the vcn stub, and vcn to its floor lane after them
         self.drops, x = {}, self.feed_x
         for net in ("tail", "vx"):
             bus = pair.buses[net][1]
@@ -236,12 +246,13 @@ class Dac3Bias:
             if x > x_pair + bus[2] - REACH:
                 raise AssertionError(f"the {net} drop at {x} nm is past the end of the pair's {net} bus")
             self.drops[net] = x
+        self.drops["vcn"] = x + up(1.0)
 
         # RIGHT-HAND SIDE
         # The load stands on the pair, its drain stubs between the pair's stubs and over its da and vbp tracks.
         pair_stubs = [x_pair + stub for _, stub in pair.ends]
         pmirror_well = pmirror_x + pmirror.span + margin
-        x = max(pmirror_well + rule("nwell_space") + margin, self.drops["vx"] + up(1.0))
+        x = max(pmirror_well + rule("nwell_space") + margin, max(self.drops.values()) + up(1.0))
         while any(abs(x + stub - other) < CLEAR for _, stub in load.ends for other in pair_stubs):
             x += 100
         load_y = pair_top + p_tap + margin
@@ -257,17 +268,20 @@ class Dac3Bias:
         place["rx"] = (x - outline[0], load_y + load.height + up(0.6) - outline[1])
         x += load.span + apart
         place["pdecap"] = (x, load_y)
-        x += 2 * t["dp"].width + margin + n_diff
-        place["ndecap"] = (x, pair_top + apart)  # its p-tap strips keep their implant apart from the pair's
-        x += 2 * t["dn"].width + max(apart, p_tap + margin)
+        x += 2 * t["dp"].width + apart
         stub_top = self.replica_p.active_low + up(0.355)
         place["vcp_replica"] = (x, max(load_y, self.lanes["vcp"] + REACH + 50 - stub_top))
+        x += self.replica_p.span + margin + n_diff
+
+        # The nMOS decoupling stands against the vcn replica, so that vbn's capacitor faces no n-well
         place["vcn_replica"] = (x_pair + pair.span + apart, 0)
-        end, limit = x + self.replica_p.span + margin + n_diff, place["vcn_replica"][0]
-        if end > limit:
+        limit = place["vcn_replica"][0] - apart - 2 * t["dn"].width
+        if x > limit:
+            end = x + 2 * t["dn"].width + apart
             raise SizeError("unit_w", f"{self.unit_w:g} um makes the pMOS mirror {pmirror.span / 1000:.2f} um wide, and "
                                       f"the load, the decoupling and the vcp replica beside it would reach {end / 1000:.2f} "
-                                      f"um, past the vcn replica at {limit / 1000:.2f} um")
+                                      f"um, past the vcn replica at {place['vcn_replica'][0] / 1000:.2f} um")
+        place["ndecap"] = (limit, pair_top + apart)  # its p-tap strips keep their implant apart from the pair's
         self.place = place
 
     # WIRING HELPERS
@@ -381,8 +395,7 @@ class Dac3Bias:
         self.riser(content, "n4", x, y, lanes["n4"], via1=False)
         self.reach_lane("n4", x)
         x = centre(pin("m4c", "even"))[0]
-        self.cut(content, "via2", x, lanes["vbn"], "vbn")
-        self.reach_lane("vbn", x)
+        self.drop(content, "vbn", x, self.floors["vbn"], pin("m4c", "even")[1] + up(0.3))
         x = centre(pin("m4c", "gate"))[0]
         self.riser(content, "vcn", x, lanes["vcn"], lanes["vcn"])
         self.reach_lane("vcn", x)
@@ -409,7 +422,7 @@ class Dac3Bias:
 
         # pMOS cascodes: sources up to the mirror's tracks, gates on vcp, drains on vx and vbn
         p_stubs = {self.pmirror.devices.drains[owner]: pmirror_x + x for owner, x in self.pmirror.ends}
-        for name, source, drain in (("m1c", "p1", "vx"), ("m3c", "p3", "vbn")):
+        for name, source, drain in (("m3c", "p3", "vbn"), ("m1c", "p1", "vx")):
             x, y = centre(pin(name, "odd"))
             track_y = self.p_lanes[source]
             self.riser(content, source, x, y, track_y, via1=False)
@@ -425,12 +438,19 @@ class Dac3Bias:
             self.riser(content, "vcp", x, lanes["vcp"], lanes["vcp"])
             self.reach_lane("vcp", x)
             x = centre(pin(name, "even"))[0]
+            if drain == "vbn":
+                self.drop(content, "vbn", x, self.floors["vbn"], pin(name, "even")[1] + up(0.3))
+                continue
             self.cut(content, "via2", x, lanes[drain], drain)
             self.reach_lane(drain, x)
 
-        # vcn from the pMOS mirror's feed stub
+        # vcn from the pMOS mirror's feed stub, and down to its floor lane
         self.riser(content, "vcn", self.feed_x, pmirror_y + REACH, lanes["vcn"], via1=False)
-        self.reach_lane("vcn", self.feed_x)
+        x = self.drops["vcn"]
+        self.lane_via3(content, "vcn", x, lanes["vcn"])
+        self.lane_via3(content, "vcn", x, self.floors["vcn"])
+        content.draw("met4", (x - up(0.2), self.floors["vcn"] - up(0.2), x + up(0.2), lanes["vcn"] + up(0.2)), "vcn")
+        self.reach_lane("vcn", x)
 
         # tail and vx down to the pair's buses
         for net in ("tail", "vx"):
@@ -439,15 +459,14 @@ class Dac3Bias:
             self.drop(content, net, x, lanes[net], (box[1] + box[3]) // 2)
             self.reach_lane(net, x)
 
-        # vbn down to the nMOS mirror's gate bus
+        # vbn down to the nMOS mirror's gate bus, and on to its floor lane
         bus = self.nmirror.buses["vbn"][1]
-        x = nmirror_x + bus[2] - up(0.3)
-        x -= x % 5
+        vbn_x = nmirror_x + bus[2] - up(0.3)
+        vbn_x -= vbn_x % 5
         bus_y = nmirror_y + (bus[1] + bus[3]) // 2
-        self.cut(content, "via2", x, bus_y, "vbn")
+        self.cut(content, "via2", vbn_x, bus_y, "vbn")
         half = rule("via2_size") // 2 + rule("met3_enclose_via2")
-        content.draw("met3", (x - half, bus_y - half, x + half, lanes["vbn"]), "vbn")
-        self.reach_lane("vbn", x)
+        content.draw("met3", (vbn_x - half, self.floors["vbn"] - half, vbn_x + half, bus_y + half), "vbn")
 
         # LOAD
         load_x, load_y = place["load"]
@@ -466,23 +485,38 @@ class Dac3Bias:
         self.reach_lane("vx", x)
 
         # DECOUPLING
-        taps, vbp_gate = self.decoupling(content)
+        taps, gates = self.decoupling(content)
+
+        # FLOOR LANES
+        # vbn and vcn run to their capacitors and the vcn replica over the bottom tap strips, because on the lanes
+        # they would pass over the n-wells and the gates of the load and the pMOS decoupling.
+        for net in FLOORS:
+            x, y = gates[net]
+            self.drop(content, net, x, self.floors[net], y, metal="met1")
+        self.lane(content, "vbn", self.floors["vbn"], vbn_x, gates["vbn"][0])
+
+        # vcn up to the replica's gate bus, on a met2 pad that gives the via2 its enclosure
+        replica_x, replica_y = place["vcn_replica"]
+        bus = self.replica_n.buses["vcn"][1]
+        x, y = centre((replica_x + bus[0], replica_y + bus[1], replica_x + bus[2], replica_y + bus[3]))
+        self.cut(content, "via2", x, y, "vcn")
+        content.draw("met2", (x - up(0.145), y - up(0.185), x + up(0.145), y + up(0.185)), "vcn")
+        content.draw("met3", (x - half, self.floors["vcn"] - half, x + half, y + half), "vcn")
+        self.lane(content, "vcn", self.floors["vcn"], self.drops["vcn"], x)
         margin = up(0.3)
         content.draw("nwell", (load_x + self.load.span, load_y - margin, self.place["pdecap"][0],
                                load_y + self.load.height + margin), "avdd")
 
-        # REPLICAS
-        for array, net in ((self.replica_p, "vcp"), (self.replica_n, "vcn")):
-            x0, y0 = place[array.name]
-            x = x0 + array.ends[0][1]
-            stub_low = y0 + (0 if array.rail_side == "top" else array.active_high - up(0.355))
-            stub_high = y0 + (array.active_low + up(0.355) if array.rail_side == "top" else array.height)
-            y = lanes[net]
-            if stub_low + REACH <= y <= stub_high - REACH:
-                self.cut(content, "via2", x, y, net)
-            else:
-                self.riser(content, net, x, stub_low + REACH if y < stub_low else stub_high - REACH, y, via1=False)
-            self.reach_lane(net, x)
+        # vcp REPLICA
+        x0, y0 = place["vcp_replica"]
+        x = x0 + self.replica_p.ends[0][1]
+        stub_high = y0 + self.replica_p.active_low + up(0.355)
+        y = lanes["vcp"]
+        if y0 + REACH <= y <= stub_high - REACH:
+            self.cut(content, "via2", x, y, "vcp")
+        else:
+            self.riser(content, "vcp", x, y0 + REACH if y < y0 else stub_high - REACH, y, via1=False)
+        self.reach_lane("vcp", x)
 
         for net, (left, right) in self.spans.items():
             self.lane(content, net, lanes[net], left, right)
@@ -495,8 +529,8 @@ class Dac3Bias:
         self.cut(content, "via2", x, vbp_y, "vbp")
         stub = load_x + self.load.ends[1][1]
         self.drop(content, "vbp", stub, vbp_y, load_y + up(1.0))
-        self.riser(content, "vbp", vbp_gate[0], vbp_gate[1], vbp_y)
-        self.lane(content, "vbp", vbp_y, x, max(stub, vbp_gate[0]))
+        self.riser(content, "vbp", gates["vbp"][0], gates["vbp"][1], vbp_y)
+        self.lane(content, "vbp", vbp_y, x, max(stub, gates["vbp"][0]))
 
         # RING
         ring = GuardRing(content, "avdd", "avss", self.ring_kind, name="dac3_bias")
@@ -523,15 +557,15 @@ class Dac3Bias:
     def decoupling(self, content):
         """The MOS capacitors of vbp and vcp (pMOS) and vbn and vcn (nMOS), between tap strips.
 
-        Returns the met1 of both tap strips of each block, and the point on the vbp capacitor's gate that the vbp
-        line over the pMOS mirror reaches.
+        Returns the met1 of both tap strips of each block, and the point on each gate that is reached from above (vbp,
+        from its line over the pMOS mirror) or from below (vbn and vcn, from their floor lanes).
         """
         kit, up = self.kit, self.kit.up
         t, place, lanes = self.templates, self.place, self.lanes
         gap = up(0.3)
-        taps, vbp_gate = {}, None
+        taps, gates = {}, {}
         for block, key, kind, rail, nets in (("pdecap", "dp", "n", "avdd", ("vbp", "vcp")),
-                                              ("ndecap", "dn", "p", "avss", ("vbn", "vcn"))):
+                                              ("ndecap", "dn", "p", "avss", ("vcn", "vbn"))):
             x0, y0 = place[block]
             template = t[key]
             width = len(nets) * template.width
@@ -562,17 +596,26 @@ class Dac3Bias:
                 gate = device.pin_box("gate")
                 x = centre(gate)[0]
                 if net == "vbp":
-                    vbp_gate = (x, gate[3] - up(0.2))
+                    gates[net] = (x, gate[3] - up(0.2))
+                    continue
+                if net in FLOORS:
+                    gates[net] = (x, gate[1] + up(0.2))
                     continue
                 y = lanes[net]
                 self.riser(content, net, x, min(max(y, gate[1] + up(0.2)), gate[3] - up(0.2)), y)
                 self.reach_lane(net, x)
             if kind == "n":
                 margin = up(0.3)
-                content.draw("nwell", (x0 - margin, y0 - margin, x0 + width + margin, top_tap + tap.height + margin), rail)
+                well = (x0 - margin, y0 - margin, x0 + width + margin, top_tap + tap.height + margin)
+                content.draw("nwell", well, rail)
+
+                # The n-well reaches over to the vcp replica's
+                replica_x, replica_y = place["vcp_replica"]
+                content.draw("nwell", (well[2] - margin, max(well[1], replica_y - margin), replica_x,
+                                       min(well[3], replica_y + self.replica_p.height + margin)), rail)
             taps[block] = ((x0, y0 + metal[1], x0 + width, y0 + metal[3]),
                            (x0, top_tap + metal[1], x0 + width, top_tap + metal[3]))
-        return taps, vbp_gate
+        return taps, gates
 
     def links(self, cell, ring, head, taps):
         """Every supply strip to its ring: avss strips on met1 down to the p-tap ring, avdd strips on met2 up across

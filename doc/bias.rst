@@ -92,7 +92,7 @@ The loop of OA_b and M1 holds vx at vref. Vx drives the diode side of OA_b, so a
 Iref. Because the input pair is nMOS and its load is a pMOS mirror from avdd, OA_b's output follows avdd with no
 offset of its own, and the loop keeps Iref still when avdd moves. Our first schematic had a pMOS input pair with an
 nMOS load, and it left 0.4 to 0.9 %/V of DC supply sensitivity in the unit current at tt and 27 C, because the
-pair's offset moved with avdd. That netlist was written by hand for the study and is not kept.
+pair's offset moved with avdd. That netlist came before the compiled one and is not kept.
 
 M1 and M3 each have a cascode at vcp, as the DAC sources do (design review DR1). Their drains then sit at the same
 voltage as the sources' drains, so the mirror ratio does not move with the supply. M4 has a cascode at vcn with its

@@ -11,6 +11,9 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+from mudbrick.probe import SPICEINIT, run_problems  # noqa: E402
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 BOLTZMANN = 1.380649e-23
 BAND = (20.0, 20e3)
@@ -98,16 +101,15 @@ def values(text, names):
 
 def ngspice(folder, deck, corner_text):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "corner.spice").write_text(corner_text + f"\n.temp {TEMPERATURE:g}\n")
     (folder / "deck.spice").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    doubtful = [line for line in log.splitlines() if re.search(r"error|fatal|singular|not converge|abort", line, re.I)]
-    if done.returncode or doubtful:
-        raise CheckError(f"{folder}: ngspice exit {done.returncode}; {'; '.join(doubtful[:3])}")
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    problems = run_problems(done.stdout, done.stderr, done.returncode)
+    if problems:
+        raise CheckError(f"{folder}: {'; '.join(problems[:3])}")
     return done.stdout
 
 
@@ -166,7 +168,6 @@ def bench_ripple(path, corner="tt", temperature="27"):
 
 
 def run(build, rundir, pdk_root, transient_ripple):
-    sys.path.insert(0, str(ROOT / "src"))
     from mudbrick.benches import TEMPLATES, context
     from mudbrick.blocks.dac3 import Dac3Core
     from mudbrick.kit import Kit

@@ -51,7 +51,6 @@ def main():
 
 
 def run(build, rundir, pdk_root, corner, temperature):
-    sys.path.insert(0, str(hand_check.ROOT / "src"))
     from mudbrick.kit import Kit
 
     kit = Kit.load("sky130")

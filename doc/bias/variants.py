@@ -188,7 +188,6 @@ def main():
             rows.append((factor, figures))
 
         # NOISE BY PART, AND THE REFERENCE DOUBLED
-        sys.path.insert(0, str(hand_check.ROOT / "src"))
         from mudbrick.kit import Kit
         kit = Kit.load("sky130")
         figures, printed = run_bench(build, rundir / "noise_parts", text, "bias_noise", ["bias_uv"], corner, "print all")

@@ -7,12 +7,14 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
+from mudbrick.probe import SPICEINIT, run_problems  # noqa: E402
+
 DECK = Path(__file__).with_name("rx_candidates.spice")
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = (("tt", "tt", "typ"), ("ss", "ss", "high"), ("ff", "ff", "low"))  # name, process, passive corner
 TEMPS = (0, 27, 85)
 NOMINAL = ("tt", 27)
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 FIT_MODEL = "sky130_fd_pr__res_high_po"
 FIT_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
@@ -56,13 +58,7 @@ def candidates(deck):
 
 def read_run(stdout, stderr, returncode, names):
     """Resistance in ohm of every named candidate, from the current of its 1 V source. Anything doubtful raises."""
-    problems = []
-    if "Compatibility modes selected: hs a" not in stdout:
-        problems.append("hsa mode not set from .spiceinit")
-    if returncode != 0:
-        problems.append(f"exit code {returncode}")
-    problems += [line.strip() for line in (stdout + stderr).splitlines()
-                 if re.search(r"error|warning|fatal|singular|not converge|abort", line, re.I)]
+    problems = run_problems(stdout, stderr, returncode)
     resistances = {}
     for match in re.finditer(r"(?m)^\s*i\(v(\w+)\)\s*=\s*(\S+)\s*$", stdout):
         name, value = match[1].lower(), match[2]

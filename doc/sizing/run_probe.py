@@ -15,6 +15,10 @@ import subprocess
 import sys
 import tempfile
 import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
+from mudbrick.probe import SPICEINIT, run_problems  # noqa: E402
 
 SIZES = (4, 5, 6, 7, 8, 9)
 UNEVEN = ((8, 6), (6, 8))  # series x parallel; the layout needs an even number of chains for mirrored halves
@@ -23,7 +27,6 @@ AVDD = 1.8
 IUNIT = "2u"
 COPIES = 20
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 DEVICE = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
 LABEL = {"nmos": "nMOS", "pmos": "pMOS"}
 ROLE = {"nmos": "current sink", "pmos": "current source"}
@@ -111,18 +114,6 @@ def run_one(rundir, case, seed, pdk_root, tag=""):
     except RuntimeError as error:
         raise RuntimeError(f"{deck}: {error}") from None
     return {"seed": seed, "gate": gate, "currents": currents, "seconds": elapsed}
-
-
-def run_problems(stdout, stderr, returncode):
-    """What makes a run's output doubtful: no hsa mode, a nonzero exit, or an error or warning line."""
-    problems = []
-    if "Compatibility modes selected: hs a" not in stdout:
-        problems.append("hsa mode not set from .spiceinit")
-    if returncode != 0:
-        problems.append(f"exit code {returncode}")
-    problems += [line.strip() for line in (stdout + stderr).splitlines()
-                 if re.search(r"error|warning|fatal|singular|not converge|abort", line, re.IGNORECASE)]
-    return problems
 
 
 def read_run(stdout, stderr, returncode, copies=COPIES):

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import shutil
 from pathlib import Path
@@ -7,6 +8,15 @@ import pytest
 from mudbrick.kit import KITS, Kit
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_script(relative):
+    """A script of the project (not part of the package) as a module, for its tests."""
+    path = ROOT / relative
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture(scope="session")

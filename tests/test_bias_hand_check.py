@@ -1,12 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "doc" / "bias" / "hand_check.py"
-spec = importlib.util.spec_from_file_location("hand_check", SCRIPT)
-hand_check = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(hand_check)
+from conftest import load_script
+
+hand_check = load_script("doc/bias/hand_check.py")
 
 NETLIST = """* two devices
 .subckt dac3_bias avdd avss vref vbp vcp vbn vcn
@@ -69,11 +65,7 @@ def test_bench_ripple_reads_one_corner_and_fails_on_a_missing_or_garbled_line(tm
 
 
 def load(name):
-    path = SCRIPT.with_name(f"{name}.py")
-    found = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
+    return load_script(f"doc/bias/{name}.py")
 
 
 def test_the_leaker_is_every_device_gated_by_kick_and_must_be_there():

@@ -1,12 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "doc" / "bias" / "tables.py"
-spec = importlib.util.spec_from_file_location("bias_tables", SCRIPT)
-tables = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(tables)
+from conftest import load_script
+
+tables = load_script("doc/bias/tables.py")
 
 
 def line(corner, temperature, **figures):

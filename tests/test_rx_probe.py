@@ -1,21 +1,15 @@
-import importlib.util
 import os
 import re
-from pathlib import Path
 
 import pytest
 
+from conftest import load_script
 from mudbrick.devices import PolyResistor
-
-PROBE = Path(__file__).resolve().parent.parent / "doc" / "probes" / "rx_candidates.py"
 
 
 @pytest.fixture(scope="module")
 def probe():
-    spec = importlib.util.spec_from_file_location("rx_candidates", PROBE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("doc/probes/rx_candidates.py")
 
 
 def output(currents, extra=""):

@@ -1,17 +1,12 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-PROBE = Path(__file__).resolve().parent.parent / "doc" / "sizing" / "run_probe.py"
+from conftest import load_script
+
 
 
 @pytest.fixture(scope="module")
 def probe():
-    spec = importlib.util.spec_from_file_location("run_probe", PROBE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("doc/sizing/run_probe.py")
 
 
 def output(currents, gate="6.742e-01", extra=""):

@@ -48,7 +48,7 @@ source or sink is six chains of eight, so nine chains of four carry three unit c
      - n4, vbn, avss; vbn, vcn, n4
      - 6.0 uA
    * - Ma, Mb
-     - nMOS input pair of OA_b
+     - low-threshold nMOS input pair of OA_b
      - W 32 um, L 2 um each, four units of 8 um in a common centroid
      - da, vx, tail; vbp, vref, tail
      - 1.0 uA each
@@ -94,6 +94,10 @@ offset of its own, and the loop keeps Iref still when avdd moves. Our first sche
 nMOS load, and it left 0.4 to 0.9 %/V of DC supply sensitivity in the unit current at tt and 27 C, because the
 pair's offset moved with avdd. That netlist was written by hand for the study and is not kept.
 
+The pair's gates sit at 0.6 V, so its VGS sets the voltage across the tail. The pair is the kit's low-threshold
+nMOS (sky130_fd_pr__nfet_01v8_lvt), because with the standard one the tail is left too little voltage to
+saturate (see Headroom).
+
 M1 and M3 each have a cascode at vcp, as the DAC sources do (design review DR1). Their drains then sit at the same
 voltage as the sources' drains, so the mirror ratio does not move with the supply. M4 has a cascode at vcn with its
 gate taken from the cascode's drain, which puts M4 at the VDS of the DAC sinks.
@@ -112,8 +116,8 @@ Msk holds kick near avss.
 Currents
 --------
 
-The generator draws 15.1 uA at tt and 27 C, and with the seven pMOS units of the elements the whole DAC draws
-29.0 uA from avdd (figure ``bias.dac_ua``). That is below our aim of 35 uA and the specification's 80 uA. The
+The generator draws 15.3 uA at tt and 27 C, and with the seven pMOS units of the elements the whole DAC draws
+29.2 uA from avdd (figure ``bias.dac_ua``). That is below our aim of 35 uA and the specification's 80 uA. The
 nMOS units return their current to vcm and do not load avdd.
 
 .. list-table::
@@ -132,7 +136,7 @@ nMOS units return their current to vcm and do not load avdd.
    * - Cascode references
      - 1.3 uA
    * - Total
-     - 29.0 uA against 80 uA
+     - 29.2 uA against 80 uA
 
 Bias resistor
 -------------
@@ -251,58 +255,67 @@ Unit current
 
 The unit current is 1.985 uA (source) and 1.980 uA (sink) at tt and 27 C, and it spans 1.759 to 2.265 uA over the
 nine points, -11.4 % to +14.1 %. The spread is Rx's: the high-resistance corner at 85 C gives the least current and
-the low one at 0 C the most. The extracted cell gives the same currents to four digits. The whole DAC draws 25.7
-to 33.0 uA from avdd (28.95 uA at tt and 27 C), under our aim of 35 uA at every point.
+the low one at 0 C the most. The extracted cell gives the same currents to four digits. The whole DAC draws 25.8
+to 33.4 uA from avdd (29.20 uA at tt and 27 C), under our aim of 35 uA at every point.
 
 Headroom
 ~~~~~~~~
 
 M1 keeps 0.387 V of VSD or more at every point (DR4 asks for 0.2 V). The least VDS - Vdsat of the stand-in's
 drain-side source and sink units and their cascodes, over both swing ends, is 96 mV (ff, 85 C) on both netlists.
-``doc/bias/headroom.py`` reads every device at the highest-current point, ff and 0 C, on the schematic:
+``doc/bias/headroom.py`` reads every device on the schematic at the highest-current point, ff and 0 C, and at ss
+and 0 C, where the tail of OA_b has the least voltage:
 
 .. include:: bias/runs/headroom.md
    :literal:
 
-Every device of the bias path and of the element is saturated with at least 157 mV to spare, except the tail of
-OA_b. Its drain sits at vref less the pair's VGS, 0.06 to 0.14 V, below the tail stack's saturation voltage, so
-the tail runs in triode and carries 1.38 to 2.08 uA instead of three chains' 2 uA. The loop figures below include
-this. An input pair of low-threshold devices would give the tail its headroom back.
+.. include:: bias/runs/headroom_ss_0.md
+   :literal:
+
+At both points every device of the bias path and of the element other than the tail is saturated with at least
+157 mV to spare. The tail's drain sits at vref less the pair's VGS. Run at all nine points, the script puts it at 0.145
+to 0.228 V, which leaves the tail's drain-side units 27 to 73 mV of margin, the least at ss and 0 C. The tail
+carries its three chains' share of Iref, within 1 % of the unit current at every point.
+
+On a netlist with the pair of standard nMOS, the same runs put the tail's drain at 0.060 to 0.136 V and the margin
+at -16 to -49 mV. The tail then ran in triode and carried 1.38 to 2.08 uA, 1.38 uA at ss and 0 C against a unit
+current of 1.82 uA. That is why the pair is drawn with the low-threshold device.
 
 Loop
 ~~~~
 
-The loop crosses unity at 0.73 to 1.11 MHz with 78.2 to 81.1 degrees of phase margin on the extracted cell (79.97
-to 82.62 on the schematic), above our aim of 60 degrees at every point. A 10 mV step of vref moves the unit current
-by 29 to 37 nA, overshoots by at most 0.27 % of the step, and settles within 1 % in 409 to 696 ns.
+The loop crosses unity at 0.84 to 1.30 MHz with 78.9 to 81.5 degrees of phase margin on the extracted cell (80.8
+to 83.0 on the schematic), above our aim of 60 degrees at every point. A 10 mV step of vref moves the unit current
+by 29 to 37 nA, overshoots by at most 0.41 % of the step, and settles within 1 % in 344 to 596 ns. The
+low-threshold pair has more transconductance than the standard one had (25.2 against 20.5 uS at tt and 27 C),
+which raises the unity-gain frequency by about 18 %.
 
 Supply sensitivity
 ~~~~~~~~~~~~~~~~~~
 
 With avdd moved by 50 mV each way and vcm and the loads held at 0.9 V (DR2), the unit current moves by at most
-0.013 %/V (source) and 0.034 %/V (sink) on the extracted cell, against our aim of 0.5 %/V, half of the
+0.014 %/V (source) and 0.028 %/V (sink) on the extracted cell, against our aim of 0.5 %/V, half of the
 specification's 1 %/V. The cascodes of M1 and M3 (DR1) keep the mirror ratio still, and OA_b's output follows avdd.
 
-With 10 mV of 1 MHz ripple on avdd, the source's current moves by 0.78 to 1.12 %/V on the extracted cell (0.69 to
-0.89 on the schematic), inside our aim of 1.5 %/V. The sink's moves by 1.51 to 1.86 %/V on the extracted cell
-against 0.56 to 0.68 on the schematic, over the aim at every point. The ripple reaches the sink through vbn, which
-is low in impedance only at DC. An AC probe of the extracted netlist at tt and 27 C gave 1.62 %/V as drawn,
-1.23 %/V with vbn's wiring capacitance to avdd, vcp, p3 and vbp taken out, and 0.73 %/V with all wiring capacitance
-taken out. See Open items.
+With 10 mV of 1 MHz ripple on avdd, the source's current moves by 0.87 to 1.18 %/V on the extracted cell (0.80 to
+1.01 on the schematic), and the sink's by 0.83 to 1.05 %/V (0.48 to 0.59 on the schematic). Both are inside our
+aim of 1.5 %/V at every point. The ripple reaches the sink through vbn, which is low in impedance only at DC, so
+the sink's figure is set by the wiring capacitance from nets that follow avdd onto vbn. ``doc/dac3_bias.rst``
+(Supply coupling) describes how the layout keeps it small.
 
 Start-up
 ~~~~~~~~
 
-After avdd ramps from 0 V in 1 us, both unit currents are within 1 % of their final values from 2.8 to 3.1 us on
-the extracted cell. With the 100 us ramp they are within 1 % from 73 to 76 us, while avdd is still rising through
-about 1.3 V. With the two leakers Msl1 and Msl2 taken out of the netlist (``doc/bias/variants.py``), both currents
+After avdd ramps from 0 V in 1 us, both unit currents are within 1 % of their final values from 2.8 to 3.5 us on
+the extracted cell. With the 100 us ramp they are within 1 % from 77 to 81 us, while avdd is still rising through
+about 1.4 V. With the two leakers Msl1 and Msl2 taken out of the netlist (``doc/bias/variants.py``), both currents
 stay at about 1 pA after either ramp at tt and 27 C, the zero-current state that the leaker removes.
 
 Noise
 ~~~~~
 
-The generator alone puts 10.52 uV at the modulator input at tt and 27 C (9.82 to 11.49 uV over the nine points on
-the extracted cell), and the element with its bias 12.91 uV. The thesis gives 2.84 uV for its bias generator and
+The generator alone puts 9.35 uV at the modulator input at tt and 27 C (8.65 to 10.22 uV over the nine points on
+the extracted cell), and the element with its bias 11.97 uV. The thesis gives 2.84 uV for its bias generator and
 5.07 uV for one element with it (Table 3.7 and section 3.4.3). ``doc/bias/variants.py`` splits our figure by part
 on the schematic (flicker, and all noise of the part, in uV at the modulator input):
 
@@ -313,30 +326,30 @@ on the schematic (flicker, and all noise of the part, in uV at the modulator inp
      - Flicker
      - All
    * - M4
-     - 5.98
-     - 6.51
-   * - OA_b pair
-     - 4.68
-     - 5.15
+     - 5.99
+     - 6.53
    * - M1
      - 3.58
      - 5.08
    * - M3
-     - 1.79
+     - 1.80
      - 2.55
    * - OA_b load
-     - 2.09
-     - 2.42
+     - 1.88
+     - 2.14
+   * - OA_b pair
+     - 1.02
+     - 2.10
    * - Rx
      - 0
      - 1.87
 
-Flicker noise dominates, and most of it comes from nMOS devices (M4 and the pair), whose flicker coefficient is the
-higher one on SKY130. Iref is three unit currents, not the thesis's six, to hold the DAC near 29 uA. The same run
-doubled M1, M3, M4, their cascodes and Rx, which makes Iref six unit currents: the generator's noise fell to
-8.45 uV (1.9 dB) and the whole DAC rose to 40.95 uA, over our aim of 35 uA. Halving the flicker of M4 and the pair
-needs four times their gate area. The noise row of the specification is a stretch row, and its bench on the whole
-DAC comes with the specification's benches.
+Flicker noise dominates, and most of it comes from M4. With the pair of standard nMOS, of the same gate area, the
+pair gave 4.68 uV of flicker and 5.15 uV in all, and the generator 10.52 uV. Iref is three unit currents, not the
+thesis's six, to hold the DAC near 29 uA. The same run doubled M1, M3, M4, their cascodes and Rx, which makes Iref
+six unit currents: the generator's noise fell to 6.94 uV (2.6 dB) and the whole DAC rose to 41.20 uA, over our aim
+of 35 uA. Halving the flicker of M4 needs four times its gate area. The noise row of the specification is a
+stretch row, and its bench on the whole DAC comes with the specification's benches.
 
 Decoupling
 ~~~~~~~~~~
@@ -348,7 +361,7 @@ about 20 pF of source gates, so its decoupling matters little, and no decoupling
 .. include:: bias/runs/variants.md
    :literal:
 
-The drawn size takes 0.15 %/V off the source's ripple and 0.07 off the sink's, and four times the size adds little
+The drawn size takes 0.12 %/V off the source's ripple and 0.07 off the sink's, and four times the size adds little
 more while it slows the step. That is why the capacitors stay at this size.
 
 Hand checks
@@ -365,9 +378,9 @@ noise, 1.3 for the rest).
   error between chains of four and chains of eight.
 - Loop: with OA_b's transconductance gm_a (the input device at its operating point), M1's gm/Id from an open-loop
   copy of M1 at the same VSG and VSD, Rx, and the gate capacitance on vbp, the two-pole estimate gm_a gm1 Rx / (2 pi
-  C_vbp) lands within 13 % of the unity-gain frequency of the AC run.
+  C_vbp) lands within 9 % of the unity-gain frequency of the AC run.
 - Ripple: an AC analysis at 1 MHz agrees with the transient's Fourier figure to 0.1 %, and M1's gm/Id times the
-  simulated VSG ripple is within 13 % of it. The decoupling's capacitive divider at vbp gives only a quarter of the
+  simulated VSG ripple is 21 % above it. The decoupling's capacitive divider at vbp gives only a sixth of the
   VSG ripple that the AC run shows. The rest comes from OA_b's own nodes, which carry the ripple into the loop (the
   last note of the run gives da and vx), so the divider is a lower bound and not the mechanism.
 - Noise: Rx's thermal noise, 4 k T / Rx over 20 Hz to 20 kHz, divided by three into the source and into the sink,
@@ -381,9 +394,8 @@ Tables
 Open items
 ----------
 
-- The sink's 1 MHz supply sensitivity on the extracted cell is over our aim of 1.5 %/V (1.51 to 1.86 %/V). The
-  specification's 3 %/V applies to the whole DAC with its latches clocking, measured in the next issues.
-- OA_b's tail runs in triode at every point, as described under Headroom.
+- The specification's 3 %/V of 1 MHz supply sensitivity applies to the whole DAC with its latches clocking,
+  measured in the next issues.
 - The bias generator is 178.26 um by 43.20 um, 7,702 um2, which is more than the 2,000 um2 that the plan budgets.
   The mirrors are chains of the DAC's 4 um by 2 um unit, and the shorter source composites of the next issue will
   shrink them with the sources.

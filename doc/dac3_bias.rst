@@ -62,7 +62,7 @@ Devices
      - lone transistors of W 12 um, L 1 um, six fingers of 2 um
    * - OA_b pair
      - Ma (da), Mb (vbp)
-     - CommonCentroid of 4 units of W 8 um, L 2 um each, ABBAABBA
+     - CommonCentroid of 4 units of W 8 um, L 2 um each, ABBAABBA, low-threshold nMOS
    * - OA_b load
      - Mla (diode on da), Mlb (vbp)
      - UnitArray of one unit each, W 4 um, L 4 um
@@ -82,6 +82,12 @@ Devices
 The cell has 166 active transistors, 162 dummies and 14 resistor segments. Each decoupling capacitor is one
 four-finger device rather than a UnitArray of four units, which would take five times its area with its dummies.
 It keeps the same gate, four units of W 5 um and L 5 um.
+
+The pair is ``sky130_fd_pr__nfet_01v8_lvt`` (``threshold = "lvt"`` in the kit's table), its 22 dummies too, under
+one lvtn rectangle. With the standard nMOS the pair's VGS left the tail node at 0.06 to 0.14 V, so the tail ran
+in triode at every corner (see ``doc/bias.rst``, Headroom). The rectangle lies between the pair's tap strips. The
+nearest standard gate, of M4c, is 1.29 um from it and the nearest n-well 0.80 um, so the floorplan is unchanged,
+and so is the size of the cell.
 
 Layout
 ------
@@ -177,7 +183,8 @@ The layout keeps to four rules:
      - 0.97
 
 The probe reads 1.08 %/V at tt and 27 C, against 1.62 %/V for the first layout and 0.73 %/V with every wiring
-capacitance removed. We have not located what is left on vbn (1.9 fF to avdd, 1.6 fF to vcp). Its wires now run
+capacitance removed. The probe figures of this section were taken with the pair of standard nMOS, and the wiring
+has not changed since. We have not located what is left on vbn (1.9 fF to avdd, 1.6 fF to vcp). Its wires now run
 over avss, so we expect most of it inside M3c, whose drain is vbn in the n-well beside the vcp gates, and in the
 nMOS mirror's vcp column, where routing does not reach.
 
@@ -218,19 +225,23 @@ values.
 Against the hand schematic
 --------------------------
 
-The compiled netlist simulated with ``signoff sim signoff/dac3_sky130.toml bias --schematic --corner tt`` at
-27 C gives iunit_p_ua 1.985, iunit_n_ua 1.980, bias_ua 15.05, m1_vsd 0.411, headroom_mv 159.2, pm_deg 80.9,
-dc_p_pct_per_v 0.0105 and ac_p_pct_per_v 0.796. Every figure is within 1 % of the hand schematic
-except dc_p_pct_per_v, which reads 0.0105 against 0.0080. The kit's table differs from the hand schematic in two sizes:
+With the pair of standard nMOS, the compiled netlist simulated with ``signoff sim signoff/dac3_sky130.toml bias
+--schematic --corner tt`` at 27 C gave iunit_p_ua 1.985, iunit_n_ua 1.980, bias_ua 15.05, m1_vsd 0.411,
+headroom_mv 159.2, pm_deg 80.9, dc_p_pct_per_v 0.0105 and ac_p_pct_per_v 0.796. Every figure was within 1 % of the
+hand schematic except dc_p_pct_per_v, which read 0.0105 against 0.0080. The kit's table differs from the hand
+schematic in three ways:
 
 - The vcn replica has 8 units where the hand schematic has 9. Nine would put the array's middle row 15.92 um from
   its tap strips, past LU.2.
 - The pair is made of 4 units of W 8 um where the hand schematic has 2 of W 16 um. The total width is the same,
   in another model bin.
+- The pair is the low-threshold nMOS.
 
-With both changes made to the hand schematic, it gives the compiled netlist's figures to five digits, so the
-wiring is the same. The smaller replica lowers headroom_mv at 0 C from 182.8 to 161.5. The pair's units move
-dc_p_pct_per_v the most, still far under its 0.5 %/V.
+With the first two changes made to the hand schematic, it gave the compiled netlist's figures to five digits, so
+the wiring is the same. The smaller replica lowers headroom_mv at 0 C from 182.8 to 161.5. The pair's units move
+dc_p_pct_per_v the most, still far under its 0.5 %/V. The low-threshold pair then gives bias_ua 15.30, pm_deg
+81.7, dc_p_pct_per_v 0.0094 and ac_p_pct_per_v 0.922 in the same run, and leaves the other figures as they were.
+bias_ua rises because the tail now carries its full 2 uA.
 
 Sign-off
 --------
@@ -251,8 +262,8 @@ and both planted faults. The bias rows are stretch rows, printed on the extracte
      - 1.980
      - 1.749 to 2.265
    * - bias_dac_current (uA)
-     - 28.95
-     - 25.71 to 33.01
+     - 29.20
+     - 25.81 to 33.38
    * - bias_m1_vsd (V)
      - 0.411
      - 0.387 to 0.458
@@ -260,26 +271,28 @@ and both planted faults. The bias rows are stretch rows, printed on the extracte
      - 159.2
      - 95.8 to 169.4
    * - bias_phase_margin (deg)
-     - 79.3
-     - 78.2 to 81.2
+     - 79.9
+     - 78.9 to 81.5
    * - bias_step_settling (ns)
-     - 502
-     - 410 to 696
+     - 422
+     - 344 to 596
    * - bias_supply_dc_p (%/V)
-     - 0.0067
-     - 0.0056 to 0.0127
+     - 0.0106
+     - 0.0039 to 0.0142
    * - bias_supply_dc_n (%/V)
-     - 0.026
-     - 0.022 to 0.034
+     - 0.025
+     - 0.022 to 0.028
    * - bias_supply_1mhz_p (%/V)
-     - 0.95
-     - 0.78 to 1.10
+     - 1.04
+     - 0.87 to 1.18
    * - bias_supply_1mhz_n (%/V)
-     - 1.08
-     - 1.00 to 1.28
+     - 0.92
+     - 0.83 to 1.05
 
-bias_supply_1mhz_n is within its 1.5 %/V at every corner, against 0.59 %/V on the schematic at tt and 27 C. It
-was 1.51 to 1.86 %/V before the lanes were reordered. The worst corner is ss at 0 C in both cases.
+bias_supply_1mhz_n is within its 1.5 %/V at every corner, against 0.53 %/V on the schematic at tt and 27 C. It
+was 1.51 to 1.86 %/V before the lanes were reordered, and 1.00 to 1.28 %/V after, with the pair of standard nMOS.
+The low-threshold pair lowers it at every point and raises bias_supply_1mhz_p by about 0.09 %/V, which stays
+under its 1.5 %/V. The worst point of the sink is now ss at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -289,14 +302,14 @@ was 1.51 to 1.86 %/V before the lanes were reordered. The worst corner is ss at 
      - 27 C
      - 85 C
    * - tt
-     - 1.13
-     - 1.08
-     - 1.12
-   * - ss
-     - 1.28
-     - 1.21
-     - 1.16
-   * - ff
+     - 0.90
+     - 0.92
      - 1.02
+   * - ss
+     - 1.01
+     - 1.01
+     - 1.05
+   * - ff
+     - 0.83
+     - 0.85
      - 1.00
-     - 1.10

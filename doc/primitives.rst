@@ -21,11 +21,11 @@ Devices
    * - Call
      - Owners
      - Defaults
-   * - ``Mirror(kit, w, l, ratio, polarity="p", gate=None, source=None, body=None, drains=None, name="mirror")``
+   * - ``Mirror(kit, w, l, ratio, polarity="p", gate=None, source=None, body=None, drains=None, name="mirror", threshold="standard")``
      - one for each entry of ``ratio``, which gives its chain count; the first is the reference
      - gate vbp (vbn for ``polarity="n"``), source avdd (avss), body on the source, the reference's drain on
        the gate (a diode) and the copies on out1, out2 and so on
-   * - ``Pair(kit, w, l, polarity="p", gates=("inp", "inn"), drains=("outn", "outp"), source="tail", body=None, units=2, name="pair")``
+   * - ``Pair(kit, w, l, polarity="p", gates=("inp", "inn"), drains=("outn", "outp"), source="tail", body=None, units=2, name="pair", threshold="standard")``
      - two, ``units`` chains each
      - body avdd (avss for ``polarity="n"``), so the tail is not the body
 
@@ -33,6 +33,24 @@ Sizes are checked against the kit when the group is made, with the same rules as
 must be a whole number of at least 1. A Pair needs two different gates and two different drains, and its drains
 can be neither its gates nor its tail. A gate on the source or body is refused, because it holds the devices
 off.
+
+Low-threshold devices
+---------------------
+
+``threshold="lvt"`` makes an nMOS group of the kit's low-threshold device, ``sky130_fd_pr__nfet_01v8_lvt`` on
+SKY130. The array then draws one lvtn rectangle over all its units, dummies included, 0.18 um past their
+diffusion on every side (lvtn.4b). The dummies are written with the same model, so the netlist holds the devices
+that Magic extracts. A lone ``UprightMos(kit, "n", w, l, threshold="lvt")`` draws its own rectangle in the same
+way, and its ``model`` attribute names the model for the block's ``Device``.
+
+The flavour is refused for a pMOS, for any value other than ``"standard"`` and ``"lvt"``, and on a kit without
+the ``nfet_lvt`` model, the lvtn layer or its rules. The least gate length is the kit's ``lvt_length_min``
+(0.15 um, poly.1a). A pMOS would need the n-well to enclose the marker (lvtn.10) and L of 0.35 um or more
+(poly.1b), which the devices do not draw.
+
+Magic measures lvtn.3a from an lvt gate to any standard gate, 0.36 um, and lvtn.3b across a standard gate's source
+and drain, 0.415 um. A block that places standard devices beside an lvt array must keep them that far from the
+array's outer units. It must also keep n-wells clear of the rectangle.
 
 Arrays
 ------

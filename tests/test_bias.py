@@ -15,7 +15,7 @@ from mudbrick.netlist import write_spice
 from mudbrick.primitives import Mirror
 
 PORTS = ["avdd", "avss", "vref", "vbp", "vcp", "vbn", "vcn"]
-PFET, NFET = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
+PFET, NFET, LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 
 
 @dataclass
@@ -129,19 +129,29 @@ def test_replica_stacks(views, group, model, gate, source, body, size, drain, ro
            {(model, gate, body, *size)}
 
 
-@pytest.mark.parametrize("group, drain, gate, source, count, size", [
-    ("pair", "da", "vx", "tail", 4, (8, 2)),
-    ("pair", "vbp", "vref", "tail", 4, (8, 2)),
-    ("load", "da", "da", "avdd", 1, (4, 4)),
-    ("load", "vbp", "da", "avdd", 1, (4, 4)),
+@pytest.mark.parametrize("group, model, drain, gate, source, count, size", [
+    ("pair", LVT, "da", "vx", "tail", 4, (8, 2)),
+    ("pair", LVT, "vbp", "vref", "tail", 4, (8, 2)),
+    ("load", PFET, "da", "da", "avdd", 1, (4, 4)),
+    ("load", PFET, "vbp", "da", "avdd", 1, (4, 4)),
 ])
-def test_oa_pair_and_load(views, group, drain, gate, source, count, size):
+def test_oa_pair_and_load(views, group, model, drain, gate, source, count, size):
     _, _, _, cards = views
     units = [card for card in cards if card.name.startswith(f"{group}_r") and card.nets[0] == drain]
     body = "avss" if group == "pair" else "avdd"
     assert len(units) == count
-    assert {(*card.nets, card.params["W"], card.params["L"]) for card in units} == {(drain, gate, source, body, *size)}
+    assert {(*card.nets, card.model, card.params["W"], card.params["L"]) for card in units} == \
+           {(drain, gate, source, body, model, *size)}
     assert chains(cards, group, drain, source) == [1] * count
+
+
+def test_only_the_pair_and_its_dummies_are_low_threshold(views):
+    _, cell, _, cards = views
+    low = {card.name for card in cards if card.model == LVT}
+    assert low == {card.name for card in cards if card.name.startswith("pair_")} and len(low) == 30
+    assert sum(name.startswith("pair_dummy_") for name in low) == 22
+    markers = [shape.box for shape in cell.flat()[1] if shape.layer == "lvtn"]
+    assert len(markers) == 1
 
 
 @pytest.mark.parametrize("name, model, nets, params", [
@@ -238,6 +248,8 @@ def damaged(kit_folder, pattern, replacement):
     (r"^rows = 4", "rows = true", "[dac3.bias] rows must be a number, not True"),
     (r"^cascode = \{ w = 12\.0.*", "cascode = 12.0", "[dac3.bias] cascode must be a table of w, l, fingers"),
     (r"pull_l = 2\.0", 'pull_l = "2"', "[dac3.bias] leaker.pull_l must be a number, not '2'"),
+    (r', threshold = "lvt"', "", "[dac3.bias] pair has no threshold"),
+    (r'threshold = "lvt"', "threshold = 1", "[dac3.bias] pair.threshold must be a name, not 1"),
 ])
 def test_a_missing_or_garbled_table_is_refused(kit_folder, pattern, replacement, says):
     kit = damaged(kit_folder, pattern, replacement)
@@ -299,6 +311,23 @@ def test_the_arguments_are_checked(kit, arguments, argument, says):
     with pytest.raises(SizeError) as caught:
         Dac3Bias(kit, **arguments)
     assert caught.value.argument == argument and says in caught.value.problem
+
+
+@pytest.mark.parametrize("threshold", ["ulvt", "LVT", ""])
+def test_an_unknown_pair_threshold_is_refused(kit_folder, threshold):
+    kit = damaged(kit_folder, r'threshold = "lvt"', f'threshold = "{threshold}"')
+    with pytest.raises(ValueError, match=f"pair: threshold '{threshold}' is standard or lvt"):
+        Dac3Bias(kit)
+
+
+def test_a_standard_pair_keeps_the_size_of_the_block(kit, kit_folder):
+    lvt = Dac3Bias(kit)
+    lvt.cell()
+    standard = Dac3Bias(damaged(kit_folder, r'threshold = "lvt"', 'threshold = "standard"'))
+    cell = standard.cell()
+    assert not [shape for shape in cell.flat()[1] if shape.layer == "lvtn"]
+    assert (lvt.width, lvt.height) == (standard.width, standard.height)
+    assert lvt.width <= 178260 and lvt.height <= 43205
 
 
 def test_three_dummy_rows_still_build(kit):

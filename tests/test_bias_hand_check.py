@@ -50,6 +50,20 @@ def test_devices_are_found_by_their_nets():
         hand_check.cards(NETLIST, "dac3_core")
 
 
+def test_the_flavour_of_a_group_is_read_from_the_netlist():
+    nmos = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"]
+    devices = hand_check.cards(NETLIST, "dac3_bias")
+    assert hand_check.flavour(devices, nmos, g="vx", d="da") == "sky130_fd_pr__nfet_01v8"
+    low = hand_check.cards(NETLIST.replace("avss sky130_fd_pr__nfet_01v8 ", "avss sky130_fd_pr__nfet_01v8_lvt "), "dac3_bias")
+    assert hand_check.flavour(low, nmos, g="vx", d="da") == "sky130_fd_pr__nfet_01v8_lvt"
+    with pytest.raises(hand_check.CheckError, match="are none of"):
+        hand_check.flavour(devices, nmos, g="vref", d="vbp")
+    mixed = hand_check.cards(NETLIST.replace(".ends", "Xma_1 da vx tail avss sky130_fd_pr__nfet_01v8_lvt W=8 L=2\n.ends"),
+                             "dac3_bias")
+    with pytest.raises(hand_check.CheckError, match="are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__nfet_01v8_lvt of"):
+        hand_check.flavour(mixed, nmos, g="vx", d="da")
+
+
 def test_thermal_noise_of_rx_matches_the_formula_by_hand():
     # 4 k T B / R at 300.15 K over 19,980 Hz for 100 kohm is 3.311e-21 A^2; 2/3 of its root through 50 kohm
     assert hand_check.thermal_noise(100e3, 2 / 3, 50e3) == pytest.approx(1.918e-6, rel=1e-3)
@@ -115,8 +129,10 @@ def test_every_headroom_group_is_found_in_the_compiled_bias_netlist(kit):
 
     headroom = load("headroom")
     devices = headroom.hand_check.cards(spice(kit, Dac3Bias(kit).cell()), "dac3_bias")
+    models = headroom.device_models(kit)
     for label, kind, nets in headroom.BIAS_DEVICES:
-        assert headroom.hand_check.find(devices, kit.model(kind), **nets), label
+        assert headroom.hand_check.flavour(devices, models[kind], **nets), label
+    assert headroom.hand_check.flavour(devices, models["nmos"], g="vref", d="vbp") == "sky130_fd_pr__nfet_01v8_lvt"
 
 
 CHAINS = NETLIST.replace(".ends", """Xp_a m1_n vbp avdd avdd sky130_fd_pr__pfet_01v8 W=4 L=2

@@ -1,6 +1,12 @@
 import pytest
 
 from mudbrick.devices import TapStrip, UprightMos
+from mudbrick.draw import instance_names as gds_names
+from mudbrick.draw import write_gds
+from mudbrick.kit import Kit, KitError
+from mudbrick.netlist import instance_names as spice_names
+from mudbrick.netlist import write_spice
+from mudbrick.placement import Cell, Device
 
 
 def layer_boxes(template, layer):
@@ -52,3 +58,46 @@ def test_tap_strip_is_contacted_along_its_length(kit):
     assert tap.pins["t"][0][2] == 10000
     upright = TapStrip(kit, "p", 10000, upright=True).template()
     assert upright.height == 10000 and upright.width == tap.height
+
+
+# LOW THRESHOLD
+def test_a_lone_lvt_nmos_carries_its_own_lvtn(kit, tmp_path):
+    mos = UprightMos(kit, "n", 2, 1, gate_line=False, fingers=2, threshold="lvt")
+    template = mos.template()
+    assert mos.model == "sky130_fd_pr__nfet_01v8_lvt" and template.name == "nmos_lvt_w2_l1_f2_pad"
+    diff, marker = layer_boxes(template, "diff")[0], layer_boxes(template, "lvtn")
+    enclose = kit.rule("lvtn_enclose_gate")
+    assert marker == [(diff[0] - enclose, diff[1] - enclose, diff[2] + enclose, diff[3] + enclose)]
+
+    cell = Cell("lone", kit)
+    cell.add(Device("m1", "nfet", {"d": "a", "g": "b", "s": "c", "b": "c"}, params={"w": 4, "l": 1, "nf": 2},
+                    template=template, model=mos.model))
+    write_gds(kit, cell, tmp_path / "lone.gds")
+    text = write_spice(kit, cell, tmp_path / "lone.spice")
+    assert gds_names(tmp_path / "lone.gds") == spice_names(text) == ["Xm1"]
+    assert "Xm1 a b c c sky130_fd_pr__nfet_01v8_lvt" in text
+
+
+def test_an_array_unit_leaves_lvtn_to_its_array(kit):
+    unit = UprightMos(kit, "n", 4, 2, threshold="lvt", marker=False)
+    standard = UprightMos(kit, "n", 4, 2)
+    assert unit.model and standard.model is None
+    assert unit.template().name == standard.template().name and not layer_boxes(unit.template(), "lvtn")
+
+
+@pytest.mark.parametrize("polarity, threshold, says", [
+    ("p", "lvt", "threshold lvt is drawn for nMOS only, not for pMOS"),
+    ("n", "slow", "threshold 'slow' is standard or lvt"),
+    ("n", "", "threshold '' is standard or lvt"),
+])
+def test_a_lone_threshold_is_refused(kit, polarity, threshold, says):
+    with pytest.raises(ValueError, match=says):
+        UprightMos(kit, polarity, 2, 1, threshold=threshold)
+
+
+def test_a_lone_lvt_nmos_needs_the_kit_model(kit_folder):
+    path = kit_folder / "sky130.toml"
+    path.write_text(path.read_text().replace('nfet_lvt = "sky130_fd_pr__nfet_01v8_lvt"', ""))
+    kit = Kit.load("sky130", kit_folder)
+    with pytest.raises(KitError, match="kit sky130 has no low-threshold nMOS .* it lacks model nfet_lvt"):
+        UprightMos(kit, "n", 2, 1, threshold="lvt")

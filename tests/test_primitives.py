@@ -1,10 +1,11 @@
+import re
 from collections import Counter
 
 import pytest
 
 from mudbrick.draw import instance_names as gds_names
 from mudbrick.draw import write_gds
-from mudbrick.kit import Kit, SizeError
+from mudbrick.kit import Kit, KitError, SizeError
 from mudbrick.netlist import instance_names as spice_names
 from mudbrick.netlist import write_spice
 from mudbrick.placement import Cell
@@ -164,3 +165,82 @@ def test_a_guard_ring_refuses(kit):
     with pytest.raises(ValueError, match="holds an array or a Cell, not GuardRing"):
         GuardRing(GuardRing(sources))
     assert GuardRing(Cell("block", kit)).kind == "deep"
+
+
+# LOW THRESHOLD
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def inside(box, outer, margin):
+    return outer[0] <= box[0] - margin and outer[1] <= box[1] - margin and box[2] + margin <= outer[2] and \
+        box[3] + margin <= outer[3]
+
+
+def diffusions(device):
+    return [device.at.box(shape.box) for shape in device.template.shapes if shape.layer == "diff"]
+
+
+@pytest.mark.parametrize("make", [
+    lambda kit: CommonCentroid(Pair(kit, 8, 2, "n", body="avss", threshold="lvt")),
+    lambda kit: UnitArray(Mirror(kit, 4, 2, (2, 1), "n", drains=["vbn", "out1"], threshold="lvt"), rows=2),
+    lambda kit: GuardRing(CommonCentroid(Pair(kit, 8, 2, "n", body="avss", threshold="lvt")), supply="avdd"),
+])
+def test_a_low_threshold_array_sits_under_one_lvtn_rectangle(kit, tmp_path, make):
+    cell = make(kit).cell()
+    devices, shapes, _ = cell.flat()
+    markers = [shape.box for shape in shapes if shape.layer == "lvtn"]
+    assert len(markers) == 1
+    marker, enclose = markers[0], kit.rule("lvtn_enclose_gate")
+    assert marker[2] - marker[0] >= kit.rule("lvtn_width") and marker[3] - marker[1] >= kit.rule("lvtn_width")
+    transistors = [device for device in devices if device.is_transistor]
+    assert {device.role for device in transistors} == {"active", "dummy"}
+    assert all(device.model == LVT for device in transistors)
+    assert all(inside(box, marker, enclose) for device in transistors for box in diffusions(device))
+
+    write_gds(kit, cell, tmp_path / "lvt.gds")
+    text = write_spice(kit, cell, tmp_path / "lvt.spice")
+    in_gds, in_spice = gds_names(tmp_path / "lvt.gds"), spice_names(text)
+    assert in_gds and Counter(in_gds) == Counter(in_spice)
+    cards = [line for line in text.replace("\n+", " ").splitlines() if line.startswith("X")]
+    assert len(cards) == len(transistors) and all(f" {LVT} " in card for card in cards)
+
+
+def test_a_standard_array_has_no_lvtn(kit):
+    array = CommonCentroid(Pair(kit, 8, 2, "n", body="avss"))
+    devices, shapes, _ = array.cell().flat()
+    assert not [shape for shape in shapes if shape.layer == "lvtn"]
+    assert all(device.model is None for device in devices)
+
+
+def test_the_lvt_gate_length_starts_at_the_kit_least(kit):
+    Pair(kit, 4, 0.15, "n", threshold="lvt")
+    with pytest.raises(SizeError, match=r"l 0.145 um is under the kit's least gate length of the lvt nMOS, 0.15 um \(poly.1a"):
+        Pair(kit, 4, 0.145, "n", threshold="lvt")
+
+
+@pytest.mark.parametrize("make, says", [
+    (lambda kit: Pair(kit, 4, 2, threshold="lvt"), "pair: threshold lvt is drawn for nMOS only, not for pMOS"),
+    (lambda kit: Mirror(kit, 4, 2, (2,), threshold="lvt"), "mirror: threshold lvt is drawn for nMOS only"),
+    (lambda kit: Pair(kit, 4, 2, "n", threshold="hvt"), "pair: threshold 'hvt' is standard or lvt"),
+    (lambda kit: Mirror(kit, 4, 2, (2,), "n", threshold=None), "mirror: threshold None is standard or lvt"),
+    (lambda kit: Mirror(kit, 4, 2, (2,), "n", threshold=True), "mirror: threshold True is standard or lvt"),
+])
+def test_a_threshold_is_refused(kit, make, says):
+    with pytest.raises(ValueError, match=says):
+        make(kit)
+
+
+@pytest.mark.parametrize("pattern, lacks", [
+    (r"^nfet_lvt = .*\n", "model nfet_lvt"),
+    (r"^lvtn = .*\n", "layer lvtn"),
+    (r"^lvtn_enclose_gate = .*\n", "rule lvtn_enclose_gate"),
+])
+def test_a_kit_without_the_lvt_nmos_refuses_it(kit_folder, pattern, lacks):
+    path = kit_folder / "sky130.toml"
+    text, count = re.subn(pattern, "", path.read_text(), flags=re.M)
+    assert count == 1
+    path.write_text(text)
+    kit = Kit.load("sky130", kit_folder)
+    CommonCentroid(Pair(kit, 8, 2, "n", body="avss")).cell()
+    with pytest.raises(KitError, match=rf"kit sky130 has no low-threshold nMOS \(pair: threshold lvt\): it lacks {lacks}$"):
+        Pair(kit, 8, 2, "n", body="avss", threshold="lvt")

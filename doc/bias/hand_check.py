@@ -56,19 +56,31 @@ def cards(text, cell):
     return result
 
 
+def on_nets(terminals, nets):
+    named = dict(zip(("d", "g", "s", "b"), terminals))
+    return all(named.get(key) == value for key, value in nets.items())
+
+
 def find(devices, model, **nets):
     """Devices of one model whose terminals (d, g, s, or a, b for a resistor) are the nets given."""
-    order = ("d", "g", "s", "b")
-    chosen = []
-    for name, terminals, kind, params in devices:
-        if kind != model:
-            continue
-        named = dict(zip(order, terminals))
-        if all(named.get(key) == value for key, value in nets.items()):
-            chosen.append((name, terminals, params))
+    chosen = [(name, terminals, params) for name, terminals, kind, params in devices
+              if kind == model and on_nets(terminals, nets)]
     if not chosen:
         raise CheckError(f"no {model} with {nets}")
     return chosen
+
+
+def nmos_models(kit):
+    """The kit's nMOS models, the standard one first."""
+    return [kit.model("nfet")] + [kit.models["nfet_lvt"]] * ("nfet_lvt" in kit.models)
+
+
+def flavour(devices, models, **nets):
+    """Which of models the devices on the nets are; none, or a mix of two, fails."""
+    held = sorted({kind for _, terminals, kind, _ in devices if kind in models and on_nets(terminals, nets)})
+    if len(held) != 1:
+        raise CheckError(f"the devices with {nets} are {' and '.join(held) or 'none'} of {', '.join(models)}")
+    return held[0]
 
 
 def resistors(devices, model):
@@ -176,7 +188,7 @@ def run(build, rundir, pdk_root, transient_ripple):
     bench = context(core)
     sizes = kit.blocks["dac3"]
     bias = sizes["bias"]
-    pfet, nfet = kit.model("pfet"), kit.model("nfet")
+    pfet, nfet, nmos = kit.model("pfet"), kit.model("nfet"), nmos_models(kit)
     netlist = build / "dac3_bias.spice"
     if not netlist.is_file():
         raise CheckError(f"{netlist} is missing: run make compile")
@@ -185,12 +197,13 @@ def run(build, rundir, pdk_root, transient_ripple):
 
     # DEVICES BY THEIR NETS
     m1 = find(devices, pfet, g="vbp", d="p1")
-    pair_a = find(devices, nfet, g="vx", d="da")
+    pair_model = flavour(devices, nmos, g="vx", d="da")
+    pair_a = find(devices, pair_model, g="vx", d="da")
     width = f"{bias['rx_width']:.2f}".replace(".", "p")
     rx = resistors(devices, f"{kit.model('resistor')}_{width}")
     # vbp sees the gates of pMOS devices, which couple it to avdd, and the drains of nMOS devices, which couple it to ground.
     on_vbp = [name for name, terminals, kind, _ in devices if kind == pfet and terminals[1] == "vbp"]
-    ground_side = [name for name, terminals, kind, _ in devices if kind == nfet and terminals[0] == "vbp"]
+    ground_side = [(name, kind) for name, terminals, kind, _ in devices if kind in nmos and terminals[0] == "vbp"]
     if not on_vbp or not ground_side:
         raise CheckError("the netlist has no pMOS gate or no nMOS drain on vbp")
 
@@ -209,9 +222,9 @@ def run(build, rundir, pdk_root, transient_ripple):
     for name, _, _ in m1:
         idents.append(probe(name, pfet, "id"))
     for name, _, _ in pair_a:
-        idents.append(probe(name, nfet, "gm"))
+        idents.append(probe(name, pair_model, "gm"))
     gate_caps = [probe(name, pfet, "cgg") for name in on_vbp] + [f"@m.{name}.m{pfet}[cgg]" for name in deck_names]
-    drain_caps = [probe(name, nfet, part) for name in ground_side for part in ("capbd", "cgd")]
+    drain_caps = [probe(name, kind, part) for name, kind in ground_side for part in ("capbd", "cgd")]
     idents += gate_caps + drain_caps
     for ident in idents:
         lines.append(f"print {ident}")
@@ -248,7 +261,7 @@ def run(build, rundir, pdk_root, transient_ripple):
     # HAND FIGURES
     iref = sum(got[probe(name, pfet, "id")] for name, _, _ in m1)
     resistance = sizes["vref"] / iref
-    gm_a = sum(got[probe(name, nfet, "gm")] for name, _, _ in pair_a)
+    gm_a = sum(got[probe(name, pair_model, "gm")] for name, _, _ in pair_a)
     gm_per_id = open_loop["gm1"] / open_loop["id1"]
     gm1 = gm_per_id * iref
     avdd_side = sum(got[ident] for ident in gate_caps)

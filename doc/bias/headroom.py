@@ -15,7 +15,8 @@ spec.loader.exec_module(hand_check)
 CheckError = hand_check.CheckError
 SHIFTS = (0.2, -0.2)  # V, outputs at vcm + 200 mV and vcm - 200 mV
 
-# (label, model kind, nets of the devices in dac3_bias); every device found is read, and the least margin kept
+# (label, model kind, nets of the devices in dac3_bias); every device found is read, and the least margin kept.
+# The pair may be either nMOS flavour.
 BIAS_DEVICES = (
     ("M1, drain-side units", "pfet", {"g": "vbp", "d": "p1"}),
     ("M1c", "pfet", {"g": "vcp", "d": "vx"}),
@@ -24,7 +25,7 @@ BIAS_DEVICES = (
     ("M4, drain-side units", "nfet", {"g": "vbn", "d": "n4"}),
     ("M4c", "nfet", {"g": "vcn", "d": "vbn"}),
     ("OA_b tail, drain-side units", "nfet", {"g": "vbn", "d": "tail"}),
-    ("OA_b pair, Mb", "nfet", {"g": "vref", "d": "vbp"}),
+    ("OA_b pair, Mb", "nmos", {"g": "vref", "d": "vbp"}),
 )
 
 
@@ -55,7 +56,7 @@ def run(build, rundir, pdk_root, corner, temperature):
     from mudbrick.kit import Kit
 
     kit = Kit.load("sky130")
-    models = {"pfet": kit.model("pfet"), "nfet": kit.model("nfet")}
+    models = device_models(kit)
     netlist, deck = build / "dac3_bias.spice", build / "bias.spice"
     for path in (netlist, deck):
         if not path.is_file():
@@ -63,11 +64,13 @@ def run(build, rundir, pdk_root, corner, temperature):
     devices = hand_check.cards(netlist.read_text(), "dac3_bias")
     groups = []
     for label, kind, nets in BIAS_DEVICES:
-        found = hand_check.find(devices, models[kind], **nets)
-        groups.append((label, [f"@m.xdut.{name}.m{models[kind]}" for name, _, _ in found]))
+        model = hand_check.flavour(devices, models[kind], **nets)
+        found = hand_check.find(devices, model, **nets)
+        groups.append((label, [f"@m.xdut.{name}.m{model}" for name, _, _ in found]))
+    pfet, nfet = kit.model("pfet"), kit.model("nfet")
     series = max(int(name[3:]) for name in _instances(deck.read_text(), "Xsp"))
-    groups += [("source, drain-side unit", [f"@m.xsp{series}.m{models['pfet']}"]), ("source cascode", [f"@m.xcp.m{models['pfet']}"]),
-               ("sink, drain-side unit", [f"@m.xsn{series}.m{models['nfet']}"]), ("sink cascode", [f"@m.xcn.m{models['nfet']}"])]
+    groups += [("source, drain-side unit", [f"@m.xsp{series}.m{pfet}"]), ("source cascode", [f"@m.xcp.m{pfet}"]),
+               ("sink, drain-side unit", [f"@m.xsn{series}.m{nfet}"]), ("sink cascode", [f"@m.xcn.m{nfet}"])]
 
     text = deck.read_text()
     control = text.index(".control")
@@ -81,7 +84,7 @@ def run(build, rundir, pdk_root, corner, temperature):
                 lines.append(f"let {name} = 1000*(abs({probe}[vds]) - abs({probe}[vdsat]))")
                 lines.append(f"print {name}")
                 names.append(name)
-    tail = [f"@m.xdut.{name}.m{models['nfet']}" for name, _, _ in hand_check.find(devices, models["nfet"], g="vbn", d="tail")]
+    tail = [f"@m.xdut.{name}.m{nfet}" for name, _, _ in hand_check.find(devices, nfet, g="vbn", d="tail")]
     lines += ["alter vp dc = 0", "alter vn dc = 0", "op", "let tail_ua = 1e6*(" + " + ".join(f"{probe}[id]" for probe in tail) + ")",
               "let tail_v = v(xdut.tail)", "print tail_ua tail_v", ".endc", ".end"]
     names += ["tail_ua", "tail_v"]
@@ -89,6 +92,11 @@ def run(build, rundir, pdk_root, corner, temperature):
     hand_check.TEMPERATURE = temperature
     got = hand_check.values(hand_check.ngspice(rundir, "\n".join(lines) + "\n", corner_text), names)
     return least_margins(got, groups), got["tail_ua"], got["tail_v"]
+
+
+def device_models(kit):
+    """The models that each kind of BIAS_DEVICES may have."""
+    return {"pfet": [kit.model("pfet")], "nfet": [kit.model("nfet")], "nmos": hand_check.nmos_models(kit)}
 
 
 def least_margins(got, groups):

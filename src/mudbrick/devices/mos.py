@@ -1,7 +1,35 @@
-from ..kit import SizeError, shown
+from ..kit import KitError, SizeError, shown
 from ..placement import Shape, Template
 
 STRAP_INSET = 0.15  # um, met1 straps kept off the boundary, so that abutted columns keep their met1 spacing
+THRESHOLDS = ("standard", "lvt")
+LVT_RULES = ("lvtn_width", "lvtn_space", "lvtn_enclose_gate", "lvt_length_min")
+
+
+def threshold_model(kit, polarity, threshold, argument="threshold"):
+    """The kit's model of a threshold flavour, or None for the standard device of the polarity.
+
+    Only the nMOS has a low-threshold flavour here. A pMOS under lvtn would need the n-well to enclose the marker
+    (lvtn.10) and a longer least gate length (poly.1b), which the devices do not draw.
+    """
+    if isinstance(threshold, bool) or threshold not in THRESHOLDS:
+        raise ValueError(f"{argument} {threshold!r} is standard or lvt")
+    if threshold == "standard":
+        return None
+    if polarity != "n":
+        raise ValueError(f"{argument} lvt is drawn for nMOS only, not for {polarity}MOS")
+    missing = ["model nfet_lvt"] * ("nfet_lvt" not in kit.models) + ["layer lvtn"] * ("lvtn" not in kit.layers)
+    missing += [f"rule {key}" for key in LVT_RULES if key not in kit.rules]
+    if missing:
+        raise KitError(f"kit {kit.name} has no low-threshold nMOS ({argument} lvt): it lacks {', '.join(missing)}")
+    return kit.model("nfet_lvt")
+
+
+def check_length(kit, argument, length, threshold="standard"):
+    """A gate length in database units, at least the least length of the flavour."""
+    if threshold == "lvt":
+        return kit.check_size(argument, length, "lvt_length_min", "gate length of the lvt nMOS")
+    return kit.check_size(argument, length, "poly_width", "gate length")
 
 
 def check_width(kit, argument, width):
@@ -36,16 +64,22 @@ class UprightMos:
     land on a met1 line that runs the full height of the gap, so units abutted in a column share their gate;
     otherwise on a met1 bar over the contacts. A dummy has no met1: its diffusion rows and gate are tied on li,
     and an li line in the gap runs to the top and bottom of the boundary to reach a tap strip.
+
+    threshold="lvt" draws lvtn over the diffusion with the kit's enclosure of the gate, and model names the kit's
+    low-threshold nMOS for the netlist. marker=False leaves lvtn to an array, which covers all its units at once.
     """
 
-    def __init__(self, kit, polarity, width, length, dummy=False, gate_line=True, fingers=1):
+    def __init__(self, kit, polarity, width, length, dummy=False, gate_line=True, fingers=1, threshold="standard",
+                 marker=True):
         if fingers < 1:
             raise ValueError("a transistor needs at least one finger")
         if fingers > 1 and (dummy or gate_line):
             raise ValueError("only a lone transistor (no gate line, no dummy) has several fingers")
         self.kit, self.polarity, self.dummy, self.gate_line, self.fingers = kit, polarity, dummy, gate_line, fingers
+        self.model = threshold_model(kit, polarity, threshold)
+        self.threshold, self.marker = threshold, marker and self.model is not None
         self.w = check_width(kit, "finger width", width)
-        self.l = kit.check_size("gate length", length, "poly_width", "gate length")
+        self.l = check_length(kit, "gate length", length, threshold)
         rule = kit.rule
         self.licon, self.licon_space = rule("licon_size"), rule("licon_space")
         self.to_gate = rule("licon_to_gate")
@@ -69,7 +103,14 @@ class UprightMos:
         self.width = self.w + self.gap
         style = "_dummy" if dummy else "" if gate_line else "_pad"
         many = f"_f{fingers}" if fingers > 1 else ""
-        self.name = f"{'p' if polarity == 'p' else 'n'}mos_w{width:g}_l{length:g}{many}{style}".replace(".", "p")
+        # Without its marker an lvt unit is drawn exactly as the standard one, so it keeps that name and cell.
+        flavour = "_lvt" if self.marker else ""
+        self.name = f"{'p' if polarity == 'p' else 'n'}mos{flavour}_w{width:g}_l{length:g}{many}{style}".replace(".", "p")
+
+    def lvtn_box(self):
+        """lvtn over the diffusion, past it on every side by the kit's enclosure of the gate."""
+        enclose = self.kit.rule("lvtn_enclose_gate")
+        return (-enclose, self.margin - enclose, self.w + enclose, self.height - self.margin + enclose)
 
     def strap_reach(self):
         """How far an inner row's strap reaches beyond its contacts, to hold a via1."""
@@ -93,6 +134,8 @@ class UprightMos:
         shapes.append(Shape("diff", (0, m, w, self.height - m)))
         implant = "psdm" if self.polarity == "p" else "nsdm"
         shapes.append(Shape(implant, (-rule("implant_enclose_diff"), 0, w + rule("implant_enclose_diff"), self.height)))
+        if self.marker:
+            shapes.append(Shape("lvtn", self.lvtn_box()))
         gate_cut_x = (w + self.gate_cut, w + self.gate_cut + self.licon)
         pad_right = gate_cut_x[1] + rule("poly_enclose_licon_one")
         pad_left = w + self.gate_cut - rule("poly_enclose_licon_one")

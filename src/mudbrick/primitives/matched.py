@@ -1,6 +1,6 @@
 import re
 
-from ..devices.mos import check_width
+from ..devices.mos import check_length, check_width, threshold_model
 from ..kit import SizeError, check_whole
 
 SUPPLIES = {"p": "avdd", "n": "avss"}
@@ -27,16 +27,19 @@ def check_names(argument, names, count):
 class Matched:
     """Unit transistors of one size and polarity, shared among owners that each fill a number of chains.
 
-    An array reads counts, gates and drains (one entry for each owner), source and body.
+    An array reads counts, gates and drains (one entry for each owner), source and body. threshold="lvt" makes every
+    unit and dummy of the array the kit's low-threshold nMOS, under one lvtn rectangle.
     """
 
-    def __init__(self, kit, w, l, polarity, name):
+    def __init__(self, kit, w, l, polarity, name, threshold="standard"):
         check_net("name", name)
         if polarity not in SUPPLIES:
             raise ValueError(f"{name}: polarity {polarity!r} is p or n")
+        self.model = threshold_model(kit, polarity, threshold, f"{name}: threshold")
         check_width(kit, f"{name}: w", w)
-        kit.check_size(f"{name}: l", l, "poly_width", "gate length")
+        check_length(kit, f"{name}: l", l, threshold)
         self.kit, self.w, self.l, self.polarity, self.name = kit, w, l, polarity, name
+        self.threshold = threshold
 
     def check_rails(self):
         for gate in set(self.gates):
@@ -54,8 +57,9 @@ class Mirror(Matched):
     Drains on the source make MOS capacitors from gate to source.
     """
 
-    def __init__(self, kit, w, l, ratio, polarity="p", gate=None, source=None, body=None, drains=None, name="mirror"):
-        super().__init__(kit, w, l, polarity, name)
+    def __init__(self, kit, w, l, ratio, polarity="p", gate=None, source=None, body=None, drains=None, name="mirror",
+                 threshold="standard"):
+        super().__init__(kit, w, l, polarity, name, threshold)
         if isinstance(ratio, str) or not hasattr(ratio, "__len__") or not len(ratio):
             raise SizeError(f"{name}: ratio", f"{ratio!r} is not a list of chain counts")
         for count in ratio:
@@ -79,8 +83,8 @@ class Pair(Matched):
     """Two matched devices on a common source (the tail), units chains each."""
 
     def __init__(self, kit, w, l, polarity="p", gates=("inp", "inn"), drains=("outn", "outp"), source="tail", body=None,
-                 units=2, name="pair"):
-        super().__init__(kit, w, l, polarity, name)
+                 units=2, name="pair", threshold="standard"):
+        super().__init__(kit, w, l, polarity, name, threshold)
         check_whole(f"{name}: units", units)
         if units < 1:
             raise SizeError(f"{name}: units", f"{units} is under 1")

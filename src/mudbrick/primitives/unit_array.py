@@ -31,8 +31,10 @@ class UnitArray:
         self.polarity, self.rows, self.dummies, self.joined = devices.polarity, rows, dummies, joined
         self.order = self.column_order(devices.counts)
         kit, rule = self.kit, self.kit.rule
-        self.unit = UprightMos(kit, self.polarity, devices.w, devices.l).template()
-        self.dummy = UprightMos(kit, self.polarity, devices.w, devices.l, dummy=True).template()
+        flavour = {"threshold": devices.threshold, "marker": False}
+        self.mos = UprightMos(kit, self.polarity, devices.w, devices.l, **flavour)
+        self.unit = self.mos.template()
+        self.dummy = UprightMos(kit, self.polarity, devices.w, devices.l, dummy=True, **flavour).template()
         self.rail_side = "top" if self.polarity == "p" else "bottom"
         self.ends = []
 
@@ -153,6 +155,7 @@ class UnitArray:
         kind = "pfet" if self.polarity == "p" else "nfet"
         tap_kind = "ntap" if self.polarity == "p" else "ptap"
         params = {"w": devices.w, "l": devices.l}
+        model = self.mos.model
 
         # TAPS
         for index, y in enumerate((0, top_tap_y)):
@@ -164,14 +167,20 @@ class UnitArray:
             if not inside:
                 terminals = {"d": body, "g": body, "s": body, "b": body}
                 cell.add(Device(f"dummy_r{row}_c{column}", kind, terminals, "dummy", rail=body, params=params,
-                                template=dummy, at=at))
+                                template=dummy, at=at, model=model))
                 continue
             position = row - d
             below, above = self.node(column - d, position), self.node(column - d, position + 1)
             upper, lower = (above, below) if top else (below, above)
             terminals = {"d": lower, "g": devices.gates[self.order[column - d]], "s": upper, "b": body}
             cell.add(Device(f"r{position}_c{column - d}", kind, terminals, params=params, template=unit, at=at,
-                            group=str(self.order[column - d])))
+                            group=str(self.order[column - d]), model=model))
+
+        # LOW-THRESHOLD MARKER
+        # Units and dummies share one rectangle, so that the dummies keep the units' threshold
+        if model:
+            x0, y0, x1, y1 = self.mos.lvtn_box()
+            cell.draw("lvtn", (x0, grid_y + y0, (columns - 1) * width + x1, grid_y + (rows - 1) * height + y1))
 
         # DUMMY TIES TO THE TAP STRIPS
         tie = dummy.pins["tie"][0]

@@ -11,10 +11,11 @@ PORTS = ("avdd", "avss", "vref", "vbp", "vcp", "vbn", "vcn")
 # Keys of the kit's [dac3.bias] table, with the fields of those that are tables
 TABLE = {
     "rows": None, "reference": None, "tail": None, "feed": None,
-    "cascode": ("w", "l", "fingers"), "pair": ("w", "l", "units"), "load": ("w", "l"),
+    "cascode": ("w", "l", "fingers"), "pair": ("w", "l", "units", "threshold"), "load": ("w", "l"),
     "replica": ("w", "l", "p", "n"), "leaker": ("w", "pull_l", "kick_l"), "decap": ("w", "l", "units"),
     "rx": None, "rx_width": None,
 }
+WORDS = {("pair", "threshold")}  # fields that are names, not numbers
 
 # Met3 lanes below the mirrors' meeting line, from the top, after the tracks of the nMOS mirror's drains. n4 and
 # vcn must not run beside vcp, because any charge that they pick up from a net that follows avdd ends up on vbn.
@@ -47,6 +48,10 @@ def read_sizes(kit):
         for field in fields:
             if field not in value:
                 raise KitError(f"kit {kit.name}: [dac3.bias] {key} has no {field}")
+            if (key, field) in WORDS:
+                if not isinstance(value[field], str):
+                    raise KitError(f"kit {kit.name}: [dac3.bias] {key}.{field} must be a name, not {value[field]!r}")
+                continue
             if isinstance(value[field], bool) or not isinstance(value[field], numbers.Real):
                 raise KitError(f"kit {kit.name}: [dac3.bias] {key}.{field} must be a number, not {value[field]!r}")
         sizes[key] = dict(value)
@@ -107,7 +112,8 @@ class Dac3Bias:
                                  rows=rows, dummies=dummies)
         pair, load, replica = sizes["pair"], sizes["load"], sizes["replica"]
         self.pair = CommonCentroid(Pair(kit, pair["w"], pair["l"], "n", gates=("vx", "vref"), drains=("da", "vbp"),
-                                        source="tail", body="avss", units=pair["units"], name="pair"))
+                                        source="tail", body="avss", units=pair["units"], name="pair",
+                                        threshold=pair["threshold"]))
         self.load = UnitArray(Mirror(kit, load["w"], load["l"], (1, 1), "p", gate="da", source="avdd",
                                      drains=("da", "vbp"), name="load"))
         self.replica_p = UnitArray(Mirror(kit, replica["w"], replica["l"], (1,), "p", gate="vcp", source="avdd",

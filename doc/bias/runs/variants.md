@@ -1,11 +1,24 @@
 Start-up without the leaker (Xmsl1, Xmsl2 left out), tt, 27 C:
-  fast_p_ua = 9.225e-07
+  fast_p_ua = 9.226e-07
   fast_n_ua = 1.23e-06
-  slow_p_ua = 9.259e-07
+  slow_p_ua = 9.26e-07
   slow_n_ua = 1.231e-06
 
 | Decoupling | 1 MHz p (%/V) | 1 MHz n (%/V) | Phase margin (deg) | Step settling (ns) | Bias noise (uV) |
 |---|---|---|---|---|---|
-| none | 0.943 | 0.660 | 80.5 | 509 | 10.52 |
-| as drawn | 0.796 | 0.590 | 80.9 | 532 | 10.52 |
-| 4 times | 0.794 | 0.543 | 81.6 | 620 | 10.52 |
+| none | 1.040 | 0.607 | 81.3 | 429 | 9.35 |
+| as drawn | 0.922 | 0.534 | 81.7 | 450 | 9.35 |
+| 4 times | 0.926 | 0.495 | 82.1 | 523 | 9.35 |
+
+Noise of the generator by part, at the modulator input (bias alone 9.35 uV):
+| Part | Flicker (uV) | All (uV) |
+|---|---|---|
+| M1 | 3.58 | 5.08 |
+| M3 | 1.80 | 2.55 |
+| M4 | 5.99 | 6.53 |
+| OA_b pair | 1.02 | 2.10 |
+| OA_b load | 1.88 | 2.14 |
+| Rx | 0.00 | 1.87 |
+| the rest | 0.11 | 0.11 |
+
+With M1, M3, M4, their cascodes and Rx doubled (Iref of six unit currents): unit current 1.985 uA, whole DAC 41.20 uA, bias alone 6.94 uV, element with bias 10.21 uV, 1 MHz ripple 0.505 (p) and 0.462 (n) %/V.

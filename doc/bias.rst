@@ -103,15 +103,15 @@ voltage as the sources' drains, so the mirror ratio does not move with the suppl
 gate taken from the cascode's drain, which puts M4 at the VDS of the DAC sinks.
 
 The cascode references are diode stacks of 0.6 um units of the DAC's length, 2 um, so their threshold tracks the
-units over process and temperature. Six pMOS units put vcp at about 0.28 V and eight nMOS units put vcn at about
-0.98 V at tt and 27 C. That leaves the source composite about 0.36 V and the sink composite about 0.30 V of VDS at
-vcm, above their saturation voltages of 0.19 V and 0.11 V.
+units over process and temperature. Six pMOS units put vcp at 0.22 V and eight nMOS units put vcn at 1.00 V at tt
+and 27 C. That leaves the source composite 0.41 V and the sink composite 0.31 V of VDS at vcm (the operating point
+of ``doc/bias/runs/hand_check.md``), above their saturation voltages. Headroom below gives the margins.
 
 OA_b's tail, the cascode feeds and the start-up sense are all mirrored from the reference branch, so the circuit has
 a second stable state with no current. In that state vbn and vcn are at avss, so Msw pulls kick up, and Msl1 and
 Msl2 pull vbp and vcp down. M1 and M3 then turn on, the current flows, vbn rises, Msk pulls kick down and the
-leakers turn off. In normal operation vcn holds the gate of Msw about 0.8 V below avdd, under its threshold, so
-Msk holds kick near avss.
+leakers turn off. In normal operation vcn holds the gate of Msw 0.8 V below avdd, under its threshold, so Msk
+holds kick near avss (0.33 mV at tt and 27 C).
 
 Currents
 --------
@@ -266,29 +266,29 @@ drain-side source and sink units and their cascodes, over both swing ends, is 96
 ``doc/bias/headroom.py`` reads every device on the schematic at the highest-current point, ff and 0 C, and at ss
 and 0 C, where the tail of OA_b has the least voltage:
 
-.. include:: bias/runs/headroom.md
+.. include:: bias/runs/headroom_ff_0.md
    :literal:
 
 .. include:: bias/runs/headroom_ss_0.md
    :literal:
 
 At both points every device of the bias path and of the element other than the tail is saturated with at least
-157 mV to spare. The tail's drain sits at vref less the pair's VGS. Run at all nine points, the script puts it at 0.145
-to 0.228 V, which leaves the tail's drain-side units 27 to 73 mV of margin, the least at ss and 0 C. The tail
-carries its three chains' share of Iref, within 1 % of the unit current at every point.
+157 mV to spare. The tail's drain sits at vref less the pair's VGS. The same script at all nine points
+(``doc/bias/runs/headroom_*.md``) puts it at 0.145 to 0.228 V, which leaves the tail's drain-side units 27 to
+73 mV of margin, the least at ss and 0 C. The tail carries its three chains' share of Iref, within 1 % of the unit
+current at every point.
 
-On a netlist with the pair of standard nMOS, the same runs put the tail's drain at 0.060 to 0.136 V and the margin
-at -16 to -49 mV. The tail then ran in triode and carried 1.38 to 2.08 uA, 1.38 uA at ss and 0 C against a unit
-current of 1.82 uA. That is why the pair is drawn with the low-threshold device.
+``doc/bias/variants.py`` writes the pair back as the standard nMOS, of the same sizes, and reads the tail again.
+Its drain then sits at 0.060 V (ss, 0 C) and 0.075 V (ff, 0 C), 49 and 43 mV below saturation, and the tail
+carries 1.38 and 1.89 uA against unit currents of 1.82 and 2.27 uA. That is why the pair is drawn with the
+low-threshold device.
 
 Loop
 ~~~~
 
 The loop crosses unity at 0.84 to 1.30 MHz with 78.9 to 81.5 degrees of phase margin on the extracted cell (80.8
 to 83.0 on the schematic), above our aim of 60 degrees at every point. A 10 mV step of vref moves the unit current
-by 29 to 37 nA, overshoots by at most 0.41 % of the step, and settles within 1 % in 344 to 596 ns. The
-low-threshold pair has more transconductance than the standard one had (25.2 against 20.5 uS at tt and 27 C),
-which raises the unity-gain frequency by about 18 %.
+by 29 to 37 nA, overshoots by at most 0.41 % of the step, and settles within 1 % in 344 to 596 ns.
 
 Supply sensitivity
 ~~~~~~~~~~~~~~~~~~
@@ -344,8 +344,8 @@ on the schematic (flicker, and all noise of the part, in uV at the modulator inp
      - 0
      - 1.87
 
-Flicker noise dominates, and most of it comes from M4. With the pair of standard nMOS, of the same gate area, the
-pair gave 4.68 uV of flicker and 5.15 uV in all, and the generator 10.52 uV. Iref is three unit currents, not the
+Flicker noise dominates, and most of it comes from M4. With the pair written back as the standard nMOS, the same
+run gives 4.68 uV of flicker and 5.15 uV in all for the pair, and 10.52 uV for the generator. Iref is three unit currents, not the
 thesis's six, to hold the DAC near 29 uA. The same run doubled M1, M3, M4, their cascodes and Rx, which makes Iref
 six unit currents: the generator's noise fell to 6.94 uV (2.6 dB) and the whole DAC rose to 41.20 uA, over our aim
 of 35 uA. Halving the flicker of M4 needs four times its gate area. The noise row of the specification is a

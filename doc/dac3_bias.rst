@@ -130,7 +130,7 @@ tracks is chosen for supply coupling, as described below.
 
 The width is set by the nMOS mirror (78.0 um) and the pair (88.75 um) side by side, plus the vcn replica. At
 29.8 um the vcn replica is too tall for the 27.6 um above the pair. The three fixed arrays alone (both mirrors and
-the pair) cover 4,330 um2 of bounding boxes, so the aim of about 6,000 um2 can't be met with these forms. The
+the pair) cover 4,330 um2 of bounding boxes, so our own aim of 6,000 um2 can't be met with these forms. The
 strip stays under 45 um, which lets it run along the 220.5 um side of ``dac3_core``.
 
 Supply coupling
@@ -139,9 +139,11 @@ Supply coupling
 Ripple on avdd reaches the sink current through vbn, which is a low-impedance node only at DC. At 1 MHz the 1/gm
 of M4 (about 14 kohm) is shunted by about 16 pF of sink gates, so wiring capacitance from any net that follows
 avdd moves vbn. The same holds for n4, because charge put on n4 passes through M4c into vbn. The nets that follow
-avdd are avdd itself with the n-wells, vbp, vcp, da and p1. p3 does not, and tail, vx and vcn hardly matter. By
-an AC probe of the extracted netlist at tt and 27 C, each fF from such a net adds about 0.05 %/V to
-bias_supply_1mhz_n when it lands on vbn or n4, and about 0.01 %/V when it lands on vcn.
+avdd are avdd itself with the n-wells, vbp, vcp, da and p1. p3 does not, and tail, vx and vcn hardly matter.
+While the layout was reworked, an AC analysis at 1 MHz of the extracted netlist at tt and 27 C (the probe), run
+with single capacitors taken out, showed that each fF from such a net adds about 0.05 %/V to
+bias_supply_1mhz_n when it lands on vbn or n4, and about 0.01 %/V when it lands on vcn. The probe reproduced the
+bench's transient figure, and it is not kept in the repository.
 
 The layout keeps to four rules:
 
@@ -222,94 +224,9 @@ A pair under 6.62 um also runs into the ``--unit-w`` limit, so the two pair widt
 limit but are still refused by the next one. The tests in ``tests/test_bias.py`` hold every limit at both
 values.
 
-Against the hand schematic
---------------------------
-
-With the pair of standard nMOS, the compiled netlist simulated with ``signoff sim signoff/dac3_sky130.toml bias
---schematic --corner tt`` at 27 C gave iunit_p_ua 1.985, iunit_n_ua 1.980, bias_ua 15.05, m1_vsd 0.411,
-headroom_mv 159.2, pm_deg 80.9, dc_p_pct_per_v 0.0105 and ac_p_pct_per_v 0.796. Every figure was within 1 % of the
-hand schematic except dc_p_pct_per_v, which read 0.0105 against 0.0080. The kit's table differs from the hand
-schematic in three ways:
-
-- The vcn replica has 8 units where the hand schematic has 9. Nine would put the array's middle row 15.92 um from
-  its tap strips, past LU.2.
-- The pair is made of 4 units of W 8 um where the hand schematic has 2 of W 16 um. The total width is the same,
-  in another model bin.
-- The pair is the low-threshold nMOS.
-
-With the first two changes made to the hand schematic, it gave the compiled netlist's figures to five digits, so
-the wiring is the same. The smaller replica lowers headroom_mv at 0 C from 182.8 to 161.5. The pair's units move
-dc_p_pct_per_v the most, still far under its 0.5 %/V. The low-threshold pair then gives bias_ua 15.30, pm_deg
-81.7, dc_p_pct_per_v 0.0094 and ac_p_pct_per_v 0.922 in the same run, and leaves the other figures as they were.
-bias_ua rises because the tail now carries its full 2 uA.
-
 Sign-off
 --------
 
 ``signoff run signoff/dac3_sky130.toml`` passes drc, lvs and pex for ``dac3_bias`` and ``dac3_core``, with lock
-and both planted faults. The bias rows are stretch rows, printed on the extracted netlist and gating nothing.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - tt, 27 C
-     - All corners, 0 to 85 C
-   * - bias_unit_current_p (uA)
-     - 1.985
-     - 1.759 to 2.265
-   * - bias_unit_current_n (uA)
-     - 1.980
-     - 1.749 to 2.265
-   * - bias_dac_current (uA)
-     - 29.20
-     - 25.81 to 33.38
-   * - bias_m1_vsd (V)
-     - 0.411
-     - 0.387 to 0.458
-   * - bias_headroom (mV)
-     - 159.2
-     - 95.8 to 169.4
-   * - bias_phase_margin (deg)
-     - 79.9
-     - 78.9 to 81.5
-   * - bias_step_settling (ns)
-     - 422
-     - 344 to 596
-   * - bias_supply_dc_p (%/V)
-     - 0.0106
-     - 0.0039 to 0.0142
-   * - bias_supply_dc_n (%/V)
-     - 0.025
-     - 0.022 to 0.028
-   * - bias_supply_1mhz_p (%/V)
-     - 1.04
-     - 0.87 to 1.18
-   * - bias_supply_1mhz_n (%/V)
-     - 0.92
-     - 0.83 to 1.05
-
-bias_supply_1mhz_n is within its 1.5 %/V at every corner, against 0.53 %/V on the schematic at tt and 27 C. It
-was 1.51 to 1.86 %/V before the lanes were reordered, and 1.00 to 1.28 %/V after, with the pair of standard nMOS.
-The low-threshold pair lowers it at every point and raises bias_supply_1mhz_p by about 0.09 %/V, which stays
-under its 1.5 %/V. The worst point of the sink is now ss at 85 C.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bias_supply_1mhz_n (%/V)
-     - 0 C
-     - 27 C
-     - 85 C
-   * - tt
-     - 0.90
-     - 0.92
-     - 1.02
-   * - ss
-     - 1.01
-     - 1.01
-     - 1.05
-   * - ff
-     - 0.83
-     - 0.85
-     - 1.00
+and both planted faults. The bench ``bias`` runs on the extracted netlist at every corner, and its figures are
+printed as stretch rows that gate nothing. ``doc/bias.rst`` gives them with the runs that made them.

@@ -24,8 +24,8 @@ carry and the test or run that covers it. Where nothing in the project covers a 
      - M1 and the pMOS copy that feeds the vbn branch get a cascode at vcp.
      - SKY130: ``dac3_bias`` has the cascodes M1c and M3c at vcp (and M4c at vcn). The bench ``bias`` moves avdd by
        50 mV each way with vcm and the loads held, on the extracted cell at tt, ss and ff and at 0, 27 and 85 C,
-       in every ``signoff run`` (stretch rows bias_supply_dc_p and bias_supply_dc_n): at most 0.013 %/V (source)
-       and 0.034 %/V (sink), in ``doc/bias.rst``. The supply_dc row needs the top cell and is not built yet.
+       in every ``signoff run`` (stretch rows bias_supply_dc_p and bias_supply_dc_n): at most 0.014 %/V (source)
+       and 0.028 %/V (sink), in ``doc/bias.rst``. The supply_dc row needs the top cell and is not built yet.
        SG13G2: not built yet
    * - DR2
      - A supply bench that moves vcm and the loads with {vdd}/2 measures another quantity and reads worse

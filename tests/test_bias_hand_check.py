@@ -168,3 +168,12 @@ def test_noise_breakdown_sums_each_part_and_fails_without_a_total():
     assert rows[1][1:] == (0.0, pytest.approx(1.0))
     with pytest.raises(variants.CheckError, match="no onoise_total"):
         variants.breakdown(printed.replace("onoise_total =", "onoise_sum ="), {"M1": ["xp_a"]})
+
+
+def test_the_pair_goes_back_to_standard_nmos_and_a_netlist_without_lvt_fails(kit):
+    variants = load("variants")
+    text = NETLIST.replace("Xma_0 da vx tail avss sky130_fd_pr__nfet_01v8 W=8", "Xma_0 da vx tail avss sky130_fd_pr__nfet_01v8_lvt W=8")
+    swapped = variants.standard_pair(text.replace("\n+", " "), kit)
+    assert "Xma_0 da vx tail avss sky130_fd_pr__nfet_01v8 W=8" in swapped and "_lvt" not in swapped
+    with pytest.raises(variants.CheckError, match="no sky130_fd_pr__nfet_01v8_lvt device"):
+        variants.standard_pair(NETLIST, kit)

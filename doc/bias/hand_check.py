@@ -111,10 +111,10 @@ def values(text, names):
     return result
 
 
-def ngspice(folder, deck, corner_text):
+def ngspice(folder, deck, corner_text, temperature=TEMPERATURE):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "corner.spice").write_text(corner_text + f"\n.temp {TEMPERATURE:g}\n")
+    (folder / "corner.spice").write_text(corner_text + f"\n.temp {temperature:g}\n")
     (folder / "deck.spice").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
@@ -217,7 +217,7 @@ def run(build, rundir, pdk_root, transient_ripple):
              f".param vdd={kit.vdd} vcm={kit.vdd / 2} vref={sizes['vref']} ri={bench['input_resistor']}",
              "Vdd avdd 0 dc {vdd} ac 0", "Vref vref 0 dc {vref} ac 0", "Xdut avdd 0 vref vbp vcp vbn vcn dac3_bias",
              stand_in, "Hp sense 0 vp {ri}", "Hn nout sense vn {-ri}", ".control", "op"]
-    prints = ["i(vp)", "v(avdd)", "v(vbp)", "v(xdut.p1)"]
+    prints = ["i(vp)", "v(avdd)", "v(vbp)", "v(xdut.p1)", "v(vcp)", "v(vcn)", "v(psrc)", "v(nsrc)", "v(xdut.kick)"]
     lines.append("print " + " ".join(prints))
     idents = []
     for name, _, _ in m1:
@@ -240,7 +240,7 @@ def run(build, rundir, pdk_root, transient_ripple):
             lines.append(f"let rx_sq = rx_sq + onoise_total_r.xdut.{name}.x0.{part}^2")
     lines += ["let rx_uv = 1e6*sqrt(rx_sq)", "print rx_uv", ".endc", ".end"]
     first = ngspice(rundir / "closed", "\n".join(lines) + "\n", corner)
-    names = ["i(vp)", "v(avdd)", "v(vbp)", "v(xdut.p1)", "vsg_ripple", "unit_ripple", "da_ripple", "vx_ripple", "rx_uv",
+    names = prints + ["vsg_ripple", "unit_ripple", "da_ripple", "vx_ripple", "rx_uv",
              "ugf_hz"] + idents
     got = values(first, names)
 
@@ -288,7 +288,9 @@ def run(build, rundir, pdk_root, transient_ripple):
         compare("Rx thermal noise at the input (uV), by formula against .noise", 1e6 * thermal_noise(rx_nominal, gain, ri),
                 got["rx_uv"], CHECKS["Rx thermal noise at the input (uV), by formula against .noise"]),
     ]
-    notes = [f"gm/Id of M1 {gm_per_id:.2f} /V at {1e6 * iref:.3f} uA, gm_a {1e6 * gm_a:.2f} uS, C_vbp {1e12 * avdd_side:.2f} pF, "
+    notes = [f"Operating point: vcp {got['v(vcp)']:.3f} V, vcn {got['v(vcn)']:.3f} V, source composite VSD "
+             f"{got['v(avdd)'] - got['v(psrc)']:.3f} V, sink composite VDS {got['v(nsrc)']:.3f} V, kick {1e3 * got['v(xdut.kick)']:.2f} mV.",
+             f"gm/Id of M1 {gm_per_id:.2f} /V at {1e6 * iref:.3f} uA, gm_a {1e6 * gm_a:.2f} uS, C_vbp {1e12 * avdd_side:.2f} pF, "
              f"Rx {resistance / 1e3:.2f} kohm.",
              f"The capacitive divider at vbp, C_g / (C_a + C_g) = {1e15 * ground:.1f} fF / {1e12 * (avdd_side + ground):.2f} pF, "
              f"gives {divider:.3g} of the avdd ripple across VSG, against {got['vsg_ripple']:.3g} in the AC run. In the same run "

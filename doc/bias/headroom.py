@@ -88,8 +88,7 @@ def run(build, rundir, pdk_root, corner, temperature):
               "let tail_v = v(xdut.tail)", "print tail_ua tail_v", ".endc", ".end"]
     names += ["tail_ua", "tail_v"]
     corner_text = hand_check.load_probe().model_lines(pdk_root, corner, {"tt": "typ", "ss": "high", "ff": "low"}[corner])
-    hand_check.TEMPERATURE = temperature
-    got = hand_check.values(hand_check.ngspice(rundir, "\n".join(lines) + "\n", corner_text), names)
+    got = hand_check.values(hand_check.ngspice(rundir, "\n".join(lines) + "\n", corner_text, temperature), names)
     return least_margins(got, groups), got["tail_ua"], got["tail_v"]
 
 

@@ -20,5 +20,8 @@ python="${PYTHON:-.venv/bin/python}"
 "$python" doc/bias/tables.py doc/bias/runs > doc/bias/tables.rst
 "$python" doc/bias/hand_check.py | tee doc/bias/runs/hand_check.md
 "$python" doc/bias/variants.py | tee doc/bias/runs/variants.md
-"$python" doc/bias/headroom.py | tee doc/bias/runs/headroom.md
-"$python" doc/bias/headroom.py --corner ss --temp 0 | tee doc/bias/runs/headroom_ss_0.md
+for corner in tt ss ff; do
+    for temp in 0 27 85; do
+        "$python" doc/bias/headroom.py --corner $corner --temp $temp | tee doc/bias/runs/headroom_${corner}_${temp}.md
+    done
+done

@@ -14,6 +14,9 @@ spec = importlib.util.spec_from_file_location("hand_check", HERE / "hand_check.p
 hand_check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(hand_check)
 CheckError = hand_check.CheckError
+spec = importlib.util.spec_from_file_location("headroom", HERE / "headroom.py")
+headroom = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(headroom)
 BIAS_NETS = ("vbp", "vcp", "vbn", "vcn")
 
 
@@ -145,6 +148,20 @@ def breakdown(printed, groups):
     return rows
 
 
+def standard_pair(text, kit, cell="dac3_bias"):
+    """The netlist with every low-threshold nMOS card written with the standard nMOS model; at least one must change."""
+    lvt, standard = kit.model("nfet_lvt"), kit.model("nfet")
+    out, changed = [], 0
+    for line, device in subcircuit_lines(text, cell):
+        if device and line.split()[5 if len(card_nets(line)[1]) == 4 else 4] == lvt:
+            line = line.replace(f" {lvt} ", f" {standard} ", 1)
+            changed += 1
+        out.append(line)
+    if not changed:
+        raise CheckError(f"{cell} has no {lvt} device")
+    return "\n".join(out) + "\n"
+
+
 def run_bench(build, rundir, netlist_text, bench, names, corner, extra_control=""):
     rundir.mkdir(parents=True, exist_ok=True)
     netlist = rundir / "dac3_bias_variant.spice"
@@ -195,6 +212,20 @@ def main():
         doubled = doubled_reference(text, kit.model("resistor"))
         double = run_bench(build, rundir / "doubled", doubled, "bias", ["iunit_p_ua", "dac_ua", "ac_p_pct_per_v", "ac_n_pct_per_v"], corner)
         double |= run_bench(build, rundir / "doubled_noise", doubled, "bias_noise", ["bias_uv", "element_uv"], corner)
+
+        # THE PAIR OF STANDARD NMOS
+        standard = standard_pair(text, kit)
+        _, printed = run_bench(build, rundir / "standard_noise", standard, "bias_noise", ["bias_uv"], corner, "print all")
+        standard_parts = breakdown(printed, noise_groups(standard, kit))
+        folder = rundir / "standard_build"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "dac3_bias.spice").write_text(standard)
+        (folder / "bias.spice").write_text((build / "bias.spice").read_text())
+        tails = []
+        for point in (("ss", 0.0), ("ff", 0.0)):
+            _, current, drain = headroom.run(folder, rundir / f"standard_{point[0]}", pdk_root, *point)
+            margins = dict(_)
+            tails.append((point, margins["OA_b tail, drain-side units"][0], current, drain))
     except CheckError as error:
         sys.exit(f"variants: {error}")
 
@@ -212,6 +243,11 @@ def main():
     print("|---|---|---|")
     for part, flicker, whole in parts:
         print(f"| {part} | {flicker:.2f} | {whole:.2f} |")
+    print(f"\nWith the pair of standard nMOS (same sizes), at tt and 27 C: bias alone {figures_total(standard_parts):.2f} uV, "
+          f"of which the pair {dict((part, whole) for part, _, whole in standard_parts)['OA_b pair']:.2f} uV "
+          f"({dict((part, flicker) for part, flicker, _ in standard_parts)['OA_b pair']:.2f} uV flicker). OA_b's tail:")
+    for (corner_name, temperature), margin, current, drain in tails:
+        print(f"  {corner_name}, {temperature:g} C: VDS - Vdsat {margin:.0f} mV, {current:.3f} uA, drain at {drain:.3f} V")
     print(f"\nWith M1, M3, M4, their cascodes and Rx doubled (Iref of six unit currents): unit current "
           f"{double['iunit_p_ua']:.3f} uA, whole DAC {double['dac_ua']:.2f} uA, bias alone {double['bias_uv']:.2f} uV, "
           f"element with bias {double['element_uv']:.2f} uV, 1 MHz ripple {double['ac_p_pct_per_v']:.3f} (p) and "

@@ -21,4 +21,8 @@ Noise of the generator by part, at the modulator input (bias alone 9.35 uV):
 | Rx | 0.00 | 1.87 |
 | the rest | 0.11 | 0.11 |
 
+With the pair of standard nMOS (same sizes), at tt and 27 C: bias alone 10.52 uV, of which the pair 5.15 uV (4.68 uV flicker). OA_b's tail:
+  ss, 0 C: VDS - Vdsat -49 mV, 1.381 uA, drain at 0.060 V
+  ff, 0 C: VDS - Vdsat -43 mV, 1.889 uA, drain at 0.075 V
+
 With M1, M3, M4, their cascodes and Rx doubled (Iref of six unit currents): unit current 1.985 uA, whole DAC 41.20 uA, bias alone 6.94 uV, element with bias 10.21 uV, 1 MHz ripple 0.505 (p) and 0.462 (n) %/V.

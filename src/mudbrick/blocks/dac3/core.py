@@ -280,24 +280,12 @@ class Dac3Core:
         cell = ring.cell()
 
         # SUPPLY LINKS
-        # avss strips reach the inner p-tap ring on met1; avdd strips cross it on met2 to the outer n-tap ring.
-        inner_left, inner_right = ring.inner[0][0], ring.inner[1][1]
-        outer_left, outer_right = (sum(ring.outer[0]) // 2, sum(ring.outer[1]) // 2)
-        outer_left, outer_right = outer_left - outer_left % 5, outer_right - outer_right % 5
-        strips = [(sink_x, sink_x + sink_array.span, low, high) for low, high in sink_array.tap_metal]
-        strips.append((0, width, sink_tap + strap[1], sink_tap + strap[3]))
-        for left, right, low, high in strips:
-            cell.draw("met1", (inner_left, low, left + up(0.2), high), "avss")
-            cell.draw("met1", (right - up(0.2), low, inner_right, high), "avss")
-        strips = [(source_x, source_x + source_array.span, source_y + low, source_y + high) for low, high in source_array.tap_metal]
-        strips.append((0, width, source_tap + strap[1], source_tap + strap[3]))
-        for left, right, low, high in strips:
-            middle = (low + high) // 2
-            middle -= middle % 5
-            for x, end in ((left + up(0.2), outer_left), (right - up(0.2), outer_right)):
-                self.via(cell, "via1", x, middle, "avdd")
-                self.via(cell, "via1", end, middle, "avdd")
-                cell.draw("met2", (min(x, end) - up(0.16), middle - up(0.16), max(x, end) + up(0.16), middle + up(0.16)), "avdd")
+        taps = [("avss", (sink_x, low, sink_x + sink_array.span, high)) for low, high in sink_array.tap_metal]
+        taps.append(("avss", (0, sink_tap + strap[1], width, sink_tap + strap[3])))
+        taps += [("avdd", (source_x, source_y + low, source_x + source_array.span, source_y + high))
+                 for low, high in source_array.tap_metal]
+        taps.append(("avdd", (0, source_tap + strap[1], width, source_tap + strap[3])))
+        ring.link(cell, taps)
 
         # SWITCH GATES TO THE BOTTOM EDGE
         for net, x, y in self.controls:

@@ -17,9 +17,14 @@ class UnitArray:
     gate to the column's gate line, and any other drain on met3 tracks across its stubs. A drain on a source off
     the body rises on met3 from its track to the source bus. joined=False leaves the columns of an ordinary
     drain apart, for a block that joins them in its own channel.
+
+    A folded chain takes two adjacent columns of rows / 2 units, joined by a met1 strap over the far dummy rows,
+    so that its source and its drain both sit on the rail side. The drain column's stub then runs down the whole
+    column to the far edge. fold=None folds exactly when an unfolded chain would put units past the kit's
+    latch-up distance from the tap strips.
     """
 
-    def __init__(self, devices, rows=1, dummies=1, joined=True):
+    def __init__(self, devices, rows=1, dummies=1, joined=True, fold=None):
         name = devices.name
         check_whole(f"{name}: rows", rows)
         check_whole(f"{name}: dummies", dummies)
@@ -27,9 +32,10 @@ class UnitArray:
             raise ValueError(f"{name}: an array needs at least one row")
         if dummies < 1:
             raise ValueError(f"{name}: an array needs at least one dummy row and column, which carry its buses and tap ties")
+        if fold not in (None, True, False):
+            raise ValueError(f"{name}: fold {fold!r} is True, False or None (fold only where the tap distance needs it)")
         self.devices, self.kit, self.name = devices, devices.kit, name
-        self.polarity, self.rows, self.dummies, self.joined = devices.polarity, rows, dummies, joined
-        self.order = self.column_order(devices.counts)
+        self.polarity, self.series, self.dummies, self.joined = devices.polarity, rows, dummies, joined
         kit, rule = self.kit, self.kit.rule
         flavour = {"threshold": devices.threshold, "marker": False}
         self.mos = UprightMos(kit, self.polarity, devices.w, devices.l, **flavour)
@@ -38,14 +44,44 @@ class UnitArray:
         self.rail_side = "top" if self.polarity == "p" else "bottom"
         self.ends = []
 
+        # FOLDING
         # The middle row must lie within the latch-up distance of the tap strips above and below
         self.gap = kit.up(0.3)
-        total = rows + 2 * dummies
-        farthest = self.gap + (total * self.unit.height) // 2
-        if farthest > kit.rule("tap_reach"):
-            reach = kit.rules["tap_reach"]
-            raise SizeError(name, f"has {total} rows of {self.unit.height / 1000:g} um, which put units {farthest / 1000:.2f} um "
-                                  f"from its tap strips, past the kit's {reach.value:g} um ({reach.name})")
+        reach = kit.rules["tap_reach"]
+
+        def farthest(drawn):
+            return self.gap + ((drawn + 2 * dummies) * self.unit.height) // 2
+
+        if fold is None:
+            fold = farthest(rows) > kit.rule("tap_reach")
+        if fold and rows % 2:
+            past = f", and unfolded they put units {farthest(rows) / 1000:.2f} um from the tap strips, past the kit's " \
+                   f"{reach.value:g} um ({reach.name})" if farthest(rows) > kit.rule("tap_reach") else ""
+            raise SizeError(f"{name}: rows", f"{rows} units in series can't fold into two columns of equal height{past}")
+        if fold and devices.source != devices.body:
+            raise ValueError(f"{name}: a folded chain needs its source on the body ({devices.body}), not on "
+                             f"{devices.source}, because its drain row would meet the source bus")
+        self.fold = fold
+        self.rows = rows // 2 if fold else rows
+        total = self.rows + 2 * dummies
+        if farthest(self.rows) > kit.rule("tap_reach"):
+            shape = f"{total} rows" + (f" (chains of {rows} folded)" if fold else "")
+            raise SizeError(name, f"has {shape} of {self.unit.height / 1000:g} um, which put units "
+                                  f"{farthest(self.rows) / 1000:.2f} um from its tap strips, past the kit's "
+                                  f"{reach.value:g} um ({reach.name})")
+
+        # COLUMNS
+        # A folded chain in the right half is drawn as the mirror image of its twin on the left, drain column first.
+        self.chains = self.column_order(devices.counts)
+        self.order, self.chain_of, self.sides = [], [], []
+        for index, owner in enumerate(self.chains):
+            sides = ["source", "drain"] if fold else [None]
+            if fold and 2 * index >= len(self.chains):
+                sides.reverse()
+            for side in sides:
+                self.order.append(owner)
+                self.chain_of.append(index)
+                self.sides.append(side)
         self.columns, self.all_rows = len(self.order) + 2 * dummies, total
         self.span = self.columns * self.unit.width
 
@@ -56,7 +92,7 @@ class UnitArray:
         self.top_tap_y = self.grid_y + total * height + self.gap
         self.height = self.top_tap_y + self.tap.height
         self.active_low = self.grid_y + dummies * height
-        self.active_high = self.active_low + rows * height
+        self.active_high = self.active_low + self.rows * height
         self.edge = 0 if self.rail_side == "top" else self.height
 
         # BUSES ON THE RAIL SIDE
@@ -75,6 +111,16 @@ class UnitArray:
             middle = (self.grid_y + self.active_low) // 2
             low, high = tap_metal[3] + rule("met1_space"), self.active_low
             step = -kit.up(0.5)
+
+        # A folded drain takes its via on the rail-side row, and its stub must stay clear of the gate buses.
+        self.drain_via = kit.up(0.12)
+        if fold:
+            reach_in = self.drain_via - rule("met2_enclose_via1_one") - rule("met2_space")
+            if self.rail_side == "top":
+                low = max(low, self.active_high - reach_in)
+            else:
+                high = min(high, self.active_low + reach_in)
+            middle = (low + high) // 2
 
         # A source off the body has its bus over the source row of the chains' last units, and the gate buses
         # are centred in what is left of the dummy rows.
@@ -98,6 +144,18 @@ class UnitArray:
                                                 f"({', '.join(nets)})")
         self.bus_y.update(source_y)
 
+        # FOLD STRAPS OVER THE FAR DUMMY ROWS
+        # The bar keeps clear of the gate lines, which end at the edge of the active rows.
+        bar = kit.up(0.3)
+        if self.rail_side == "top":
+            self.fold_bar = (self.active_low - 2 * bar, self.active_low - bar)
+            room = self.fold_bar[0] - (tap_metal[3] + rule("met1_space"))
+        else:
+            self.fold_bar = (self.active_high + bar, self.active_high + 2 * bar)
+            room = self.top_tap_y + tap_metal[1] - rule("met1_space") - self.fold_bar[1]
+        if fold and room < 0:
+            raise SizeError(f"{name}: dummies", f"{dummies} leaves no room over the far dummy rows for the fold straps")
+
         # JOINS OF THE DRAINS
         chains = {}
         for drain, count in zip(devices.drains, devices.counts):
@@ -109,6 +167,10 @@ class UnitArray:
         pitch, first = kit.up(0.65), kit.up(0.325)
         self.land = rule("via2_size") // 2 + rule("met2_enclose_via2_one")
         stub = kit.up(0.12) + rule("via1_size") + rule("met2_enclose_via1_one")
+        if fold:
+            # A folded stub already spans the column, so its tracks only have to stay below its drain via.
+            stub = self.rows * height - stub
+            limit = self.active_high if self.rail_side == "top" else self.active_low
         if self.rail_side == "top":
             self.track_y = {net: first + index * pitch for index, net in enumerate(self.tracked)}
             stub_end = max([self.active_low + stub] + [y + self.land for y in self.track_y.values()])
@@ -121,16 +183,24 @@ class UnitArray:
             raise SizeError(f"{name}: rows", f"{rows} leaves no room for the met3 joins of {len(self.tracked)} drains")
 
     def column_order(self, counts):
-        """Owner of each column, every owner's chains side by side."""
+        """Owner of each chain, every owner's chains side by side; a folded chain is one place in this order."""
         return [owner for owner, count in enumerate(counts) for _ in range(count)]
 
     def node(self, column, index):
-        owner = self.order[column]
+        """Net at the boundary index (from the bottom) of an active column."""
+        owner, side = self.order[column], self.sides[column]
         drain, source = self.devices.drains[owner], self.devices.source
-        if index == 0:
-            return drain if self.rail_side == "top" else source
-        if index == self.rows:
-            return source if self.rail_side == "top" else drain
+        rail = self.rows if self.rail_side == "top" else 0
+        far = self.rows - rail
+        if side is None:
+            if index == rail:
+                return source
+            if index == far:
+                return drain
+        elif index == rail:
+            return source if side == "source" else drain
+        elif index == far:
+            return f"{self.name}_{owner}_k{self.chain_of[column]}_fold"
         return f"{self.name}_{owner}_c{column}_{index}"
 
     def via(self, cell, layer, x, y, net):
@@ -227,25 +297,33 @@ class UnitArray:
         stub_half = kit.up(0.15)
         for index, owner in enumerate(self.order):
             x = (index + d) * width
+            side = self.sides[index]
             gate, drain = devices.gates[owner], devices.drains[owner]
             middle = x + (strap[0] + strap[2]) // 2
             middle -= middle % 5
-            if source == body:
-                cell.draw("met1", (x + across[0], rail_strap[0], x + across[1], rail_strap[1]), source)
-            else:
-                self.via(cell, "via1", middle, self.bus_y[source], source)
             y = self.bus_y[gate]
             low, high = (active_high, y + half) if top else (y - half, active_low)
             cell.draw("met1", (x + line[0], low, x + line[2], high), gate)
             centre = x + (line[0] + line[2]) // 2
             self.via(cell, "via1", centre, self.bus_y[gate], gate)
+            if side != "drain":
+                if source == body:
+                    cell.draw("met1", (x + across[0], rail_strap[0], x + across[1], rail_strap[1]), source)
+                else:
+                    self.via(cell, "via1", middle, self.bus_y[source], source)
+            if side == "source":
+                continue
 
-            if top:
-                via_y = active_low + kit.up(0.12)
+            # The drain's via sits on the far row, or on the rail-side row of a folded chain
+            on_rail = side == "drain"
+            if top != on_rail:
+                via_y = active_low + self.drain_via
                 stub = [middle - stub_half, 0, middle + stub_half, via_y + via + space]
             else:
-                via_y = active_high - kit.up(0.12) - via
+                via_y = active_high - self.drain_via - via
                 stub = [middle - stub_half, via_y - space, middle + stub_half, self.height]
+            if on_rail:
+                stub[1:4:2] = (0, via_y + via + space) if top else (via_y - space, self.height)
             if drain in self.track_y:
                 y = self.track_y[drain]
                 stub[3], stub[1] = max(stub[3], y + self.land), min(stub[1], y - self.land)
@@ -256,11 +334,25 @@ class UnitArray:
 
             # Drains on the body or on their own gate
             if drain == body:
-                cell.draw("met1", (x + across[0], far_strap[0], x + across[1], far_strap[1]), drain)
+                ends = rail_strap if on_rail else far_strap
+                cell.draw("met1", (x + across[0], ends[0], x + across[1], ends[1]), drain)
             elif drain == gate:
-                row = unit.pins["bottom"][0] if top else unit.pins["top"][0]
-                y = active_low if top else active_high - height
+                row = unit.pins["top"][0] if top == on_rail else unit.pins["bottom"][0]
+                y = active_high - height if top == on_rail else active_low
                 cell.draw("met1", (x + row[2], y + row[1], x + line[0], y + row[3]), drain)
+
+        # FOLD STRAPS
+        # Legs from both columns' far rows into the dummy rows, and a bar under the gate lines between them
+        if self.fold:
+            edge = active_low if top else active_high
+            bar_low, bar_high = self.fold_bar
+            for chain in range(len(self.chains)):
+                columns = [index for index, value in enumerate(self.chain_of) if value == chain]
+                left, right = (columns[0] + d) * width, (columns[-1] + d) * width
+                net = self.node(columns[0], 0 if top else self.rows)
+                for x in (left, right):
+                    cell.draw("met1", (x + across[0], min(edge, bar_low), x + across[1], max(edge, bar_high)), net)
+                cell.draw("met1", (left + across[0], bar_low, right + across[1], bar_high), net)
 
         # MET3 JOINS
         track_half = rule("via2_size") // 2 + rule("met3_enclose_via2")

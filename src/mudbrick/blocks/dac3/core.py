@@ -10,6 +10,9 @@ SWITCHES = (("swpp", "p", "outp"), ("swpn", "p", "outn"), ("swpc", "p", "vcm"),
             ("swnp", "n", "outp"), ("swnn", "n", "outn"), ("swnc", "n", "vcm"))
 OUTPUTS = ("outp", "outn", "vcm")
 BUS_WIDTH = 0.4  # um, met3 buses of the outputs and channels
+BIASES = ("vcn", "vcp", "vbn", "vbp")  # left to right in the margin
+BIAS_LINE = (0.3, 0.8)  # um, width and pitch of the met4 lines that the top cell runs up from the bias pads
+STUB_CLEAR = 0.6  # um, from a channel drop to an array's stub, centre to centre
 
 # A tenth of the 200 mV that the swing row moves the outputs by, so that the far elements see nearly the same swing
 OUTPUT_DROP = 0.02
@@ -25,7 +28,10 @@ class Dac3Core:
 
     From the bottom: the nMOS sink array, the channel of sink buses, the nMOS cascode and switch row, the output
     buses, the pMOS switch and cascode row, the channel of source buses, and the pMOS source array. Switch gates
-    leave on met4 to the bottom edge.
+    leave on met4 to the bottom edge, unless a block draws them itself (controls=False).
+
+    After cell(), controls holds (net, x, y) of every switch gate's met4 pad and bias_pads the met4 pad of each
+    bias net, in the left margin, where a line from the pad straight up to the ring's top meets no other met4.
     """
 
     def __init__(self, kit, elements=7, unit_w=4.0, unit_l=2.0, dummies=1, ring="deep"):
@@ -68,14 +74,28 @@ class Dac3Core:
         }
         self.switch_pitch = self.templates["sn"].width + kit.up(1.0)
         self.group = kit.up(1.0) + 3 * self.switch_pitch
+        self.bias_x = {net: kit.up(0.5) + index * kit.up(BIAS_LINE[1]) for index, net in enumerate(BIASES)}
         self.check_output_drop()
 
     # WIDTH AND OUTPUT BUS DROP
+    def first_slot(self):
+        """Left end of the first element's slot, clear of the bias lines in the margin by the met4 spacing.
+
+        A slot is 2 x group wide and holds the nMOS group with the pMOS group beside it, each moved by up to
+        STUB_CLEAR to clear the arrays' stubs, which keeps every switch's met4 apart from its neighbours'.
+        """
+        kit = self.kit
+        pad = centre(self.templates["sn"].pins["gate"][0])[0]
+        # met4 pads are 0.5 um on both sides, wider than any line
+        return kit.snap(max(self.bias_x.values()) + kit.up(0.25) + kit.rule("met4_space") + kit.up(0.25) - pad)
+
     def content_width(self, elements):
-        """Width inside the ring: the wider source array, or the element slots of switches and cascodes."""
-        spans = [(elements * self.parallel[side] + 2 * self.dummies) * array.unit.width
-                 for side, array in (("n", self.sinks), ("p", self.sources))]
-        return max(*spans, elements * (2 * self.group + self.kit.up(2.0)))
+        """Width inside the ring: the wider source array, or the margin and the element slots."""
+        spans = []
+        for side, array in (("n", self.sinks), ("p", self.sources)):
+            columns = elements * self.parallel[side] * (2 if array.fold else 1) + 2 * self.dummies
+            spans.append(columns * array.unit.width)
+        return max(*spans, self.first_slot() + elements * 2 * self.group)
 
     def output_drop(self, elements):
         """Drop (V) at full scale from the far end of an output bus to its port in the middle.
@@ -126,16 +146,14 @@ class Dac3Core:
         low, high = min(bus, strap), max(bus, strap)
         cell.draw("met2", (x - up(0.15), low - up(0.2), x + up(0.15), high + up(0.2)), net)
 
-    def stack(self, cell, net, x, y):
-        """Gate pad up to met4: the met4 line is drawn later, down to the bottom edge."""
+    def stack(self, cell, net, x, y, bottom="met1"):
+        """Via stack from a pad on bottom (met1, met2 or met3) up to a met4 pad at (x, y)."""
         up = self.kit.up
-        cell.draw("met1", (x - up(0.16), y - up(0.16), x + up(0.16), y + up(0.16)), net)
-        self.via(cell, "via1", x, y, net)
-        cell.draw("met2", (x - up(0.2), y - up(0.2), x + up(0.2), y + up(0.2)), net)
-        self.via(cell, "via2", x, y, net)
-        cell.draw("met3", (x - up(0.25), y - up(0.25), x + up(0.25), y + up(0.25)), net)
-        self.via(cell, "via3", x, y, net)
-        self.controls.append((net, x, y))
+        pads = (("met1", up(0.16), "via1"), ("met2", up(0.2), "via2"), ("met3", up(0.25), "via3"))
+        for layer, half, via in pads[("met1", "met2", "met3").index(bottom):]:
+            cell.draw(layer, (x - half, y - half, x + half, y + half), net)
+            self.via(cell, via, x, y, net)
+        cell.draw("met4", (x - up(0.25), y - up(0.25), x + up(0.25), y + up(0.25)), net)
 
     # ONE ELEMENT
     def element(self, cell, k, plan, x_n, x_p):
@@ -154,6 +172,7 @@ class Dac3Core:
             strap = centre(switch.pin_box("top"))
             self.drop(cell, out, strap[0], plan["outputs"][out], strap[1])
             self.stack(cell, f"{name}{k}", *centre(switch.pin_box("gate")))
+            self.controls.append((f"{name}{k}", *centre(switch.pin_box("gate"))))
         low = cascode.pin_box("top")
         last = x_n + (len(nmos) - 1) * pitch + t["sn"].width
         cell.draw("met1", (low[0], plan["sink_row"] + t["cn"].height, last - up(0.15), plan["sink_switches"]), f"ncas{k}")
@@ -169,13 +188,15 @@ class Dac3Core:
             strap = centre(switch.pin_box("bottom"))
             self.drop(cell, out, strap[0], plan["outputs"][out], strap[1])
             self.stack(cell, f"{name}{k}", *centre(switch.pin_box("gate")))
+            self.controls.append((f"{name}{k}", *centre(switch.pin_box("gate"))))
         high = cascode.pin_box("bottom")
         last = x_p + (len(pmos) - 1) * pitch + t["sp"].width
         cell.draw("met1", (high[0], plan["source_switches"] + t["sp"].height, last - up(0.15), plan["source_cascodes"]), f"pcas{k}")
 
-    def cell(self):
+    def cell(self, controls=True):
         kit, up = self.kit, self.kit.up
         n = self.elements
+        self.controls, self.bias_pads = [], {}
 
         # SOURCE ARRAYS
         sink_cell, source_cell = self.sinks.cell(), self.sources.cell()
@@ -224,15 +245,20 @@ class Dac3Core:
             return base + margin + k * bus_pitch + bus_width // 2
 
         # ELEMENTS ACROSS THE WIDTH
+        # Slots are spread over what the margin leaves, and each group moves to the nearest place where its
+        # channel drop clears every stub of its array.
         sink_stubs = [(owner, sink_x + x) for owner, x in sink_array.ends]
         source_stubs = [(owner, source_x + x) for owner, x in source_array.ends]
         plan["switch_pitch"] = switch_pitch
-        slot = width // n
+        first = self.first_slot()
+        slot = (width - first) // n
+        clear, step = up(STUB_CLEAR), kit.step
 
         def clear_of(x, stubs):
-            while any(abs(x - stub) < up(1.0) for _, stub in stubs):
-                x += up(0.1)
-            return x
+            for shift in sorted(range(-clear, clear + step, step), key=lambda value: (abs(value), value)):
+                if all(abs(x + shift - stub) >= clear for _, stub in stubs):
+                    return x + shift
+            raise AssertionError(f"no place within {STUB_CLEAR} um of x = {x / 1000:g} um clears the array's stubs")
 
         # The channel drops land on the cascodes' source rows, which are the odd rows of two or more fingers.
         landing = {key: centre(templates[key].pins["odd"][0] if "odd" in templates[key].pins else templates[key].pins[edge][0])
@@ -240,7 +266,7 @@ class Dac3Core:
         own_via = {key: "odd" in templates[key].pins for key in ("cn", "cp")}
         half = {key: landing[key][0] for key in ("cn", "cp")}
         for k in range(n):
-            start = kit.snap(k * slot + (slot - 2 * group) // 2)
+            start = kit.snap(first + k * slot + (slot - 2 * group) // 2 + clear)
             x_n = kit.snap(clear_of(start + half["cn"], sink_stubs) - half["cn"])
             x_p = kit.snap(clear_of(x_n + group + half["cp"], source_stubs) - half["cp"])
             self.element(content, k, plan, x_n, x_p)
@@ -287,10 +313,28 @@ class Dac3Core:
         taps.append(("avdd", (0, source_tap + strap[1], width, source_tap + strap[3])))
         ring.link(cell, taps)
 
+        # BIAS PADS IN THE LEFT MARGIN
+        # The gate buses reach their pads on met3 over the arrays' rail-side dummy rows
+        for net in BIASES:
+            x = self.bias_x[net]
+            if net in plan["bias"]:
+                y = plan["bias"][net]
+                self.stack(cell, net, x, y)
+            else:
+                array, at = (sink_array, (sink_x, 0)) if net == "vbn" else (source_array, (source_x, source_y))
+                box = array.buses[net][1]
+                y = at[1] + centre(box)[1]
+                reach = at[0] + box[0] + up(0.5)
+                self.via(cell, "via2", reach, y, net)
+                cell.draw("met3", (x - up(0.25), y - up(0.25), reach + up(0.25), y + up(0.25)), net)
+                self.stack(cell, net, x, y, bottom="met3")
+            self.bias_pads[net] = (x, y)
+
         # SWITCH GATES TO THE BOTTOM EDGE
-        for net, x, y in self.controls:
-            cell.draw("met4", (x - up(0.2), ring.box[1], x + up(0.2), y + up(0.2)), net)
-            cell.label(net, "met4_label", x, ring.box[1] + up(0.2))
+        if controls:
+            for net, x, y in self.controls:
+                cell.draw("met4", (x - up(0.2), ring.box[1], x + up(0.2), y + up(0.2)), net)
+                cell.label(net, "met4_label", x, ring.box[1] + up(0.2))
 
         # PORT LABELS
         low, high = sink_array.tap_metal[0]

@@ -55,10 +55,10 @@ array's outer units. It must also keep n-wells clear of the rectangle.
 Arrays
 ------
 
-``UnitArray(devices, rows=1, dummies=1, joined=True)`` places each owner's chains side by side.
-``CommonCentroid`` takes the same arguments and orders the columns so that the right half mirrors the left,
-which puts every owner's centroid on the centre line. It refuses an odd chain count. Two chains on each side of
-a Pair give ABBA.
+``UnitArray(devices, rows=1, dummies=1, joined=True, fold=None)`` places each owner's chains side by side, with
+``rows`` units in series in each chain. ``CommonCentroid`` takes the same arguments and orders the chains so that
+the right half mirrors the left, which puts every owner's centroid on the centre line. It refuses an odd chain
+count. Two chains on each side of a Pair give ABBA.
 
 The chains run from the source at the rail side (top for pMOS, bottom for nMOS) to the drains at the far edge.
 The wiring is as follows:
@@ -85,7 +85,7 @@ After ``cell()`` an array gives the places where a block reaches its nets.
    * - Attribute
      - Contents
    * - ``ends``
-     - (owner, x) of every drain stub, which leaves at height ``edge``
+     - (owner, x) of every drain stub, which leaves at height ``edge``, one for each chain
    * - ``buses``
      - net to (layer, box) of each gate bus and of the source (the rail-side tap strip when it is the body)
    * - ``tracks``
@@ -96,6 +96,40 @@ After ``cell()`` an array gives the places where a block reaches its nets.
 The array's cell labels these nets and declares them as ports, gates first, then the source, drains and body.
 A cell that places the array labels again the ports that it exports, because labels of placed cells are not
 written.
+
+Tap distance and folded chains
+------------------------------
+
+Every diffusion of an array must lie within the latch-up distance of a tap contact in the strips above and below
+it. LU.2 gives 15 um, but Magic's full rules grow the tap contacts, not the tap diffusion, in steps that add up to
+14.915 um, and that figure is the kit's ``tap_reach_grown``. The array measures from the contact row of a strip
+to the farthest diffusion, which with an even number of rows ends 0.135 um short of the middle. At W 4 um and
+L 2 um (rows of 2.84 um) and one dummy row on each side, ten rows reach 14.485 um and eleven 16.04 um.
+
+A chain that would break that distance is folded. It takes two adjacent columns of ``rows / 2`` units, the
+source column and the drain column, and a met1 fold strap joins their far rows over the far dummy rows, so the
+chain's source and its drain both sit on the rail side. The source column is strapped to the rail-side tap
+strip as usual. The drain column takes its via on its rail-side row, and its met2 stub runs down the whole
+column to the far edge, where a block's channel or a met3 track picks it up as before. The parts are kept apart
+as follows:
+
+- The gate buses are placed at least the met2 spacing beyond the drain stubs' ends.
+- The fold strap has a leg in each column and a 0.3 um bar between them, 0.3 um past the active rows, so it
+  passes the end of the gate line that runs between the two columns.
+- The stub is met2 and the straps met1, so the stub crosses the fold strap and the far tap strip freely.
+
+``fold=None`` (the default) folds exactly when an unfolded chain breaks the tap distance, ``fold=True`` folds
+always and ``fold=False`` never. The array refuses a fold that can't be drawn:
+
+- an odd number of units in series, which can't make two columns of equal height;
+- a source off the body, because the drain column's rail-side row would meet the source bus;
+- a folded chain that still breaks the tap distance (at the sizes above, more than 16 units in series).
+
+In a ``CommonCentroid`` a folded chain takes one place in the mirrored order, so an owner's two columns stay
+side by side and its centroid stays on the centre line. A chain in the right half is drawn as the mirror image of
+its twin, drain column first. The attributes ``fold``, ``series`` (units in a chain) and ``rows`` (units in a
+drawn column) tell which form was drawn, ``chains`` gives the owner of each place in the order, and ``order`` and
+``sides`` give the owner and the side (source, drain or None when unfolded) of every column.
 
 Guard ring
 ----------

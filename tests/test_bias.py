@@ -260,9 +260,9 @@ def test_a_missing_or_garbled_table_is_refused(kit_folder, pattern, replacement,
 
 @pytest.mark.parametrize("pattern, replacement, argument, says", [
     (r"^rows = 4", "rows = 4.0", "rows", "4.0 is not a whole number"),
-    (r"^rows = 4", "rows = 9", "pmirror", r"has 11 rows of 2.84 um, which put units 15.92 um from its tap strips, past the kit's 15 um (LU.2)"),
-    (r"p = 6, n = 8", "p = 6, n = 9", "vcn_replica", "past the kit's 15 um (LU.2)"),
-    (r"p = 6, n = 8", "p = 9, n = 8", "vcp_replica", "past the kit's 15 um (LU.2)"),
+    (r"^rows = 4", "rows = 9", "pmirror", r"has 11 rows of 2.84 um, which put units 16.04 um from its tap contacts, past the kit's 14.915 um (LU.2, as sky130A.tech grows it)"),
+    (r"p = 6, n = 8", "p = 6, n = 9", "vcn_replica", "past the kit's 14.915 um (LU.2"),
+    (r"p = 6, n = 8", "p = 9, n = 8", "vcp_replica", "past the kit's 14.915 um (LU.2"),
     (r"^cascode = \{ w = 12\.0", "cascode = { w = 12.1", "finger width", "2.0166666666666666 um is off the kit's 0.005 um grid"),
     (r"pair = \{ w = 8\.0", "pair = { w = 3.705", "pair.w", "leaves no room for the drain of Msl1"),
     (r"pair = \{ w = 8\.0", "pair = { w = 4.255", "unit_w", "past the end of the pair's vbp track at"),

@@ -108,13 +108,13 @@ def test_a_pair_refuses(kit, arguments, error, says):
 
 def test_a_pair_takes_one_unit_but_not_in_a_common_centroid(kit):
     UnitArray(Pair(kit, 4, 2, units=1))
-    with pytest.raises(ValueError, match="pair: 1 columns of owner 0 can't be split into mirrored halves"):
+    with pytest.raises(ValueError, match="pair: chain count 1 of owner 0 can't be split into mirrored halves"):
         CommonCentroid(Pair(kit, 4, 2, units=1))
 
 
 def test_an_odd_chain_count_is_refused_by_a_common_centroid(kit):
     CommonCentroid(Mirror(kit, 4, 2, (6, 2)))
-    with pytest.raises(ValueError, match="mirror: 1 columns of owner 1 can't be split"):
+    with pytest.raises(ValueError, match="mirror: chain count 1 of owner 1 can't be split"):
         CommonCentroid(Mirror(kit, 4, 2, (6, 1)))
 
 
@@ -122,7 +122,12 @@ def test_an_odd_chain_count_is_refused_by_a_common_centroid(kit):
     ({"rows": 0}, ValueError, "at least one row"),
     ({"rows": 1.0}, SizeError, "rows 1.0 is not a whole number"),
     ({"dummies": 0}, ValueError, "at least one dummy row"),
-    ({"rows": 9}, SizeError, r"past the kit's 15 um \(LU.2\)"),
+    ({"rows": 9}, SizeError, r"rows 9 units in series can't fold into two columns of equal height, and unfolded they put "
+                             r"units 16.04 um from its tap contacts, past the kit's 14.915 um \(LU.2"),
+    ({"rows": 18}, SizeError, r"has 11 rows \(chains of 18 folded\) of 2.84 um, which put units 16.04 um"),
+    ({"rows": 10, "fold": False}, SizeError, r"has 12 rows of 2.84 um, which put units 17.32 um"),
+    ({"rows": 3, "fold": True}, SizeError, "rows 3 units in series can't fold into two columns of equal height$"),
+    ({"fold": "yes"}, ValueError, "fold 'yes' is True, False or None"),
 ])
 def test_an_array_refuses(kit, arguments, error, says):
     with pytest.raises(error, match=says):
@@ -244,3 +249,95 @@ def test_a_kit_without_the_lvt_nmos_refuses_it(kit_folder, pattern, lacks):
     CommonCentroid(Pair(kit, 8, 2, "n", body="avss")).cell()
     with pytest.raises(KitError, match=rf"kit sky130 has no low-threshold nMOS \(pair: threshold lvt\): it lacks {lacks}$"):
         Pair(kit, 8, 2, "n", body="avss", threshold="lvt")
+
+
+# FOLDED CHAINS
+@pytest.mark.parametrize("rows, folded, drawn", [(8, False, 8), (9, None, None), (10, True, 5), (16, True, 8), (18, None, None)])
+def test_a_chain_folds_exactly_when_it_would_pass_the_tap_distance(kit, rows, folded, drawn):
+    mirror = Mirror(kit, 4, 2, (2,), "n", drains=["a"])
+    if folded is None:
+        with pytest.raises(SizeError):
+            UnitArray(mirror, rows=rows)
+        return
+    array = UnitArray(mirror, rows=rows)
+    assert array.fold == folded and array.rows == drawn and array.series == rows
+    assert UnitArray(mirror, rows=2, fold=True).rows == 1
+
+
+def test_a_folded_chain_needs_its_source_on_the_body(kit):
+    mirror = Mirror(kit, 4, 2, (2,), "n", source="vx", body="avss", drains=["a"])
+    UnitArray(mirror, rows=8)
+    with pytest.raises(ValueError, match="a folded chain needs its source on the body \\(avss\\), not on vx"):
+        UnitArray(mirror, rows=12)
+
+
+def series_from(devices, drain, source):
+    """Lengths of every series path from drain to source, with no branch on the way."""
+    paths = []
+    for first in [device for device in devices if drain in (device.terminals["d"], device.terminals["s"])]:
+        net, device, count = drain, first, 0
+        while True:
+            count += 1
+            net = device.terminals["s"] if device.terminals["d"] == net else device.terminals["d"]
+            if net == source:
+                break
+            following = [other for other in devices if other is not device and net in (other.terminals["d"], other.terminals["s"])]
+            assert len(following) == 1, f"{net} joins {len(following) + 1} units"
+            device = following[0]
+        paths.append(count)
+    return paths
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_folded_chains_keep_source_and_drain_on_the_rail_side(kit, tmp_path, polarity):
+    array = UnitArray(Mirror(kit, 4, 2, (2, 1), polarity, drains=["a", "b"]), rows=12)
+    cell = array.cell()
+    top = polarity == "p"
+    assert array.fold and array.sides == ["source", "drain", "source", "drain", "drain", "source"]
+    assert [owner for owner, _ in array.ends] == [0, 0, 1] and set(array.tracks) == {"a"}
+
+    # Every chain is 12 units in series from its drain to the source
+    devices = [device for device in cell.devices if device.role == "active"]
+    assert sorted(series_from(devices, "a", array.devices.source)) == [12, 12]
+    assert series_from(devices, "b", array.devices.source) == [12]
+
+    # Stubs run from the far edge to a via in the rail-side row, short of the gate buses
+    rule = kit.rule
+    bus = array.buses[array.devices.gate][1]
+    stubs = [shape.box for shape in cell.shapes if shape.layer == "met2" and shape.net in ("a", "b")]
+    assert len(stubs) == 3
+    for box in stubs:
+        if top:
+            assert box[1] <= array.edge and array.active_high - array.unit.height < box[3] <= bus[1] - rule("met2_space")
+        else:
+            assert box[3] >= array.edge and bus[3] + rule("met2_space") <= box[1] < array.active_low + array.unit.height
+
+    # Fold bars lie in the far dummy rows, clear of the gate lines that end at the active rows
+    bars = [shape.box for shape in cell.shapes if shape.layer == "met1" and (shape.net or "").endswith("_fold")
+            and shape.box[2] - shape.box[0] > array.unit.width]
+    assert len(bars) == 3
+    gates = [device.pin_box("gate") for device in devices]
+    for bar in bars:
+        for gate in gates:
+            if gate[0] < bar[2] and bar[0] < gate[2]:
+                assert max(gate[1] - bar[3], bar[1] - gate[3]) >= rule("met1_space")
+        assert (bar[3] < array.active_low) if top else (bar[1] > array.active_high)
+
+    write_gds(kit, cell, tmp_path / "folded.gds")
+    text = write_spice(kit, cell, tmp_path / "folded.spice")
+    assert Counter(gds_names(tmp_path / "folded.gds")) == Counter(spice_names(text))
+
+
+@pytest.mark.parametrize("drains", [None, ["avdd", "avdd"]])
+def test_a_folded_diode_or_capacitor_keeps_its_joins(kit, drains):
+    array = UnitArray(Mirror(kit, 4, 2, (2, 1), drains=drains), rows=12)
+    cell = array.cell()
+    devices = [device for device in cell.devices if device.role == "active"]
+    if drains is None:
+        assert sorted(series_from(devices, "vbp", "avdd")) == [12, 12] and series_from(devices, "out1", "avdd") == [12]
+        rail_row = array.active_high - array.unit.height + array.unit.pins["top"][0][1]
+        joins = [shape for shape in cell.shapes if shape.layer == "met1" and shape.net == "vbp" and shape.box[1] == rail_row]
+        assert len(joins) == 2
+    else:
+        straps = [shape.box for shape in cell.shapes if shape.layer == "met1" and shape.net == "avdd"]
+        assert sum(box[3] == array.tap_metal[1][1] for box in straps) == 6

@@ -68,3 +68,78 @@ def test_two_devices_of_one_name_are_refused():
     outer.add(Device("m1", "nfet", {"d": "a", "g": "b", "s": "c", "b": "c"}))
     with pytest.raises(ValueError, match="two devices are named m1"):
         outer.flat()
+
+
+# SWITCH GATES AND BIAS PADS FOR A TOP CELL
+def layer_boxes(cell, layer):
+    """(net, box) of every shape of a layer, the devices' own shapes with no net."""
+    devices, shapes, _ = cell.flat()
+    boxes = [(shape.net, shape.box) for shape in shapes if shape.layer == layer]
+    boxes += [(None, device.at.box(shape.box)) for device in devices if device.template
+              for shape in device.template.shapes if shape.layer == layer]
+    return boxes
+
+
+def gap(one, other):
+    dx = max(0, one[0] - other[2], other[0] - one[2])
+    dy = max(0, one[1] - other[3], other[1] - one[3])
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def holds(box, x, y):
+    return box[0] <= x <= box[2] and box[1] <= y <= box[3]
+
+
+@pytest.fixture(scope="module")
+def both(kit):
+    cells = {}
+    for controls in (True, False):
+        core = Dac3Core(kit, elements=2)
+        cells[controls] = (core, core.cell(controls=controls))
+    return cells
+
+
+def test_a_block_can_draw_the_switch_gates_itself(both):
+    (drawn, with_lines), (bare, without) = both[True], both[False]
+    assert drawn.controls == bare.controls and len(bare.controls) == 12
+    assert {net for net, _, _ in bare.controls} == {f"{name}{k}" for name in
+                                                     ("swpp", "swpn", "swpc", "swnp", "swnn", "swnc") for k in (0, 1)}
+    for controls, (core, cell) in both.items():
+        met4 = layer_boxes(cell, "met4")
+        bottom = core.ring.box[1]
+        for net, x, y in core.controls:
+            assert [box for owner, box in met4 if owner == net and holds(box, x, y)]
+            reaching = [box for owner, box in met4 if owner == net and box[1] == bottom]
+            assert len(reaching) == (1 if controls else 0)
+        labels = {label.text for label in cell.labels if label.layer == "met4_label"}
+        assert labels == ({net for net, _, _ in core.controls} if controls else set())
+
+
+@pytest.mark.parametrize("controls", [True, False])
+def test_bias_pads_leave_room_for_lines_to_the_top_of_the_ring(kit, both, controls):
+    core, cell = both[controls]
+    pads = core.bias_pads
+    assert set(pads) == {"vbp", "vcp", "vbn", "vcn"}
+    xs = sorted(x for x, _ in pads.values())
+    assert [b - a for a, b in zip(xs, xs[1:])] == [800] * 3
+    up = kit.up
+    line, space = up(0.15), kit.rule("met4_space")
+    assert xs[0] - line > core.ring.hole[0]
+    assert xs[-1] + line + space + up(0.25) <= min(x for _, x, _ in core.controls)
+
+    met4 = layer_boxes(cell, "met4")
+    for net, (x, y) in pads.items():
+        assert [box for owner, box in met4 if owner == net and holds(box, x, y)]
+        corridor = (x - line, y, x + line, core.ring.box[3])
+        assert all(gap(box, corridor) >= space for owner, box in met4 if owner != net)
+
+        # The pad's own lower metals keep their spacing from everything else
+        layers = set()
+        for layer in ("met1", "met2", "met3"):
+            boxes = layer_boxes(cell, layer)
+            own = [box for owner, box in boxes if owner == net and holds(box, x, y) and box[2] - box[0] < up(10)]
+            others = [box for owner, box in boxes if owner != net]
+            for box in own:
+                assert min(gap(box, other) for other in others) >= kit.rule(f"{layer}_space"), (net, layer)
+                layers.add(layer)
+        assert layers == ({"met1", "met2", "met3"} if net in ("vcp", "vcn") else {"met3"})

@@ -19,11 +19,11 @@ arguments = ["--elements", "1000"]
 says = "--elements 1000 would drop"
 
 [[case]]
-arguments = ["--elements", "114"]
-says = "the core holds at most 113"
+arguments = ["--elements", "140"]
+says = "the core holds at most 139"
 
 [[case]]
-arguments = ["--elements", "113"]
+arguments = ["--elements", "139"]
 
 [[case]]
 arguments = ["--dummies", "-1"]
@@ -33,17 +33,22 @@ says = "--dummies -1 is under 1"
 arguments = ["--dummies", "0"]
 says = "--dummies 0 is under 1"
 
+# Chains of 12 fold into 6 rows, so two dummy rows on each side still fit the latch-up distance and three do not
+[[case]]
+arguments = ["--dummies", "3"]
+says = "past the kit's 14.915 um (LU.2, as sky130A.tech grows it)"
+
 [[case]]
 arguments = ["--dummies", "2"]
-says = "past the kit's 15 um (LU.2)"
 
-# Ten rows of units 2.94 um high put the middle row exactly 15 um from the tap strips
+# Eight rows of units 3.655 um high end 14.905 um from the tap contacts, within Magic's 14.915 um, and 3.66 um
+# rows do not
 [[case]]
-arguments = ["--unit-l", "2.105"]
-says = "which put units 15.03 um from its tap strips, past the kit's 15 um (LU.2)"
+arguments = ["--unit-l", "2.82"]
+says = "which put units 14.93 um from its tap contacts, past the kit's 14.915 um (LU.2, as sky130A.tech grows it)"
 
 [[case]]
-arguments = ["--unit-l", "2.1"]
+arguments = ["--unit-l", "2.815"]
 
 # The bias generator's pMOS mirror grows with the unit width until the right-hand side no longer fits over its pair
 [[case]]

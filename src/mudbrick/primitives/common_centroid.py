@@ -4,17 +4,17 @@ from .unit_array import UnitArray
 
 
 def mirrored_order(counts):
-    """Owner of each column for counts[owner] columns each, the right half a mirror image of the left.
+    """Owner of each chain for counts[owner] chains each, the right half a mirror image of the left.
 
     Each owner then has its centroid on the array's centre line, and the halves are filled in sweeps that
-    spread every owner along each half. An odd number of columns can't be split into mirrored halves, so it is
+    spread every owner along each half. An odd chain count can't be split into mirrored halves, so it is
     refused.
     """
     if not len(counts) or min(counts) < 1:
         raise ValueError("a common-centroid array needs at least one owner and one column each")
     for owner, count in enumerate(counts):
         if count % 2:
-            raise ValueError(f"{count} columns of owner {owner} can't be split into mirrored halves")
+            raise ValueError(f"chain count {count} of owner {owner} can't be split into mirrored halves")
     left = [count // 2 for count in counts]
     half = []
     turn = 0
@@ -33,7 +33,10 @@ def centroid(order, owner):
 
 
 class CommonCentroid(UnitArray):
-    """A UnitArray with its columns ordered about the centre, so every owner shares one centroid."""
+    """A UnitArray with its chains ordered about the centre, so every owner shares one centroid.
+
+    A folded chain takes one place in the order, and its mirror image on the right puts its drain column first.
+    """
 
     def column_order(self, counts):
         try:
@@ -47,8 +50,10 @@ class CommonCentroid(UnitArray):
         return order
 
     def cell(self):
+        # The order is checked to one grid step. A column a step off its pitch is a drawing error for DRC, and
+        # with few units to an owner it moves that owner's centroid by more than a nanometre.
         cell = super().cell()
-        check_centroids(cell)
+        check_centroids(cell, self.kit.step)
         return cell
 
 

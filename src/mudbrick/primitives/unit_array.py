@@ -45,29 +45,36 @@ class UnitArray:
         self.ends = []
 
         # FOLDING
-        # The middle row must lie within the latch-up distance of the tap strips above and below
+        # Every diffusion must lie within the latch-up distance of a tap contact above or below it. With an even
+        # number of rows the farthest diffusion ends short of the middle by the unit's margin.
         self.gap = kit.up(0.3)
-        reach = kit.rules["tap_reach"]
+        reach = kit.rules.get("tap_reach_grown", kit.rules["tap_reach"])
+        strip = TapStrip(kit, "n" if self.polarity == "p" else "p", self.unit.width).template()
+        to_contact = strip.height - max(shape.box[3] for shape in strip.shapes if shape.layer == "licon")
 
         def farthest(drawn):
-            return self.gap + ((drawn + 2 * dummies) * self.unit.height) // 2
+            total = drawn + 2 * dummies
+            return to_contact + self.gap + (total * self.unit.height) // 2 - (self.mos.margin if total % 2 == 0 else 0)
+
+        def past(drawn):
+            return farthest(drawn) > kit.up(reach.value)
 
         if fold is None:
-            fold = farthest(rows) > kit.rule("tap_reach")
+            fold = past(rows)
         if fold and rows % 2:
-            past = f", and unfolded they put units {farthest(rows) / 1000:.2f} um from the tap strips, past the kit's " \
-                   f"{reach.value:g} um ({reach.name})" if farthest(rows) > kit.rule("tap_reach") else ""
-            raise SizeError(f"{name}: rows", f"{rows} units in series can't fold into two columns of equal height{past}")
+            unfolded = f", and unfolded they put units {farthest(rows) / 1000:.2f} um from its tap contacts, past the " \
+                       f"kit's {reach.value:g} um ({reach.name})" if past(rows) else ""
+            raise SizeError(f"{name}: rows", f"{rows} units in series can't fold into two columns of equal height{unfolded}")
         if fold and devices.source != devices.body:
             raise ValueError(f"{name}: a folded chain needs its source on the body ({devices.body}), not on "
                              f"{devices.source}, because its drain row would meet the source bus")
         self.fold = fold
         self.rows = rows // 2 if fold else rows
         total = self.rows + 2 * dummies
-        if farthest(self.rows) > kit.rule("tap_reach"):
+        if past(self.rows):
             shape = f"{total} rows" + (f" (chains of {rows} folded)" if fold else "")
             raise SizeError(name, f"has {shape} of {self.unit.height / 1000:g} um, which put units "
-                                  f"{farthest(self.rows) / 1000:.2f} um from its tap strips, past the kit's "
+                                  f"{farthest(self.rows) / 1000:.2f} um from its tap contacts, past the kit's "
                                   f"{reach.value:g} um ({reach.name})")
 
         # COLUMNS

@@ -101,15 +101,16 @@ class Dac3Bias:
         self.tiler = Tiler(kit)
 
         # MATCHED ARRAYS
+        # The floorplan expects one column to a chain, so a chain past the tap distance is refused, not folded.
         rows = sizes["rows"]
         reference, tail, feed = sizes["reference"], sizes["tail"], sizes["feed"]
         self.pmirror = Interleaved(Mirror(kit, unit_w, unit_l, (reference, reference, feed), "p", gate="vbp",
                                           source="avdd", drains=("p1", "p3", "vcn"), name="pmirror"),
-                                   rows=rows, dummies=dummies)
+                                   rows=rows, dummies=dummies, fold=False)
         # tail comes first, so that its track rather than n4's faces the pMOS mirror's p1 track
         self.nmirror = UnitArray(Mirror(kit, unit_w, unit_l, (tail, reference, feed, feed), "n", gate="vbn",
                                         source="avss", drains=("tail", "n4", "vcp", "kick"), name="nmirror"),
-                                 rows=rows, dummies=dummies)
+                                 rows=rows, dummies=dummies, fold=False)
         pair, load, replica = sizes["pair"], sizes["load"], sizes["replica"]
         self.pair = CommonCentroid(Pair(kit, pair["w"], pair["l"], "n", gates=("vx", "vref"), drains=("da", "vbp"),
                                         source="tail", body="avss", units=pair["units"], name="pair",
@@ -117,9 +118,9 @@ class Dac3Bias:
         self.load = UnitArray(Mirror(kit, load["w"], load["l"], (1, 1), "p", gate="da", source="avdd",
                                      drains=("da", "vbp"), name="load"))
         self.replica_p = UnitArray(Mirror(kit, replica["w"], replica["l"], (1,), "p", gate="vcp", source="avdd",
-                                          drains=("vcp",), name="vcp_replica"), rows=replica["p"])
+                                          drains=("vcp",), name="vcp_replica"), rows=replica["p"], fold=False)
         self.replica_n = UnitArray(Mirror(kit, replica["w"], replica["l"], (1,), "n", gate="vcn", source="avss",
-                                          drains=("vcn",), name="vcn_replica"), rows=replica["n"])
+                                          drains=("vcn",), name="vcn_replica"), rows=replica["n"], fold=False)
         self.arrays = (self.pmirror, self.nmirror, self.pair, self.load, self.replica_p, self.replica_n)
         # Drawn now, because the floorplan reads their stubs, buses and tracks
         self.array_cells = {array.name: array.cell() for array in self.arrays}

@@ -303,7 +303,7 @@ def test_the_pmos_mirror_may_grow_until_the_right_hand_side_is_full(kit):
 
 @pytest.mark.parametrize("arguments, argument, says", [
     ({"dummies": 0}, "dummies", "0 is under 1"),
-    ({"dummies": 4}, "pmirror", "has 12 rows of 2.84 um, which put units 17.34 um from its tap strips"),
+    ({"dummies": 4}, "pmirror", "has 12 rows of 2.84 um, which put units 17.32 um from its tap contacts"),
     ({"unit_w": 0.585}, "pmirror: w", "0.585 um is under 0.59 um"),
     ({"unit_l": 2.002}, "pmirror: l", "2.002 um is off the kit's 0.005 um grid"),
 ])

@@ -41,7 +41,7 @@ The unit current is 2 uA. A pMOS switch conducts with its gate low and an nMOS s
      - Drain, gate, source
    * - source (M1)
      - sky130_fd_pr__pfet_01v8
-     - 6 chains of 8 units of W 4 um, L 2 um (48 units)
+     - 2 chains of 12 units of W 4 um, L 2 um (24 units)
      - psrcK, vbp, avdd
    * - cascode (M2)
      - sky130_fd_pr__pfet_01v8
@@ -53,7 +53,7 @@ The unit current is 2 uA. A pMOS switch conducts with its gate low and an nMOS s
      - outp, outn, vcm; gate; pcasK
    * - sink (M3)
      - sky130_fd_pr__nfet_01v8
-     - 6 chains of 8 units of W 4 um, L 2 um (48 units)
+     - 2 chains of 12 units of W 4 um, L 2 um (24 units)
      - nsrcK, vbn, avss
    * - cascode (M4)
      - sky130_fd_pr__nfet_01v8
@@ -64,10 +64,11 @@ The unit current is 2 uA. A pMOS switch conducts with its gate low and an nMOS s
      - W 1 um, L 0.15 um
      - outp, outn, vcm; gate; ncasK
 
-The source and sink sizes come from the Monte Carlo probe in ``doc/sizing/``: 0.293 % (pMOS) and 0.284 % (nMOS)
-for one composite at ss and 0 C, against an aim of 0.35 %. Eight units in series by six in parallel run each
-unit at a higher overdrive than a square arrangement, which lowers gm/Id and the spread for the same area. The
-switches keep W 1 um, because their drop at 3 uA (finding DR11 in ``doc/design_review.rst``) fits well inside
+The source and sink sizes are ``source_series`` and ``source_parallel`` in the kit file. The core is drawn at 12
+in series by 2 in parallel for both polarities, the size that the area-bound rerun of the Monte Carlo probe in
+``doc/sizing/`` is choosing so that the top cell fits its 30,000 um2. The mismatch of that size is reported with
+that rerun, not here. The first probe's 8 by 6 (0.293 % pMOS and 0.284 % nMOS for one composite at ss and 0 C)
+still builds, and so do 16 by 2 and 10 by 2 (see Layout). The switches keep W 1 um, because their drop at 3 uA (finding DR11 in ``doc/design_review.rst``) fits well inside
 the 0.7 V that the pMOS side has between avdd and the highest output voltage.
 
 Sizes and counts
@@ -92,15 +93,16 @@ same W and L.
        are inset by 0.15 um so that abutted columns keep their met1 spacing
    * - ``--unit-l``
      - 0.15 um
-     - 2.1 um
-     - poly.1a, and the 15 um latch-up distance (LU.2) from the tap strips to the middle row of an array
+     - 2.815 um
+     - poly.1a, and the latch-up distance (LU.2) from the tap contacts to the farthest diffusion of an array,
+       14.915 um as Magic grows it (eight rows of 3.655 um reach 14.905 um)
    * - ``--dummies``
      - 1
-     - 1
-     - the dummy rows carry the gate buses and tap ties; a second row puts the middle row past LU.2
+     - 2
+     - the dummy rows carry the gate buses and tap ties; a third row on each side puts the folded arrays past LU.2
    * - ``--elements``
      - 1
-     - 113
+     - 139
      - the drop along the output buses at full scale
 
 The output buses outp and outn are met3 lines 0.4 um wide across the whole core, with the port in the middle.
@@ -109,11 +111,16 @@ and the far element sits r I W / 8 above the port, for a bus of r ohm per um, a 
 W. We hold that drop to 20 mV, a tenth of the 200 mV by which the swing row moves the outputs, so every element
 sees nearly the swing that the row applies. The figures are the met3 sheet resistance of Magic's high-resistance
 extraction variants (0.056 ohm per square, in the kit file) and 3 uA a unit, the highest-current corner of the
-switch probe. The seven-element core is 214.5 um wide inside its ring and drops 0.079 mV. At W 4 um and L 2 um
-each element adds about 31 um of width, and 113 elements drop 19.67 mV. The test
+switch probe. The seven-element core is 146.25 um wide inside its ring and drops 0.054 mV. At W 4 um and L 2 um
+each element adds 19.5 um of width (four columns of the arrays), and 139 elements drop 19.85 mV. The test
 ``test_output_drop_against_a_ladder_of_the_drawn_core`` in ``tests/test_sizes.py`` sums the drops of the seven
-drawn switch feeds to the port label one by one. It holds the two within 5 %, and they differ by 0.03 %. The same sum on a
-113-element build, run once while the limit was set, gave 19.69 mV.
+drawn switch feeds to the port label one by one. It holds the two within 5 %, and they differ by 3.5 %, because
+the slots sit to the right of the bias margin while the port is in the middle. The same sum on a 139-element
+build, run once while the limit was set, gave 19.90 mV.
+
+These greatest values are the core's. ``dac3_bias`` is built by the same command, and its own layout fails drc
+(via2.4) and lvs at ``--dummies 2`` and at ``--unit-l 2.815`` in ``signoff run signoff/dac3_sky130.toml --only
+drc,lvs``, where ``dac3_core`` passes both. At ``--unit-l`` 2.1 and 2.2 both cells pass.
 
 Ports
 -----
@@ -143,7 +150,7 @@ Ports
      - dump node of idle elements, at avdd/2
    * - swppK, swpnK, swpcK, swnpK, swnnK, swncK (K = 0 to 6)
      - input
-     - met4, at the bottom edge
+     - met4, at the bottom edge (none with ``controls=False``)
      - switch gates, 42 in all
    * - outp, outn
      - output
@@ -159,16 +166,60 @@ array. A deep n-well lies under all of it, with an n-well ring tapped to avdd on
 at avss just inside that. The p-well inside is also tapped to avss by strips above and below the sink array and
 beside the nMOS switch row, which reach the p-tap ring on met1. The pMOS half is an n-well island, tapped by
 strips above and below the source array and beside the pMOS switch row, which cross the p-tap ring on met2 to the
-n-tap ring. Every diffusion lies within the 15 um latch-up distance of a tap.
+n-tap ring. Every diffusion lies within the latch-up distance of a tap contact (LU.2, 14.915 um as Magic checks
+it).
 
-Each array has 44 columns of 10 units: six chains of each element, ordered so that the right half mirrors the
-left and every element's centroid lies on the centre line, closed by one dummy row and one dummy column on every
-side. A chain is one column of units abutted on a pitch equal to their boundary (4.875 um by 2.84 um), strapped in
-series on met1. Dummies have their gate, source and drain tied on li to the array's tap strips, and the netlister
-writes every dummy terminal on its rail (avdd or avss) from its role, never from the drawn nets. The cascodes
-have two fingers each, with their drains on the outer contact rows, so the drain meets the met1 link to its
-switches and the source row in the middle is reached on met2 from the channel. Switch gates leave on met4 to labelled pins on the
-bottom edge, where the latch strip will sit.
+A chain of 12 units in one column would need 14 rows with its dummies, and its middle rows would lie about 20 um
+from the tap contacts. Every chain is therefore folded (see Tap distance and folded chains in ``doc/primitives.rst``):
+it is drawn as two adjacent columns of six units, joined by a met1 strap over the dummy row on the channel side,
+so its source and its drain both sit on the rail side. The drain column's met2 stub runs down the column into
+the channel, as an unfolded chain's stub did. Each array has 30 columns of 8 rows. The two chains of each element
+take 4 columns, ordered so that the right half mirrors the left and every element's centroid lies on the centre
+line, and one dummy row and one dummy column close the array on every side. Units abut on a pitch equal to their
+boundary (4.875 um by 2.84 um) and are strapped in series on met1. Dummies have their gate, source and drain
+tied on li to the array's tap strips, and the netlister writes every dummy terminal on its rail (avdd or avss)
+from its role, never from the drawn nets. The cascodes have two fingers each, with their drains on the outer
+contact rows, so the drain meets the met1 link to its switches and the source row in the middle is reached on
+met2 from the channel.
+
+The arrays set the width. An element's cascodes and switches need a slot of 19.25 um (the nMOS group and the pMOS
+group side by side, each 9.625 um), and each group moves by up to 0.6 um so that its channel drop clears the
+arrays' stubs. With the bias margin below, the rows need 137.1 um, and the slots are spread over the 146.25 um of
+the arrays. The sizes 16 by 2 and 10 by 2 keep the width and change only the height, and 8 by 6 is not folded
+and gives the former 44 columns.
+
+Switch gates leave on met4 to labelled pins on the bottom edge, where the latch strip will sit. A top cell that
+draws its own gate lines calls ``cell(controls=False)``, which leaves out the 42 lines and their labels. In both
+forms the attribute ``controls`` lists (net, x, y) of every switch gate's met4 pad (0.5 um square) in the cell's
+frame.
+
+The left margin, between the ring and the first element, holds a met4 pad for each bias net, for a top cell
+that brings the bias lines down from above. Each pad lies on its own line of x, on a 0.8 um pitch, so that a
+met4 line 0.3 um wide from the pad straight up to the top of the ring meets no other met4, and the pad's lower
+metals touch nothing else. The attribute ``bias_pads`` gives {net: (x, y)} in the cell's frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - x
+     - Pad reached from
+   * - vcn
+     - 0.5 um
+     - the vcn line (met1), by a stack of via1 to via3
+   * - vcp
+     - 1.3 um
+     - the vcp line (met1), by a stack of via1 to via3
+   * - vbn
+     - 2.1 um
+     - the vbn gate bus of the sink array (met2), through a via2 and a met3 strap over the bottom dummy row
+   * - vbp
+     - 2.9 um
+     - the vbp gate bus of the source array (met2), through a via2 and a met3 strap over the top dummy row
+
+The vbn pad is in the sink array, below the vcn line, so its line is the only one to run on past the switch
+rows. Nothing else in the core uses met4 at these x, and the standalone cell keeps the four pads as met4 islands
+on their own nets.
 
 .. list-table::
    :header-rows: 1
@@ -176,17 +227,42 @@ bottom edge, where the latch strip will sit.
    * - Figure
      - Value
    * - Size
-     - 220.50 um by 94.00 um
+     - 152.25 um by 82.64 um
    * - Area
-     - 20,728 um2
+     - 12,583 um2
    * - Wiring capacitance in the extracted netlist
-     - 5,530 fF
+     - 3,391 fF
    * - Transistors
-     - 728 active, 208 dummies
+     - 392 active, 144 dummies
 
 The size is printed by ``mudbrick compile dac3 --kit sky130``, and the area and wiring capacitance are the
 figures ``dac3_core.area_um2`` and ``dac3_core.wiring_fF`` of ``signoff run signoff/dac3_sky130.toml`` on this
-layout.
+layout. The same command with ``source_series`` and ``source_parallel`` set in the kit file gave these sizes,
+each passing drc and lvs in ``signoff run signoff/dac3_sky130.toml --only drc,lvs``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series by parallel
+     - Folded
+     - Size
+     - Area
+   * - 12 by 2
+     - yes
+     - 152.25 um by 82.64 um
+     - 12,583 um2
+   * - 16 by 2
+     - yes
+     - 152.25 um by 94.00 um
+     - 14,312 um2
+   * - 10 by 2
+     - yes
+     - 152.25 um by 76.97 um
+     - 11,718 um2
+   * - 8 by 6
+     - no
+     - 220.50 um by 94.00 um
+     - 20,728 um2
 
 Sign-off
 --------

@@ -21,7 +21,7 @@ class UnitArray:
     A folded chain takes two adjacent columns of rows / 2 units, joined by a met1 strap over the far dummy rows,
     so that its source and its drain both sit on the rail side. The drain column's stub then runs down the whole
     column to the far edge. fold=None folds exactly when an unfolded chain would put units past the kit's
-    latch-up distance from the tap strips.
+    latch-up distance from the tap contacts.
     """
 
     def __init__(self, devices, rows=1, dummies=1, joined=True, fold=None):
@@ -321,16 +321,14 @@ class UnitArray:
             if side == "source":
                 continue
 
-            # The drain's via sits on the far row, or on the rail-side row of a folded chain
+            # The drain's via sits on the far row, or on the rail-side row of a folded chain, and its stub runs
+            # from the via to the far edge.
             on_rail = side == "drain"
-            if top != on_rail:
-                via_y = active_low + self.drain_via
+            via_y = active_low + self.drain_via if top != on_rail else active_high - self.drain_via - via
+            if top:
                 stub = [middle - stub_half, 0, middle + stub_half, via_y + via + space]
             else:
-                via_y = active_high - self.drain_via - via
                 stub = [middle - stub_half, via_y - space, middle + stub_half, self.height]
-            if on_rail:
-                stub[1:4:2] = (0, via_y + via + space) if top else (via_y - space, self.height)
             if drain in self.track_y:
                 y = self.track_y[drain]
                 stub[3], stub[1] = max(stub[3], y + self.land), min(stub[1], y - self.land)
@@ -349,7 +347,7 @@ class UnitArray:
                 cell.draw("met1", (x + row[2], y + row[1], x + line[0], y + row[3]), drain)
 
         # FOLD STRAPS
-        # Legs from both columns' far rows into the dummy rows, and a bar under the gate lines between them
+        # Legs from both columns' far rows into the dummy rows, and a bar past the end of the gate line between them
         if self.fold:
             edge = active_low if top else active_high
             bar_low, bar_high = self.fold_bar

@@ -11,7 +11,7 @@ SWITCHES = (("swpp", "p", "outp"), ("swpn", "p", "outn"), ("swpc", "p", "vcm"),
 OUTPUTS = ("outp", "outn", "vcm")
 BUS_WIDTH = 0.4  # um, met3 buses of the outputs and channels
 BIASES = ("vcn", "vcp", "vbn", "vbp")  # left to right in the margin
-BIAS_LINE = (0.3, 0.8)  # um, width and pitch of the met4 lines that the top cell runs up from the bias pads
+BIAS_PITCH = 0.8  # um, of the 0.3 um met4 lines that a top cell runs up from the bias pads
 STUB_CLEAR = 0.6  # um, from a channel drop to an array's stub, centre to centre
 
 # A tenth of the 200 mV that the swing row moves the outputs by, so that the far elements see nearly the same swing
@@ -74,7 +74,7 @@ class Dac3Core:
         }
         self.switch_pitch = self.templates["sn"].width + kit.up(1.0)
         self.group = kit.up(1.0) + 3 * self.switch_pitch
-        self.bias_x = {net: kit.up(0.5) + index * kit.up(BIAS_LINE[1]) for index, net in enumerate(BIASES)}
+        self.bias_x = {net: kit.up(0.5) + index * kit.up(BIAS_PITCH) for index, net in enumerate(BIASES)}
         self.check_output_drop()
 
     # WIDTH AND OUTPUT BUS DROP

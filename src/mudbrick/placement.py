@@ -139,6 +139,7 @@ class Cell:
         self.ports = []
         self.rings = []
         self.guards = []
+        self.routes = []  # (bus, Route) drawn in this cell
 
     def add(self, device):
         if device.name in self.names:
@@ -157,6 +158,12 @@ class Cell:
         if x2 <= x1 or y2 <= y1:
             raise ValueError(f"cell {self.name}: empty box {box} on {layer}")
         self.shapes.append(Shape(layer, (x1, y1, x2, y2), net))
+
+    def wire(self, bus, route):
+        """Draw a route and keep it, with the bus it belongs to, for the placement file."""
+        for box in route.boxes():
+            self.draw(route.layer, box, route.net)
+        self.routes.append((bus, route))
 
     def label(self, text, layer, x, y):
         self.labels.append(Label(text, layer, x, y))
@@ -229,6 +236,7 @@ class Cell:
             "rings": [{"array": ring.array, "kind": ring.kind, "nets": list(ring.nets)} for ring in self.all_rings()],
             "guards": [{"name": guard.name, "kind": guard.kind, "nets": list(guard.nets), "box": list(guard.box)}
                        for guard in self.all_guards()],
+            "routes": [route.record(bus) for bus, route in self.routes],
         }
 
     def write_record(self, kit, path):

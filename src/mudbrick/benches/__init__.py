@@ -50,3 +50,52 @@ def write_bias_benches(core, folder):
         path.write_text(TEMPLATES.get_template(f"{name}.spice.j2").render(**values))
         written.append(path)
     return written
+
+
+# STEP BENCH OF THE WHOLE DAC
+STATES = {0: (0, 0), 1: (1, 0), -1: (0, 1)}  # (p, n) of each state
+SEQUENCE = (0, 1, -1, 0)
+CLOCK = 3e6  # Hz
+LAG = 20.0   # ns from a rising clk edge to a change of code
+EDGE = 0.1   # ns, rise and fall of clk and the codes
+
+
+def steps_context(kit, elements):
+    """Codes and measuring windows of the step bench: element after element, one change a period."""
+    period = round(1e9 / CLOCK, 3)
+    vdd = kit.vdd
+    points = {f"{bit}{element}": ["0 0"] for bit in "pn" for element in range(elements)}
+    steps, windows = [], []
+    first = 2  # periods of quiet before the first change, for the operating point to hold
+    for element in range(elements):
+        for index, (before, after) in enumerate(zip(SEQUENCE, SEQUENCE[1:])):
+            edge = period / 2 + (first + 3 * element + index) * period
+            code = round(edge + LAG, 3)
+            for bit, old, new in zip("pn", STATES[before], STATES[after]):
+                if old != new:
+                    points[f"{bit}{element}"].append(f"{code}n {old * vdd:g} {round(code + EDGE, 3)}n {new * vdd:g}")
+            steps.append({"name": f"e{element}_s{index}", "element": element, "before": before, "after": after,
+                          "edge_ns": round(edge, 3), "code_ns": code, "next_ns": round(code + period, 3)})
+        windows.append((steps[-3]["code_ns"], steps[-1]["next_ns"]))
+    stop = round(steps[-1]["next_ns"] + period / 2, 3)
+    return {
+        "cell": "dac3",
+        "elements": elements,
+        "vdd": vdd,
+        "vref": kit.blocks["dac3"]["vref"],
+                "period_ns": period,
+        "lag_ns": f"{LAG:g}",
+        "half_ns": round(period / 2, 4),
+        "high_ns": round(period / 2 - EDGE, 4),
+        "edge_ns": EDGE,
+        "stop_ns": stop,
+        "codes": {net: " ".join(values) for net, values in points.items()},
+        "steps": steps,
+        "windows": windows,
+    }
+
+
+def write_dac3_benches(kit, elements, folder):
+    path = Path(folder) / "dac3_steps.spice"
+    path.write_text(TEMPLATES.get_template("dac3_steps.spice.j2").render(**steps_context(kit, elements)))
+    return [path]

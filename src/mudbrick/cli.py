@@ -34,7 +34,7 @@ def parser():
 
 def compile_dac3(args):
     from .benches import write_bias_benches
-    from .blocks.dac3 import Dac3Bias, Dac3Core
+    from .blocks.dac3 import Dac3Bias, Dac3Core, Dac3Latches
     from .draw import write_gds
     from .netlist import write_spice
 
@@ -44,6 +44,8 @@ def compile_dac3(args):
         cell = core.cell()
         bias = Dac3Bias(kit, args.unit_w, args.unit_l, args.dummies, args.ring)
         bias_cell = bias.cell()
+        strip = Dac3Latches(kit, args.elements, [(net, x) for net, x, _ in core.controls], core.content_width(args.elements))
+        strip_cell = strip.cell()
     except SizeError as error:
         if error.argument in OPTIONS:
             raise ArgumentError(f"--{error.argument.replace('_', '-')} {error.problem}") from None
@@ -58,9 +60,13 @@ def compile_dac3(args):
     write_gds(kit, bias_cell, folder / "dac3_bias.gds")
     write_spice(kit, bias_cell, folder / "dac3_bias.spice")
     bias_cell.write_record(kit, folder / "dac3_bias.placement.json")
+    write_gds(kit, strip_cell, folder / "dac3_latches.gds")
+    write_spice(kit, strip_cell, folder / "dac3_latches.spice")
+    strip_cell.write_record(kit, folder / "dac3_latches.placement.json")
     write_bias_benches(core, folder)
     print(f"{folder}: dac3_core {core.width / 1000:.2f} x {core.height / 1000:.2f} um, "
-          f"dac3_bias {bias.width / 1000:.2f} x {bias.height / 1000:.2f} um")
+          f"dac3_bias {bias.width / 1000:.2f} x {bias.height / 1000:.2f} um, "
+          f"dac3_latches {strip.size[0] / 1000:.2f} x {strip.size[1] / 1000:.2f} um")
     return 0
 
 

@@ -66,6 +66,7 @@ class Kit:
     sheets: dict = field(default_factory=dict)
     resistance: dict = field(default_factory=dict)
     blocks: dict = field(default_factory=dict)
+    digital_ring_kinds: list = field(default_factory=list)  # rings of digital blocks, never an analogue --ring
     source: Path = field(repr=False, default=None)
 
     @classmethod
@@ -99,6 +100,10 @@ class Kit:
         sheets = _named_values(table, "sheets", name, "sheet resistance {} must be [value in ohm per square, source]")
         resistance = _named_values(table, "resistance", name, "resistance {} must be [value in ohm or ohm per um, source]")
 
+        both = set(table.get("ring_kinds", [])) & set(table.get("digital_ring_kinds", []))
+        if both:
+            raise KitError(f"kit {name}: ring kind {', '.join(sorted(both))} is listed as analogue and as digital")
+
         for key in ("grid", "dbu"):
             if not isinstance(table.get(key), (int, float)) or table[key] <= 0:
                 raise KitError(f"kit {name}: {key} must be a positive number")
@@ -109,6 +114,7 @@ class Kit:
             vdd=float(table.get("supply", {}).get("vdd", 0)),
             magic_tech=tech_path,
             ring_kinds=list(table.get("ring_kinds", [])),
+            digital_ring_kinds=list(table.get("digital_ring_kinds", [])),
             layers={key: tuple(value) for key, value in layers.items()},
             rules=rules,
             models=dict(table.get("models", {})),

@@ -8,7 +8,9 @@ class GuardRing:
 
     Kind 'deep' puts deep n-well under everything inside, with an n-well ring on its edge tapped to the supply,
     and a p-tap ring just inside it that ties the isolated p-well to the well net. The content keeps the n-well
-    spacing from the outer ring, so an n-well of its own stays an island inside.
+    spacing from the outer ring, so an n-well of its own stays an island inside. A digital kind (the kit's
+    digital_ring_kinds, 'plain' on SKY130) draws the same two rings with no deep n-well, so the well net inside is
+    the substrate.
 
     An array's tap strips are linked to the rings: those on the well net on met1 to the p-tap ring, those on the
     supply on met2 across it to the n-tap ring. The ring then exports the array's ports with its own two nets. A
@@ -25,8 +27,9 @@ class GuardRing:
             if not kit.ring_kinds:
                 raise ValueError(f"kit {kit.name} has no ring kinds")
             kind = kit.ring_kinds[0]
-        if kind not in kit.ring_kinds:
-            raise ValueError(f"kit {kit.name} has no ring kind {kind!r} (it has {', '.join(kit.ring_kinds) or 'none'})")
+        kinds = kit.ring_kinds + kit.digital_ring_kinds
+        if kind not in kinds:
+            raise ValueError(f"kit {kit.name} has no ring kind {kind!r} (it has {', '.join(kinds) or 'none'})")
         if isinstance(content, UnitArray):
             # Every n-well inside deep n-well joins it, and the p-well inside is the p-tap ring's.
             own = {"p": supply, "n": well}[content.polarity]
@@ -34,6 +37,7 @@ class GuardRing:
                 raise ValueError(f"{content.name}: a {content.polarity}MOS body inside a {kind} ring is {own}, "
                                  f"not {content.devices.body}")
         self.kit, self.content, self.kind = kit, content, kind
+        self.buried = kind not in kit.digital_ring_kinds
         self.supply, self.well = supply, well
         self.clearance = max(kit.up(clearance), kit.rule("nwell_space"))
         self.name = name or f"{content.name}_ring"
@@ -62,10 +66,14 @@ class GuardRing:
         array = isinstance(self.content, UnitArray)
         content = self.content.cell() if array else self.content
         inner = content.bbox()
-        outside = rule("nwell_over_dnwell_out")
         tap_thick = TapStrip(kit, "n", 1000).thick
-        tap_at = outside + kit.up(0.1)
-        width = max(outside + rule("nwell_over_dnwell_in"), tap_at + tap_thick + rule("nwell_enclose_ntap"))
+        if self.buried:
+            outside = rule("nwell_over_dnwell_out")
+            tap_at = outside + kit.up(0.1)
+            width = max(outside + rule("nwell_over_dnwell_in"), tap_at + tap_thick + rule("nwell_enclose_ntap"))
+        else:
+            tap_at = rule("nwell_enclose_ntap")
+            width = max(rule("nwell_width"), tap_at + tap_thick + rule("nwell_enclose_ntap"))
         width = kit.up(width / 1000)
         x0, y0 = inner[0] - self.clearance - width, inner[1] - self.clearance - width
         x1, y1 = inner[2] + self.clearance + width, inner[3] + self.clearance + width
@@ -78,7 +86,8 @@ class GuardRing:
         cell.place("", content)
 
         # WELLS
-        cell.draw("dnwell", (x0 + outside, y0 + outside, x1 - outside, y1 - outside), self.supply)
+        if self.buried:
+            cell.draw("dnwell", (x0 + outside, y0 + outside, x1 - outside, y1 - outside), self.supply)
         for box in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
                     (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)):
             cell.draw("nwell", box, self.supply)

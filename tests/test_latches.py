@@ -1,0 +1,284 @@
+import copy
+import dataclasses
+from collections import Counter
+
+import pytest
+
+from mudbrick.blocks.dac3 import SWITCHES, Dac3Core, Dac3Latches
+from mudbrick.blocks.dac3.latches import legalize
+from mudbrick.draw import instance_names as gds_names
+from mudbrick.draw import write_gds
+from mudbrick.kit import Kit, KitError, SizeError
+from mudbrick.netlist import instance_names as spice_names
+from mudbrick.netlist import spice
+from mudbrick.placement import Ring
+
+# Switch states of an element (doc/dac3.rst): the level each switch gate takes, pMOS on when low, nMOS when high
+STATES = {(1, 0): {"swpp", "swnn"}, (0, 1): {"swpn", "swnp"}, (0, 0): {"swpc", "swnc"}, (1, 1): {"swpc", "swnc"}}
+
+
+def gate_level(name, on):
+    polarity = {switch: side for switch, side, _ in SWITCHES}[name]
+    return int(on) if polarity == "n" else int(not on)
+
+
+@pytest.fixture(scope="module")
+def core(kit):
+    core = Dac3Core(kit)
+    core.cell()
+    return core
+
+
+@pytest.fixture(scope="module")
+def strip(kit, core):
+    strip = Dac3Latches(kit, 7, [(net, x) for net, x, _ in core.controls], core.content_width(7))
+    return strip, strip.cell()
+
+
+def element_devices(cell, k):
+    devices, _, _ = cell.flat()
+    own = (f"lp{k}_", f"ln{k}_", f"dpp{k}_", f"dpn{k}_", f"dpc{k}_", f"dnn{k}_", f"dnp{k}_", f"dnc{k}_")
+    drivers = tuple(f"drv_{name}{k}_" for name, _, _ in SWITCHES)
+    return [device for device in devices if device.name.startswith(own + drivers)]
+
+
+def settle(devices, fixed, state=None):
+    """Switch-level levels of every net: a net follows the rail that on devices reach it from, or keeps its charge."""
+    levels = dict(state or {})
+    levels.update(fixed)
+    for _ in range(100):
+        on = []
+        for device in devices:
+            gate = levels.get(device.terminals["g"])
+            if gate is None:
+                continue
+            if (device.kind == "nfet" and gate == 1) or (device.kind == "pfet" and gate == 0):
+                on.append((device.terminals["d"], device.terminals["s"]))
+        links = {}
+        for a, b in on:
+            links.setdefault(a, set()).add(b)
+            links.setdefault(b, set()).add(a)
+        new = dict(levels)
+        for net in {t for d in devices for key, t in d.terminals.items() if key in "ds"} - set(fixed):
+            seen, queue = {net}, [net]
+            while queue:
+                for other in links.get(queue.pop(), ()):
+                    if other not in seen and other not in ("dvdd", "dvss"):
+                        seen.add(other)
+                        queue.append(other)
+                    seen.add(other)
+            rails = {"dvdd", "dvss"} & seen
+            if rails == {"dvdd", "dvss"}:
+                raise AssertionError(f"{net} is driven both ways")
+            if rails:
+                new[net] = 1 if rails == {"dvdd"} else 0
+        if new == levels:
+            return levels
+        levels = new
+    raise AssertionError("the element does not settle")
+
+
+def test_one_element_holds_the_topology(strip):
+    strip, cell = strip
+    devices = element_devices(cell, 0)
+    assert Counter(device.kind for device in devices) == {"nfet": 34, "pfet": 34}
+    for latch in ("lp0", "ln0"):
+        assert Counter(device.kind for device in devices if device.name.startswith(latch + "_")) == {"nfet": 6, "pfet": 6}
+    drivers = [device for device in devices if device.name.startswith("drv_")]
+    assert len(drivers) == 12
+    for device in devices:
+        assert set(device.terminals) == {"d", "g", "s", "b"} and device.role == "active"
+        assert device.terminals["b"] == ("dvss" if device.kind == "nfet" else "dvdd")
+        assert set(device.params) == {"w", "l"}
+
+
+@pytest.mark.parametrize("code", sorted(STATES))
+def test_decoder_and_drivers_steer_every_state(strip, code):
+    _, cell = strip
+    devices = element_devices(cell, 0)
+    p, n = code
+    levels = settle(devices, {"dvdd": 1, "dvss": 0, "clk": 0, "p0": p, "n0": n})
+    assert (levels["rp0"], levels["rpb0"], levels["rn0"], levels["rnb0"]) == (p, 1 - p, n, 1 - n)
+    assert levels["dpp0"] == int(p and not n) and levels["dpn0"] == int(n and not p)
+    assert levels["dpc0"] == int(p == n) and levels["dnc0"] == int(p != n)
+    for name, _, _ in SWITCHES:
+        assert levels[f"{name}0"] == gate_level(name, name in STATES[code]), name
+
+
+def test_latch_holds_while_clk_is_high(strip):
+    _, cell = strip
+    devices = element_devices(cell, 0)
+    levels = settle(devices, {"dvdd": 1, "dvss": 0, "clk": 0, "p0": 1, "n0": 0})
+    held = settle(devices, {"dvdd": 1, "dvss": 0, "clk": 1, "p0": 1, "n0": 0}, levels)
+    held = settle(devices, {"dvdd": 1, "dvss": 0, "clk": 1, "p0": 0, "n0": 1}, held)
+    assert all(held[f"{name}0"] == levels[f"{name}0"] for name, _, _ in SWITCHES)
+    opened = settle(devices, {"dvdd": 1, "dvss": 0, "clk": 0, "p0": 0, "n0": 1}, held)
+    assert opened["swpn0"] == 0 and opened["swnp0"] == 1 and opened["swpp0"] == 1
+
+
+def test_every_element_has_its_own_nets_and_one_clock(strip):
+    _, cell = strip
+    devices, _, _ = cell.flat()
+    clocked = {device.name.split("_")[0] for device in devices if device.terminals.get("g") == "clk"}
+    assert clocked == {f"{side}{k}" for side in ("lp", "ln") for k in range(7)}
+    assert len([device for device in devices if device.is_transistor]) == 7 * 68
+
+
+def test_driver_outputs_leave_at_their_gates(strip, core):
+    strip, cell = strip
+    top = strip.box[3]
+    assert strip.outputs == {net: (x, top) for net, x, _ in core.controls}
+    _, shapes, _ = cell.flat()
+    for net, (x, y) in strip.outputs.items():
+        lines = [s.box for s in shapes if s.layer == "met4" and s.net == net]
+        assert len(lines) == 1 and (lines[0][0] + lines[0][2]) // 2 == x and lines[0][3] == top
+        # Every driver's output reaches met4 at the same height, so the routes are alike inside the strip
+    assert len({lines[0][1] for lines in [[s.box for s in shapes if s.layer == "met4" and s.net == net]
+                                          for net in strip.outputs]}) == 1
+
+
+def test_inputs_leave_at_the_bottom(strip):
+    strip, cell = strip
+    bottom = strip.box[1]
+    assert set(strip.inputs) == {"clk"} | {f"{side}{k}" for side in "pn" for k in range(7)}
+    _, shapes, _ = cell.flat()
+    for net, (x, y) in strip.inputs.items():
+        assert y == bottom
+        lines = [s.box for s in shapes if s.layer == "met4" and s.net == net]
+        assert len(lines) == 1 and lines[0][1] == bottom and (lines[0][0] + lines[0][2]) // 2 == x
+
+
+def test_strip_stays_within_the_core_width(strip, core):
+    strip, cell = strip
+    devices, _, _ = cell.flat()
+    boxes = [device.at.box(device.template.extent()) for device in devices if device.is_transistor]
+    assert min(b[0] for b in boxes) >= -1000 and max(b[2] for b in boxes) <= core.content_width(7) + 1000
+    assert strip.rows[0].span[0] >= -1000 and strip.rows[0].span[1] <= core.content_width(7) + 1000
+
+
+def test_ring_is_declared_digital_and_drawn_plain(strip, kit):
+    _, cell = strip
+    assert Ring("latches", "digital", ("dvdd", "dvss")) in cell.all_rings()
+    guards = cell.all_guards()
+    assert [(guard.kind, guard.nets) for guard in guards] == [("plain", ("dvdd", "dvss"))]
+    _, shapes, _ = cell.flat()
+    assert not [shape for shape in shapes if shape.layer == "dnwell"]
+    record = cell.record(kit)
+    assert record["rings"] == [{"array": "latches", "kind": "digital", "nets": ["dvdd", "dvss"]}]
+
+
+def test_plain_ring_is_no_analogue_ring(kit):
+    assert "plain" in kit.digital_ring_kinds and "plain" not in kit.ring_kinds
+    with pytest.raises(ValueError, match="no ring kind 'plain'"):
+        Dac3Core(kit, ring="plain")
+
+
+def test_kit_refuses_a_ring_kind_of_both_sorts(kit_folder):
+    path = kit_folder / "sky130.toml"
+    path.write_text(path.read_text().replace('digital_ring_kinds = ["plain"]', 'digital_ring_kinds = ["plain", "deep"]'))
+    with pytest.raises(KitError, match="deep is listed as analogue and as digital"):
+        Kit.load("sky130", kit_folder)
+
+
+def test_ports_are_labelled_on_metal(strip):
+    _, cell = strip
+    labels = {label.text: label.layer for label in cell.labels}
+    assert set(cell.ports) == set(labels) and len(cell.ports) == 3 + 14 + 42
+    assert all(layer.startswith("met") for layer in labels.values())
+
+
+def test_gds_and_spice_name_the_same_devices(strip, kit, tmp_path):
+    _, cell = strip
+    write_gds(kit, cell, tmp_path / "dac3_latches.gds")
+    in_gds, in_spice = gds_names(tmp_path / "dac3_latches.gds"), spice_names(spice(kit, cell))
+    assert in_gds and Counter(in_gds) == Counter(in_spice)
+
+
+# SPACING OF THE DRIVERS
+def spaced(pitch, elements=7, slot=30000):
+    return [(f"{name}{k}", 1000 + k * slot + j * pitch) for k in range(elements) for j, (name, _, _) in enumerate(SWITCHES)]
+
+
+def test_drivers_at_the_least_pitch_are_drawn(kit):
+    least = Dac3Latches(kit, 7, spaced(3000), 214500).least_pitch
+    strip = Dac3Latches(kit, 7, spaced(least), 214500)
+    strip.cell()
+    assert sorted(x for x, _ in strip.outputs.values()) == sorted(x for _, x in spaced(least))
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_drivers_closer_than_a_driver_are_refused(kit, where):
+    least = Dac3Latches(kit, 7, spaced(3000), 214500).least_pitch
+    gates = spaced(3000)
+    index = 1 if where == 0 else len(gates) - 1
+    net, x = gates[index]
+    gates[index] = (net, gates[index - 1][1] + least - kit.step)
+    with pytest.raises(SizeError, match=f"closer than the {least / 1000:g} um that a driver takes"):
+        Dac3Latches(kit, 7, gates, 214500)
+
+
+def test_a_row_too_narrow_for_the_logic_is_refused(kit):
+    gates = spaced(1200, slot=8000)
+    with pytest.raises(SizeError, match="holds no row of 7 elements' latches and decoders"):
+        Dac3Latches(kit, 7, gates, 56000).cell()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda gates: gates[:-1], "missing swnc6"),
+    (lambda gates: gates + [("swpp9", 100000)], "unknown swpp9"),
+    (lambda gates: gates[:-1] + [(gates[0][0], 200000)], "doubled swpp0"),
+    (lambda gates: [(gates[0][0], 1002)] + gates[1:], "off the kit's 5 nm grid"),
+    (lambda gates: [(gates[0][0], 1000.0)] + gates[1:], "not a whole number of nm"),
+    (lambda gates: [(gates[0][0], 300000)] + gates[1:], "outside the content"),
+])
+def test_a_garbled_gate_list_is_refused(kit, change, message):
+    gates = spaced(3000)
+    assert gates[0][0] == "swpp0" and gates[-1][0] == "swnc6"
+    with pytest.raises((SizeError, ValueError), match=message):
+        Dac3Latches(kit, 7, change(gates), 214500)
+
+
+# SIZES FROM THE KIT
+def with_logic(kit, **parts):
+    blocks = copy.deepcopy(kit.blocks)
+    for part, entry in parts.items():
+        if entry is None:
+            del blocks["dac3"]["logic"][part]
+        else:
+            blocks["dac3"]["logic"][part] = entry
+    return dataclasses.replace(kit, blocks=blocks)
+
+
+def test_other_legal_sizes_are_drawn(kit):
+    core = Dac3Core(kit, elements=1)
+    core.cell()
+    gates = [(net, x) for net, x, _ in core.controls]
+    sizes = {"latch": {"wn": 0.65, "wp": 1.0, "ln": 0.18}, "driver": {"wn": 1.5, "wp": 3.0},
+             "nor": {"wn": 0.5, "wp": 2.0, "ln": 1.0}, "nand": {"wn": 2.0, "wp": 0.5, "lp": 1.0},
+             "aoi_p": {"wn": 0.42, "wp": 0.42}, "aoi_n": {"wn": 0.42, "wp": 0.42, "ln": 0.155, "lp": 0.155}}
+    strip = Dac3Latches(with_logic(kit, **sizes), 1, gates, core.content_width(1))
+    cell = strip.cell()
+    devices, _, _ = cell.flat()
+    assert {(d.params["w"], d.params["l"]) for d in devices if d.name.startswith("dnn0_n")} == {(2.0, 0.15)}
+    assert {(d.params["w"], d.params["l"]) for d in devices if d.name.startswith("dpp0_n")} == {(0.5, 1.0)}
+    assert strip.outputs.keys() == dict(gates).keys()
+
+
+@pytest.mark.parametrize("parts, message", [
+    ({"nor": {"wn": 0.41, "wp": 1.0}}, r"nor.wn 0.41 um is under the kit's least gate width"),
+    ({"nand": {"wn": 1.0, "wp": 0.42, "lp": 0.14}}, r"nand.lp 0.14 um is under the kit's least gate length"),
+    ({"driver": {"wn": 0.423, "wp": 0.84}}, r"driver.wn 0.423 um is off the kit's 0.005 um grid"),
+    ({"latch": {"wn": 0.42}}, r"latch.wp is missing"),
+    ({"aoi_p": None}, r"aoi_p is missing"),
+    ({"aoi_n": {"wn": 1.0, "wp": 0.42, "w": 1.0}}, r"aoi_n has unknown keys w"),
+])
+def test_bad_sizes_are_refused(kit, parts, message):
+    with pytest.raises(SizeError, match=message):
+        Dac3Latches(with_logic(kit, **parts), 7, spaced(3000), 214500)
+
+
+def test_legalize_keeps_order_and_bounds():
+    assert legalize([2, 2], [0, 1], 0, 10) == [0, 2]
+    assert legalize([2, 2], [5, 5], 0, 10) == [4, 6]
+    assert legalize([4, 4], [0, 9], 0, 10) == [0, 6]
+    assert legalize([6, 6], [0, 0], 0, 10) is None

@@ -181,7 +181,7 @@ class CmosRow:
     """
 
     def __init__(self, kit, name, stages, span, ground="dvss", supply="dvdd", risers=None, prefer=None,
-                 split_levels=1):
+                 split_levels=1, ground_tap=True):
         self.kit, self.name = kit, name
         self.rules = RowRules(kit)
         self.stages = [(stage, kit.snap(x)) for stage, x in stages]  # x: left edge of the stage's diffusion
@@ -190,6 +190,7 @@ class CmosRow:
         self.risers = {net: [kit.snap(x) for x in xs] for net, xs in (risers or {}).items()}
         self.prefer = dict(prefer or {})
         self.split_levels = split_levels
+        self.ground_tap = ground_tap  # False leaves the p-tap strip and its rail to a ring drawn on the same place
         self.layouts = [self.stage_layout(stage) for stage, _ in self.stages]
         for (stage, x), layout in zip(self.stages, self.layouts):
             if x < self.span[0] + self.rules.implant or x + layout["right"] - layout["left"] > self.span[1] - self.rules.implant:
@@ -392,7 +393,8 @@ class CmosRow:
         # TAPS, WELL, IMPLANTS AND NPC
         ptap = TapStrip(kit, "p", x1 - x0).template()
         ntap = TapStrip(kit, "n", x1 - x0).template()
-        cell.add(Device(f"{self.name}_ptap", "ptap", {"t": self.ground}, "tap", template=ptap, at=Transform(x0, 0)))
+        if self.ground_tap:
+            cell.add(Device(f"{self.name}_ptap", "ptap", {"t": self.ground}, "tap", template=ptap, at=Transform(x0, 0)))
         cell.add(Device(f"{self.name}_ntap", "ntap", {"t": self.supply}, "tap", template=ntap, at=Transform(x0, y["ntap"])))
         box("nwell", x0 - r.nwell_enclose_ntap, y["p_base"] - r.nwell_enclose_pdiff, x1 + r.nwell_enclose_ntap,
             y["height"] + r.nwell_enclose_ntap, self.supply)

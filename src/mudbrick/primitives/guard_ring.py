@@ -18,6 +18,8 @@ class GuardRing:
     """
 
     def __init__(self, content, supply="avdd", well="avss", kind=None, clearance=0.5, name=None):
+        """clearance (um) from the content to the ring's n-well, at least the n-well spacing, or a tuple (left,
+        bottom, right, top) taken as it is."""
         if not isinstance(content, (UnitArray, Cell)):
             raise ValueError(f"a guard ring holds an array or a Cell, not {type(content).__name__}")
         kit = content.kit
@@ -39,7 +41,11 @@ class GuardRing:
         self.kit, self.content, self.kind = kit, content, kind
         self.buried = kind not in kit.digital_ring_kinds
         self.supply, self.well = supply, well
-        self.clearance = max(kit.up(clearance), kit.rule("nwell_space"))
+        if isinstance(clearance, tuple):
+            # Left, bottom, right and top, as given: the content answers for its own n-well spacing
+            self.clearance = tuple(kit.snap(kit.nm(value)) for value in clearance)
+        else:
+            self.clearance = (max(kit.up(clearance), kit.rule("nwell_space")),) * 4
         self.name = name or f"{content.name}_ring"
 
     def rectangle(self, cell, box, kind, net, prefix):
@@ -75,8 +81,9 @@ class GuardRing:
             tap_at = rule("nwell_enclose_ntap")
             width = max(rule("nwell_width"), tap_at + tap_thick + rule("nwell_enclose_ntap"))
         width = kit.up(width / 1000)
-        x0, y0 = inner[0] - self.clearance - width, inner[1] - self.clearance - width
-        x1, y1 = inner[2] + self.clearance + width, inner[3] + self.clearance + width
+        left, bottom, right, top = self.clearance
+        x0, y0 = inner[0] - left - width, inner[1] - bottom - width
+        x1, y1 = inner[2] + right + width, inner[3] + top + width
         x0, y0, x1, y1 = kit.snap(x0), kit.snap(y0), kit.snap(x1), kit.snap(y1)
         self.box = (x0, y0, x1, y1)
         self.hole = (x0 + width, y0 + width, x1 - width, y1 - width)

@@ -225,14 +225,15 @@ class Dac3Latches:
         risers["clk"] = [self.clear_x(first, links.values(), taken, x0 + margin, x1 - margin)]
         prefer = {net: "upper" for net in links}
         prefer.update({net: "lower" for net in risers if net not in links})
-        logic_row = CmosRow(kit, "logic", logic, span, risers=risers, prefer=prefer)
+        logic_row = CmosRow(kit, "logic", logic, span, risers=risers, prefer=prefer, ground_tap=False)
         logic_cell = logic_row.cell()
 
         driver_risers = {net: [x] for net, x in links.items()}
         driver_risers.update({net: [x] for net, x in self.gates.items()})
         driver_prefer = {net: "upper" for net in links}
         driver_prefer.update({net: "lower" for net in self.gates})
-        driver_row = CmosRow(kit, "drive", drivers, span, risers=driver_risers, prefer=driver_prefer, split_levels=2)
+        driver_row = CmosRow(kit, "drive", drivers, span, risers=driver_risers, prefer=driver_prefer, split_levels=2,
+                             ground_tap=False)
         driver_cell = driver_row.cell()
 
         # Driver row flipped onto the logic row's n-tap strip
@@ -252,11 +253,18 @@ class Dac3Latches:
             content.draw("met3", (x - half, low - half, x + half, high + half), net)
 
         # RING
-        ring = GuardRing(content, "dvdd", "dvss", kind="plain", name="dac3_latches")
+        # The p-tap ring's bottom and top sides are the two rows' dvss rails, so the rows draw none of their own.
+        # Sideways the content keeps the n-well spacing from the ring, because its n-well runs to its ends.
+        inner = content.bbox()
+        gap = kit.rule("ptap_to_nwell") + up(0.12)
+        bottom_rail, top_rail = 0, shift
+        sides = (kit.rule("nwell_space"), inner[1] - bottom_rail + gap, kit.rule("nwell_space"), top_rail + gap - inner[3])
+        ring = GuardRing(content, "dvdd", "dvss", kind="plain", clearance=tuple(side / 1000 for side in sides),
+                         name="dac3_latches")
         cell = ring.cell()
-        taps = [(net, box) for net, box in logic_row.rails()]
-        taps += [(net, flip.box(box)) for net, box in driver_row.rails() if net == "dvss"]
-        ring.link(cell, taps)
+        if ring.hole[1] + gap != bottom_rail or ring.hole[3] - gap != top_rail:
+            raise AssertionError("the p-tap ring missed the rows' rails")
+        ring.link(cell, [(net, box) for net, box in logic_row.rails() if net == "dvdd"])
         bottom, top = ring.box[1], ring.box[3]
 
         # OUTPUTS UP AND INPUTS DOWN ON MET4

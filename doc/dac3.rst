@@ -4,8 +4,9 @@ DAC core on SKY130
 ``dac3_core`` holds the seven three-level current-steering elements of the feedback DAC (Continuous-Time ΣΔ
 Modulator for MEMS Microphones, section 3.4 and Figure 3.28). Each element has a pMOS source with its cascode and
 an nMOS sink with its cascode, and six switches steer the two currents into outp, outn or vcm. The bias
-generator, the retiming latches and the top cell ``dac3`` are not built yet, so the bias and cascode voltages and
-the 42 switch gates are ports of the core.
+generator (``dac3_bias``) and the latch strip (``dac3_latches``, doc/dac3_latches.rst) are cells of their own, and
+the top cell ``dac3`` is not built yet, so the bias and cascode voltages and the 42 switch gates are ports of the
+core.
 
 Element
 -------

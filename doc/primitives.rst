@@ -106,3 +106,22 @@ array, the ring links the tap strips on the well net to the p-tap ring on met1 a
 n-tap ring on met2, and it exports the array's ports with its own two nets. Every n-well inside deep n-well
 joins it, so a pMOS array inside must have its body on the supply, and an nMOS array its body on the well net.
 A Cell is placed as it is, and its block draws its own links and labels, as ``dac3_core`` does.
+
+A kind listed under the kit's ``digital_ring_kinds`` (``plain`` on SKY130) draws the same n-tap and p-tap rings
+with no deep n-well, so the p-tap ring ties the substrate. It is for digital blocks, and the analogue ``--ring``
+option refuses it. ``clearance`` may also be a tuple (left, bottom, right, top) in um, taken as it is, for a
+block that lays its own rails on the p-tap ring, as ``dac3_latches`` does.
+
+Static CMOS rows
+----------------
+
+``CmosRow(kit, name, stages, span, ground="dvss", supply="dvdd", risers=None, prefer=None, split_levels=1,
+ground_tap=True)`` draws digital gates from kit rules. A ``Stage`` is a list of poly columns, each with an nMOS
+and a pMOS ``Gate`` (net, W, L, device name), and the diffusion nets of both rows between them. ``inverter``,
+``nand2``, ``nor2`` and ``aoi22`` make the usual stages. Each stage is one nMOS and one pMOS island of shared
+diffusion, and a column whose two gates have different nets is split in the channel. Stages are placed by the
+left edge of their diffusion, at least the diffusion space apart.
+
+The row wires every net on met2 tracks over it, reached by met1 stubs. ``risers`` puts a via2 on a net's track at
+the given x for wiring above, and ``prefer`` sends a net to the tracks below or above the pad row. A net that has
+contacts for both groups of tracks and no free column to cross the channel is refused.

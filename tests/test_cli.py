@@ -28,7 +28,8 @@ def test_compile_arguments(tmp_path, case):
         names = sorted(path.name for path in (out / "sky130" / "dac3").iterdir())
         assert names == ["bias.spice", "bias_noise.spice", "bias_startup.spice",
                          "dac3_bias.gds", "dac3_bias.placement.json", "dac3_bias.spice",
-                         "dac3_core.gds", "dac3_core.placement.json", "dac3_core.spice"]
+                         "dac3_core.gds", "dac3_core.placement.json", "dac3_core.spice",
+                         "dac3_latches.gds", "dac3_latches.placement.json", "dac3_latches.spice"]
 
 
 def test_both_views_carry_the_size_that_was_asked_for(tmp_path):

@@ -8,7 +8,8 @@ klayout.db) and as a SPICE netlist with the same instance names. Every dimension
 The first block is the feedback DAC of the third-order audio modulator of the thesis (Continuous-Time ΣΔ Modulator
 for MEMS Microphones, section 3.4). Its core cell `dac3_core` is built on SKY130: seven three-level current-steering
 elements with their cascodes and switches, matched source arrays placed common-centroid, inside a deep n-well ring.
-The bias generator `dac3_bias` is drawn as a strip of its own in the same kind of ring. The retiming latches, the
+The bias generator `dac3_bias` is drawn as a strip of its own in the same kind of ring. The retiming latches,
+decoder and switch-gate drivers form `dac3_latches`, a strip of static CMOS in a digital ring at dvdd and dvss. The
 top cell and SG13G2 follow in later work (see `signoff/pending`).
 
 ## Commands

@@ -132,7 +132,8 @@ def test_driver_outputs_leave_at_their_gates(strip, core):
     for net, (x, y) in strip.outputs.items():
         lines = [s.box for s in shapes if s.layer == "met4" and s.net == net]
         assert len(lines) == 1 and (lines[0][0] + lines[0][2]) // 2 == x and lines[0][3] == top
-        # Every driver's output reaches met4 at the same height, so the routes are alike inside the strip
+
+    # Every output reaches met4 at one height, so the routes are alike inside the strip
     assert len({lines[0][1] for lines in [[s.box for s in shapes if s.layer == "met4" and s.net == net]
                                           for net in strip.outputs]}) == 1
 

@@ -12,7 +12,7 @@ MET3_PAD = 0.5  # um, square under a via3, wide enough for m3.6
 MET4_LINE = 0.4  # um
 
 
-def latch(kit, name, data, q, qb, sizes):
+def latch(name, data, q, qb, sizes):
     """C2MOS latch, transparent while clk is low: clock inverter, clocked input and feedback, output inverter.
 
     The columns from the left: clock inverter, data, the clocked pair of the input, the clocked pair of the
@@ -151,8 +151,8 @@ class Dac3Latches:
             order = sorted(gates, key=lambda net: self.gates[net])
             widths = [probe.stage_width(gates[net]) for net in order]
             lefts = [self.gates[net] - self.driver_output + self.driver_gate - width // 2 for net, width in zip(order, widths)]
-            latches = [latch(self.kit, f"lp{k}", f"p{k}", f"rp{k}", f"rpb{k}", logic),
-                       latch(self.kit, f"ln{k}", f"n{k}", f"rn{k}", f"rnb{k}", logic)]
+            latches = [latch(f"lp{k}", f"p{k}", f"rp{k}", f"rpb{k}", logic),
+                       latch(f"ln{k}", f"n{k}", f"rn{k}", f"rnb{k}", logic)]
             space = probe.rules.diff_space
             right = lefts[0] - space
             latch_lefts = []

@@ -94,8 +94,11 @@ says = "--unit-w 0.42 um is under 0.59 um, the least that holds an mcon (ct.1)"
 arguments = ["--unit-w", "0.585"]
 says = "--unit-w 0.585 um is under 0.59 um"
 
+# At the least unit width the core's switch slots of elements 2, 3 and 4 fall on one another, so two switch
+# gates share an x and the latch strip refuses them
 [[case]]
 arguments = ["--unit-w", "0.59"]
+says = "gates swnp2 and swnp4 are 0 um apart, closer than the 1.175 um that a driver takes"
 
 # GRID
 [[case]]

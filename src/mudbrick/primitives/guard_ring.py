@@ -8,7 +8,9 @@ class GuardRing:
 
     Kind 'deep' puts deep n-well under everything inside, with an n-well ring on its edge tapped to the supply,
     and a p-tap ring just inside it that ties the isolated p-well to the well net. The content keeps the n-well
-    spacing from the outer ring, so an n-well of its own stays an island inside.
+    spacing from the outer ring, so an n-well of its own stays an island inside. A digital kind (the kit's
+    digital_ring_kinds, 'plain' on SKY130) draws the same two rings with no deep n-well, so the well net inside is
+    the substrate.
 
     An array's tap strips are linked to the rings: those on the well net on met1 to the p-tap ring, those on the
     supply on met2 across it to the n-tap ring. The ring then exports the array's ports with its own two nets. A
@@ -16,6 +18,8 @@ class GuardRing:
     """
 
     def __init__(self, content, supply="avdd", well="avss", kind=None, clearance=0.5, name=None):
+        """clearance (um) from the content to the ring's n-well, at least the n-well spacing, or a tuple (left,
+        bottom, right, top) taken as it is."""
         if not isinstance(content, (UnitArray, Cell)):
             raise ValueError(f"a guard ring holds an array or a Cell, not {type(content).__name__}")
         kit = content.kit
@@ -25,8 +29,9 @@ class GuardRing:
             if not kit.ring_kinds:
                 raise ValueError(f"kit {kit.name} has no ring kinds")
             kind = kit.ring_kinds[0]
-        if kind not in kit.ring_kinds:
-            raise ValueError(f"kit {kit.name} has no ring kind {kind!r} (it has {', '.join(kit.ring_kinds) or 'none'})")
+        kinds = kit.ring_kinds + kit.digital_ring_kinds
+        if kind not in kinds:
+            raise ValueError(f"kit {kit.name} has no ring kind {kind!r} (it has {', '.join(kinds) or 'none'})")
         if isinstance(content, UnitArray):
             # Every n-well inside deep n-well joins it, and the p-well inside is the p-tap ring's.
             own = {"p": supply, "n": well}[content.polarity]
@@ -34,8 +39,13 @@ class GuardRing:
                 raise ValueError(f"{content.name}: a {content.polarity}MOS body inside a {kind} ring is {own}, "
                                  f"not {content.devices.body}")
         self.kit, self.content, self.kind = kit, content, kind
+        self.buried = kind not in kit.digital_ring_kinds
         self.supply, self.well = supply, well
-        self.clearance = max(kit.up(clearance), kit.rule("nwell_space"))
+        if isinstance(clearance, tuple):
+            # Left, bottom, right and top, as given: the content answers for its own n-well spacing
+            self.clearance = tuple(kit.snap(kit.nm(value)) for value in clearance)
+        else:
+            self.clearance = (max(kit.up(clearance), kit.rule("nwell_space")),) * 4
         self.name = name or f"{content.name}_ring"
 
     def rectangle(self, cell, box, kind, net, prefix):
@@ -62,13 +72,18 @@ class GuardRing:
         array = isinstance(self.content, UnitArray)
         content = self.content.cell() if array else self.content
         inner = content.bbox()
-        outside = rule("nwell_over_dnwell_out")
         tap_thick = TapStrip(kit, "n", 1000).thick
-        tap_at = outside + kit.up(0.1)
-        width = max(outside + rule("nwell_over_dnwell_in"), tap_at + tap_thick + rule("nwell_enclose_ntap"))
+        if self.buried:
+            outside = rule("nwell_over_dnwell_out")
+            tap_at = outside + kit.up(0.1)
+            width = max(outside + rule("nwell_over_dnwell_in"), tap_at + tap_thick + rule("nwell_enclose_ntap"))
+        else:
+            tap_at = rule("nwell_enclose_ntap")
+            width = max(rule("nwell_width"), tap_at + tap_thick + rule("nwell_enclose_ntap"))
         width = kit.up(width / 1000)
-        x0, y0 = inner[0] - self.clearance - width, inner[1] - self.clearance - width
-        x1, y1 = inner[2] + self.clearance + width, inner[3] + self.clearance + width
+        left, bottom, right, top = self.clearance
+        x0, y0 = inner[0] - left - width, inner[1] - bottom - width
+        x1, y1 = inner[2] + right + width, inner[3] + top + width
         x0, y0, x1, y1 = kit.snap(x0), kit.snap(y0), kit.snap(x1), kit.snap(y1)
         self.box = (x0, y0, x1, y1)
         self.hole = (x0 + width, y0 + width, x1 - width, y1 - width)
@@ -78,7 +93,8 @@ class GuardRing:
         cell.place("", content)
 
         # WELLS
-        cell.draw("dnwell", (x0 + outside, y0 + outside, x1 - outside, y1 - outside), self.supply)
+        if self.buried:
+            cell.draw("dnwell", (x0 + outside, y0 + outside, x1 - outside, y1 - outside), self.supply)
         for box in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
                     (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)):
             cell.draw("nwell", box, self.supply)

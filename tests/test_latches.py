@@ -5,6 +5,7 @@ from collections import Counter
 import pytest
 
 from mudbrick.blocks.dac3 import SWITCHES, Dac3Core, Dac3Latches
+from mudbrick.blocks.dac3.latches import least_width
 from mudbrick.blocks.dac3.latches import legalize
 from mudbrick.draw import instance_names as gds_names
 from mudbrick.draw import write_gds
@@ -24,7 +25,7 @@ def gate_level(name, on):
 
 @pytest.fixture(scope="module")
 def core(kit):
-    core = Dac3Core(kit)
+    core = Dac3Core(kit, least_width=lambda elements: least_width(kit, elements))
     core.cell()
     return core
 

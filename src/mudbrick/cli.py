@@ -35,12 +35,15 @@ def parser():
 def compile_dac3(args):
     from .benches import write_bias_benches
     from .blocks.dac3 import Dac3Bias, Dac3Core, Dac3Latches
+    from .blocks.dac3.latches import least_width
     from .draw import write_gds
     from .netlist import write_spice
 
     kit = Kit.load(args.kit)
     try:
-        core = Dac3Core(kit, args.elements, args.unit_w, args.unit_l, args.dummies, args.ring)
+        # The core is at least as wide as the latch strip's logic row, which sits under it
+        core = Dac3Core(kit, args.elements, args.unit_w, args.unit_l, args.dummies, args.ring,
+                        lambda elements: least_width(kit, elements))
         cell = core.cell()
         bias = Dac3Bias(kit, args.unit_w, args.unit_l, args.dummies, args.ring)
         bias_cell = bias.cell()

@@ -18,12 +18,13 @@ says = "--elements"
 arguments = ["--elements", "1000"]
 says = "--elements 1000 would drop"
 
+# The core is as wide as the latch strip's logic row, 24.25 um an element, so the output buses limit the count
 [[case]]
-arguments = ["--elements", "140"]
-says = "the core holds at most 139"
+arguments = ["--elements", "126"]
+says = "the core holds at most 125"
 
 [[case]]
-arguments = ["--elements", "139"]
+arguments = ["--elements", "125"]
 
 [[case]]
 arguments = ["--dummies", "-1"]
@@ -99,11 +100,8 @@ says = "--unit-w 0.42 um is under 0.59 um, the least that holds an mcon (ct.1)"
 arguments = ["--unit-w", "0.585"]
 says = "--unit-w 0.585 um is under 0.59 um"
 
-# At the least unit width the core's switch slots of elements 2, 3 and 4 fall on one another, so two switch
-# gates share an x and the latch strip refuses them
 [[case]]
 arguments = ["--unit-w", "0.59"]
-says = "gates swnp2 and swnp4 are 0 um apart, closer than the 1.175 um that a driver takes"
 
 # GRID
 [[case]]

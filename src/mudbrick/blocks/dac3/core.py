@@ -1,3 +1,5 @@
+import functools
+
 from ...devices import TapStrip, UprightMos
 from ...devices.mos import check_width
 from ...kit import SizeError, check_whole
@@ -32,10 +34,14 @@ class Dac3Core:
 
     After cell(), controls holds (net, x, y) of every switch gate's met4 pad and bias_pads the met4 pad of each
     bias net, in the left margin, where a line from the pad straight up to the ring's top meets no other met4.
+    least_width, a function of the element count that gives a width in nm, widens the content for a strip below
+    that needs more, as the latch strip does.
     """
 
-    def __init__(self, kit, elements=7, unit_w=4.0, unit_l=2.0, dummies=1, ring="deep"):
+    def __init__(self, kit, elements=7, unit_w=4.0, unit_l=2.0, dummies=1, ring="deep", least_width=None):
         check_whole("elements", elements)
+        if least_width is not None and not callable(least_width):
+            raise ValueError(f"least_width {least_width!r} is not a function of the element count")
         check_whole("dummies", dummies)
         if elements < 1:
             raise SizeError("elements", f"{elements} is under 1")
@@ -50,6 +56,7 @@ class Dac3Core:
         sizes = kit.blocks["dac3"]
         self.kit, self.elements, self.dummies, self.ring_kind = kit, elements, dummies, ring
         self.unit_w, self.unit_l = unit_w, unit_l
+        self.least_width = functools.lru_cache(least_width) if least_width else lambda elements: 0
         self.series, self.parallel = dict(sizes["source_series"]), dict(sizes["source_parallel"])
         self.cascode, self.switch = dict(sizes["cascode"]), dict(sizes["switch"])
         self.cascode.setdefault("fingers", 1)
@@ -90,12 +97,12 @@ class Dac3Core:
         return kit.snap(max(self.bias_x.values()) + kit.up(0.25) + kit.rule("met4_space") + kit.up(0.25) - pad)
 
     def content_width(self, elements):
-        """Width inside the ring: the wider source array, or the margin and the element slots."""
+        """Width inside the ring: the wider source array, the margin and the element slots, or least_width."""
         spans = []
         for side, array in (("n", self.sinks), ("p", self.sources)):
             columns = elements * self.parallel[side] * (2 if array.fold else 1) + 2 * self.dummies
             spans.append(columns * array.unit.width)
-        return max(*spans, self.first_slot() + elements * 2 * self.group)
+        return max(*spans, self.first_slot() + elements * 2 * self.group, self.least_width(elements))
 
     def output_drop(self, elements):
         """Drop (V) at full scale from the far end of an output bus to its port in the middle.

@@ -79,6 +79,26 @@ def legalize(widths, ideals, low, high):
     return lefts
 
 
+def row_need(kit, probe, stages):
+    """Width (nm) of stages side by side in the logic row, with the row's margins."""
+    space, margin = probe.rules.diff_space, probe.rules.implant + kit.up(0.2)
+    return sum(probe.stage_width(stage) + space for stage in stages) - space + 2 * margin
+
+
+def least_width(kit, elements):
+    """Least content width (nm) whose logic row holds every element's latches and decoder gates."""
+    if "dac3" not in kit.blocks or "logic" not in kit.blocks["dac3"]:
+        raise ValueError(f"kit {kit.name} gives no [dac3.logic] sizes")
+    table = kit.blocks["dac3"]["logic"]
+    sizes = {part: check_sizes(kit, table, part) for part in PARTS}
+    probe = CmosRow(kit, "probe", [], (0, 1000))
+    stages = []
+    for k in range(elements):
+        stages += [latch(f"lp{k}", f"p{k}", f"rp{k}", f"rpb{k}", sizes["latch"]),
+                   latch(f"ln{k}", f"n{k}", f"rn{k}", f"rnb{k}", sizes["latch"]), *decoder(k, sizes).values()]
+    return -(-row_need(kit, probe, stages) // kit.step) * kit.step
+
+
 class Dac3Latches:
     """Retiming latches, decoder and switch-gate drivers of every element, in a digital ring at dvdd and dvss.
 
@@ -173,7 +193,7 @@ class Dac3Latches:
             lefts = legalize(widths, [ideal for ideal in ideals], low, high)
             if lefts is not None:
                 return [(stage, self.kit.snap(left)) for stage, left in zip(stages, lefts)]
-        need = sum(widths) - space + 2 * margin
+        need = row_need(self.kit, probe, stages)
         raise SizeError("width", f"{self.width / 1000:g} um holds no row of {self.elements} elements' latches and "
                                  f"decoders, which needs {need / 1000:g} um with at most {SLACK:g} um past each side")
 

@@ -3,7 +3,7 @@ from ...placement import Cell, Device, Guard, Transform
 from ...tiler import MatchedBus, Route
 from .bias import Dac3Bias
 from .core import Dac3Core
-from .latches import Dac3Latches
+from .latches import Dac3Latches, least_width
 
 BIAS_NETS = ("vbp", "vcp", "vbn", "vcn")
 ROUTE_WIDTH = 0.4  # um of met4, wide enough to enclose a via3 at the end of a route
@@ -36,7 +36,7 @@ class Dac3:
 
     def __init__(self, kit, elements=7, unit_w=4.0, unit_l=2.0, dummies=1, ring="deep"):
         self.kit, self.elements = kit, elements
-        self.core = Dac3Core(kit, elements, unit_w, unit_l, dummies, ring)
+        self.core = Dac3Core(kit, elements, unit_w, unit_l, dummies, ring, lambda count: least_width(kit, count))
         self.bias = Dac3Bias(kit, unit_w, unit_l, dummies, ring)
         if "nwell_to_dnwell" not in kit.rules:
             raise ValueError(f"kit {kit.name} gives no spacing of an n-well to a deep n-well of another net")

@@ -103,8 +103,8 @@ same W and L.
      - the dummy rows carry the gate buses and tap ties; a third row on each side puts the folded arrays past LU.2
    * - ``--elements``
      - 1
-     - 139
-     - the drop along the output buses at full scale
+     - 125
+     - the drop along the output buses at full scale, with the core as wide as the latch strip's logic row
 
 The output buses outp and outn are met3 lines 0.4 um wide across the whole core, with the port in the middle.
 At full scale every element feeds one of them at its own slot, so the current falls linearly towards each end
@@ -112,12 +112,14 @@ and the far element sits r I W / 8 above the port, for a bus of r ohm per um, a 
 W. We hold that drop to 20 mV, a tenth of the 200 mV by which the swing row moves the outputs, so every element
 sees nearly the swing that the row applies. The figures are the met3 sheet resistance of Magic's high-resistance
 extraction variants (0.056 ohm per square, in the kit file) and 3 uA a unit, the highest-current corner of the
-switch probe. The seven-element core is 146.25 um wide inside its ring and drops 0.054 mV. At W 4 um and L 2 um
-each element adds 19.5 um of width (four columns of the arrays), and 139 elements drop 19.85 mV. The test
-``test_output_drop_against_a_ladder_of_the_drawn_core`` in ``tests/test_sizes.py`` sums the drops of the seven
-drawn switch feeds to the port label one by one. It holds the two within 5 %, and they differ by 3.5 %, because
-the slots sit to the right of the bias margin while the port is in the middle. The same sum on a 139-element
-build, run once while the limit was set, gave 19.90 mV.
+switch probe. ``mudbrick compile`` makes the core as wide as the latch strip's logic row, 24.25 um an element
+(169.78 um for seven), which drops 0.062 mV, and 125 elements drop 19.85 mV. Built alone (``Dac3Core`` without
+``least_width``), the arrays set the width, 19.5 um an element (146.25 um for seven, 0.054 mV), and the class
+holds up to 139 elements. The test ``test_output_drop_against_a_ladder_of_the_drawn_core`` in
+``tests/test_sizes.py`` sums the drops of the seven drawn switch feeds of the core built alone to the port label
+one by one. It holds the two within 5 %, and they differ by 3.5 %, because the slots sit to the right of the bias
+margin while the port is in the middle. The same sum on a 139-element core built alone, run once while the limit
+was set, gave 19.90 mV.
 
 These greatest values are the core's. ``dac3_bias`` is built by the same command, and its own layout fails drc
 (via2.4) and lvs at ``--dummies 2`` and at ``--unit-l 2.815`` in ``signoff run signoff/dac3_sky130.toml --only
@@ -183,11 +185,13 @@ from its role, never from the drawn nets. The cascodes have two fingers each, wi
 contact rows, so the drain meets the met1 link to its switches and the source row in the middle is reached on
 met2 from the channel.
 
-The arrays set the width. An element's cascodes and switches need a slot of 19.25 um (the nMOS group and the pMOS
-group side by side, each 9.625 um), and each group moves by up to 0.6 um so that its channel drop clears the
-arrays' stubs. With the bias margin below, the rows need 137.1 um, and the slots are spread over the 146.25 um of
-the arrays. The sizes 16 by 2 and 10 by 2 keep the width and change only the height, and 8 by 6 is not folded
-and gives the former 44 columns.
+An element's cascodes and switches need a slot of 19.25 um (the nMOS group and the pMOS group side by side, each
+9.625 um), and each group moves by up to 0.6 um so that its channel drop clears the arrays' stubs. With the bias
+margin below, the rows need 137.1 um, so the 146.25 um of the arrays set the width of a core built alone. The
+latch strip under the core needs 169.78 um for its row of latches and decoder gates, and it takes the driver
+x of every switch gate from the core, so ``mudbrick compile`` and the top cell pass that width to the core
+(``least_width``, a function of the element count) and the slots are spread over it. The sizes 16 by 2 and
+10 by 2 keep the width and change only the height, and 8 by 6 is not folded and gives the former 44 columns.
 
 Switch gates leave on met4 to labelled pins on the bottom edge, where the latch strip will sit. A top cell that
 draws its own gate lines calls ``cell(controls=False)``, which leaves out the 42 lines and their labels. In both
@@ -226,20 +230,28 @@ on their own nets.
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Compiled, as wide as the latch strip
+     - Built alone
    * - Size
+     - 175.78 um by 82.64 um
      - 152.25 um by 82.64 um
    * - Area
+     - 14,527 um2
      - 12,583 um2
    * - Wiring capacitance in the extracted netlist
+     - 3,778 fF
      - 3,391 fF
    * - Transistors
      - 392 active, 144 dummies
+     - 392 active, 144 dummies
 
 The size is printed by ``mudbrick compile dac3 --kit sky130``, and the area and wiring capacitance are the
-figures ``dac3_core.area_um2`` and ``dac3_core.wiring_fF`` of ``signoff run signoff/dac3_sky130.toml`` on this
-layout. The same command with ``source_series`` and ``source_parallel`` set in the kit file gave these sizes,
-each passing drc and lvs in ``signoff run signoff/dac3_sky130.toml --only drc,lvs``:
+figures ``dac3_core.area_um2`` and ``dac3_core.wiring_fF`` of ``signoff run signoff/dac3_sky130.toml --only
+drc,lvs,pex,faults,lock`` on the compiled layout. The figures of the core built alone come from a whole
+``signoff run signoff/dac3_sky130.toml`` at commit e841807, before the latch strip was merged and the compile
+took its width. Before that merge, the same command with ``source_series`` and ``source_parallel`` set in the
+kit file gave these sizes of the core built alone, each passing drc and lvs in ``signoff run
+signoff/dac3_sky130.toml --only drc,lvs``:
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +282,7 @@ Sign-off
 
 ``signoff run signoff/dac3_sky130.toml`` passes drc (KLayout sky130A_mr deck and Magic's full rules), lvs (Magic
 and netgen) and pex for ``dac3_core``, and its lock check. Two planted faults guard what this cell already has,
-and both are caught:
+and both are caught in ``signoff run signoff/dac3_sky130.toml --only faults``:
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +295,8 @@ and both are caught:
      - lvs: avss and outp shorted through the dummy's ties
    * - tiler_offset
      - the tiler places the fourth column of every array one 5 nm grid step off its pitch
-     - drc: li.1, where a dummy's tie line meets its tap bridge
+     - drc: li.1, where a dummy's tie line meets its tap bridge (signoff names dac3_bias first, and dac3_core
+       fails the same rule at four places)
 
 The verdict is SIGNOFF OPEN, because every row of the specification needs the whole DAC and its benches, which
 are not built yet. Each open row is named in ``signoff/pending``.

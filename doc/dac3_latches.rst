@@ -98,7 +98,9 @@ Placing the strip
 -----------------
 
 ``Dac3Latches(kit, elements, gates, width)`` takes (net, x) of the 42 switch gates in nm, in the frame of the
-core's content, and the core's content width. The strip uses the same x frame, and its rows span 0 to width,
+core's content, and the core's content width. ``least_width(kit, elements)`` gives the width that the logic row
+needs (169.78 um for seven elements), and the compile passes it to the core as its least width. The strip uses
+the same x frame, and its rows span 0 to width,
 reaching up to 1 um past either side only when a driver or the logic row needs it. y = 0 is the bottom edge of
 the lower dvss rail.
 
@@ -112,7 +114,7 @@ the lower dvss rail.
    * - ``inputs``
      - clk, pK and nK to (x, y) where the met4 line meets the bottom edge
    * - ``box``
-     - the ring box, (-2290, -1090, 216790, 8700) nm for the present core
+     - the ring box, (-2290, -1090, 172070, 8990) nm for the present core
    * - ``least_pitch``
      - the least spacing of two gates, in nm
 

@@ -100,9 +100,8 @@ Placing the strip
 ``Dac3Latches(kit, elements, gates, width)`` takes (net, x) of the 42 switch gates in nm, in the frame of the
 core's content, and the core's content width. ``least_width(kit, elements)`` gives the width that the logic row
 needs (169.78 um for seven elements), and the compile passes it to the core as its least width. The strip uses
-the same x frame, and its rows span 0 to width,
-reaching up to 1 um past either side only when a driver or the logic row needs it. y = 0 is the bottom edge of
-the lower dvss rail.
+the same x frame, and its rows span 0 to width, reaching up to 1 um past either side only when a driver or the
+logic row needs it. y = 0 is the bottom edge of the lower dvss rail.
 
 .. list-table::
    :header-rows: 1

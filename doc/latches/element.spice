@@ -1,0 +1,76 @@
+* One DAC element with its latches, decoder and drivers, biased from ideal sources
+* Included by the case file that doc/latches/study.py writes: it sets the corner, temperature, the sizes as
+* parameters (iunit also as a control variable), and the clk, p and n stimulus. Source and sink are 8 units in
+* series (the kit's source_series) with m = chains, the same circuit as chains of single units because the
+* chains are identical.
+
+* SUPPLIES AND OUTPUTS
+Vdvdd dvdd 0 {vdd}
+Vavdd avdd 0 {vdd}
+Voutp outp 0 {vcm}
+Voutn outn 0 {vcm}
+Vvcm vcm 0 {vcm}
+
+* BIAS
+* vbp and vbn are ideal sources that study.control sets, by a secant search over operating points, so that the
+* element's own source and sink carry iunit. The cascode gates come from diode stacks of the generator's replica
+* size fed by a third of iunit.
+Vbp vbp 0 {vdd - 1.2}
+Vbn vbn 0 0.65
+Irvcp rvcp 0 {iunit / 3}
+Xrvcp0 rvcp1 rvcp avdd avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
+Xrvcp1 rvcp2 rvcp rvcp1 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
+Xrvcp2 rvcp3 rvcp rvcp2 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
+Xrvcp3 rvcp4 rvcp rvcp3 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
+Xrvcp4 rvcp5 rvcp rvcp4 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
+Xrvcp5 rvcp rvcp rvcp5 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
+
+Irvcn avdd rvcn {iunit / 3}
+Xrvcn0 rvcn1 rvcn 0 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
+Xrvcn1 rvcn2 rvcn rvcn1 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
+Xrvcn2 rvcn3 rvcn rvcn2 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
+Xrvcn3 rvcn4 rvcn rvcn3 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
+Xrvcn4 rvcn5 rvcn rvcn4 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
+Xrvcn5 rvcn6 rvcn rvcn5 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
+Xrvcn6 rvcn7 rvcn rvcn6 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
+Xrvcn7 rvcn rvcn rvcn7 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
+
+Evcp vcp 0 rvcp 0 1
+Evcn vcn 0 rvcn 0 1
+
+* PMOS HALF: SOURCE, CASCODE, SWITCHES
+Xsp0 sp1 vbp avdd avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsp1 sp2 vbp sp1 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsp2 sp3 vbp sp2 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsp3 sp4 vbp sp3 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsp4 sp5 vbp sp4 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsp5 sp6 vbp sp5 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsp6 sp7 vbp sp6 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsp7 psrc vbp sp7 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xcp pcas vcp psrc avdd sky130_fd_pr__pfet_01v8 W={cas_w} L={cas_l} nf={cas_nf} ad={0.145*cas_w} as={0.29*cas_w} pd={cas_w+0.58} ps={cas_w+1.16}
+Xswpp outp swpp pcas avdd sky130_fd_pr__pfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
+Xswpn outn swpn pcas avdd sky130_fd_pr__pfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
+Xswpc vcm swpc pcas avdd sky130_fd_pr__pfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
+
+* NMOS HALF: SINK, CASCODE, SWITCHES
+Xsn0 sn1 vbn 0 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsn1 sn2 vbn sn1 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsn2 sn3 vbn sn2 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsn3 sn4 vbn sn3 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsn4 sn5 vbn sn4 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsn5 sn6 vbn sn5 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsn6 sn7 vbn sn6 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsn7 nsrc vbn sn7 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xcn ncas vcn nsrc 0 sky130_fd_pr__nfet_01v8 W={cas_w} L={cas_l} nf={cas_nf} ad={0.145*cas_w} as={0.29*cas_w} pd={cas_w+0.58} ps={cas_w+1.16}
+Xswnp outp swnp ncas 0 sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
+Xswnn outn swnn ncas 0 sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
+Xswnc vcm swnc ncas 0 sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
+
+* LOGIC AND SWITCH-GATE ROUTES
+Xlogic p n clk swpp swpn swpc swnp swnn swnc dvdd 0 element_logic
+Cswpp swpp 0 {route_c}
+Cswpn swpn 0 {route_c}
+Cswpc swpc 0 {route_c}
+Cswnp swnp 0 {route_c}
+Cswnn swnn 0 {route_c}
+Cswnc swnc 0 {route_c}

@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+"""Latch, decoder and driver study of one DAC element: runs the deck at each corner and temperature for each
+decoder, keeps each run's figures in doc/latches/runs/, and writes the tables of doc/latches.rst."""
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+from mudbrick.probe import SPICEINIT, run_problems  # noqa: E402
+
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+VARIANTS = ("skewed", "symmetric")
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+ROUTE_C = 15e-15  # F, met4 route of each switch gate, an estimate until the latch strip is drawn
+DECK_SERIES = 8  # units in series in element.spice
+DECK_REPLICA = {"p": 6, "n": 8}  # units in the cascode replica stacks of element.spice
+GATES = ("latch", "driver", "nor", "nand", "aoi_p", "aoi_n")
+DECODER = ("nor", "nand", "aoi_p", "aoi_n")
+WIDTH_MIN, LENGTH_MIN, GRID = 0.42, 0.15, 0.005
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+OP_VALUES = {
+    "vbp": "v(vbp)", "vcp": "v(vcp)", "vbn": "v(vbn)", "vcn": "v(vcn)",
+    "psrc": "v(psrc)", "pcas": "v(pcas)", "nsrc": "v(nsrc)", "ncas": "v(ncas)",
+    "iunit_p": "@m.xcp.msky130_fd_pr__pfet_01v8[id]", "iunit_n": "@m.xcn.msky130_fd_pr__nfet_01v8[id]",
+    "vth_p": "@m.xswpp.msky130_fd_pr__pfet_01v8[vth]", "vth_n": "@m.xswnn.msky130_fd_pr__nfet_01v8[vth]",
+    "vdsat_p": "@m.xcp.msky130_fd_pr__pfet_01v8[vdsat]", "vdsat_n": "@m.xcn.msky130_fd_pr__nfet_01v8[vdsat]",
+}
+
+
+class StudyError(Exception):
+    pass
+
+
+# SIZES
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def gate_sizes(table, name):
+    """W and L of one gate of a [dac3.logic]-style table, in um, with L 0.15 um where none is given."""
+    entry = table.get(name)
+    if not isinstance(entry, dict):
+        raise StudyError(f"no sizes for {name}")
+    known = {"wn", "wp"} | ({"ln", "lp"} if name in DECODER else set())
+    unknown = set(entry) - known
+    if unknown:
+        raise StudyError(f"{name} has no size {', '.join(sorted(unknown))}")
+    sizes = {}
+    for key in ("wn", "wp", "ln", "lp"):
+        if key not in known:
+            continue
+        value = entry.get(key, LENGTH_MIN if key[0] == "l" else None)
+        least = WIDTH_MIN if key[0] == "w" else LENGTH_MIN
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise StudyError(f"{name}.{key} must be a number of um")
+        if value < least - 1e-9:
+            raise StudyError(f"{name}.{key} = {value} um is under the least {least} um")
+        if not on_grid(value):
+            raise StudyError(f"{name}.{key} = {value} um is off the {GRID} um grid")
+        sizes[key] = float(value)
+    return sizes
+
+
+def load_sizes(path):
+    """The chosen [dac3.logic] table and the symmetric decoder that it is compared with, as deck parameters."""
+    try:
+        text = Path(path).read_text()
+        table = tomllib.loads(text)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{path}: {error}") from None
+    chosen = table.get("dac3", {}).get("logic")
+    if not isinstance(chosen, dict) or not isinstance(table.get("symmetric"), dict):
+        raise StudyError(f"{path} needs a [dac3.logic] and a [symmetric] table")
+    variants = {}
+    for variant, source in (("skewed", chosen), ("symmetric", {**chosen, **table["symmetric"]})):
+        variants[variant] = {name: gate_sizes(source, name) for name in GATES}
+    return variants
+
+
+def analogue_sizes():
+    from mudbrick.kit import Kit
+
+    sizes = Kit.load("sky130").blocks["dac3"]
+    if sizes["source_series"] != {"p": DECK_SERIES, "n": DECK_SERIES}:
+        raise StudyError(f"the kit's source_series {sizes['source_series']} is not the deck's {DECK_SERIES}")
+    replica = sizes["bias"]["replica"]
+    if {"p": replica["p"], "n": replica["n"]} != DECK_REPLICA:
+        raise StudyError(f"the kit's replica stacks {replica} are not the deck's {DECK_REPLICA}")
+    cascode, switch = sizes["cascode"], sizes["switch"]
+    return {
+        "unit_w": 4.0, "unit_l": 2.0,
+        "chains_p": sizes["source_parallel"]["p"], "chains_n": sizes["source_parallel"]["n"],
+        "cas_w": cascode["w"], "cas_l": cascode["l"], "cas_nf": cascode.get("fingers", 1),
+        "sw_w": switch["w"], "sw_l": switch["l"], "rep_w": replica["w"], "rep_l": replica["l"],
+        "iunit": sizes["unit_current"] * 1e-6,
+    }
+
+
+# ONE RUN
+def case_deck(pdk_root, corner, temperature, logic, analogue, vdd=1.8):
+    parameters = dict(analogue, vdd=vdd, vcm=vdd / 2, route_c=ROUTE_C)
+    for name, sizes in logic.items():
+        for key, value in sizes.items():
+            parameters[f"{name}_{key}"] = value
+    lines = [
+        f"Latch study of one element, {corner} at {temperature:g} C",
+        f".lib {pdk_root}/{LIBRARY} {corner}",
+        f".temp {temperature:g}",
+        ".options klu method=gear",
+    ]
+    lines += [f".param {name}={value:.6g}" for name, value in parameters.items()]
+    lines.append(".csparam iunit={iunit}")
+    lines += ["", measure.stimulus(vdd=vdd), ""]
+    lines += [f".include {HERE / name}" for name in ("cells.spice", "element.spice", "study.control")]
+    return "\n".join(lines + [".end", ""])
+
+
+def read_op(stdout):
+    """The operating-point figures that study.control prints, by the names of OP_VALUES."""
+    found = {}
+    for name, vector in OP_VALUES.items():
+        match = re.search(rf"^\s*{re.escape(vector)}\s*=\s*(\S+)\s*$", stdout, re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise StudyError(f"the run printed no {vector}")
+        if not re.fullmatch(NUMBER, match.group(1)) or not math.isfinite(float(match.group(1))):
+            raise StudyError(f"{vector} = {match.group(1)} is no number")
+        found[name] = float(match.group(1))
+    for name in ("iunit_p", "iunit_n", "vth_p", "vth_n", "vdsat_p", "vdsat_n"):
+        found[name] = abs(found[name])
+    return found
+
+
+def run_case(rundir, pdk_root, variant, corner, temperature, logic, analogue):
+    folder = Path(rundir) / f"{variant}_{corner}_{temperature:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "case.spice").write_text(case_deck(pdk_root, corner, temperature, logic, analogue))
+    waves = folder / "waves.txt"
+    waves.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "case.spice"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    problems = run_problems(result.stdout, result.stderr, result.returncode)
+    if problems:
+        raise StudyError(f"{folder}: " + "; ".join(problems[:5]))
+    op = read_op(result.stdout)
+    try:
+        rows, output_error = measure.measure(measure.read_waves(waves), op["iunit_p"], op["vdsat_p"], op["vdsat_n"])
+    except measure.MeasureError as error:
+        raise StudyError(f"{folder}: {error}") from None
+    return {"variant": variant, "corner": corner, "temperature": temperature, "op": op,
+            "output_error": output_error, "changes": rows}
+
+
+# TABLES
+def read_runs(folder):
+    runs = {}
+    for path in sorted(Path(folder).glob("*.json")):
+        try:
+            run = json.loads(path.read_text())
+            key = (run["variant"], run["corner"], float(run["temperature"]))
+            run["changes"][0]["p_cross"]
+        except (OSError, ValueError, KeyError, IndexError, TypeError) as error:
+            raise StudyError(f"{path}: not a run of the study ({error})") from None
+        runs[key] = run
+    if not runs:
+        raise StudyError(f"{folder} holds no runs")
+    return runs
+
+
+def worst(changes, key, pick):
+    """The change with the greatest (pick=max) or least (pick=min) value of key."""
+    if not changes:
+        raise StudyError("no changes to pick from")
+    return pick(changes, key=lambda change: change[key])
+
+
+def summary(run):
+    changes = run["changes"]
+    return {
+        "p_cross": worst(changes, "p_cross", max)["p_cross"],
+        "n_cross": worst(changes, "n_cross", min)["n_cross"],
+        "pcas_rise": worst(changes, "pcas_rise", max)["pcas_rise"],
+        "ncas_fall": worst(changes, "ncas_fall", max)["ncas_fall"],
+        "p_margin": worst(changes, "p_margin", min)["p_margin"],
+        "n_margin": worst(changes, "n_margin", min)["n_margin"],
+        "delay_least": min(min(change["p_delay"], change["n_delay"]) for change in changes),
+        "delay_greatest": max(max(change["p_delay"], change["n_delay"]) for change in changes),
+        "output_delay": worst(changes, "output_delay", max)["output_delay"],
+    }
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def state_name(state):
+    return {1: "+1", -1: "-1", 0: "0"}[state]
+
+
+def change_table(run):
+    header = ["Change", "pMOS crossing (V)", "after clk falls (ns)", "nMOS crossing (V)", "after clk falls (ns)",
+              "pcas rise (mV)", "ncas fall (mV)", "outputs after clk rises (ns)"]
+    rows = []
+    for change in run["changes"]:
+        rows.append([f"{state_name(change['before'])} to {state_name(change['after'])}",
+                     f"{change['p_cross']:.3f}", f"{change['p_delay'] * 1e9:.2f}",
+                     f"{change['n_cross']:.3f}", f"{change['n_delay'] * 1e9:.2f}",
+                     f"{change['pcas_rise'] * 1e3:.0f}", f"{change['ncas_fall'] * 1e3:.0f}",
+                     f"{change['output_delay'] * 1e9:.1f}"])
+    return list_table(header, rows)
+
+
+def corner_table(runs, variant):
+    header = ["Corner", "highest pMOS crossing (V)", "lowest nMOS crossing (V)", "pcas rise (mV)",
+              "ncas fall (mV)", "cascode margin p, n (mV)", "crossing delays (ns)", "outputs after clk rises (ns)"]
+    rows = []
+    order = {corner: index for index, corner in enumerate(CORNERS)}
+    keys = sorted((key for key in runs if key[0] == variant), key=lambda key: (order.get(key[1], 99), key[2]))
+    for key in keys:
+        figures = summary(runs[key])
+        rows.append([f"{key[1]}, {key[2]:g} C", f"{figures['p_cross']:.3f}", f"{figures['n_cross']:.3f}",
+                     f"{figures['pcas_rise'] * 1e3:.0f}", f"{figures['ncas_fall'] * 1e3:.0f}",
+                     f"{figures['p_margin'] * 1e3:.0f}, {figures['n_margin'] * 1e3:.0f}",
+                     f"{figures['delay_least'] * 1e9:.2f} to {figures['delay_greatest'] * 1e9:.2f}",
+                     f"{figures['output_delay'] * 1e9:.1f}"])
+    if not rows:
+        raise StudyError(f"no runs of the {variant} decoder")
+    return list_table(header, rows)
+
+
+def op_table(runs):
+    header = ["Corner", "vbp (V)", "vcp (V)", "vbn (V)", "vcn (V)", "pcas (V)", "ncas (V)", "source, sink (uA)",
+              "switch Vth p, n (V)"]
+    rows = []
+    order = {corner: index for index, corner in enumerate(CORNERS)}
+    for key in sorted((key for key in runs if key[0] == "skewed"), key=lambda key: (order.get(key[1], 99), key[2])):
+        op = runs[key]["op"]
+        rows.append([f"{key[1]}, {key[2]:g} C", *(f"{op[name]:.3f}" for name in ("vbp", "vcp", "vbn", "vcn", "pcas", "ncas")),
+                     f"{op['iunit_p'] * 1e6:.3f}, {op['iunit_n'] * 1e6:.3f}", f"{op['vth_p']:.3f}, {op['vth_n']:.3f}"])
+    return list_table(header, rows)
+
+
+def tables(runs):
+    parts = ["Operating point", "", op_table(runs), ""]
+    for variant in VARIANTS:
+        parts += [f"Worst change at each corner, {variant} decoder", "", corner_table(runs, variant), ""]
+        if (variant, "tt", 27.0) in runs:
+            parts += [f"Every change at tt and 27 C, {variant} decoder", "", change_table(runs[(variant, "tt", 27.0)]), ""]
+    return "\n".join(parts)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--temps", default="0,27,85")
+    parser.add_argument("--variants", default=",".join(VARIANTS))
+    parser.add_argument("--sizes", default=str(HERE / "sizes.toml"))
+    parser.add_argument("--rundir", default=str(ROOT / "build" / "latches"))
+    parser.add_argument("--runs", default=str(HERE / "runs"))
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--tables", help="write the tables of every run in --runs to this file, and run nothing")
+    args = parser.parse_args()
+    try:
+        if args.tables:
+            Path(args.tables).write_text(tables(read_runs(args.runs)))
+            return
+        run_study(args)
+    except StudyError as error:
+        sys.exit(f"study: {error}")
+
+
+def run_study(args):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise StudyError("PDK_ROOT is not set")
+    variants = load_sizes(args.sizes)
+    analogue = analogue_sizes()
+    corners = args.corners.split(",")
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        raise StudyError(f"no corner {', '.join(unknown)} (known: {', '.join(CORNERS)})")
+    chosen = args.variants.split(",")
+    if any(variant not in VARIANTS for variant in chosen):
+        raise StudyError(f"variants are {', '.join(VARIANTS)}")
+    cases = [(variant, corner, float(temperature)) for variant in chosen for corner in corners
+             for temperature in args.temps.split(",")]
+    Path(args.runs).mkdir(parents=True, exist_ok=True)
+    failed = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 3)) as pool:
+        futures = {pool.submit(run_case, args.rundir, pdk_root, variant, corner, temperature, variants[variant],
+                               analogue): (variant, corner, temperature) for variant, corner, temperature in cases}
+        for future in concurrent.futures.as_completed(futures):
+            variant, corner, temperature = futures[future]
+            try:
+                run = future.result()
+            except StudyError as error:
+                failed.append(str(error))
+                print(f"{variant} {corner} {temperature:g} C: FAILED {error}", flush=True)
+                continue
+            path = Path(args.runs) / f"{variant}_{corner}_{temperature:g}.json"
+            path.write_text(json.dumps(run, indent=1) + "\n")
+            figures = summary(run)
+            print(f"{variant} {corner} {temperature:g} C: " + ", ".join(f"{key}={value:.4g}" for key, value in figures.items()),
+                  flush=True)
+    if failed:
+        raise StudyError(f"{len(failed)} of {len(cases)} runs failed")
+
+
+if __name__ == "__main__":
+    main()

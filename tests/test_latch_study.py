@@ -154,3 +154,30 @@ def test_operating_point_needs_every_figure_as_a_number():
         study.read_op("\n".join(line for line in lines if not line.startswith("v(vcn)")))
     with pytest.raises(study.StudyError, match="is no number"):
         study.read_op("\n".join(lines).replace("v(vbp) = 1.0e-01", "v(vbp) = nan"))
+
+
+def test_gate_area_counts_every_device_of_an_element():
+    logic = {name: {"wn": 0.42, "wp": 0.42, "ln": 0.15, "lp": 0.15} for name in study.GATES}
+    assert study.gate_area(logic) == pytest.approx(0.42 * 0.15 * (24 + 12 + 8 + 8 + 8 + 8))
+    logic["nor"]["ln"] = 4.15
+    assert study.gate_area(logic) == pytest.approx(0.42 * 0.15 * 68 + 4 * 0.42 * 4.0)
+
+
+def test_runs_that_are_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(study.StudyError, match="holds no runs"):
+        study.read_runs(tmp_path)
+    (tmp_path / "skewed_tt_27.json").write_text('{"variant": "skewed", "corner": "tt", "temperature": 27, "changes": []}')
+    with pytest.raises(study.StudyError, match="not a run of the study"):
+        study.read_runs(tmp_path)
+
+
+def test_points_come_from_pairs_or_the_grid():
+    class Arguments:
+        points, corners, temps = None, "tt,ss", "0,85"
+    assert study.points_of(Arguments) == [("tt", 0.0), ("tt", 85.0), ("ss", 0.0), ("ss", 85.0)]
+    Arguments.points = "ff:0,sf:27"
+    assert study.points_of(Arguments) == [("ff", 0.0), ("sf", 27.0)]
+    for points, message in (("nokit:27", "no corner nokit"), ("tt", "pairs"), ("tt:warm", "pairs")):
+        Arguments.points = points
+        with pytest.raises(study.StudyError, match=message):
+            study.points_of(Arguments)

@@ -107,6 +107,28 @@ def analogue_sizes():
     }
 
 
+# Devices of each gate in one element: (gate, nMOS count, pMOS count); two latches, two of each two-input gate
+COUNTS = (("latch", 12, 12), ("driver", 6, 6), ("nor", 4, 4), ("nand", 4, 4), ("aoi_p", 4, 4), ("aoi_n", 4, 4))
+
+
+def gate_area(logic):
+    """Sum of W L over the logic of one element, in um2."""
+    return sum(count_n * logic[name]["wn"] * logic[name].get("ln", LENGTH_MIN)
+               + count_p * logic[name]["wp"] * logic[name].get("lp", LENGTH_MIN) for name, count_n, count_p in COUNTS)
+
+
+def sizes_table(variants):
+    header = ["Entry", "wn (um)", "wp (um)", "ln (um)", "lp (um)", "used as"]
+    roles = {"latch": "every device of both latches", "driver": "the six switch-gate inverters",
+             "nor": "dppK, dpnK", "nand": "dnnK, dnpK", "aoi_p": "dpcK", "aoi_n": "dncK"}
+    rows = []
+    for name in GATES:
+        sizes = variants["skewed"][name]
+        lengths = [f"{sizes[key]:g}" if key in sizes else "" for key in ("ln", "lp")]
+        rows.append([name, f"{sizes['wn']:g}", f"{sizes['wp']:g}", *lengths, roles[name]])
+    return header, rows
+
+
 # ONE RUN
 def case_deck(pdk_root, corner, temperature, logic, analogue, vdd=1.8):
     parameters = dict(analogue, vdd=vdd, vcm=vdd / 2, route_c=ROUTE_C)
@@ -191,6 +213,8 @@ def summary(run):
     return {
         "p_cross": worst(changes, "p_cross", max)["p_cross"],
         "n_cross": worst(changes, "n_cross", min)["n_cross"],
+        "p_gate_worst": worst(changes, "p_gate_worst", max)["p_gate_worst"],
+        "n_gate_worst": worst(changes, "n_gate_worst", min)["n_gate_worst"],
         "pcas_rise": worst(changes, "pcas_rise", max)["pcas_rise"],
         "ncas_fall": worst(changes, "ncas_fall", max)["ncas_fall"],
         "p_margin": worst(changes, "p_margin", min)["p_margin"],
@@ -201,11 +225,11 @@ def summary(run):
     }
 
 
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
+def list_table(header, rows, title=""):
+    lines = [f".. list-table:: {title}".rstrip(), "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
     return "\n".join(lines)
 
 
@@ -223,25 +247,27 @@ def change_table(run):
                      f"{change['n_cross']:.3f}", f"{change['n_delay'] * 1e9:.2f}",
                      f"{change['pcas_rise'] * 1e3:.0f}", f"{change['ncas_fall'] * 1e3:.0f}",
                      f"{change['output_delay'] * 1e9:.1f}"])
-    return list_table(header, rows)
+    return header, rows
 
 
 def corner_table(runs, variant):
-    header = ["Corner", "highest pMOS crossing (V)", "lowest nMOS crossing (V)", "pcas rise (mV)",
-              "ncas fall (mV)", "cascode margin p, n (mV)", "crossing delays (ns)", "outputs after clk rises (ns)"]
+    header = ["Corner", "pMOS crossing, highest (V)", "lowest pMOS gate, highest (V)", "nMOS crossing, lowest (V)",
+              "highest nMOS gate, lowest (V)", "pcas rise (mV)", "ncas fall (mV)", "cascode margin p, n (mV)",
+              "crossing delays (ns)", "outputs after clk rises (ns)"]
     rows = []
     order = {corner: index for index, corner in enumerate(CORNERS)}
     keys = sorted((key for key in runs if key[0] == variant), key=lambda key: (order.get(key[1], 99), key[2]))
     for key in keys:
         figures = summary(runs[key])
-        rows.append([f"{key[1]}, {key[2]:g} C", f"{figures['p_cross']:.3f}", f"{figures['n_cross']:.3f}",
+        rows.append([f"{key[1]}, {key[2]:g} C", f"{figures['p_cross']:.3f}", f"{figures['p_gate_worst']:.3f}",
+                     f"{figures['n_cross']:.3f}", f"{figures['n_gate_worst']:.3f}",
                      f"{figures['pcas_rise'] * 1e3:.0f}", f"{figures['ncas_fall'] * 1e3:.0f}",
                      f"{figures['p_margin'] * 1e3:.0f}, {figures['n_margin'] * 1e3:.0f}",
                      f"{figures['delay_least'] * 1e9:.2f} to {figures['delay_greatest'] * 1e9:.2f}",
                      f"{figures['output_delay'] * 1e9:.1f}"])
     if not rows:
         raise StudyError(f"no runs of the {variant} decoder")
-    return list_table(header, rows)
+    return header, rows
 
 
 def op_table(runs):
@@ -253,22 +279,27 @@ def op_table(runs):
         op = runs[key]["op"]
         rows.append([f"{key[1]}, {key[2]:g} C", *(f"{op[name]:.3f}" for name in ("vbp", "vcp", "vbn", "vcn", "pcas", "ncas")),
                      f"{op['iunit_p'] * 1e6:.3f}, {op['iunit_n'] * 1e6:.3f}", f"{op['vth_p']:.3f}, {op['vth_n']:.3f}"])
-    return list_table(header, rows)
+    return header, rows
 
 
-def tables(runs):
-    parts = ["Operating point", "", op_table(runs), ""]
+def tables(runs, variants):
+    areas = {variant: gate_area(logic) for variant, logic in variants.items()}
+    parts = [list_table(*sizes_table(variants), f"Chosen sizes, {areas['skewed']:.1f} um2 of gate an element "
+                                                f"({areas['symmetric']:.1f} um2 with the symmetric decoder)"),
+             list_table(*op_table(runs), "Operating point with the bias found by the search")]
     for variant in VARIANTS:
-        parts += [f"Worst change at each corner, {variant} decoder", "", corner_table(runs, variant), ""]
+        parts.append(list_table(*corner_table(runs, variant), f"Worst change at each corner, {variant} decoder"))
         if (variant, "tt", 27.0) in runs:
-            parts += [f"Every change at tt and 27 C, {variant} decoder", "", change_table(runs[(variant, "tt", 27.0)]), ""]
-    return "\n".join(parts)
+            parts.append(list_table(*change_table(runs[(variant, "tt", 27.0)]),
+                                    f"Every change at tt and 27 C, {variant} decoder"))
+    return "\n\n".join(parts) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--temps", default="0,27,85")
+    parser.add_argument("--points", help="corner:temperature pairs, such as tt:27,ss:85, in place of the grid")
     parser.add_argument("--variants", default=",".join(VARIANTS))
     parser.add_argument("--sizes", default=str(HERE / "sizes.toml"))
     parser.add_argument("--rundir", default=str(ROOT / "build" / "latches"))
@@ -278,11 +309,39 @@ def main():
     args = parser.parse_args()
     try:
         if args.tables:
-            Path(args.tables).write_text(tables(read_runs(args.runs)))
+            Path(args.tables).write_text(tables(read_runs(args.runs), load_sizes(args.sizes)))
             return
         run_study(args)
     except StudyError as error:
         sys.exit(f"study: {error}")
+
+
+def rounded(value):
+    """Floats to six significant digits, for the run files."""
+    if isinstance(value, float):
+        return float(f"{value:.6g}")
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    return value
+
+
+def points_of(args):
+    """(corner, temperature) pairs from --points, or else the grid of --corners and --temps."""
+    try:
+        if args.points:
+            pairs = [point.split(":") for point in args.points.split(",")]
+            points = [(corner, float(temperature)) for corner, temperature in pairs]
+        else:
+            points = [(corner, float(temperature)) for corner in args.corners.split(",")
+                      for temperature in args.temps.split(",")]
+    except ValueError:
+        raise StudyError("points are corner:temperature pairs and temperatures are numbers") from None
+    unknown = sorted({corner for corner, _ in points if corner not in CORNERS})
+    if unknown:
+        raise StudyError(f"no corner {', '.join(unknown)} (known: {', '.join(CORNERS)})")
+    return points
 
 
 def run_study(args):
@@ -291,15 +350,11 @@ def run_study(args):
         raise StudyError("PDK_ROOT is not set")
     variants = load_sizes(args.sizes)
     analogue = analogue_sizes()
-    corners = args.corners.split(",")
-    unknown = [corner for corner in corners if corner not in CORNERS]
-    if unknown:
-        raise StudyError(f"no corner {', '.join(unknown)} (known: {', '.join(CORNERS)})")
+    points = points_of(args)
     chosen = args.variants.split(",")
     if any(variant not in VARIANTS for variant in chosen):
         raise StudyError(f"variants are {', '.join(VARIANTS)}")
-    cases = [(variant, corner, float(temperature)) for variant in chosen for corner in corners
-             for temperature in args.temps.split(",")]
+    cases = [(variant, corner, temperature) for variant in chosen for corner, temperature in points]
     Path(args.runs).mkdir(parents=True, exist_ok=True)
     failed = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 3)) as pool:
@@ -314,7 +369,7 @@ def run_study(args):
                 print(f"{variant} {corner} {temperature:g} C: FAILED {error}", flush=True)
                 continue
             path = Path(args.runs) / f"{variant}_{corner}_{temperature:g}.json"
-            path.write_text(json.dumps(run, indent=1) + "\n")
+            path.write_text(json.dumps(rounded(run), indent=1) + "\n")
             figures = summary(run)
             print(f"{variant} {corner} {temperature:g} C: " + ", ".join(f"{key}={value:.4g}" for key, value in figures.items()),
                   flush=True)

@@ -181,3 +181,28 @@ def test_points_come_from_pairs_or_the_grid():
         Arguments.points = points
         with pytest.raises(study.StudyError, match=message):
             study.points_of(Arguments)
+
+
+def test_trace_reads_the_columns_after_the_falling_edge():
+    waves, fall, start = one_change()
+    rows = measure.trace(waves, 1, [0.0, start - fall + 0.2e-9], ("v(swpp)", "v(swpn)"), VDD)
+    assert rows[0] == pytest.approx([0.0, VDD, VDD])
+    assert rows[1][2] == VDD and rows[1][1] == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError, match="no value"):
+        measure.trace(waves, 1, [measure.PERIOD], ("v(swpp)",), VDD)
+
+
+def test_a_rounded_zero_has_no_sign():
+    assert study.fixed(-0.0004) == "0.000"
+    assert study.fixed(-0.0006) == "-0.001"
+    assert study.fixed(-0.4, 0) == "0"
+
+
+def test_case_deck_sets_corner_sizes_and_includes():
+    logic = study.load_sizes(study.HERE / "sizes.toml")["skewed"]
+    deck = study.case_deck("/pdk", "ss", 85.0, logic, {"iunit": 2e-6, "chains_p": 6})
+    lines = deck.splitlines()
+    assert lines[1] == f".lib /pdk/{study.LIBRARY} ss" and lines[2] == ".temp 85"
+    assert f".param nor_ln={logic['nor']['ln']:g}" in lines and ".param chains_p=6" in lines
+    assert ".csparam iunit={iunit}" in lines
+    assert lines[-1] == ".end" and any(line.endswith("study.control") for line in lines)

@@ -159,6 +159,12 @@ def measure_change(waves, index, before, after, iunit, vdd=1.8):
     }
 
 
+def trace(waves, index, offsets, names, vdd=1.8):
+    """Values of the named columns at the given times after the falling edge that passes change index."""
+    fall = falling_edge(waves, index, vdd)
+    return [[offset] + [value_at(waves, name, fall + offset) for name in names] for offset in offsets]
+
+
 def check_outputs(waves, iunit, sequence=SEQUENCE, vdd=1.8):
     """Differential output current at the end of each state's half period against 2 iunit times the state.
 

@@ -99,7 +99,7 @@ def analogue_sizes():
         raise StudyError(f"the kit's replica stacks {replica} are not the deck's {DECK_REPLICA}")
     cascode, switch = sizes["cascode"], sizes["switch"]
     return {
-        "unit_w": 4.0, "unit_l": 2.0,
+        "unit_w": 4.0, "unit_l": 2.0,  # the unit of make compile
         "chains_p": sizes["source_parallel"]["p"], "chains_n": sizes["source_parallel"]["n"],
         "cas_w": cascode["w"], "cas_l": cascode["l"], "cas_nf": cascode.get("fingers", 1),
         "sw_w": switch["w"], "sw_l": switch["l"], "rep_w": replica["w"], "rep_l": replica["l"],
@@ -225,6 +225,12 @@ def summary(run):
     }
 
 
+def fixed(value, digits=3):
+    """value with the given decimals, without the sign of a rounded zero."""
+    text = f"{value:.{digits}f}"
+    return text[1:] if float(text) == 0 and text.startswith("-") else text
+
+
 def list_table(header, rows, title=""):
     lines = [f".. list-table:: {title}".rstrip(), "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -243,10 +249,10 @@ def change_table(run):
     rows = []
     for change in run["changes"]:
         rows.append([f"{state_name(change['before'])} to {state_name(change['after'])}",
-                     f"{change['p_cross']:.3f}", f"{change['p_delay'] * 1e9:.2f}",
-                     f"{change['n_cross']:.3f}", f"{change['n_delay'] * 1e9:.2f}",
-                     f"{change['pcas_rise'] * 1e3:.0f}", f"{change['ncas_fall'] * 1e3:.0f}",
-                     f"{change['output_delay'] * 1e9:.1f}"])
+                     fixed(change['p_cross']), fixed(change['p_delay'] * 1e9, 2),
+                     fixed(change['n_cross']), fixed(change['n_delay'] * 1e9, 2),
+                     fixed(change['pcas_rise'] * 1e3, 0), fixed(change['ncas_fall'] * 1e3, 0),
+                     fixed(change['output_delay'] * 1e9, 1)])
     return header, rows
 
 
@@ -259,12 +265,12 @@ def corner_table(runs, variant):
     keys = sorted((key for key in runs if key[0] == variant), key=lambda key: (order.get(key[1], 99), key[2]))
     for key in keys:
         figures = summary(runs[key])
-        rows.append([f"{key[1]}, {key[2]:g} C", f"{figures['p_cross']:.3f}", f"{figures['p_gate_worst']:.3f}",
-                     f"{figures['n_cross']:.3f}", f"{figures['n_gate_worst']:.3f}",
-                     f"{figures['pcas_rise'] * 1e3:.0f}", f"{figures['ncas_fall'] * 1e3:.0f}",
+        rows.append([f"{key[1]}, {key[2]:g} C", fixed(figures['p_cross']), fixed(figures['p_gate_worst']),
+                     fixed(figures['n_cross']), fixed(figures['n_gate_worst']),
+                     fixed(figures['pcas_rise'] * 1e3, 0), fixed(figures['ncas_fall'] * 1e3, 0),
                      f"{figures['p_margin'] * 1e3:.0f}, {figures['n_margin'] * 1e3:.0f}",
                      f"{figures['delay_least'] * 1e9:.2f} to {figures['delay_greatest'] * 1e9:.2f}",
-                     f"{figures['output_delay'] * 1e9:.1f}"])
+                     fixed(figures['output_delay'] * 1e9, 1)])
     if not rows:
         raise StudyError(f"no runs of the {variant} decoder")
     return header, rows
@@ -277,7 +283,7 @@ def op_table(runs):
     order = {corner: index for index, corner in enumerate(CORNERS)}
     for key in sorted((key for key in runs if key[0] == "skewed"), key=lambda key: (order.get(key[1], 99), key[2])):
         op = runs[key]["op"]
-        rows.append([f"{key[1]}, {key[2]:g} C", *(f"{op[name]:.3f}" for name in ("vbp", "vcp", "vbn", "vcn", "pcas", "ncas")),
+        rows.append([f"{key[1]}, {key[2]:g} C", *(fixed(op[name]) for name in ("vbp", "vcp", "vbn", "vcn", "pcas", "ncas")),
                      f"{op['iunit_p'] * 1e6:.3f}, {op['iunit_n'] * 1e6:.3f}", f"{op['vth_p']:.3f}, {op['vth_n']:.3f}"])
     return header, rows
 
@@ -295,6 +301,22 @@ def tables(runs, variants):
     return "\n\n".join(parts) + "\n"
 
 
+TRACE_CHANGE = 2  # +1 to -1, where both bits change
+TRACE_NAMES = ("v(swpp)", "v(swpn)", "v(swpc)", "v(pcas)", "v(swnn)", "v(swnp)", "v(swnc)", "v(ncas)")
+
+
+def trace_table(folder, variant):
+    """The switch gates and cascode nodes of one run's +1 to -1 change, every 0.125 ns, as a list-table."""
+    try:
+        waves = measure.read_waves(Path(folder) / "waves.txt")
+        rows = measure.trace(waves, TRACE_CHANGE, [step * 0.125e-9 for step in range(25)], TRACE_NAMES)
+    except measure.MeasureError as error:
+        raise StudyError(f"{folder}: {error}") from None
+    header = ["after clk falls (ns)"] + [f"{name[2:-1]} (V)" for name in TRACE_NAMES]
+    cells = [[fixed(row[0] * 1e9, 2)] + [fixed(value) for value in row[1:]] for row in rows]
+    return list_table(header, cells, f"The +1 to -1 change at {Path(folder).name.replace('_', ' ')} C, {variant} decoder")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default="tt,ss,ff")
@@ -306,8 +328,15 @@ def main():
     parser.add_argument("--runs", default=str(HERE / "runs"))
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--tables", help="write the tables of every run in --runs to this file, and run nothing")
+    parser.add_argument("--trace", nargs=2, metavar=("FOLDER", "FILE"),
+                        help="write the +1 to -1 change of the run in FOLDER (under --rundir) to FILE, and run nothing")
     args = parser.parse_args()
     try:
+        if args.trace:
+            folder, path = args.trace
+            variant = folder.split("_")[0]
+            Path(path).write_text(trace_table(Path(args.rundir) / folder, variant) + "\n")
+            return
         if args.tables:
             Path(args.tables).write_text(tables(read_runs(args.runs), load_sizes(args.sizes)))
             return

@@ -83,6 +83,10 @@ For every change the measurement takes, from the falling edge that passes it to 
 The differential output current at the end of each half period must be within 5 % of 4 uA times the state, or
 the run fails. A run with any ngspice error or warning fails too.
 
+The transient uses gear integration with a largest step of 1 ns. The tt, 27 C case rerun with a largest step of
+0.1 ns (its case file from ``build/latches/`` with the tran line of ``study.control`` edited) moved every crossing
+by at most 7 mV and 33 ps and every excursion of pcasK and ncasK by at most 0.7 mV.
+
 Results
 -------
 
@@ -308,7 +312,7 @@ full grid of the results above. At ss and 0 C pcasK rose by 75 mV (D), 92 mV (L)
 fell by 51 mV) in the +1 to -1 change, against 48 mV for P. The cold slow corner is the hardest for the pMOS side,
 probably because the long weak devices gain more from the higher mobility at 0 C than the velocity-limited short
 ones. We chose P, which costs 3.3 um2 of gate an element more than O (28.4 um2 against 25.1 um2, or 199 um2 of gate
-for all seven elements) and keeps every excursion under 50 mV.
+for all seven elements) and keeps every excursion under 50 mV. The 16 long devices take 25.2 um2 of the 28.4 um2.
 
 Kit values
 ----------

@@ -312,7 +312,7 @@ full grid of the results above. At ss and 0 C pcasK rose by 75 mV (D), 92 mV (L)
 fell by 51 mV) in the +1 to -1 change, against 48 mV for P. The cold slow corner is the hardest for the pMOS side,
 probably because the long weak devices gain more from the higher mobility at 0 C than the velocity-limited short
 ones. We chose P, which costs 3.3 um2 of gate an element more than O (28.4 um2 against 25.1 um2, or 199 um2 of gate
-for all seven elements) and keeps every excursion under 50 mV. The 16 long devices take 25.2 um2 of the 28.4 um2.
+for all seven elements) and keeps every excursion under 50 mV. The 16 long devices take 23.5 um2 of the 28.4 um2.
 
 Kit values
 ----------

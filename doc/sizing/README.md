@@ -8,6 +8,11 @@ aim at sigma(dI/I) = 0.35 % at ss and 0 C, against the 0.5 % of the unit_mismatc
 the Design review of the DAC plan, the spread is probed at the source's own current of 2 uA, because mismatch
 depends strongly on current density.
 
+The VDS of a source is set by the cascode references, not by the source size. A longer chain runs at a higher
+overdrive, so it matches better for its area but needs more of that VDS to stay saturated. The size is therefore
+chosen on both counts: the spread at ss and 0 C, and the saturation margin of the drain-side unit at the VDS that
+the bias study leaves at its highest-current point (ff and 0 C).
+
 ## Testbench
 
 The kit's combined model library is used in its `_mm` sections, which draw a threshold offset for every instance,
@@ -18,6 +23,11 @@ scaled by 1/sqrt(l w mult). Every unit is therefore its own instance, never made
   at avdd - 0.5 V (pMOS), with avdd = 1.8 V. Bodies are tied to the source rail.
 - One `.op` per run, with `.option seed=N` for N = 1 to 10.
 
+The saturation bench uses the same replica at the kit's corner sections without mismatch (`ff` and `ss`), with one
+copy per drain voltage: the bias study's VDS, 0.3 V, 0.5 V and 0.6 V. It reads each copy's current and the VDS and
+Vdsat of its drain-side unit (`@m.xcopyN.xmc1u1.m<model>[vds]` and `[vdsat]`), as `doc/bias/headroom.py` does. A
+composite is taken as saturated when that unit's VDS - Vdsat is positive.
+
 For each run we take the standard deviation of the 20 copy currents over their mean. The RMS figure is the root
 mean square of the 10 per-run values. The pooled figure is the standard deviation of all 200 currents, each
 divided by its own run mean (it divides by 199 although the run means take out 10 degrees of freedom, so it reads
@@ -25,6 +35,10 @@ about 2 % below the RMS figure). Normalising to the run mean removes the replica
 mean current are averages over the 10 runs.
 
 ## Results at ss, 0 C
+
+### Square and 8 x 6 sizes
+
+These are the rows of the first run (`--set squares`), which chose 8 x 6 for both polarities.
 
 nMOS sink, drain at 0.5 V:
 
@@ -56,6 +70,23 @@ For square sizes the spread falls close to 1/s. A least-squares fit of k/s gives
 2.248 % (pMOS). At the same 48 units, 8 in series by 6 in parallel beats 6 by 8, because the longer chain runs at
 a higher overdrive and a lower gm/Id.
 
+### Long chains
+
+The second run (`--set chains`) probes chains of 10, 12 and 16 units, two in parallel, and 8 x 4, with 8 x 6
+again as the reference. It gives the 8 x 6 figures of the first run again to the last digit.
+
+| size (s x p) | units | nMOS sigma RMS (%) | nMOS with one standard error (%) | vbn (V) | pMOS sigma RMS (%) | pMOS with one standard error (%) | vbp (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 10 x 2 | 20 | 0.319 | 0.335 | 0.8009 | 0.302 | 0.317 | 0.3410 |
+| 12 x 2 | 24 | 0.269 | 0.283 | 0.8212 | 0.254 | 0.267 | 0.3025 |
+| 8 x 4 | 32 | 0.318 | 0.334 | 0.7203 | 0.318 | 0.334 | 0.4895 |
+| 16 x 2 | 32 | 0.195 | 0.205 | 0.8569 | 0.182 | 0.191 | 0.2342 |
+| 8 x 6 | 48 | 0.284 | 0.298 | 0.6924 | 0.293 | 0.308 | 0.5384 |
+
+Every row has 200 draws, and the mean current is 1.991 to 1.997 uA. The pooled figures are in the run's table
+(`chains.md`). At 32 units, 16 x 2 spreads 0.61 (nMOS) and 0.57 (pMOS) times as much as 8 x 4, because its
+gm/Id is far lower. The 12 x 2 and 16 x 2 rows match the figures quoted in issue 8.
+
 ## Corner, temperature and drain voltage
 
 | polarity | size | corner | temperature | VDS magnitude (V) | sigma RMS (%) | sigma pooled (%) | gate (V) | mean current (uA) |
@@ -66,10 +97,62 @@ a higher overdrive and a lower gm/Id.
 | pMOS | 6 x 6 | ss_mm | 0 C | 0.5 | 0.352 | 0.344 | 0.5688 | 1.994 |
 | pMOS | 6 x 6 | tt_mm | 27 C | 0.5 | 0.333 | 0.325 | 0.6186 | 1.994 |
 | pMOS | 8 x 6 | ss_mm | 0 C | 0.3 | 0.293 | 0.286 | 0.5384 | 1.990 |
+| nMOS | 10 x 2 | ss_mm | 0 C | 0.302 | 0.320 | 0.313 | 0.8009 | 1.983 |
+| pMOS | 10 x 2 | ss_mm | 0 C | 0.387 | 0.298 | 0.292 | 0.3410 | 1.992 |
 
 A given seed gives the same normalised draws at both corners and both drain voltages, so these comparisons are
 paired. Going from ss at 0 C to tt at 27 C lowers the spread by 5 to 7 %, so ss at 0 C is the worse point.
-Lowering the drain voltage magnitude from 0.5 V to 0.3 V leaves the spread unchanged to 0.001 points.
+Lowering the drain voltage magnitude from 0.5 V to 0.3 V leaves the 8 x 6 spread unchanged to 0.001 points. The
+10 x 2 rows are at the VDS that the bias study leaves at ss and 0 C (next section), and move by 0.004 points at
+most against 0.5 V.
+
+## Saturation at the bias study's drain voltage
+
+The pMOS VDS is M1's VSD, the `m1_vsd` figure of the bias bench on the extracted cell (`doc/bias/runs/
+bias_extracted.txt`), because M1 is built like a source and has the same cascode. No run of the bias study records
+the sink's VDS, so the chains run reads it from the same bench (`build/sky130/dac3/bias.spice`) on the compiled
+schematic, at the corner sections that `doc/bias/headroom.py` uses, as the voltage of the node between the stand-in
+sink and its cascode. The lesser of the two swing ends is taken.
+
+| point | M1 VSD, extracted (V) | M1 VSD, schematic (V) | stand-in source VSD at vcm +/- 200 mV (V) | sink VDS at vcm +/- 200 mV (V) | unit current p / n (uA) |
+| --- | --- | --- | --- | --- | --- |
+| ff, 0 C | 0.4012 | 0.4003 | 0.3997 / 0.4011 | 0.2976 / 0.2951 | 2.265 / 2.265 |
+| ss, 0 C | 0.3874 | 0.3883 | 0.3870 / 0.3882 | 0.3042 / 0.3017 | 1.822 / 1.823 |
+
+So each composite is checked at 0.401 V (pMOS) and 0.295 V (nMOS) at ff and 0 C, and at 0.387 V and 0.302 V at ss
+and 0 C. The stand-in's own source VSD is up to 1.5 mV below M1's at ff and 0 C. Each check is made at 2 uA, and at
+ff and 0 C again at the bench's unit current (2.265 uA), which the generator's spread of Rx sets. The loss is the
+current at the bias study's VDS below the current at 0.5 V (or 0.6 V) on the same gate.
+
+pMOS source:
+
+| size | VDS - Vdsat, ff 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V (%) | VDS - Vdsat, ff 0 C, 2.265 uA (mV) | VDS - Vdsat, ss 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V, ss 0 C (%) | loss at 0.3 V against 0.5 V, ss 0 C (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 10 x 2 | 55 | 0.17 / 0.23 | 36 | 35 | 0.27 / 0.33 | 2.68 |
+| 12 x 2 | 24 | 0.28 / 0.34 | 3 | 4 | 0.48 / 0.54 | 4.46 |
+| 8 x 4 | 165 | 0.08 / 0.13 | 153 | 147 | 0.09 / 0.14 | 0.30 |
+| 16 x 2 | -30 | 0.92 / 1.01 | -54 | -51 | 1.61 / 1.70 | 8.53 |
+| 8 x 6 | 196 | 0.07 / 0.12 | 188 | 180 | 0.08 / 0.13 | 0.22 |
+
+nMOS sink:
+
+| size | VDS - Vdsat, ff 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V (%) | VDS - Vdsat, ff 0 C, 2.265 uA (mV) | VDS - Vdsat, ss 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V, ss 0 C (%) | loss at 0.3 V against 0.5 V, ss 0 C (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 10 x 2 | 94 | 0.39 / 0.52 | 85 | 99 | 0.36 / 0.49 | 0.37 |
+| 12 x 2 | 78 | 0.35 / 0.47 | 68 | 82 | 0.33 / 0.44 | 0.34 |
+| 8 x 4 | 147 | 0.49 / 0.68 | 142 | 153 | 0.46 / 0.65 | 0.46 |
+| 16 x 2 | 49 | 0.34 / 0.42 | 38 | 53 | 0.31 / 0.40 | 0.32 |
+| 8 x 6 | 161 | 0.52 / 0.73 | 157 | 167 | 0.49 / 0.70 | 0.50 |
+
+The 8 x 6 margins at the bench's unit current (188 and 157 mV) agree within 2 mV with what `doc/bias/headroom.py`
+reads on the stand-in element at ff and 0 C (186 and 157 mV), so the replica bench and the bias bench agree.
+
+The long pMOS chains run at a VSG of 1.46 to 1.57 V at ss and 0 C, and the drain-side unit gets a small share of
+the 0.4 V. The 16 x 2 pMOS is out of saturation at every point, and the 12 x 2 pMOS keeps only 3 mV at ff and 0 C
+at 2.265 uA and 4 mV at ss and 0 C. The nMOS units run near weak inversion (Vdsat 50 to 73 mV), and every nMOS
+size is saturated by 38 mV or more. The nMOS loss of 0.3 to 0.5 % against 0.5 V comes from the composite's output
+conductance, not from saturation, and it falls as the chains get longer. The pMOS loss at 0.3 V against 0.5 V at
+ss and 0 C matches the 4.5 % (12 x 2) and 8.5 % (16 x 2) quoted in issue 8.
 
 ## Hand estimate
 
@@ -82,32 +165,61 @@ mismatch-free run of the diode-connected composite at 2 uA and 2.02 uA (ss, 0 C)
 | --- | --- | --- | --- | --- | --- |
 | nMOS | 8 x 6 | 15.41 | 0.279 | 0.284 | 1.02 |
 | pMOS | 8 x 6 | 9.00 | 0.269 | 0.293 | 1.09 |
+| nMOS | 10 x 2 | 9.52 | 0.267 | 0.319 | 1.19 |
+| pMOS | 10 x 2 | 5.03 | 0.233 | 0.302 | 1.30 |
 
-The estimate is a lower bound, since the units of a chain do not weigh equally, and the probe lies within 10 % of
-it.
+The estimate is a lower bound, since the units of a chain do not weigh equally. The probe lies within 10 % of it
+for 8 x 6, but 19 % (nMOS) and 30 % (pMOS) above it for 10 x 2, so for the long chains the estimate is no check of
+the Monte Carlo figure.
 
 ## Chosen sizes
+
+| polarity | size | units | sigma RMS at ss, 0 C (%) | with one standard error (%) | VDS - Vdsat at ff, 0 C (mV) | loss against 0.5 V (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| nMOS sink | 10 x 2 | 20 | 0.319 | 0.335 | 94 (85 at 2.265 uA) | 0.39 |
+| pMOS source | 10 x 2 | 20 | 0.302 | 0.317 | 55 (36 at 2.265 uA) | 0.17 |
+
+We take the smallest size (fewest units) that meets 0.35 % at ss and 0 C with one standard error added, whose
+drain-side unit is saturated at ff and 0 C at 2 uA and the VDS of the previous section, and that has an even number
+of chains, since the array places each element's chains in mirrored halves. One standard error is 5.1 % of the
+figure, because 10 runs of 20 copies leave 190 degrees of freedom. The rule picks 10 x 2 for both polarities, 20
+units against the 48 of 8 x 6. The 10 x 2 holds at the VDS of ss and 0 C too (0.320 % nMOS, 0.298 % pMOS) and is
+saturated at every point checked, the least margin being the pMOS's 35 mV at ss and 0 C.
+
+Note that the nMOS 10 x 2 meets the limit by only 0.015 points with the standard error added. Of the two shapes
+named in issue 8, 12 x 2 meets it by far more (0.283 % nMOS, 0.267 % pMOS) in 24 units, but its pMOS keeps only 3
+to 4 mV of saturation margin at ff and 0 C at 2.265 uA and at ss and 0 C, and 16 x 2 puts the pMOS out of
+saturation. A 12 x 2 sink passes both tests with more room on the spread and 78 mV of margin, at four more units.
+The kit file still holds 8 x 6 (`source_series` and `source_parallel` in `src/mudbrick/kits/sky130.toml`) until the
+core is re-tiled.
+
+The first run chose 8 x 6 by the same mismatch rule, without the saturation check, from the square sizes and
+8 x 6 and 6 x 8. The nMOS 6 x 6 read 0.340 % there, but 0.357 % with one standard error, 0.351 % by the hand
+estimate and 0.358 % by the fit, so it was not taken.
 
 | polarity | size | units | sigma RMS at ss, 0 C (%) | with one standard error (%) |
 | --- | --- | --- | --- | --- |
 | nMOS sink | 8 x 6 | 48 | 0.284 | 0.298 |
 | pMOS source | 8 x 6 | 48 | 0.293 | 0.308 |
 
-We take the smallest size that meets 0.35 % with one standard error added (10 runs of 20 copies leave 190
-degrees of freedom, so one standard error is 5.1 % of the figure) and that has an even number of chains, since
-the array places each element's chains in mirrored halves. The nMOS 6 x 6 reads 0.340 %, but 0.357 % with one
-standard error, 0.351 % by the hand estimate and 0.358 % by the fit, so it is not taken. These sizes are the
-`source_series` and `source_parallel` entries of `src/mudbrick/kits/sky130.toml`.
-
 The kit models mismatch of these two devices as a threshold offset only, so the figures hold no current-factor
 mismatch.
 
 ## Reproducing the tables
 
-Every number above was produced by one run of this command from the repository root, with ngspice 45:
+Every number above was produced by one of two commands, run from the repository root with ngspice 45. The first
+made the square and 8 x 6 / 6 x 8 rows, the tt row and the 8 x 6 rows at 0.3 V, and the 8 x 6 hand estimate:
 
 ```
-PDK_ROOT=<kit root> python3 doc/sizing/run_probe.py --jobs 6 --seeds 10
+PDK_ROOT=<kit root> python3 doc/sizing/run_probe.py --set squares --jobs 6 --seeds 10
+```
+
+The second made the long-chain rows, the 10 x 2 rows at the bias study's VDS, the drain voltages, the saturation
+tables, the 10 x 2 hand estimate and the present choice. It needs `make compile` first, for the bias bench and the
+schematic of `dac3_bias`. Its printed table is kept as `chains.md`.
+
+```
+PDK_ROOT=<kit root> .venv/bin/python doc/sizing/run_probe.py --set chains --jobs 3 --seeds 10
 ```
 
 Runs are written under `mcprobe` in the system temporary folder unless a folder is given. The script writes a
@@ -116,7 +228,7 @@ mode the same deck gives other currents, so the `.spiceinit` must sit beside any
 `source_mc.spice` is the nMOS 8 x 6 deck for seed 1, as written by `run_probe.py --deck nmos 8 6`. Run in a
 folder with that `.spiceinit` and PDK_ROOT set, it gives exactly the currents of seed 1 of the 8 x 6 nMOS row.
 
-The runs made, each one single-threaded ngspice process, six at a time:
+The runs of the first command, each one single-threaded ngspice process, six at a time:
 
 - 16 cases at ss_mm and 0 C (both polarities, s x s for s = 4 to 9, and 8 x 6 and 6 x 8), seeds 1 to 10
 - 2 cases at tt_mm and 27 C (both polarities, 6 x 6), seeds 1 to 10
@@ -129,7 +241,22 @@ code and a run that did not start in hsa mode. It also checks that the 20 curren
 no two seeds give the same currents. None of these tripped. The slowest run (pMOS 9 x 9) took 25 s, and the whole
 set takes about 15 minutes.
 
-Not run: the ff, sf and fs corners and the global process variation of the `mc` section, temperatures other than
-0 C and 27 C, tt at sizes other than 6 x 6, the drain voltage check at other sizes, more than 10 seeds, a lone
-unit, the cascodes, and layout parasitics and gradients. The unit_mismatch row of the specification, on the
+The runs of the second command, three at a time:
+
+- 10 cases at ss_mm and 0 C (both polarities, 10 x 2, 12 x 2, 8 x 4, 16 x 2 and 8 x 6), seeds 1 to 10
+- 2 cases of the chosen sizes at the VDS of ss and 0 C, seeds 1 to 10
+- 2 runs of the bias bench on the schematic, at ff and at ss, both at 0 C
+- 30 saturation runs: each of the 5 sizes of each polarity at ff and ss at 2 uA, and at ff at the bench's unit
+  current
+- the two mismatch-free gm/Id runs of the hand estimate of the chosen sizes
+
+The same failure checks apply, and the saturation and bench runs also fail on a missing or non-positive current,
+VDS or Vdsat. A size without a saturation margin fails the choice rather than being passed over. None of these
+tripped. The slowest Monte Carlo run took 34 s under a shared load, and the whole set takes about 17 minutes.
+
+Not run: Monte Carlo at the ff, sf and fs corners and the global process variation of the `mc` section,
+temperatures other than 0 C and 27 C, tt at sizes other than 6 x 6, more than 10 seeds, a lone unit, the cascodes,
+and layout parasitics and gradients. The saturation check was not run at the sf and fs corners, at 27 C or 85 C, or
+on the extracted cell, and the bias bench was not run with a long-chain stand-in, whose generator replica would
+carry the new size too. The hand estimate was not run for 12 x 2 or 16 x 2. The unit_mismatch row of the specification, on the
 extracted DAC, is not built yet.

@@ -108,8 +108,8 @@ most against 0.5 V.
 
 ## Saturation at the bias study's drain voltage
 
-The pMOS VDS is M1's VSD, the `m1_vsd` figure of the bias bench on the extracted cell (`doc/bias/runs/
-bias_extracted.txt`), because M1 is built like a source and has the same cascode. No run of the bias study records
+The pMOS VDS is M1's VSD, the `m1_vsd` figure of the bias bench on the extracted cell
+(`doc/bias/runs/bias_extracted.txt`), because M1 is built like a source and has the same cascode. No run of the bias study records
 the sink's VDS, so the chains run reads it from the same bench (`build/sky130/dac3/bias.spice`) on the compiled
 schematic, at the corner sections that `doc/bias/headroom.py` uses, as the voltage of the node between the stand-in
 sink and its cascode. The lesser of the two swing ends is taken.
@@ -119,9 +119,9 @@ sink and its cascode. The lesser of the two swing ends is taken.
 | ff, 0 C | 0.4012 | 0.4003 | 0.3997 / 0.4011 | 0.2976 / 0.2951 | 2.265 / 2.265 |
 | ss, 0 C | 0.3874 | 0.3883 | 0.3870 / 0.3882 | 0.3042 / 0.3017 | 1.822 / 1.823 |
 
-So each composite is checked at 0.401 V (pMOS) and 0.295 V (nMOS) at ff and 0 C, and at 0.387 V and 0.302 V at ss
-and 0 C. The stand-in's own source VSD is up to 1.5 mV below M1's at ff and 0 C. Each check is made at 2 uA, and at
-ff and 0 C again at the bench's unit current (2.265 uA), which the generator's spread of Rx sets. The loss is the
+Each composite is therefore checked at 0.401 V (pMOS) and 0.295 V (nMOS) at ff and 0 C, and at 0.387 V and
+0.302 V at ss and 0 C. The stand-in's own source VSD is up to 1.5 mV below M1's at ff and 0 C. Each check is made
+at 2 uA, and at ff and 0 C again at the bench's unit current, 2.265 uA at the low-resistance corner of Rx. The loss is the
 current at the bias study's VDS below the current at 0.5 V (or 0.6 V) on the same gate.
 
 pMOS source:
@@ -208,7 +208,8 @@ mismatch.
 ## Reproducing the tables
 
 Every number above was produced by one of two commands, run from the repository root with ngspice 45. The first
-made the square and 8 x 6 / 6 x 8 rows, the tt row and the 8 x 6 rows at 0.3 V, and the 8 x 6 hand estimate:
+made the square and 8 x 6 / 6 x 8 rows, the tt rows, the 8 x 6 rows at 0.3 V and the 8 x 6 hand estimate. It was
+run before the script had `--set`, and `--set squares`, the default, runs the same cases:
 
 ```
 PDK_ROOT=<kit root> python3 doc/sizing/run_probe.py --set squares --jobs 6 --seeds 10
@@ -250,13 +251,14 @@ The runs of the second command, three at a time:
   current
 - the two mismatch-free gm/Id runs of the hand estimate of the chosen sizes
 
-The same failure checks apply, and the saturation and bench runs also fail on a missing or non-positive current,
-VDS or Vdsat. A size without a saturation margin fails the choice rather than being passed over. None of these
-tripped. The slowest Monte Carlo run took 34 s under a shared load, and the whole set takes about 17 minutes.
+The same failure checks apply. The saturation runs also fail on a missing or non-positive current, VDS or Vdsat,
+and the bench runs on a missing or garbled voltage. A size without a saturation margin fails the choice rather than being passed over. None of these
+tripped. The command was run twice and gave every figure again exactly. The slowest Monte Carlo run took 41 s on a
+machine shared with other jobs, and the whole set took 17 to 20 minutes.
 
 Not run: Monte Carlo at the ff, sf and fs corners and the global process variation of the `mc` section,
 temperatures other than 0 C and 27 C, tt at sizes other than 6 x 6, more than 10 seeds, a lone unit, the cascodes,
 and layout parasitics and gradients. The saturation check was not run at the sf and fs corners, at 27 C or 85 C, or
 on the extracted cell, and the bias bench was not run with a long-chain stand-in, whose generator replica would
-carry the new size too. The hand estimate was not run for 12 x 2 or 16 x 2. The unit_mismatch row of the specification, on the
-extracted DAC, is not built yet.
+carry the new size too. The hand estimate was not run for 12 x 2 or 16 x 2. The unit_mismatch row of the
+specification, on the extracted DAC, is not built yet.

@@ -42,7 +42,7 @@ The unit current is 2 uA. A pMOS switch conducts with its gate low and an nMOS s
      - Drain, gate, source
    * - source (M1)
      - sky130_fd_pr__pfet_01v8
-     - 2 chains of 12 units of W 4 um, L 2 um (24 units)
+     - 2 chains of 10 units of W 4 um, L 2 um (20 units)
      - psrcK, vbp, avdd
    * - cascode (M2)
      - sky130_fd_pr__pfet_01v8
@@ -54,7 +54,7 @@ The unit current is 2 uA. A pMOS switch conducts with its gate low and an nMOS s
      - outp, outn, vcm; gate; pcasK
    * - sink (M3)
      - sky130_fd_pr__nfet_01v8
-     - 2 chains of 12 units of W 4 um, L 2 um (24 units)
+     - 2 chains of 10 units of W 4 um, L 2 um (20 units)
      - nsrcK, vbn, avss
    * - cascode (M4)
      - sky130_fd_pr__nfet_01v8
@@ -65,11 +65,10 @@ The unit current is 2 uA. A pMOS switch conducts with its gate low and an nMOS s
      - W 1 um, L 0.15 um
      - outp, outn, vcm; gate; ncasK
 
-The source and sink sizes are ``source_series`` and ``source_parallel`` in the kit file. The core is drawn at 12
-in series by 2 in parallel for both polarities, the size that the area-bound rerun of the Monte Carlo probe in
-``doc/sizing/`` is choosing so that the top cell fits its 30,000 um2. The mismatch of that size is reported with
-that rerun, not here. The first probe's 8 by 6 (0.293 % pMOS and 0.284 % nMOS for one composite at ss and 0 C)
-still builds, and so do 16 by 2 and 10 by 2 (see Layout). The switches keep W 1 um, because their drop at 3 uA (finding DR11 in ``doc/design_review.rst``) fits well inside
+The source and sink sizes are ``source_series`` and ``source_parallel`` in the kit file, 10 in series by 2 in
+parallel for both polarities, as chosen in ``doc/sizing/README.md`` (Chosen sizes): 0.302 % (pMOS) and 0.319 %
+(nMOS) for one composite at ss and 0 C, with the drain-side unit saturated at every corner checked. The first
+probe's 8 by 6 still builds, and so do 12 by 2 and 16 by 2 (see Layout). The switches keep W 1 um, because their drop at 3 uA (finding DR11 in ``doc/design_review.rst``) fits well inside
 the 0.7 V that the pMOS side has between avdd and the highest output voltage.
 
 Sizes and counts
@@ -94,9 +93,9 @@ same W and L.
        are inset by 0.15 um so that abutted columns keep their met1 spacing
    * - ``--unit-l``
      - 0.15 um
-     - 2.815 um
+     - 3.3 um
      - poly.1a, and the latch-up distance (LU.2) from the tap contacts to the farthest diffusion of an array,
-       14.915 um as Magic grows it (eight rows of 3.655 um reach 14.905 um)
+       14.915 um as Magic grows it (seven rows of 4.14 um reach 14.91 um)
    * - ``--dummies``
      - 1
      - 2
@@ -123,7 +122,8 @@ was set, gave 19.90 mV.
 
 These greatest values are the core's. ``dac3_bias`` is built by the same command, and its own layout fails drc
 (via2.4) and lvs at ``--dummies 2`` and at ``--unit-l 2.815`` in ``signoff run signoff/dac3_sky130.toml --only
-drc,lvs``, where ``dac3_core`` passes both. At ``--unit-l`` 2.1 and 2.2 both cells pass.
+drc,lvs`` (both run with the core at 12 by 2), where ``dac3_core`` passes both. At ``--unit-l`` 2.1 and 2.2 both
+cells pass.
 
 Ports
 -----
@@ -172,11 +172,11 @@ strips above and below the source array and beside the pMOS switch row, which cr
 n-tap ring. Every diffusion lies within the latch-up distance of a tap contact (LU.2, 14.915 um as Magic checks
 it).
 
-A chain of 12 units in one column would need 14 rows with its dummies, and its middle rows would lie about 20 um
-from the tap contacts. Every chain is therefore folded (see Tap distance and folded chains in ``doc/primitives.rst``):
-it is drawn as two adjacent columns of six units, joined by a met1 strap over the dummy row on the channel side,
+A chain of 10 units in one column would need 12 rows with its dummies, and its middle rows would lie 17.3 um from
+the tap contacts. Every chain is therefore folded (see Tap distance and folded chains in ``doc/primitives.rst``):
+it is drawn as two adjacent columns of five units, joined by a met1 strap over the dummy row on the channel side,
 so its source and its drain both sit on the rail side. The drain column's met2 stub runs down the column into
-the channel, as an unfolded chain's stub did. Each array has 30 columns of 8 rows. The two chains of each element
+the channel, as an unfolded chain's stub did. Each array has 30 columns of 7 rows. The two chains of each element
 take 4 columns, ordered so that the right half mirrors the left and every element's centroid lies on the centre
 line, and one dummy row and one dummy column close the array on every side. Units abut on a pitch equal to their
 boundary (4.875 um by 2.84 um) and are strapped in series on met1. Dummies have their gate, source and drain
@@ -190,8 +190,8 @@ An element's cascodes and switches need a slot of 19.25 um (the nMOS group and t
 margin below, the rows need 137.1 um, so the 146.25 um of the arrays set the width of a core built alone. The
 latch strip under the core needs 169.78 um for its row of latches and decoder gates, and it takes the driver
 x of every switch gate from the core, so ``mudbrick compile`` and the top cell pass that width to the core
-(``least_width``, a function of the element count) and the slots are spread over it. The sizes 16 by 2 and
-10 by 2 keep the width and change only the height, and 8 by 6 is not folded and gives the former 44 columns.
+(``least_width``, a function of the element count) and the slots are spread over it. The sizes 12 by 2 and
+16 by 2 keep the width and change only the height, and 8 by 6 is not folded and gives the former 44 columns.
 
 Switch gates leave on met4 to labelled pins on the bottom edge, where the latch strip will sit. A top cell that
 draws its own gate lines calls ``cell(controls=False)``, which leaves out the 42 lines and their labels. In both
@@ -233,25 +233,26 @@ on their own nets.
      - Compiled, as wide as the latch strip
      - Built alone
    * - Size
-     - 175.78 um by 82.64 um
-     - 152.25 um by 82.64 um
+     - 175.78 um by 76.97 um
+     - 152.25 um by 76.97 um
    * - Area
-     - 14,527 um2
-     - 12,583 um2
+     - 13,529 um2
+     - 11,718 um2
    * - Wiring capacitance in the extracted netlist
-     - 3,778 fF
-     - 3,391 fF
+     - 3,505 fF
+     - not extracted
    * - Transistors
-     - 392 active, 144 dummies
-     - 392 active, 144 dummies
+     - 336 active, 140 dummies
+     - 336 active, 140 dummies
 
 The size is printed by ``mudbrick compile dac3 --kit sky130``, and the area and wiring capacitance are the
 figures ``dac3_core.area_um2`` and ``dac3_core.wiring_fF`` of ``signoff run signoff/dac3_sky130.toml --only
-drc,lvs,pex,faults,lock`` on the compiled layout. The figures of the core built alone come from a whole
-``signoff run signoff/dac3_sky130.toml`` at commit e841807, before the latch strip was merged and the compile
-took its width. Before that merge, the same command with ``source_series`` and ``source_parallel`` set in the
-kit file gave these sizes of the core built alone, each passing drc and lvs in ``signoff run
-signoff/dac3_sky130.toml --only drc,lvs``:
+drc,lvs,pex,faults,lock`` on the compiled layout. The core built alone is the 10 by 2 row of the table below.
+Before the latch strip was merged and the compile took its width, the same command with ``source_series`` and
+``source_parallel`` set in the kit file gave these sizes of the core built alone (commit f1ba322), each passing
+drc and lvs in ``signoff run signoff/dac3_sky130.toml --only drc,lvs``. A whole ``signoff run
+signoff/dac3_sky130.toml`` at 12 by 2 (commit e841807) passed drc, lvs, pex and both faults and gave 3,391 fF of
+wiring.
 
 .. list-table::
    :header-rows: 1

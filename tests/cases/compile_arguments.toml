@@ -34,7 +34,7 @@ says = "--dummies -1 is under 1"
 arguments = ["--dummies", "0"]
 says = "--dummies 0 is under 1"
 
-# Chains of 12 fold into 6 rows, so two dummy rows on each side still fit the latch-up distance and three do not
+# Chains of 10 fold into 5 rows, so two dummy rows on each side still fit the latch-up distance and three do not
 [[case]]
 arguments = ["--dummies", "3"]
 says = "past the kit's 14.915 um (LU.2, as sky130A.tech grows it)"
@@ -42,14 +42,14 @@ says = "past the kit's 14.915 um (LU.2, as sky130A.tech grows it)"
 [[case]]
 arguments = ["--dummies", "2"]
 
-# Eight rows of units 3.655 um high end 14.905 um from the tap contacts, within Magic's 14.915 um, and 3.66 um
+# Seven rows of units 4.14 um high reach 14.91 um from the tap contacts, within Magic's 14.915 um, and 4.145 um
 # rows do not
 [[case]]
-arguments = ["--unit-l", "2.82"]
+arguments = ["--unit-l", "3.305"]
 says = "which put units 14.93 um from its tap contacts, past the kit's 14.915 um (LU.2, as sky130A.tech grows it)"
 
 [[case]]
-arguments = ["--unit-l", "2.815"]
+arguments = ["--unit-l", "3.3"]
 
 # The bias generator's pMOS mirror grows with the unit width until the right-hand side no longer fits over its pair
 [[case]]

@@ -121,9 +121,9 @@ margin while the port is in the middle. The same sum on a 139-element core built
 was set, gave 19.90 mV.
 
 These greatest values are the core's. ``dac3_bias`` is built by the same command, and its own layout fails drc
-(via2.4) and lvs at ``--dummies 2`` and at ``--unit-l 2.815`` in ``signoff run signoff/dac3_sky130.toml --only
-drc,lvs`` (both run with the core at 12 by 2), where ``dac3_core`` passes both. At ``--unit-l`` 2.1 and 2.2 both
-cells pass.
+(via2.4) and lvs at ``--dummies 2`` and at ``--unit-l`` 2.815 (run with the core at 12 by 2) and 3.3 (at 10 by 2)
+in ``signoff run signoff/dac3_sky130.toml --only drc,lvs``, where ``dac3_core`` passes both. At ``--unit-l`` 2.1
+and 2.2 both cells pass.
 
 Ports
 -----

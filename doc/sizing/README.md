@@ -190,8 +190,8 @@ Note that the nMOS 10 x 2 meets the limit by only 0.015 points with the standard
 named in issue 8, 12 x 2 meets it by far more (0.283 % nMOS, 0.267 % pMOS) in 24 units, but its pMOS keeps only 3
 to 4 mV of saturation margin at ff and 0 C at 2.265 uA and at ss and 0 C, and 16 x 2 puts the pMOS out of
 saturation. A 12 x 2 sink passes both tests with more room on the spread and 78 mV of margin, at four more units.
-The kit file still holds 8 x 6 (`source_series` and `source_parallel` in `src/mudbrick/kits/sky130.toml`) until the
-core is re-tiled.
+The kit file holds 10 x 2 (`source_series` and `source_parallel` in `src/mudbrick/kits/sky130.toml`), drawn as
+folded chains in `dac3_core` (`doc/dac3.rst`).
 
 The first run chose 8 x 6 by the same mismatch rule, without the saturation check, from the square sizes and
 8 x 6 and 6 x 8. The nMOS 6 x 6 read 0.340 % there, but 0.357 % with one standard error, 0.351 % by the hand

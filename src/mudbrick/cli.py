@@ -33,8 +33,8 @@ def parser():
 
 
 def compile_dac3(args):
-    from .benches import write_bias_benches
-    from .blocks.dac3 import Dac3Bias, Dac3Core, Dac3Latches
+    from .benches import write_bias_benches, write_dac3_benches
+    from .blocks.dac3 import Dac3, Dac3Bias, Dac3Core, Dac3Latches
     from .blocks.dac3.latches import least_width
     from .draw import write_gds
     from .netlist import write_spice
@@ -44,11 +44,12 @@ def compile_dac3(args):
         # The core is at least as wide as the latch strip's logic row, which sits under it
         core = Dac3Core(kit, args.elements, args.unit_w, args.unit_l, args.dummies, args.ring,
                         lambda elements: least_width(kit, elements))
-        cell = core.cell()
         bias = Dac3Bias(kit, args.unit_w, args.unit_l, args.dummies, args.ring)
-        bias_cell = bias.cell()
+        top = Dac3(kit, args.elements, args.unit_w, args.unit_l, args.dummies, args.ring)
+        cells = {"dac3_core": core.cell(), "dac3_bias": bias.cell()}
         strip = Dac3Latches(kit, args.elements, [(net, x) for net, x, _ in core.controls], core.content_width(args.elements))
-        strip_cell = strip.cell()
+        cells["dac3_latches"] = strip.cell()
+        cells["dac3"] = top.cell()
     except SizeError as error:
         if error.argument in OPTIONS:
             raise ArgumentError(f"--{error.argument.replace('_', '-')} {error.problem}") from None
@@ -57,17 +58,14 @@ def compile_dac3(args):
         raise ArgumentError(str(error)) from None
     folder = Path(args.out) / kit.name / "dac3"
     folder.mkdir(parents=True, exist_ok=True)
-    write_gds(kit, cell, folder / "dac3_core.gds")
-    write_spice(kit, cell, folder / "dac3_core.spice")
-    cell.write_record(kit, folder / "dac3_core.placement.json")
-    write_gds(kit, bias_cell, folder / "dac3_bias.gds")
-    write_spice(kit, bias_cell, folder / "dac3_bias.spice")
-    bias_cell.write_record(kit, folder / "dac3_bias.placement.json")
-    write_gds(kit, strip_cell, folder / "dac3_latches.gds")
-    write_spice(kit, strip_cell, folder / "dac3_latches.spice")
-    strip_cell.write_record(kit, folder / "dac3_latches.placement.json")
+    for name, cell in cells.items():
+        write_gds(kit, cell, folder / f"{name}.gds")
+        write_spice(kit, cell, folder / f"{name}.spice")
+        cell.write_record(kit, folder / f"{name}.placement.json")
     write_bias_benches(core, folder)
-    print(f"{folder}: dac3_core {core.width / 1000:.2f} x {core.height / 1000:.2f} um, "
+    write_dac3_benches(kit, args.elements, folder)
+    print(f"{folder}: dac3 {top.width / 1000:.2f} x {top.height / 1000:.2f} um, "
+          f"dac3_core {core.width / 1000:.2f} x {core.height / 1000:.2f} um, "
           f"dac3_bias {bias.width / 1000:.2f} x {bias.height / 1000:.2f} um, "
           f"dac3_latches {strip.size[0] / 1000:.2f} x {strip.size[1] / 1000:.2f} um")
     return 0

@@ -173,21 +173,32 @@ class Cell:
             if name not in self.ports:
                 self.ports.append(name)
 
-    def flat(self, at=Transform(), prefix=""):
+    def flat(self, at=Transform(), prefix="", nets=None):
         """(devices, shapes, labels) in this cell's frame, with devices named by their path.
+
+        A named instance keeps its ports' nets and renames every other net of its own with its name, so that
+        two placed cells never share an inner net by chance. An unnamed instance (the content of a ring) shares
+        every net with the cell that places it.
 
         Only this cell's own labels are kept. A placed cell's labels name its ports, and the cell that places it
         labels again whichever of them it exports.
         """
+        nets = nets or (lambda net: net)
         devices, shapes, labels = [], [], []
         for device in self.devices:
-            copy = Device(prefix + device.name, device.kind, dict(device.terminals), device.role, device.rail,
-                          dict(device.params), device.template, device.at.then(at), device.group, device.model)
+            copy = Device(prefix + device.name, device.kind, {key: nets(net) for key, net in device.terminals.items()},
+                          device.role, nets(device.rail) if device.rail else None, dict(device.params), device.template,
+                          device.at.then(at), device.group, device.model)
             devices.append(copy)
-        shapes += [Shape(shape.layer, at.box(shape.box), shape.net) for shape in self.shapes]
+        shapes += [Shape(shape.layer, at.box(shape.box), nets(shape.net) if shape.net else None) for shape in self.shapes]
         labels += [Label(label.text, label.layer, *at.point(label.x, label.y)) for label in self.labels]
         for instance in self.instances:
-            inner = instance.cell.flat(instance.at.then(at), f"{prefix}{instance.name}_" if instance.name else prefix)
+            inner_nets = nets
+            if instance.name:
+                def inner_nets(net, name=instance.name, ports=set(instance.cell.ports)):
+                    return nets(net if net in ports else f"{name}_{net}")
+            inner = instance.cell.flat(instance.at.then(at), f"{prefix}{instance.name}_" if instance.name else prefix,
+                                       inner_nets)
             devices += inner[0]
             shapes += inner[1]
         if not prefix:

@@ -82,15 +82,16 @@ def check_matched(routes):
 class MatchedBus:
     """Straight rising routes (x, start) to (x, end), the shorter ones padded with a hairpin to the longest.
 
-    A hairpin leaves the route's column below its end, rises beside the end by jog, and comes back down onto it
-    from above, so that the route still lands on its end pad last. Every route ends on the pad's centre or one grid
+    A hairpin leaves the route's column below its end, rises beside the end pad (pad nm wide), and comes back
+    down onto it from above, so that the route still lands on its end pad last. Every route ends on the pad's centre or one grid
     step above it, because a rectilinear route on the grid has the parity of its straight distance.
     """
 
-    def __init__(self, kit, layer, width, space):
+    def __init__(self, kit, layer, width, space, pad=0):
         self.kit, self.layer, self.width = kit, layer, width
-        self.jog = kit.snap(2 * width + space)  # line beside a pad as wide as the line
-        self.clear = kit.snap(width + space)    # end of a cut-short column below the pad that the route lands on
+        reach = max(width, pad)  # the end pad, or the line where no wider pad is drawn
+        self.jog = kit.up((reach // 2 + space + width // 2 + width // 2) / 1000)  # beside the pad and clear of the landing line
+        self.clear = kit.up((reach // 2 + space + width // 2) / 1000)  # where the column below the end is cut short
 
     def least_pad(self):
         return 2 * self.jog + 2 * self.clear

@@ -47,10 +47,10 @@ print {{ step.name }}_p_ns {{ step.name }}_n_ns {{ step.name }}_p_ua {{ step.nam
 {% endfor %}
 {% for element in range(elements) %}
 * Cascode drains of element {{ element }} through its three changes, against where they sit at the first
-meas tran pcas{{ element }}_base avg v(xdut.pcas{{ element }}) from={{ windows[element][0] - 60 }}n to={{ windows[element][0] - 10 }}n
-meas tran pcas{{ element }}_top max v(xdut.pcas{{ element }}) from={{ windows[element][0] }}n to={{ windows[element][1] }}n
-meas tran ncas{{ element }}_base avg v(xdut.ncas{{ element }}) from={{ windows[element][0] - 60 }}n to={{ windows[element][0] - 10 }}n
-meas tran ncas{{ element }}_low min v(xdut.ncas{{ element }}) from={{ windows[element][0] }}n to={{ windows[element][1] }}n
+meas tran pcas{{ element }}_base avg v(xdut.core_pcas{{ element }}) from={{ windows[element][0] - 60 }}n to={{ windows[element][0] - 10 }}n
+meas tran pcas{{ element }}_top max v(xdut.core_pcas{{ element }}) from={{ windows[element][0] }}n to={{ windows[element][1] }}n
+meas tran ncas{{ element }}_base avg v(xdut.core_ncas{{ element }}) from={{ windows[element][0] - 60 }}n to={{ windows[element][0] - 10 }}n
+meas tran ncas{{ element }}_low min v(xdut.core_ncas{{ element }}) from={{ windows[element][0] }}n to={{ windows[element][1] }}n
 let pcas{{ element }}_rise_mv = 1e3*(pcas{{ element }}_top - pcas{{ element }}_base)
 let ncas{{ element }}_fall_mv = 1e3*(ncas{{ element }}_base - ncas{{ element }}_low)
 print pcas{{ element }}_rise_mv ncas{{ element }}_fall_mv

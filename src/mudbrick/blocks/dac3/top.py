@@ -7,6 +7,7 @@ from .latches import Dac3Latches, least_width
 
 BIAS_NETS = ("vbp", "vcp", "vbn", "vcn")
 ROUTE_WIDTH = 0.4  # um of met4, wide enough to enclose a via3 at the end of a route
+GATE_PAD = 0.5  # um, the met4 pad of a switch gate in the core
 
 
 def ports(elements):
@@ -74,7 +75,7 @@ class Dac3:
         top.place("latches", strip_cell, strip_at)
 
         # SWITCH GATES
-        bus = MatchedBus(kit, "met4", up(ROUTE_WIDTH), rule("met4_space"))
+        bus = MatchedBus(kit, "met4", up(ROUTE_WIDTH), rule("met4_space"), pad=up(GATE_PAD))
         ends = []
         for net, x, y in self.core.controls:
             start_x, start_y = self.latches.outputs[net]
@@ -153,22 +154,24 @@ class Dac3:
 
     # BIAS LINES
     def bias_lines(self, top, at):
-        """vbp, vcp, vbn and vcn down from the generator's pads to the core's, with one jog each over the source
-        array. Lines whose core pad lies further left jog higher, so that no two cross."""
+        """vbp, vcp, vbn and vcn from the generator's pads down to the core's on met4, each with one jog on met3
+        over the source array, where met3 is free. The two sets of pads stand in different orders, so the jogs
+        cross the other nets' met4 lines."""
         kit, up = self.kit, self.kit.up
         width = up(ROUTE_WIDTH)
-        pitch = width + kit.rule("met4_space") + up(0.1)
+        pitch = up(1.0)
+        via = kit.rule("via3_size")
         starts = {net: (x + at.x, y + at.y) for net, (x, y) in self.bias.pads.items() if net in BIAS_NETS}
         ends = dict(self.core.bias_pads)
-        order = sorted(BIAS_NETS, key=lambda net: ends[net][0])
-        if sorted(BIAS_NETS, key=lambda net: starts[net][0]) != order:
-            raise AssertionError("the generator's bias pads and the core's stand in different orders")
-        jog = self.core.ring.hole[3] - up(1.5)
-        for index, net in enumerate(order):
+        first = min(ends["vbp"][1], self.core.ring.hole[3]) - up(3.0)
+        for index, net in enumerate(sorted(BIAS_NETS, key=lambda net: ends[net][0])):
             (x0, y0), (x1, y1) = starts[net], ends[net]
-            y = kit.snap(jog - index * pitch)
-            points = [(x0, y0), (x0, y), (x1, y), (x1, y1)] if x0 != x1 else [(x0, y0), (x1, y1)]
-            top.wire("bias", Route(net, "met4", width, points))
+            y = kit.snap(first - index * pitch)
+            top.wire("bias", Route(net, "met4", width, [(x0, y0), (x0, y)]))
+            top.wire("bias", Route(net, "met3", width, [(x0, y), (x1, y)]))
+            top.wire("bias", Route(net, "met4", width, [(x1, y), (x1, y1)]))
+            for x in (x0, x1):
+                top.draw("via3", (x - via // 2, y - via // 2, x - via // 2 + via, y - via // 2 + via), net)
 
     # PORTS
     def label_ports(self, top, core_cell, bias_cell, strip_cell, bias_at, strip_at):

@@ -176,8 +176,12 @@ class Dac3Bias:
         height = t["cn"].height
         below_well = margin + n_diff + height - edge
         self.p_cascode_y = pair_top + implant + implant_space
+        under = max(height + implant, height - edge + diff_space)  # from the bottom of a pMOS cascode to the meeting line
         self.meet = kit.snap(max(nmirror.height + p_tap + margin, pair_top + diff_space - edge + below_well,
-                                 self.p_cascode_y + height + implant, self.p_cascode_y + height - edge + diff_space))
+                                 self.p_cascode_y + under))
+
+        # The pMOS cascodes rise to the meeting line, so that their pins reach the lanes under it
+        self.p_cascode_y = self.meet - under
         top = self.meet - margin - p_tap  # top edge of the nMOS mirror
         self.cascode_y = self.meet - below_well
         if t["cp"].height != height:
@@ -279,15 +283,17 @@ class Dac3Bias:
         place["vcp_replica"] = (x, max(load_y, self.lanes["vcp"] + REACH + 50 - stub_top))
         x += self.replica_p.span + margin + n_diff
 
-        # The nMOS decoupling stands against the vcn replica, so that vbn's capacitor faces no n-well
-        place["vcn_replica"] = (x_pair + pair.span + apart, 0)
+        # The nMOS decoupling stands against the vcn replica, so that vbn's capacitor faces no n-well. Both stand on
+        # the pair, the replica at its right-hand end, and their p-tap strips keep their implant apart from the pair's.
+        row_y = pair_top + apart
+        place["vcn_replica"] = (x_pair + pair.span - self.replica_n.span, row_y)
         limit = place["vcn_replica"][0] - apart - 2 * t["dn"].width
         if x > limit:
-            end = x + 2 * t["dn"].width + apart
+            end = x + 2 * t["dn"].width + apart + self.replica_n.span
             raise SizeError("unit_w", f"{self.unit_w:g} um makes the pMOS mirror {pmirror.span / 1000:.2f} um wide, and "
-                                      f"the load, the decoupling and the vcp replica beside it would reach {end / 1000:.2f} "
-                                      f"um, past the vcn replica at {place['vcn_replica'][0] / 1000:.2f} um")
-        place["ndecap"] = (limit, pair_top + apart)  # its p-tap strips keep their implant apart from the pair's
+                                      f"the row over the pair beside it would reach {end / 1000:.2f} um, past the end "
+                                      f"of the pair at {(x_pair + pair.span) / 1000:.2f} um")
+        place["ndecap"] = (limit, row_y)
         self.place = place
 
     # WIRING HELPERS
@@ -501,13 +507,12 @@ class Dac3Bias:
             self.drop(content, net, x, self.floors[net], y, metal="met1")
         self.lane(content, "vbn", self.floors["vbn"], vbn_x, gates["vbn"][0])
 
-        # vcn up to the replica's gate bus, on a met2 pad that gives the via2 its enclosure
+        # vcn up over the pair to the replica's gate bus, on a met2 pad that gives the via2 its enclosure
         replica_x, replica_y = place["vcn_replica"]
         bus = self.replica_n.buses["vcn"][1]
         x, y = centre((replica_x + bus[0], replica_y + bus[1], replica_x + bus[2], replica_y + bus[3]))
-        self.cut(content, "via2", x, y, "vcn")
+        self.drop(content, "vcn", x, self.floors["vcn"], y)
         content.draw("met2", (x - up(0.145), y - up(0.185), x + up(0.145), y + up(0.185)), "vcn")
-        content.draw("met3", (x - half, self.floors["vcn"] - half, x + half, y + half), "vcn")
         self.lane(content, "vcn", self.floors["vcn"], self.drops["vcn"], x)
         margin = up(0.3)
         content.draw("nwell", (load_x + self.load.span, load_y - margin, self.place["pdecap"][0],
@@ -638,17 +643,19 @@ class Dac3Bias:
         half = up(0.15)
 
         # avss down to the p-tap ring
-        for array in (self.nmirror, self.pair, self.replica_n):
+        for array in (self.nmirror, self.pair):
             x0, y0 = place[array.name]
             low, high = array.tap_metal[0]
             for x in (x0 + up(0.3), x0 + array.span - up(0.6)):
                 cell.draw("met1", (x, p_bottom, x + 2 * half, y0 + high), "avss")
 
-        # The decoupling's avss strips onto the pair's top strip
-        bottom = taps["ndecap"][0]
+        # The decoupling's and the vcn replica's avss strips onto the pair's top strip
         pair_tap = place["pair"][1] + self.pair.tap_metal[1][0]
-        for x in (bottom[0] + up(0.3), bottom[2] - up(0.6)):
-            cell.draw("met1", (x, pair_tap, x + 2 * half, bottom[3]), "avss")
+        x0, y0 = place["vcn_replica"]
+        low, high = self.replica_n.tap_metal[0]
+        for left, right, top in ((*taps["ndecap"][0][::2], taps["ndecap"][0][3]), (x0, x0 + self.replica_n.span, y0 + high)):
+            for x in (left + up(0.3), right - up(0.6)):
+                cell.draw("met1", (x, pair_tap, x + 2 * half, top), "avss")
 
         # The far end of Rx up to the p-tap ring
         x = place["rx"][0] + self.rx.outline()[2] + up(0.3)

@@ -6,10 +6,11 @@ from dataclasses import dataclass
 import pytest
 
 from mudbrick.blocks.dac3 import Dac3Bias
-from mudbrick.blocks.dac3.bias import Interleaved
+from mudbrick.blocks.dac3.bias import Interleaved, corridor_blockers
 from mudbrick.draw import instance_names as gds_names
 from mudbrick.draw import write_gds
 from mudbrick.kit import Kit, KitError, SizeError
+from mudbrick.placement import Cell
 from mudbrick.netlist import instance_names as spice_names
 from mudbrick.netlist import write_spice
 from mudbrick.primitives import Mirror
@@ -97,29 +98,30 @@ def test_the_placement_records_the_ring_of_every_array(views):
     assert [guard["name"] for guard in record["guards"]] == ["dac3_bias"]
 
 
-def test_the_block_is_a_strip_under_45_um(views):
+def test_the_block_fits_over_the_core(views):
     bias, _, _, _ = views
-    assert bias.height <= 45000 and bias.width <= 220000
+    assert bias.width <= 155000 and bias.height <= 55000
+    assert bias.box == bias.ring.box and bias.width == bias.box[2] - bias.box[0]
 
 
 # CONNECTIVITY OF THE WRITTEN NETLIST
 @pytest.mark.parametrize("group, model, gate, source, body, size, drains", [
-    ("pmirror", PFET, "vbp", "avdd", "avdd", (4, 2), {"p1": 9, "p3": 9, "vcn": 1}),
-    ("nmirror", NFET, "vbn", "avss", "avss", (4, 2), {"n4": 9, "tail": 3, "vcp": 1, "kick": 1}),
+    ("pmirror", PFET, "vbp", "avdd", "avdd", (4, 2), {"p1": 3, "p3": 3, "vcn": 1}),
+    ("nmirror", NFET, "vbn", "avss", "avss", (4, 2), {"n4": 3, "tail": 1, "vcp": 1, "kick": 1}),
 ])
 def test_mirror_chains(views, group, model, gate, source, body, size, drains):
     _, _, _, cards = views
     units = [card for card in cards if card.name.startswith(f"{group}_r")]
     for drain, count in drains.items():
-        assert chains(cards, group, drain, source) == [4] * count
-    assert len(units) == 4 * sum(drains.values())
+        assert chains(cards, group, drain, source) == [6] * count
+    assert len(units) == 6 * sum(drains.values())
     assert {(card.model, card.nets[1], card.nets[3], card.params["W"], card.params["L"]) for card in units} == \
            {(model, gate, body, *size)}
 
 
 @pytest.mark.parametrize("group, model, gate, source, body, size, drain, rows", [
-    ("vcp_replica", PFET, "vcp", "avdd", "avdd", (0.6, 2), "vcp", 6),
-    ("vcn_replica", NFET, "vcn", "avss", "avss", (0.6, 2), "vcn", 8),
+    ("vcp_replica", PFET, "vcp", "avdd", "avdd", (1.2, 2), "vcp", 6),
+    ("vcn_replica", NFET, "vcn", "avss", "avss", (1.2, 2), "vcn", 8),
 ])
 def test_replica_stacks(views, group, model, gate, source, body, size, drain, rows):
     _, _, _, cards = views
@@ -192,16 +194,16 @@ def test_nothing_else_is_in_the_netlist(views):
     dummies = [card for card in cards if "_dummy_" in card.name]
     assert all(len(set(card.nets)) == 1 and card.nets[0] in ("avdd", "avss") for card in dummies)
     active = len(cards) - len(dummies)
-    assert active == 4 * 19 + 4 * 14 + 8 + 2 + 6 + 8 + 3 + 3 + 4 + 14
+    assert active == 6 * 7 + 6 * 6 + 8 + 2 + 6 + 8 + 3 + 3 + 4 + 14
 
 
 # INTERLEAVED MIRROR
 def test_m1_and_m3_alternate_in_pairs_with_one_centroid(views):
     bias, _, _, _ = views
     order = bias.pmirror.order
-    assert order == [0, 1, 1, 0] * 4 + [0, 1, 2]
-    centroids = [sum(index for index, owner in enumerate(order) if owner == one) / 9 for one in (0, 1)]
-    assert abs(centroids[0] - centroids[1]) <= 1 / 9
+    assert order == [0, 1, 1, 0, 0, 1, 2]
+    centroids = [sum(index for index, owner in enumerate(order) if owner == one) / 3 for one in (0, 1)]
+    assert abs(centroids[0] - centroids[1]) <= 1 / 3 + 1e-9
 
 
 def test_only_two_equal_owners_are_interleaved(kit):
@@ -210,11 +212,12 @@ def test_only_two_equal_owners_are_interleaved(kit):
 
 
 # SUPPLY COUPLING
-def test_tail_faces_the_pmos_mirror_and_no_vbn_side_net_runs_beside_vcp(views):
+def test_n4_faces_p3_across_the_meeting_line_and_no_vbn_side_net_runs_beside_vcp(views):
     bias, _, _, _ = views
     lanes = sorted(bias.lanes, key=bias.lanes.get, reverse=True)
     index = lanes.index("vcp")
-    assert lanes[0] == "tail" and "vbn" not in lanes
+    facing = min(bias.p_lanes, key=bias.p_lanes.get)
+    assert (lanes[0], facing) == ("n4", "p3") and "vbn" not in lanes
     assert not {"n4", "vcn"} & set(lanes[index - 1:index + 2])
 
 
@@ -241,11 +244,11 @@ def damaged(kit_folder, pattern, replacement):
 
 
 @pytest.mark.parametrize("pattern, replacement, says", [
-    (r"^rows = 4 *\n", "", "kit sky130: [dac3.bias] has no rows"),
+    (r"^rows = 6 *\n", "", "kit sky130: [dac3.bias] has no rows"),
     (r"^\[dac3\.bias\]\n", "[dac3.other]\n", "kit sky130 gives no [dac3.bias] sizes"),
     (r"p = 6, n = 8 }", "p = 6 }", "[dac3.bias] replica has no n"),
     (r"^rx = 100\.0", 'rx = "100k"', "[dac3.bias] rx must be a number, not '100k'"),
-    (r"^rows = 4", "rows = true", "[dac3.bias] rows must be a number, not True"),
+    (r"^rows = 6", "rows = true", "[dac3.bias] rows must be a number, not True"),
     (r"^cascode = \{ w = 12\.0.*", "cascode = 12.0", "[dac3.bias] cascode must be a table of w, l, fingers"),
     (r"pull_l = 2\.0", 'pull_l = "2"', "[dac3.bias] leaker.pull_l must be a number, not '2'"),
     (r', threshold = "lvt"', "", "[dac3.bias] pair has no threshold"),
@@ -259,14 +262,14 @@ def test_a_missing_or_garbled_table_is_refused(kit_folder, pattern, replacement,
 
 
 @pytest.mark.parametrize("pattern, replacement, argument, says", [
-    (r"^rows = 4", "rows = 4.0", "rows", "4.0 is not a whole number"),
-    (r"^rows = 4", "rows = 9", "pmirror", r"has 11 rows of 2.84 um, which put units 15.92 um from its tap strips, past the kit's 15 um (LU.2)"),
+    (r"^rows = 6", "rows = 6.0", "rows", "6.0 is not a whole number"),
+    (r"^rows = 6", "rows = 9", "pmirror", r"has 11 rows of 2.84 um, which put units 15.92 um from its tap strips, past the kit's 15 um (LU.2)"),
     (r"p = 6, n = 8", "p = 6, n = 9", "vcn_replica", "past the kit's 15 um (LU.2)"),
     (r"p = 6, n = 8", "p = 9, n = 8", "vcp_replica", "past the kit's 15 um (LU.2)"),
     (r"^cascode = \{ w = 12\.0", "cascode = { w = 12.1", "finger width", "2.0166666666666666 um is off the kit's 0.005 um grid"),
     (r"pair = \{ w = 8\.0", "pair = { w = 3.705", "pair.w", "leaves no room for the drain of Msl1"),
     (r"pair = \{ w = 8\.0", "pair = { w = 4.255", "unit_w", "past the end of the pair's vbp track at"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 6.615", "unit_w", "past the vcn replica at"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 6.995", "unit_w", "past the vcn replica at"),
 ])
 def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argument, says):
     kit = damaged(kit_folder, pattern, replacement)
@@ -276,9 +279,9 @@ def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argume
 
 
 @pytest.mark.parametrize("pattern, replacement", [
-    (r"^rows = 4", "rows = 8"),
+    (r"^rows = 6", "rows = 8"),
     (r"p = 6, n = 8", "p = 8, n = 8"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 6.62"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 7.0"),
 ])
 def test_a_size_just_inside_a_limit_builds(kit_folder, pattern, replacement):
     Dac3Bias(damaged(kit_folder, pattern, replacement)).cell()
@@ -292,18 +295,25 @@ def test_a_pair_just_wider_than_a_limit_gets_past_it(kit_folder, width, refusal)
     assert refusal not in caught.value.problem
 
 
+def test_the_vcn_replica_leaves_the_pair_when_the_row_over_it_is_full(kit):
+    assert Dac3Bias(kit).replica_on_pair and Dac3Bias(kit, unit_w=5.31).replica_on_pair
+    beside = Dac3Bias(kit, unit_w=5.315)
+    assert not beside.replica_on_pair and beside.place["vcn_replica"][1] == 0
+    beside.cell()
+
+
 def test_the_pmos_mirror_may_grow_until_the_right_hand_side_is_full(kit):
-    Dac3Bias(kit, unit_w=6.76).cell()
+    Dac3Bias(kit, unit_w=11.08).cell()
     with pytest.raises(SizeError) as caught:
-        Dac3Bias(kit, unit_w=6.765)
+        Dac3Bias(kit, unit_w=11.085)
     assert caught.value.argument == "unit_w"
-    assert "makes the pMOS mirror 160.44 um wide, and the load, the decoupling and the vcp replica beside it would " \
-           "reach 212.26 um, past the vcn replica at 212.25 um" in caught.value.problem
+    assert "makes the pMOS mirror 107.64 um wide, and the load, the decoupling and the vcp replica beside it would " \
+           "reach 185.69 um, past the vcn replica at 185.69 um" in caught.value.problem
 
 
 @pytest.mark.parametrize("arguments, argument, says", [
     ({"dummies": 0}, "dummies", "0 is under 1"),
-    ({"dummies": 4}, "pmirror", "has 12 rows of 2.84 um, which put units 17.34 um from its tap strips"),
+    ({"dummies": 3}, "pmirror", "has 12 rows of 2.84 um, which put units 17.34 um from its tap strips"),
     ({"unit_w": 0.585}, "pmirror: w", "0.585 um is under 0.59 um"),
     ({"unit_l": 2.002}, "pmirror: l", "2.002 um is off the kit's 0.005 um grid"),
 ])
@@ -327,13 +337,66 @@ def test_a_standard_pair_keeps_the_size_of_the_block(kit, kit_folder):
     cell = standard.cell()
     assert not [shape for shape in cell.flat()[1] if shape.layer == "lvtn"]
     assert (lvt.width, lvt.height) == (standard.width, standard.height)
-    assert lvt.width <= 178260 and lvt.height <= 43205
+    assert lvt.width <= 134030 and lvt.height <= 54535
 
 
-def test_three_dummy_rows_still_build(kit):
-    Dac3Bias(kit, dummies=3).cell()
+def test_two_dummy_rows_still_build(kit):
+    Dac3Bias(kit, dummies=2).cell()
 
 
 def test_an_unknown_ring_kind_is_refused(kit):
     with pytest.raises(ValueError, match="no ring kind 'buried'"):
         Dac3Bias(kit, ring="buried")
+
+
+# PADS FOR THE TOP CELL
+def test_every_bias_line_has_a_met4_pad_near_the_left_hand_end(views):
+    bias, cell, _, _ = views
+    assert set(bias.pads) == {"vbp", "vcp", "vbn", "vcn", "vref"}
+    x0, y0, x1, y1 = bias.box
+    for net in ("vbp", "vcp", "vbn", "vcn"):
+        x, y = bias.pads[net]
+        assert x0 < x < x0 + (x1 - x0) // 10 and y0 < y < y1
+    pads = [shape for shape in cell.flat()[1] if shape.layer == "met4" and shape.box in bias.pad_boxes.values()]
+    assert sorted(shape.net for shape in pads) == sorted(bias.pads)
+    assert all(box[2] - box[0] == 500 and box[3] - box[1] == 500 for box in bias.pad_boxes.values())
+
+
+def test_each_pad_has_a_free_corridor_to_its_edge_of_the_ring(views):
+    bias, cell, _, _ = views
+    for net, (x, y) in bias.pads.items():
+        end = bias.box[3] if net == "vref" else bias.box[1]
+        assert corridor_blockers(cell, x, y, end, bias.pad_boxes[net]) == []
+
+
+def test_each_pad_sits_on_its_own_net(views):
+    bias, cell, _, _ = views
+    vias = [shape for shape in cell.flat()[1] if shape.layer == "via3"]
+    for net, (x, y) in bias.pads.items():
+        assert [via.net for via in vias if via.box[0] - 200 <= x <= via.box[2] + 200 and via.box[1] - 200 <= y <= via.box[3] + 200] == [net]
+
+
+@pytest.mark.parametrize("gap, found", [(290, True), (300, False)])
+def test_met4_just_inside_the_corridor_clearance_is_found(kit, gap, found):
+    cell = Cell("probe", kit)
+    cell.draw("met4", (-250, 9750, 250, 10250), "vbn")
+    cell.draw("met4", (150 + gap, 0, 450 + gap, 5000), "vcp")
+    cell.draw("met4", (-2000, -1000 - gap - 300, 2000, -1000 - gap), "vbp")
+    blockers = corridor_blockers(cell, 0, 10000, -1000, (-250, 9750, 250, 10250))
+    assert sorted(shape.net for shape in blockers) == (["vbp", "vcp"] if found else [])
+    assert corridor_blockers(cell, 0, -1000, 10000, (-250, 9750, 250, 10250)) == blockers
+
+
+def test_a_corridor_of_no_length_is_refused(kit):
+    with pytest.raises(ValueError, match="has no length"):
+        corridor_blockers(Cell("probe", kit), 0, 1000, 1000, (0, 0, 0, 0))
+
+
+def test_the_content_is_the_ringed_cell_without_its_ring(kit):
+    bias = Dac3Bias(kit)
+    content = bias.content()
+    assert not content.all_guards() and content.name == "dac3_bias_content"
+    pads = dict(bias.pads)
+    cell = bias.enclose(content)
+    assert [guard.name for guard in cell.all_guards()] == ["dac3_bias"] and bias.pads == pads
+    assert cell.instances[0].cell is content

@@ -2,7 +2,7 @@ import numbers
 
 from ...devices import PolyResistor, TapStrip, UprightMos
 from ...kit import KitError, SizeError, check_whole
-from ...placement import Cell, Device, Ring
+from ...placement import Cell, Device, Ring, Shape
 from ...primitives import CommonCentroid, GuardRing, Mirror, Pair, UnitArray
 from ...tiler import Tiler
 
@@ -23,6 +23,11 @@ LANES = ("tail", "n4", "kick", "vcp", "vx", "vcn")
 
 # Met3 lanes over the pair's bottom tap strip, from the bottom
 FLOORS = ("vbn", "vcn")
+
+# Nets whose met4 corridor runs up to the top edge of the ring box; the others run down to the bottom edge
+UPWARD = ("vref",)
+PAD_LINE = 300  # nm, width of the line that the top cell draws from a pad
+PAD_CLEAR = 300  # nm of free met4 on either side of it
 
 CLEAR = 440  # nm between the centres of two met2 lines 0.3 um wide
 REACH = 185  # nm of met2 past the centre of a via at the end of a line
@@ -56,6 +61,27 @@ def read_sizes(kit):
                 raise KitError(f"kit {kit.name}: [dac3.bias] {key}.{field} must be a number, not {value[field]!r}")
         sizes[key] = dict(value)
     return sizes
+
+
+def corridor_blockers(cell, x, start, end, own, margin=PAD_CLEAR):
+    """Shapes of cell on met4, other than the box own, within margin of a line PAD_LINE wide at x from height start
+    to height end."""
+    if start == end:
+        raise ValueError(f"a corridor from {start} to {end} nm has no length")
+    low, high = min(start, end), max(start, end)
+    line = (x - PAD_LINE // 2, low, x + PAD_LINE // 2, high)
+    devices, shapes, _ = cell.flat()
+    shapes += [Shape(shape.layer, device.at.box(shape.box), shape.net)
+               for device in devices if device.template for shape in device.template.shapes]
+    found = []
+    for shape in shapes:
+        if shape.layer != "met4" or tuple(shape.box) == tuple(own):
+            continue
+        dx = max(0, line[0] - shape.box[2], shape.box[0] - line[2])
+        dy = max(0, line[1] - shape.box[3], shape.box[1] - line[3])
+        if dx * dx + dy * dy < margin * margin:
+            found.append(shape)
+    return found
 
 
 class Interleaved(UnitArray):
@@ -103,10 +129,12 @@ class Dac3Bias:
         # MATCHED ARRAYS
         rows = sizes["rows"]
         reference, tail, feed = sizes["reference"], sizes["tail"], sizes["feed"]
+        # The first drain of each mirror has the track nearest the meeting line. n4 must not face p1, which
+        # follows avdd: tail faces p1 when tail has a track, and n4 faces p3 when it has none.
+        references = ("p1", "p3") if tail > 1 else ("p3", "p1")
         self.pmirror = Interleaved(Mirror(kit, unit_w, unit_l, (reference, reference, feed), "p", gate="vbp",
-                                          source="avdd", drains=("p1", "p3", "vcn"), name="pmirror"),
+                                          source="avdd", drains=(*references, "vcn"), name="pmirror"),
                                    rows=rows, dummies=dummies)
-        # tail comes first, so that its track rather than n4's faces the pMOS mirror's p1 track
         self.nmirror = UnitArray(Mirror(kit, unit_w, unit_l, (tail, reference, feed, feed), "n", gate="vbn",
                                         source="avss", drains=("tail", "n4", "vcp", "kick"), name="nmirror"),
                                  rows=rows, dummies=dummies)
@@ -285,14 +313,18 @@ class Dac3Bias:
 
         # The nMOS decoupling stands against the vcn replica, so that vbn's capacitor faces no n-well. Both stand on
         # the pair, the replica at its right-hand end, and their p-tap strips keep their implant apart from the pair's.
+        # When they don't fit there, the replica stands beside the pair and closes the row.
         row_y = pair_top + apart
         place["vcn_replica"] = (x_pair + pair.span - self.replica_n.span, row_y)
+        if x > place["vcn_replica"][0] - apart - 2 * t["dn"].width:
+            place["vcn_replica"] = (x_pair + pair.span + apart, 0)
+        self.replica_on_pair = place["vcn_replica"][1] > 0
         limit = place["vcn_replica"][0] - apart - 2 * t["dn"].width
         if x > limit:
-            end = x + 2 * t["dn"].width + apart + self.replica_n.span
+            end = x + 2 * t["dn"].width + apart
             raise SizeError("unit_w", f"{self.unit_w:g} um makes the pMOS mirror {pmirror.span / 1000:.2f} um wide, and "
-                                      f"the row over the pair beside it would reach {end / 1000:.2f} um, past the end "
-                                      f"of the pair at {(x_pair + pair.span) / 1000:.2f} um")
+                                      f"the load, the decoupling and the vcp replica beside it would reach {end / 1000:.2f} "
+                                      f"um, past the vcn replica at {place['vcn_replica'][0] / 1000:.2f} um")
         place["ndecap"] = (limit, row_y)
         self.place = place
 
@@ -346,6 +378,11 @@ class Dac3Bias:
 
     # CELL
     def cell(self):
+        """The content in its deep n-well ring, with labels and ports: the cell that signoff checks as dac3_bias."""
+        return self.enclose(self.content())
+
+    def content(self):
+        """Every device and wire inside the ring, the met4 pads included, in the frame of the ringed cell."""
         kit, up, rule = self.kit, self.kit.up, self.kit.rule
         t, place, lanes = self.templates, self.place, self.lanes
         content = Cell("dac3_bias_content", kit)
@@ -543,13 +580,21 @@ class Dac3Bias:
         self.riser(content, "vbp", gates["vbp"][0], gates["vbp"][1], vbp_y)
         self.lane(content, "vbp", vbp_y, x, max(stub, gates["vbp"][0]))
 
-        # RING
+        # PADS
+        self.draw_pads(content)
+        self.ends, self.taps = ends, taps
+        return content
+
+    def enclose(self, content):
+        """The ring around content, its supply strips linked to it, and the labels and ports of the block."""
+        place, lanes, t = self.place, self.lanes, self.templates
         ring = GuardRing(content, "avdd", "avss", self.ring_kind, name="dac3_bias")
         cell = ring.cell()
-        self.links(cell, ring, ends["avss"], taps)
+        self.links(cell, ring, self.ends["avss"], self.taps)
 
         # LABELS AND PORTS
         cell.label("avdd", "met1_label", (ring.box[0] + ring.box[2]) // 2 // 5 * 5, ring.box[3] - ring.tap_at - ring.tap_thick // 2)
+        nmirror_x, nmirror_y = place["nmirror"]
         low, high = self.nmirror.tap_metal[0]
         cell.label("avss", "met1_label", nmirror_x + self.nmirror.span // 2 // 5 * 5, nmirror_y + (low + high) // 2 // 5 * 5)
         for net, array, key in (("vref", self.pair, "vref"), ("vbp", self.pmirror, "vbp"), ("vbn", self.nmirror, "vbn")):
@@ -562,8 +607,85 @@ class Dac3Bias:
         x = place["m1c"][0] + centre(t["cp"].pins["odd"][0])[0]
         cell.label("p1", "met3_label", x, self.p_lanes["p1"])
         cell.port(*self.ports)
-        self.ring, self.width, self.height = ring, ring.box[2] - ring.box[0], ring.box[3] - ring.box[1]
+        self.ring, self.box = ring, ring.box
+        self.width, self.height = ring.box[2] - ring.box[0], ring.box[3] - ring.box[1]
+
+        # Corridors of the pads to the ring's edges
+        for net, (x, y) in self.pads.items():
+            end = ring.box[3] if net in UPWARD else ring.box[1]
+            blockers = corridor_blockers(cell, x, y, end, self.pad_boxes[net])
+            if blockers:
+                shape = blockers[0]
+                raise AssertionError(f"the met4 corridor of the {net} pad at ({x / 1000:g}, {y / 1000:g}) um passes "
+                                     f"within {PAD_CLEAR / 1000:g} um of {shape.net} on met4 at "
+                                     f"{tuple(value / 1000 for value in shape.box)}")
         return cell
+
+    def draw_pads(self, content):
+        """A via stack from each bias line up to a met4 pad near the left-hand end, with its corridor down to the
+        ring free of met4, and one for vref on the pair's bus, with its corridor up.
+
+        vbp comes left from its gate bus on met3 over the top of the pMOS mirror, vcp and vcn run their lanes on
+        to the left, and vbn lands on its gate bus. vref takes the first column over its bus that no other met4
+        crosses.
+        """
+        up, place, lanes = self.kit.up, self.place, self.lanes
+        self.pads, self.pad_boxes = {}, {}
+        half = up(0.25)
+
+        def pad(net, x, y):
+            box = (x - half, y - half, x + half, y + half)
+            content.draw("met4", box, net)
+            self.pads[net], self.pad_boxes[net] = (x, y), box
+
+        def on_bus(net, x, y):
+            self.cut(content, "via2", x, y, net)
+            content.draw("met3", (x - half, y - half, x + half, y + half), net)
+            self.cut(content, "via3", x, y, net)
+            pad(net, x, y)
+
+        # Columns of the pads, 1.5 um apart, the last on the nMOS mirror's vbn bus
+        nmirror_x, nmirror_y = place["nmirror"]
+        vbn_bus = self.nmirror.buses["vbn"][1]
+        first = max(up(1.0), nmirror_x + vbn_bus[0] + up(0.45) - up(5.5))
+        columns = {"vbp": first, "vcp": first + up(1.5), "vcn": first + up(3.0), "vbn": first + up(5.5)}
+
+        # vbp over the mirror's top dummy row to the left
+        pmirror_x, pmirror_y = place["pmirror"]
+        bus = self.pmirror.buses["vbp"][1]
+        y = pmirror_y + (bus[1] + bus[3]) // 2
+        y -= y % 5
+        x = pmirror_x + bus[0] + up(0.3)
+        x -= x % 5
+        self.cut(content, "via2", x, y, "vbp")
+        self.lane(content, "vbp", y, columns["vbp"], x)
+        self.lane_via3(content, "vbp", columns["vbp"], y)
+        pad("vbp", columns["vbp"], y + up(0.025))
+
+        # vcp and vcn on their lanes
+        for net in ("vcp", "vcn"):
+            x = columns[net]
+            self.lane(content, net, lanes[net], x, self.spans[net][0])
+            self.lane_via3(content, net, x, lanes[net])
+            pad(net, x, lanes[net] + up(0.025))
+
+        # vbn on the nMOS mirror's gate bus
+        y = nmirror_y + (vbn_bus[1] + vbn_bus[3]) // 2
+        on_bus("vbn", columns["vbn"], y - y % 5)
+
+        # vref on the first clear column over the pair's bus
+        pair_x, pair_y = place["pair"]
+        bus = self.pair.buses["vref"][1]
+        y = pair_y + (bus[1] + bus[3]) // 2
+        y -= y % 5
+        top = content.bbox()[3]
+        for x in range(pair_x + bus[0] + up(0.5), pair_x + bus[2] - up(0.5), 100):
+            box = (x - half, y - half, x + half, y + half)
+            if not corridor_blockers(content, x, y, top, box, margin=up(0.5)):
+                break
+        else:
+            raise AssertionError("no column over the pair's vref bus is free of met4 up to the ring")
+        on_bus("vref", x, y)
 
     def decoupling(self, content):
         """The MOS capacitors of vbp and vcp (pMOS) and vbn and vcn (nMOS), between tap strips.
@@ -643,17 +765,20 @@ class Dac3Bias:
         half = up(0.15)
 
         # avss down to the p-tap ring
-        for array in (self.nmirror, self.pair):
+        for array in (self.nmirror, self.pair) + (() if self.replica_on_pair else (self.replica_n,)):
             x0, y0 = place[array.name]
             low, high = array.tap_metal[0]
             for x in (x0 + up(0.3), x0 + array.span - up(0.6)):
                 cell.draw("met1", (x, p_bottom, x + 2 * half, y0 + high), "avss")
 
-        # The decoupling's and the vcn replica's avss strips onto the pair's top strip
+        # The decoupling's avss strips onto the pair's top strip, and the vcn replica's when it stands there
         pair_tap = place["pair"][1] + self.pair.tap_metal[1][0]
         x0, y0 = place["vcn_replica"]
         low, high = self.replica_n.tap_metal[0]
-        for left, right, top in ((*taps["ndecap"][0][::2], taps["ndecap"][0][3]), (x0, x0 + self.replica_n.span, y0 + high)):
+        strips = [(*taps["ndecap"][0][::2], taps["ndecap"][0][3])]
+        if self.replica_on_pair:
+            strips.append((x0, x0 + self.replica_n.span, y0 + high))
+        for left, right, top in strips:
             for x in (left + up(0.3), right - up(0.6)):
                 cell.draw("met1", (x, pair_tap, x + 2 * half, top), "avss")
 

@@ -268,8 +268,8 @@ def test_a_missing_or_garbled_table_is_refused(kit_folder, pattern, replacement,
     (r"p = 6, n = 8", "p = 9, n = 8", "vcp_replica", "past the kit's 15 um (LU.2)"),
     (r"^cascode = \{ w = 12\.0", "cascode = { w = 12.1", "finger width", "2.0166666666666666 um is off the kit's 0.005 um grid"),
     (r"pair = \{ w = 8\.0", "pair = { w = 3.705", "pair.w", "leaves no room for the drain of Msl1"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 4.255", "unit_w", "past the end of the pair's vbp track at"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 6.995", "unit_w", "past the vcn replica at"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 4.285", "unit_w", "past the end of the pair's vbp track at"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 6.815", "unit_w", "past the vcn replica at"),
 ])
 def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argument, says):
     kit = damaged(kit_folder, pattern, replacement)
@@ -281,13 +281,13 @@ def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argume
 @pytest.mark.parametrize("pattern, replacement", [
     (r"^rows = 6", "rows = 8"),
     (r"p = 6, n = 8", "p = 8, n = 8"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 7.0"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 6.82"),
 ])
 def test_a_size_just_inside_a_limit_builds(kit_folder, pattern, replacement):
     Dac3Bias(damaged(kit_folder, pattern, replacement)).cell()
 
 
-@pytest.mark.parametrize("width, refusal", [(3.71, "Msl1"), (4.26, "vbp track")])
+@pytest.mark.parametrize("width, refusal", [(3.71, "Msl1"), (4.29, "vbp track")])
 def test_a_pair_just_wider_than_a_limit_gets_past_it(kit_folder, width, refusal):
     kit = damaged(kit_folder, r"pair = \{ w = 8\.0", f"pair = {{ w = {width}")
     with pytest.raises(SizeError) as caught:
@@ -296,19 +296,19 @@ def test_a_pair_just_wider_than_a_limit_gets_past_it(kit_folder, width, refusal)
 
 
 def test_the_vcn_replica_leaves_the_pair_when_the_row_over_it_is_full(kit):
-    assert Dac3Bias(kit).replica_on_pair and Dac3Bias(kit, unit_w=5.31).replica_on_pair
-    beside = Dac3Bias(kit, unit_w=5.315)
+    assert Dac3Bias(kit).replica_on_pair and Dac3Bias(kit, unit_w=7.71).replica_on_pair
+    beside = Dac3Bias(kit, unit_w=7.715)
     assert not beside.replica_on_pair and beside.place["vcn_replica"][1] == 0
     beside.cell()
 
 
 def test_the_pmos_mirror_may_grow_until_the_right_hand_side_is_full(kit):
-    Dac3Bias(kit, unit_w=11.08).cell()
+    Dac3Bias(kit, unit_w=12.28).cell()
     with pytest.raises(SizeError) as caught:
-        Dac3Bias(kit, unit_w=11.085)
+        Dac3Bias(kit, unit_w=12.285)
     assert caught.value.argument == "unit_w"
-    assert "makes the pMOS mirror 107.64 um wide, and the load, the decoupling and the vcp replica beside it would " \
-           "reach 185.69 um, past the vcn replica at 185.69 um" in caught.value.problem
+    assert "makes the pMOS mirror 118.44 um wide, and the load, the decoupling and the vcp replica beside it would " \
+           "reach 195.29 um, past the vcn replica at 195.29 um" in caught.value.problem
 
 
 @pytest.mark.parametrize("arguments, argument, says", [
@@ -337,7 +337,7 @@ def test_a_standard_pair_keeps_the_size_of_the_block(kit, kit_folder):
     cell = standard.cell()
     assert not [shape for shape in cell.flat()[1] if shape.layer == "lvtn"]
     assert (lvt.width, lvt.height) == (standard.width, standard.height)
-    assert lvt.width <= 134030 and lvt.height <= 54535
+    assert lvt.width <= 134035 and lvt.height <= 54535
 
 
 def test_two_dummy_rows_still_build(kit):

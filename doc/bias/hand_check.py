@@ -9,6 +9,7 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
@@ -181,13 +182,15 @@ def bench_ripple(path, corner="tt", temperature="27"):
 
 def run(build, rundir, pdk_root, transient_ripple):
     from mudbrick.benches import TEMPLATES, context
-    from mudbrick.blocks.dac3 import Dac3Core
     from mudbrick.kit import Kit
 
     kit = Kit.load("sky130")
-    core = Dac3Core(kit)
-    bench = context(core)
     sizes = kit.blocks["dac3"]
+    # What the benches read of dac3_core, taken from the kit as make compile sets it, so that the check of the
+    # generator does not depend on drawing the core
+    core = SimpleNamespace(kit=kit, elements=7, unit_w=4.0, unit_l=2.0, series=dict(sizes["source_series"]),
+                           parallel=dict(sizes["source_parallel"]), cascode={"fingers": 1, **sizes["cascode"]})
+    bench = context(core)
     bias = sizes["bias"]
     pfet, nfet, nmos = kit.model("pfet"), kit.model("nfet"), nmos_models(kit)
     netlist = build / "dac3_bias.spice"

@@ -11,8 +11,15 @@ zero-current state.
 Circuit
 -------
 
-Every mirror device is a set of chains of four units of the DAC's unit size (W 4 um, L 2 um) in series. A DAC
-source or sink is six chains of eight, so nine chains of four carry three unit currents and Iref is 6 uA.
+Every mirror device is a set of chains of six units of the DAC's unit size (W 4 um, L 2 um) in series. A DAC
+source or sink is two chains of twelve, each carrying 1 uA. A chain of six at 2 uA runs at the same current
+density, so three chains of six carry three unit currents and Iref is 6 uA.
+
+The other choice at that density is chains of twelve at 1 uA, as in the DAC (six reference chains, two for the
+tail, one feed each). It doubles every mirror's gate area, and an array of 12 rows and two dummy rows puts its
+middle row 20.2 um from its tap strips, past the latch-up distance of 15 um (LU.2) that UnitArray keeps, so it
+would need mirrors split across two arrays. We use chains of six. The feeds are then one chain at 2 uA instead
+of 0.67 uA, and the cascode references draw 4 uA instead of 1.3 uA.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +31,7 @@ source or sink is six chains of eight, so nine chains of four carry three unit c
      - Current at tt, 27 C
    * - M1
      - pMOS
-     - 9 chains of 4 units
+     - 3 chains of 6 units
      - p1, vbp, avdd
      - Iref, 6.0 uA
    * - M1c
@@ -44,7 +51,7 @@ source or sink is six chains of eight, so nine chains of four carry three unit c
      - 6.0 uA
    * - M4, M4c
      - nMOS diode and its cascode
-     - 9 chains of 4 units; W 12 um, L 1 um, 6 fingers
+     - 3 chains of 6 units; W 12 um, L 1 um, 6 fingers
      - n4, vbn, avss; vbn, vcn, n4
      - 6.0 uA
    * - Ma, Mb
@@ -59,22 +66,22 @@ source or sink is six chains of eight, so nine chains of four carry three unit c
      - 1.0 uA each
    * - Mt
      - nMOS tail of OA_b
-     - 3 chains of 4 units
+     - 1 chain of 6 units
      - tail, vbn, avss
      - 2.0 uA
    * - M5, Mrn
      - pMOS feed and nMOS diode stack of vcn
-     - 1 chain of 4 units; 8 units of W 0.6 um, L 2 um in series
+     - 1 chain of 6 units; 8 units of W 1.8 um, L 2 um in series
      - vcn, vbp, avdd; vcn, vcn, avss
-     - 0.67 uA
+     - 2.0 uA
    * - M6, Mrp
      - nMOS feed and pMOS diode stack of vcp
-     - 1 chain of 4 units; 6 units of W 0.6 um, L 2 um in series
+     - 1 chain of 6 units; 6 units of W 1.8 um, L 2 um in series
      - vcp, vbn, avss; vcp, vcp, avdd
-     - 0.67 uA
+     - 2.0 uA
    * - Msk, Msw
      - start-up sense (nMOS) and pull-up (pMOS)
-     - 1 chain of 4 units; W 0.6 um, L 2 um
+     - 1 chain of 6 units; W 0.6 um, L 2 um
      - kick, vbn, avss; kick, vcn, avdd
      - off once vcn is up
    * - Msl1, Msl2

@@ -52,11 +52,11 @@ Devices
      - Devices
      - Drawn as
    * - pMOS mirror
-     - M1 (p1), M3 (p3), M5 (vcn)
-     - one UnitArray of 9, 9 and 1 chains of 4 units of W 4 um, L 2 um, M1 and M3 interleaved ABBA
+     - M3 (p3), M1 (p1), M5 (vcn)
+     - one UnitArray of 3, 3 and 1 chains of 6 units of W 4 um, L 2 um, M3 and M1 interleaved ABBAAB
    * - nMOS mirror
      - M4 (n4), Mt (tail), M6 (vcp), Msk (kick)
-     - one UnitArray of 9, 3, 1 and 1 chains of 4 units
+     - one UnitArray of 1, 3, 1 and 1 chains of 6 units
    * - cascodes
      - M1c, M3c (pMOS), M4c (nMOS)
      - lone transistors of W 12 um, L 1 um, six fingers of 2 um
@@ -68,7 +68,7 @@ Devices
      - UnitArray of one unit each, W 4 um, L 4 um
    * - replicas
      - vcp stack, vcn stack
-     - UnitArrays of one chain of 6 (pMOS) and 8 (nMOS) units of W 0.6 um, L 2 um
+     - UnitArrays of one chain of 6 (pMOS) and 8 (nMOS) units of W 1.8 um, L 2 um
    * - start-up leaker
      - Msw (pMOS, L 2 um), Msl1 and Msl2 (nMOS, L 1 um)
      - lone transistors of W 0.6 um
@@ -79,15 +79,14 @@ Devices
      - vx to avss
      - 14 straight segments of 6.21 um of the 0.35 um p+ poly resistor, 99.98 kohm at tt
 
-The cell has 166 active transistors, 162 dummies and 14 resistor segments. Each decoupling capacitor is one
+The cell has 112 active transistors, 130 dummies and 14 resistor segments. Each decoupling capacitor is one
 four-finger device rather than a UnitArray of four units, which would take five times its area with its dummies.
 It keeps the same gate, four units of W 5 um and L 5 um.
 
 The pair is ``sky130_fd_pr__nfet_01v8_lvt`` (``threshold = "lvt"`` in the kit's table), its 22 dummies too, under
-one lvtn rectangle. With the standard nMOS the pair's VGS left the tail node at 0.06 to 0.14 V, so the tail ran
-in triode at every corner (see ``doc/bias.rst``, Headroom). The rectangle lies between the pair's tap strips. The
-nearest standard gate, of M4c, is 1.29 um from it and the nearest n-well 0.80 um, so the floorplan is unchanged,
-and so is the size of the cell.
+one lvtn rectangle. With the standard nMOS the pair's VGS leaves the tail node too low for the tail to saturate
+(see ``doc/bias.rst``, Headroom). The rectangle lies between the pair's tap strips and keeps its spacing to every
+standard gate and n-well, so the size of the cell does not depend on the pair's flavour.
 
 Layout
 ------
@@ -96,16 +95,17 @@ The pMOS mirror sits on the nMOS mirror with their drain edges facing, so every 
 the same line between them. The OA_b pair lies to the right of the nMOS mirror, and the load stands on the pair
 with its drain stubs dropping onto the pair's da and vbp tracks. The cascodes and the start-up devices fill the
 space between the pair and the pMOS mirror. M4c, Msl1 and Msl2 use the pair's top tap strip. Msw, M3c and M1c
-sit in that order in an n-well joined to the mirror's and use its bottom tap strip. Rx stands above the load. The
-pMOS decoupling and the vcp replica follow to the right in one n-well with the load. The nMOS decoupling stands
-against the vcn replica, which closes the row at the right-hand edge.
+sit in that order in an n-well joined to the mirror's, directly under its bottom tap strip, so that their pins
+reach the lanes under the meeting line. Rx stands above the load. The pMOS decoupling and the vcp replica follow
+to the right in one n-well with the load. The nMOS decoupling and the vcn replica close the row on the pair, the
+replica at the pair's right-hand end. Their avss strips reach the pair's top tap strip on met1.
 
-- Six met3 lanes run below the meeting line, 0.65 um apart. The top two are the nMOS mirror's own tail and n4
-  tracks, carried on to the right. Below them come kick, vcp, vx and vcn.
+- Six met3 lanes run below the meeting line, 0.65 um apart. The top one is the nMOS mirror's own n4 track, carried
+  on to the right. Below it come tail, kick, vcp, vx and vcn.
 - Two floor lanes on met3 run over the pair's bottom tap strip, vbn at its centre and vcn 0.65 um above. vbn
   comes down from the nMOS mirror's gate bus and rises on met4 to the drains of M4c and M3c and to its
-  capacitor. vcn comes down on met4 from its lane after the tail and vx drops, and rises to its capacitor and to
-  the vcn replica's gate bus.
+  capacitor. vcn comes down on met4 from its lane after the tail and vx drops, and rises on met4 to its capacitor
+  and over the pair to the vcn replica's gate bus.
 - M1c and M3c reach the pMOS mirror's p1 and p3 tracks on met2 between its stubs. The mirror's vcn stub drops
   into the vcn lane.
 - tail and vx go down to the pair's buses on met4. vx rises on met4 to Rx as well. vbp runs on met3 over the top
@@ -113,8 +113,10 @@ against the vcn replica, which closes the row at the right-hand edge.
 - Everything stands in one deep n-well ring. avss strips reach the p-tap ring on met1, and avdd strips cross it
   on met2 to the n-tap ring.
 
-The floorplan is computed from the arrays as drawn, so it follows the unit size. The order of the lanes and the
-tracks is chosen for supply coupling, as described below.
+When the row over the pair does not fit on it, which happens for a unit wider than 5.31 um or a pair narrower than
+7.865 um, the vcn replica stands beside the pair instead, on the bottom of the ring, and the cell grows by its
+width. The floorplan is computed from the arrays as drawn, so it follows the unit size. The order of the lanes and
+the tracks is chosen for supply coupling, as described below.
 
 .. list-table::
    :header-rows: 1
@@ -122,73 +124,110 @@ tracks is chosen for supply coupling, as described below.
    * - Figure
      - Value
    * - Size, ring included
-     - 178.26 um by 43.20 um
+     - 134.035 um by 54.535 um
    * - Area
-     - 7,702 um2
+     - 7,310 um2
    * - Wiring capacitance in the extracted netlist
-     - 1,977 fF
+     - 1,864 fF
 
-The width is set by the nMOS mirror (78.0 um) and the pair (88.75 um) side by side, plus the vcn replica. At
-29.8 um the vcn replica is too tall for the 27.6 um above the pair. The three fixed arrays alone (both mirrors and
-the pair) cover 4,330 um2 of bounding boxes, so our own aim of 6,000 um2 can't be met with these forms. The
-strip stays under 45 um, which lets it run along the 220.5 um side of ``dac3_core``.
+The figures come from ``mudbrick`` itself (``Dac3Bias.width`` and ``height``) and from ``signoff run
+signoff/dac3_sky130.toml --only drc,lvs,pex``, which prints ``dac3_bias.area_um2`` and ``dac3_bias.wiring_fF``.
+The width is set by the nMOS mirror (39.0 um) and the pair (88.75 um) side by side, and the height by the two
+mirrors stacked (24.14 um each). Compared with the cell of chains of four, the mirrors lost half their width and
+gained two rows, so the height grew from 43.2 um and the width fell from 178.26 um, for about the same area.
+
+Content, ring and pads
+----------------------
+
+``Dac3Bias.cell()`` returns the ringed cell that signoff checks as ``dac3_bias``. It is ``enclose(content())``:
+``content()`` draws every device and wire inside the ring, and ``enclose()`` adds the GuardRing, links the supply
+strips to it, and writes the labels and ports. The content lies in the frame of the ringed cell, because the
+ring places it at the origin, and ``box`` holds the outer edge of the ring once the cell is drawn.
+
+The top cell places ``dac3_bias`` over ``dac3_core`` and runs met4 lines between them. Each bias line has a via
+stack up to a met4 pad of 0.5 um by 0.5 um, and ``pads`` gives the pad centres in the cell's frame. Below each of
+the four pads of the bias lines no met4 comes within 0.3 um of a 0.3 um line down to the bottom edge of the ring
+box, and above the vref pad none up to the top edge. ``enclose()`` checks every corridor with
+``corridor_blockers()`` and refuses the cell if one is crossed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Pad centre (um)
+     - Reached from
+     - Corridor
+   * - vbp
+     - 4.000, 46.755
+     - its gate bus, on met3 left over the pMOS mirror's top dummy row
+     - down to y = -2.825
+   * - vcp
+     - 5.500, 21.890
+     - its lane, carried on to the left
+     - down
+   * - vcn
+     - 7.000, 20.590
+     - its lane, carried on to the left
+     - down
+   * - vbn
+     - 9.500, 2.130
+     - the nMOS mirror's gate bus
+     - down
+   * - vref
+     - 66.955, 1.725
+     - the pair's vref bus, at the first column from its left end that no met4 comes within 0.5 um of
+     - up to y = 51.710
+
+The ring box runs from (-2.830, -2.825) to (131.205, 51.710) um. The labels and ports of the cell are those of
+the standalone cell, listed above.
 
 Supply coupling
 ---------------
 
 Ripple on avdd reaches the sink current through vbn, which is a low-impedance node only at DC. At 1 MHz the 1/gm
-of M4 (about 14 kohm) is shunted by about 16 pF of sink gates, so wiring capacitance from any net that follows
-avdd moves vbn. The same holds for n4, because charge put on n4 passes through M4c into vbn. The nets that follow
-avdd are avdd itself with the n-wells, vbp, vcp, da and p1. p3 does not, and tail, vx and vcn hardly matter.
-While the layout was reworked, an AC analysis at 1 MHz of the extracted netlist at tt and 27 C (the probe), run
-with single capacitors taken out, showed that each fF from such a net adds about 0.05 %/V to
-bias_supply_1mhz_n when it lands on vbn or n4, and about 0.01 %/V when it lands on vcn. The probe reproduced the
-bench's transient figure, and it is not kept in the repository.
+of M4 is shunted by the gates of the sinks, so wiring capacitance from any net that follows avdd moves vbn. The
+same holds for n4, because charge put on n4 passes through M4c into vbn. The nets that follow avdd are avdd itself
+with the n-wells, vbp, vcp, da and p1. p3 does not, and tail, vx and vcn hardly matter. An AC probe of an earlier
+layout (mirror chains of four units), run with single capacitors taken out of the extracted netlist, found that a
+femtofarad from such a net on vbn or n4 moved the sink's ripple figure five times as much as one on vcn. That probe
+is not kept and was not repeated for this layout.
 
 The layout keeps to four rules:
 
-- The nMOS mirror's tail track, not its n4 track, faces the pMOS mirror's p1 track across the meeting line. n4
-  there picked up 4.9 fF from p1, worth 0.24 %/V. p1 needs its capacitance to a quiet net, however: without the
-  5.7 fF that it now has to tail, the probe's p side rises from 0.95 to 1.30 %/V.
+- n4 does not face p1 across the meeting line. With tail a single chain, tail has no track, so n4's track is the
+  nMOS mirror's top one, and the pMOS mirror puts p3's track, not p1's, nearest the line. With a tail of several
+  chains the mirrors swap back, tail faces p1, and p1 still has its capacitance to a quiet net.
 - Neither n4 nor vcn runs beside vcp, and vbn has no lane under the meeting line.
 - vbn and vcn reach the decoupling and the vcn replica on the floor lanes over avss, not over the load, the pMOS
   decoupling and their n-wells.
-- vbn's capacitor stands against the vcn replica. Beside the vcp capacitor or an n-well its edge picked up
-  about 0.9 fF.
+- vbn's capacitor stands against the vcn replica, not beside the vcp capacitor or an n-well.
+
+The coupling capacitances between these nets in the extracted netlist of ``signoff run
+signoff/dac3_sky130.toml --only pex`` (``build/signoff/dac3_sky130/netlists/dac3_bias.spice``) are:
 
 .. list-table::
    :header-rows: 1
 
    * - Nets
-     - First layout (fF)
-     - Now (fF)
+     - Capacitance (fF)
    * - vbn to avdd
-     - 2.98
-     - 1.88
+     - 2.01
    * - vbn to vcp
-     - 3.40
-     - 1.61
+     - 1.47
    * - vbn to vbp, da
-     - 0.50, 0.74
-     - 0.14, 0.04
-   * - n4 to p1
-     - 4.89
-     - 0.12
+     - 0.10, 0.04
+   * - n4 to p1, p3
+     - 0.01, 1.00
    * - vcn to avdd
-     - 3.84
-     - 1.67
+     - 1.86
    * - vcn to vcp
-     - 4.84
-     - 1.30
+     - 3.25
    * - vcn to vbp
-     - 0.65
-     - 0.97
+     - 0.88
 
-The probe reads 1.08 %/V at tt and 27 C, against 1.62 %/V for the first layout and 0.73 %/V with every wiring
-capacitance removed. The probe figures of this section were taken with the pair of standard nMOS, and the wiring
-has not changed since. We have not located what is left on vbn (1.9 fF to avdd, 1.6 fF to vcp). Its wires now run
-over avss, so we expect most of it inside M3c, whose drain is vbn in the n-well beside the vcp gates, and in the
-nMOS mirror's vcp column, where routing does not reach.
+vcn to vcp is 1.9 fF more than in the cell of chains of four. Most of it comes from the vcn lane carried left to
+its pad, which runs two lanes under vcp for 35 um. That lane could take the floor instead if the sink's ripple
+figure needs it.
 
 Sizes and limits
 ----------------
@@ -208,25 +247,35 @@ and counts then go through the checks of the devices and arrays. We add three li
      - 8
      - the 15 um latch-up distance (LU.2) of the middle row of an array with one dummy row
    * - ``--unit-w``
-     - 6.765 um
-     - 6.76 um
-     - the load, the decoupling and the vcp replica must fit over the pair beside the pMOS mirror
+     - 11.085 um
+     - 11.08 um
+     - the load, the decoupling and the vcp replica must fit over the pair beside the pMOS mirror, with the vcn
+       replica beside the pair
    * - pair w
      - 3.705 um
      - (3.71 um)
      - the drain of Msl1 must drop between the pair's side strap and its first stub
    * - pair w
-     - 4.255 um
-     - (4.26 um)
+     - 4.285 um
+     - (4.29 um)
      - the load's drain stubs must land on the pair's da and vbp tracks
+   * - pair w
+     - 6.995 um
+     - 7.0 um
+     - as ``--unit-w``
 
-A pair under 6.62 um also runs into the ``--unit-w`` limit, so the two pair widths in brackets pass their own
-limit but are still refused by the next one. The tests in ``tests/test_bias.py`` hold every limit at both
-values.
+Between the limits the row over the pair decides where the vcn replica stands: on the pair up to a unit of
+5.31 um and down to a pair of 7.865 um, beside it past them. Rows are limited to 8 with one dummy row, and two
+dummy rows leave room for 6. The two pair widths in brackets pass their own limit but are still refused by the
+last one. The tests in ``tests/test_bias.py`` hold every limit at both values.
 
 Sign-off
 --------
 
-``signoff run signoff/dac3_sky130.toml`` passes drc, lvs and pex for ``dac3_bias`` and ``dac3_core``, with lock
-and both planted faults. The bench ``bias`` runs on the extracted netlist at every corner, and its figures are
-printed as stretch rows that gate nothing. ``doc/bias.rst`` gives them with the runs that made them.
+``signoff run signoff/dac3_sky130.toml --only drc,lvs,pex`` passes ``dac3_bias``: no DRC violation, 256 devices
+and 7 ports matched, and 1,864 fF of wiring extracted. In this clone the kit's sources are 12 x 2 while
+``dac3_core`` is still tiled for 8 x 6, and its arrays of 14 rows are refused by the latch-up distance, so
+``make compile`` stops at the core. The bias views and benches were written by the same calls as ``mudbrick
+compile`` makes, without the core, and dac3_core's checks were not run. The bench ``bias`` runs on the extracted
+netlist at every corner, and its figures are printed as stretch rows that gate nothing. ``doc/bias.rst`` gives
+them with the runs that made them.

@@ -120,8 +120,8 @@ def test_mirror_chains(views, group, model, gate, source, body, size, drains):
 
 
 @pytest.mark.parametrize("group, model, gate, source, body, size, drain, rows", [
-    ("vcp_replica", PFET, "vcp", "avdd", "avdd", (1.2, 2), "vcp", 6),
-    ("vcn_replica", NFET, "vcn", "avss", "avss", (1.2, 2), "vcn", 8),
+    ("vcp_replica", PFET, "vcp", "avdd", "avdd", (1.8, 2), "vcp", 6),
+    ("vcn_replica", NFET, "vcn", "avss", "avss", (1.8, 2), "vcn", 8),
 ])
 def test_replica_stacks(views, group, model, gate, source, body, size, drain, rows):
     _, _, _, cards = views
@@ -269,7 +269,7 @@ def test_a_missing_or_garbled_table_is_refused(kit_folder, pattern, replacement,
     (r"^cascode = \{ w = 12\.0", "cascode = { w = 12.1", "finger width", "2.0166666666666666 um is off the kit's 0.005 um grid"),
     (r"pair = \{ w = 8\.0", "pair = { w = 3.705", "pair.w", "leaves no room for the drain of Msl1"),
     (r"pair = \{ w = 8\.0", "pair = { w = 4.285", "unit_w", "past the end of the pair's vbp track at"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 6.815", "unit_w", "past the vcn replica at"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 6.995", "unit_w", "past the vcn replica at"),
 ])
 def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argument, says):
     kit = damaged(kit_folder, pattern, replacement)
@@ -281,7 +281,7 @@ def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argume
 @pytest.mark.parametrize("pattern, replacement", [
     (r"^rows = 6", "rows = 8"),
     (r"p = 6, n = 8", "p = 8, n = 8"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 6.82"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 7.0"),
 ])
 def test_a_size_just_inside_a_limit_builds(kit_folder, pattern, replacement):
     Dac3Bias(damaged(kit_folder, pattern, replacement)).cell()
@@ -296,19 +296,19 @@ def test_a_pair_just_wider_than_a_limit_gets_past_it(kit_folder, width, refusal)
 
 
 def test_the_vcn_replica_leaves_the_pair_when_the_row_over_it_is_full(kit):
-    assert Dac3Bias(kit).replica_on_pair and Dac3Bias(kit, unit_w=7.71).replica_on_pair
-    beside = Dac3Bias(kit, unit_w=7.715)
+    assert Dac3Bias(kit).replica_on_pair and Dac3Bias(kit, unit_w=5.31).replica_on_pair
+    beside = Dac3Bias(kit, unit_w=5.315)
     assert not beside.replica_on_pair and beside.place["vcn_replica"][1] == 0
     beside.cell()
 
 
 def test_the_pmos_mirror_may_grow_until_the_right_hand_side_is_full(kit):
-    Dac3Bias(kit, unit_w=12.28).cell()
+    Dac3Bias(kit, unit_w=11.08).cell()
     with pytest.raises(SizeError) as caught:
-        Dac3Bias(kit, unit_w=12.285)
+        Dac3Bias(kit, unit_w=11.085)
     assert caught.value.argument == "unit_w"
-    assert "makes the pMOS mirror 118.44 um wide, and the load, the decoupling and the vcp replica beside it would " \
-           "reach 195.29 um, past the vcn replica at 195.29 um" in caught.value.problem
+    assert "makes the pMOS mirror 107.64 um wide, and the load, the decoupling and the vcp replica beside it would " \
+           "reach 185.69 um, past the vcn replica at 185.69 um" in caught.value.problem
 
 
 @pytest.mark.parametrize("arguments, argument, says", [

@@ -211,17 +211,17 @@ signoff/dac3_sky130.toml --only pex`` (``build/signoff/dac3_sky130/netlists/dac3
    * - Nets
      - Capacitance (fF)
    * - vbn to avdd
-     - 2.01
+     - 2.00
    * - vbn to vcp
      - 1.47
    * - vbn to vbp, da
-     - 0.10, 0.04
+     - 0.10, 0.09
    * - n4 to p1, p3
      - 0.01, 1.00
    * - vcn to avdd
-     - 1.86
+     - 2.12
    * - vcn to vcp
-     - 3.25
+     - 3.28
    * - vcn to vbp
      - 0.88
 

@@ -47,11 +47,11 @@ arguments = ["--unit-l", "2.1"]
 
 # The bias generator's pMOS mirror grows with the unit width until the right-hand side no longer fits over its pair
 [[case]]
-arguments = ["--unit-w", "6.765"]
-says = "--unit-w 6.765 um makes the pMOS mirror 160.44 um wide"
+arguments = ["--unit-w", "11.085"]
+says = "--unit-w 11.085 um makes the pMOS mirror 107.64 um wide"
 
 [[case]]
-arguments = ["--unit-w", "6.76"]
+arguments = ["--unit-w", "11.08"]
 
 # GATE LENGTH
 [[case]]

@@ -123,17 +123,18 @@ holds kick near avss (0.33 mV at tt and 27 C).
 Currents
 --------
 
-The generator draws 15.3 uA at tt and 27 C, and with the seven pMOS units of the elements the whole DAC draws
-29.2 uA from avdd (figure ``bias.dac_ua``). That is below our aim of 35 uA and the specification's 80 uA. The
-nMOS units return their current to vcm and do not load avdd.
+The generator draws 17.67 uA at tt and 27 C, and with the seven pMOS units of the elements the whole DAC draws
+31.42 uA from avdd (figure ``bias.dac_ua`` of the extracted run). That is below our aim of 35 uA and the
+specification's 80 uA. The nMOS units return their current to vcm and do not load avdd. The feeds of the cascode
+references now carry a unit current each, which adds 2.7 uA against the generator of chains of four.
 
 .. list-table::
    :header-rows: 1
 
    * - Branch
-     - Current at tt, 27 C
+     - Nominal current
    * - Seven elements, one pMOS unit each
-     - 13.9 uA
+     - 14.0 uA
    * - Reference branch through Rx
      - 6.0 uA
    * - nMOS mirror branch
@@ -141,9 +142,9 @@ nMOS units return their current to vcm and do not load avdd.
    * - OA_b tail
      - 2.0 uA
    * - Cascode references
-     - 1.3 uA
+     - 4.0 uA
    * - Total
-     - 29.2 uA against 80 uA
+     - 32.0 uA against 80 uA
 
 Bias resistor
 -------------
@@ -260,10 +261,12 @@ layout committed with it.
 Unit current
 ~~~~~~~~~~~~
 
-The unit current is 1.985 uA (source) and 1.980 uA (sink) at tt and 27 C, and it spans 1.759 to 2.265 uA over the
-nine points, -11.4 % to +14.1 %. The spread is Rx's: the high-resistance corner at 85 C gives the least current and
-the low one at 0 C the most. The extracted cell gives the same currents to four digits. The whole DAC draws 25.8
-to 33.4 uA from avdd (29.20 uA at tt and 27 C), under our aim of 35 uA at every point.
+The unit current is 1.965 uA (source) and 1.956 uA (sink) at tt and 27 C, and it spans 1.734 to 2.249 uA
+(source) and 1.721 to 2.240 uA (sink) over the nine points, -11.8 % to +14.4 %. The spread is Rx's: the
+high-resistance corner at 85 C gives the least current and the low one at 0 C the most. The extracted cell gives
+the same currents to four digits. The mirror's error between chains of six and the DAC's chains of twelve is
+1.7 % at tt and 27 C. The whole DAC draws 27.8 to 35.9 uA from avdd (31.42 uA at tt and 27 C), over our aim of
+35 uA at ff and 0 C (35.88 uA) and ff and 27 C (35.50 uA).
 
 Headroom
 ~~~~~~~~
@@ -293,22 +296,28 @@ low-threshold device.
 Loop
 ~~~~
 
-The loop crosses unity at 0.84 to 1.30 MHz with 78.9 to 81.5 degrees of phase margin on the extracted cell (80.8
-to 83.0 on the schematic), above our aim of 60 degrees at every point. A 10 mV step of vref moves the unit current
-by 29 to 37 nA, overshoots by at most 0.41 % of the step, and settles within 1 % in 344 to 596 ns.
+The loop crosses unity at 0.74 to 1.11 MHz with 79.2 to 82.3 degrees of phase margin on the extracted cell (80.9
+to 83.6 on the schematic), above our aim of 60 degrees at every point. A 10 mV step of vref moves the unit current
+by 29 to 37 nA, overshoots by at most 0.40 % of the step, and settles within 1 % in 412 to 673 ns.
 
 Supply sensitivity
 ~~~~~~~~~~~~~~~~~~
 
-With avdd moved by 50 mV each way and vcm and the loads held at 0.9 V (DR2), the unit current moves by at most
-0.014 %/V (source) and 0.028 %/V (sink) on the extracted cell, against our aim of 0.5 %/V, half of the
-specification's 1 %/V. The cascodes of M1 and M3 (DR1) keep the mirror ratio still, and OA_b's output follows avdd.
+With avdd moved by 50 mV each way and vcm and the loads held at 0.9 V (DR2), the unit current moves by 0.22 to
+1.28 %/V (source) and 0.65 to 1.92 %/V (sink) on the extracted cell, the most at ff. Our aim is 0.5 %/V, half of
+the specification's 1 %/V, and at ff both sides are over 1 %/V, the sink at tt and 0 or 27 C as well. With 10 mV of 1 MHz ripple on
+avdd, the source's current moves by 1.46 to 4.25 %/V on the extracted cell (1.35 to 4.55 on the schematic), and
+the sink's by 3.64 to 4.87 %/V (3.07 to 4.51 on the schematic), against our aim of 1.5 %/V and the
+specification's 3 %/V for the whole DAC.
 
-With 10 mV of 1 MHz ripple on avdd, the source's current moves by 0.87 to 1.18 %/V on the extracted cell (0.80 to
-1.01 on the schematic), and the sink's by 0.83 to 1.05 %/V (0.48 to 0.59 on the schematic). Both are inside our
-aim of 1.5 %/V at every point. The ripple reaches the sink through vbn, which is low in impedance only at DC, so
-the sink's figure is set by the wiring capacitance from nets that follow avdd onto vbn. ``doc/dac3_bias.rst``
-(Supply coupling) describes how the layout keeps it small.
+The previous run of ``make bias-study`` (commit 5e402c4, sources of six chains of eight) gave at most 0.03 %/V at
+DC and 1.18 %/V at 1 MHz, with the generator and its wiring drawn as now. Two things changed with the composite.
+Each source or sink now has half the gate area (24 units instead of 48), so vbp and vbn carry half the
+capacitance that filtered the ripple. And a unit runs at 4.5 times the current per square, so the stand-in's
+drain-side units keep 41 to 60 mV of saturation margin instead of 96 mV or more, where we expect their output
+conductance to be higher. We have not separated the two shares. Neither is a choice of the generator, and both
+are open items below. ``doc/dac3_bias.rst`` (Supply coupling) describes how the
+layout keeps the wiring capacitance onto vbn small.
 
 Start-up
 ~~~~~~~~
@@ -401,9 +410,16 @@ Tables
 Open items
 ----------
 
-- The specification's 3 %/V of 1 MHz supply sensitivity applies to the whole DAC with its latches clocking,
-  measured in the next issues.
-- The bias generator is 178.26 um by 43.20 um, 7,702 um2, which is more than the 2,000 um2 that the plan budgets.
-  The mirrors are chains of the DAC's 4 um by 2 um unit, and the shorter source composites of the next issue will
-  shrink them with the sources.
+- Supply sensitivity rose with the 12 x 2 composite (see Supply sensitivity). At DC the sink misses the
+  specification's 1 %/V at five of the nine points (ff at every temperature, tt at 0 and 27 C) and the source at
+  the three ff points. At 1 MHz the sink is over 3 %/V at every point and the source at ff and 0 or 27 C, before
+  the latches add their own ripple. More decoupling on vbp and vbn, or vcp
+  and vcn moved to give the composites more margin, are the next things to try on the generator's side.
+- OA_b's tail is one chain of six at the units' current density (see Headroom), so its drain-side unit leaves
+  saturation at the high-current corners.
+- The whole DAC draws 35.9 uA at ff and 0 C, over our aim of 35 uA, because the feeds of vcp and vcn now carry a
+  unit current each.
+- The bias generator is 134.04 um by 54.54 um, 7,310 um2, which is more than the 2,000 um2 that the plan budgets.
+  The two mirrors stacked set the height. Placed side by side, with the pair under them, the cell would be about
+  41 um tall at 155 um wide, but that needs a new floorplan and new wiring.
 - No mismatch was run on the generator. Its mismatch moves every unit together, which is a gain error of the DAC.

@@ -109,16 +109,20 @@ M1 and M3 each have a cascode at vcp, as the DAC sources do (design review DR1).
 voltage as the sources' drains, so the mirror ratio does not move with the supply. M4 has a cascode at vcn with its
 gate taken from the cascode's drain, which puts M4 at the VDS of the DAC sinks.
 
-The cascode references are diode stacks of 0.6 um units of the DAC's length, 2 um, so their threshold tracks the
-units over process and temperature. Six pMOS units put vcp at 0.22 V and eight nMOS units put vcn at 1.00 V at tt
-and 27 C. That leaves the source composite 0.41 V and the sink composite 0.31 V of VDS at vcm (the operating point
-of ``doc/bias/runs/hand_check.md``), above their saturation voltages. Headroom below gives the margins.
+The cascode references are diode stacks of 1.8 um units of the DAC's length, 2 um, so their threshold tracks the
+units over process and temperature. The units are three times as wide as in the generator of chains of four,
+because the feeds carry three times the current, which keeps vcp and vcn where they were. Six pMOS units put vcp at
+0.168 V and eight nMOS units put vcn at 0.979 V at tt and 27 C. That leaves the source composite 0.452 V and the
+sink composite 0.297 V of VDS at vcm (the operating point of ``doc/bias/runs/hand_check.md``), above their
+saturation voltages. Narrower stacks (W 1.2 and 1.5 um, run through ``doc/bias/headroom.py`` at ff while the size
+was chosen, not kept) give the source composite more margin at 0 C but leave its cascode less at 85 C, so W 1.8 um
+keeps the largest least margin. Headroom below gives the margins.
 
 OA_b's tail, the cascode feeds and the start-up sense are all mirrored from the reference branch, so the circuit has
 a second stable state with no current. In that state vbn and vcn are at avss, so Msw pulls kick up, and Msl1 and
 Msl2 pull vbp and vcp down. M1 and M3 then turn on, the current flows, vbn rises, Msk pulls kick down and the
 leakers turn off. In normal operation vcn holds the gate of Msw 0.8 V below avdd, under its threshold, so Msk
-holds kick near avss (0.33 mV at tt and 27 C).
+holds kick near avss (0.28 mV at tt and 27 C).
 
 Currents
 --------
@@ -218,8 +222,8 @@ Benches
 The benches are Jinja2 templates in ``src/mudbrick/benches/``, rendered by ``mudbrick compile`` into
 ``build/sky130/dac3/`` as plain ngspice decks with a title line. Each instantiates ``dac3_bias`` by name and carries
 no models, temperature or seed, so ``signoff sim`` runs it on the schematic (``--schematic``) or on the extracted
-cell. The bias generator drives a stand-in element: one pMOS source composite of ``dac3_core`` (six chains of
-eight units) with its cascode, and one nMOS sink composite with its cascode, each into a voltage source at vcm. The
+cell. The bias generator drives a stand-in element: one pMOS source composite of ``dac3_core`` (two chains of
+twelve units, from ``source_series`` and ``source_parallel`` in the kit's ``[dac3]`` table) with its cascode, and one nMOS sink composite with its cascode, each into a voltage source at vcm. The
 other six elements' composites and cascodes hang on vbp, vbn, vcp and vcn as one multiplied copy, so OA_b sees the
 gate load of all 14 source composites.
 
@@ -255,8 +259,12 @@ checks, the variants and the headroom detail, also kept in ``doc/bias/runs/``.
 Results
 -------
 
-All figures in this section come from the run of ``make bias-study`` whose output is in ``doc/bias/runs/``, on the
-layout committed with it.
+All figures in this section come from one run of ``doc/bias/run_study.sh``, the script of ``make bias-study``,
+whose output is in ``doc/bias/runs/``, on the layout committed with it. ``make bias-study`` compiles first, and in
+this tree ``make compile`` stops at ``dac3_core`` (see ``doc/dac3_bias.rst``, Sign-off), so the views and benches
+of ``dac3_bias`` were written without the core and the script was started directly. It stopped at the failed hand
+check, and its last steps were run with its own commands (see Hand checks). Figures of the earlier generator, of
+mirror chains of four, come from the previous run (commit 5e402c4) and are named as such.
 
 Unit current
 ~~~~~~~~~~~~
@@ -271,8 +279,8 @@ the same currents to four digits. The mirror's error between chains of six and t
 Headroom
 ~~~~~~~~
 
-M1 keeps 0.387 V of VSD or more at every point (DR4 asks for 0.2 V). The least VDS - Vdsat of the stand-in's
-drain-side source and sink units and their cascodes, over both swing ends, is 96 mV (ff, 85 C) on both netlists.
+M1 keeps 0.420 V of VSD or more at every point (DR4 asks for 0.2 V). The least VDS - Vdsat of the stand-in's
+drain-side source and sink units and their cascodes, over both swing ends, is 41 mV (ff, 0 C) on both netlists.
 ``doc/bias/headroom.py`` reads every device on the schematic at the highest-current point, ff and 0 C, and at ss
 and 0 C, where the tail of OA_b has the least voltage:
 
@@ -282,16 +290,22 @@ and 0 C, where the tail of OA_b has the least voltage:
 .. include:: bias/runs/headroom_ss_0.md
    :literal:
 
-At both points every device of the bias path and of the element other than the tail is saturated with at least
-157 mV to spare. The tail's drain sits at vref less the pair's VGS. The same script at all nine points
-(``doc/bias/runs/headroom_*.md``) puts it at 0.145 to 0.228 V, which leaves the tail's drain-side units 27 to
-73 mV of margin, the least at ss and 0 C. The tail carries its three chains' share of Iref, within 1 % of the unit
-current at every point.
+At both points every device of the bias path and of the element other than the tail is saturated, with at least
+41 mV to spare at ff and 0 C and 52 mV at ss and 0 C. The drain-side units of the composites and of M1 and M3 set
+those figures, and the cascodes keep 131 mV or more. The sink side has room to spare: its cascode keeps 265 mV or
+more at every point, so vcn could rise if the sinks need more.
+
+The tail's drain sits at vref less the pair's VGS. The same script at all nine points
+(``doc/bias/runs/headroom_*.md``) puts it at 0.145 to 0.226 V, as before, but the tail is now one chain of six at
+the units' current density and needs more than that. Its drain-side unit is 40 to 54 mV below saturation at every
+point, the most at ss and 0 C, and the tail carries 1.67 to 2.15 uA against unit currents of 1.73 to 2.25 uA, 3 to
+7 % less than its share. The loop still settles and keeps its phase margin, but OA_b then runs with a tail that
+follows its common-mode input. A tail of longer chains, or a drawn device of lower current density outside the
+nMOS mirror, would bring it back, and it is an open item.
 
 ``doc/bias/variants.py`` writes the pair back as the standard nMOS, of the same sizes, and reads the tail again.
-Its drain then sits at 0.060 V (ss, 0 C) and 0.075 V (ff, 0 C), 49 and 43 mV below saturation, and the tail
-carries 1.38 and 1.89 uA against unit currents of 1.82 and 2.27 uA. That is why the pair is drawn with the
-low-threshold device.
+Its drain then sits at 0.066 V (ss, 0 C) and 0.081 V (ff, 0 C), 127 and 128 mV below saturation, and the tail
+carries 1.06 and 1.45 uA. That is why the pair is drawn with the low-threshold device.
 
 Loop
 ~~~~
@@ -322,16 +336,16 @@ layout keeps the wiring capacitance onto vbn small.
 Start-up
 ~~~~~~~~
 
-After avdd ramps from 0 V in 1 us, both unit currents are within 1 % of their final values from 2.8 to 3.5 us on
-the extracted cell. With the 100 us ramp they are within 1 % from 77 to 81 us, while avdd is still rising through
-about 1.4 V. With the two leakers Msl1 and Msl2 taken out of the netlist (``doc/bias/variants.py``), both currents
+After avdd ramps from 0 V in 1 us, both unit currents are within 1 % of their final values from 2.3 to 3.1 us on
+the extracted cell. With the 100 us ramp they are within 1 % from 91 to 95 us, while avdd is still rising through
+about 1.65 V. The composites of twelve units need more supply than those of eight, which made that 77 to 81 us. With the two leakers Msl1 and Msl2 taken out of the netlist (``doc/bias/variants.py``), both currents
 stay at about 1 pA after either ramp at tt and 27 C, the zero-current state that the leaker removes.
 
 Noise
 ~~~~~
 
-The generator alone puts 9.35 uV at the modulator input at tt and 27 C (8.65 to 10.22 uV over the nine points on
-the extracted cell), and the element with its bias 11.97 uV. The thesis gives 2.84 uV for its bias generator and
+The generator alone puts 7.62 uV at the modulator input at tt and 27 C (7.15 to 8.26 uV over the nine points on
+the extracted cell), and the element with its bias 9.65 uV. The thesis gives 2.84 uV for its bias generator and
 5.07 uV for one element with it (Table 3.7 and section 3.4.3). ``doc/bias/variants.py`` splits our figure by part
 on the schematic (flicker, and all noise of the part, in uV at the modulator input):
 
@@ -342,43 +356,47 @@ on the schematic (flicker, and all noise of the part, in uV at the modulator inp
      - Flicker
      - All
    * - M4
-     - 5.99
-     - 6.53
+     - 4.88
+     - 5.26
    * - M1
-     - 3.58
-     - 5.08
+     - 2.65
+     - 3.74
    * - M3
-     - 1.80
-     - 2.55
-   * - OA_b load
+     - 1.33
      - 1.88
-     - 2.14
+   * - OA_b load
+     - 1.91
+     - 2.19
    * - OA_b pair
      - 1.02
-     - 2.10
+     - 2.13
    * - Rx
      - 0
-     - 1.87
+     - 1.88
 
-Flicker noise dominates, and most of it comes from M4. With the pair written back as the standard nMOS, the same
-run gives 4.68 uV of flicker and 5.15 uV in all for the pair, and 10.52 uV for the generator. Iref is three unit currents, not the
-thesis's six, to hold the DAC near 29 uA. The same run doubled M1, M3, M4, their cascodes and Rx, which makes Iref
-six unit currents: the generator's noise fell to 6.94 uV (2.6 dB) and the whole DAC rose to 41.20 uA, over our aim
-of 35 uA. Halving the flicker of M4 needs four times its gate area. The noise row of the specification is a
-stretch row, and its bench on the whole DAC comes with the specification's benches.
+Flicker noise dominates, and most of it comes from M4. The mirrors run at a higher current density than the chains
+of four, which lowers their share. With the pair written back as the standard nMOS, the same run gives 4.73 uV of
+flicker and 5.30 uV in all for the pair, and 9.15 uV for the generator. Iref is three unit currents, not the
+thesis's six, to hold the DAC near 31 uA. The same run doubled M1, M3, M4, their cascodes and Rx, which makes Iref
+six unit currents: the generator's noise fell to 5.81 uV (2.4 dB) and the whole DAC rose to 43.36 uA, over our aim
+of 35 uA. The noise row of the specification is a stretch row, and its bench on the whole DAC comes with the
+specification's benches.
 
 Decoupling
 ~~~~~~~~~~
 
-Each bias line has a MOS capacitor of four 5 um by 5 um gates (about 0.85 pF) to its own rail. vbp already carries
-about 20 pF of source gates, so its decoupling matters little, and no decoupling filters the noise below 20 kHz.
+Each bias line has a MOS capacitor of four 5 um by 5 um gates (about 0.85 pF) to its own rail. vbp carries about
+12 pF of source gates (C_vbp in the hand check), half of what the sources of six chains of eight gave it, and no
+decoupling filters the noise below 20 kHz.
 ``doc/bias/variants.py`` scaled all four capacitors together:
 
 .. include:: bias/runs/variants.md
    :literal:
 
-The drawn size takes 0.12 %/V off the source's ripple and 0.07 off the sink's, and four times the size adds little
-more while it slows the step. That is why the capacitors stay at this size.
+The drawn size takes 0.63 %/V off the source's ripple and 0.42 off the sink's. Four times the size brings the
+source to 1.20 %/V and the sink to 3.34 %/V, and slows the step from 521 to 665 ns. With the sources of six chains
+of eight, four times the size added little, so the capacitors were drawn at one unit of four gates. They stay at
+that size in this layout, and a larger vbp capacitor is the first thing to try against the source's ripple.
 
 Hand checks
 ~~~~~~~~~~~
@@ -390,17 +408,23 @@ noise, 1.3 for the rest).
 .. include:: bias/runs/hand_check.md
    :literal:
 
-- Unit current: vref / Rx is 6.0 uA, a third of it 2.0 uA, against 1.985 uA simulated. The 0.7 % is the mirror's
-  error between chains of four and chains of eight.
+- Unit current: vref / Rx is 6.0 uA, a third of it 2.0 uA, against 1.965 uA simulated. The 1.7 % is the mirror's
+  error between chains of six and chains of twelve.
 - Loop: with OA_b's transconductance gm_a (the input device at its operating point), M1's gm/Id from an open-loop
   copy of M1 at the same VSG and VSD, Rx, and the gate capacitance on vbp, the two-pole estimate gm_a gm1 Rx / (2 pi
-  C_vbp) lands within 9 % of the unity-gain frequency of the AC run.
-- Ripple: an AC analysis at 1 MHz agrees with the transient's Fourier figure to 0.1 %, and M1's gm/Id times the
-  simulated VSG ripple is 21 % above it. The decoupling's capacitive divider at vbp gives only a sixth of the
-  VSG ripple that the AC run shows. The rest comes from OA_b's own nodes, which carry the ripple into the loop (the
-  last note of the run gives da and vx), so the divider is a lower bound and not the mechanism.
+  C_vbp) lands within 17 % of the unity-gain frequency of the AC run.
+- Ripple: an AC analysis at 1 MHz agrees with the transient's Fourier figure to 0.2 %. M1's gm/Id times the
+  simulated VSG ripple is 0.73 %/V against 2.77 %/V in the AC run, a ratio of 3.8, so this row fails. With the
+  sources of six chains of eight the same estimate came within 21 %. Now only about a quarter of the source's
+  ripple arrives through its gate, and the rest through its drain side, which is where the smaller saturation
+  margin of the new composite points (see Supply sensitivity). The check is kept as it is, because it shows that
+  the ripple mechanism has changed.
 - Noise: Rx's thermal noise, 4 k T / Rx over 20 Hz to 20 kHz, divided by three into the source and into the sink,
-  added in phase and taken through R_i, is 1.918 uV against 1.867 uV from ``.noise``.
+  added in phase and taken through R_i, is 1.918 uV against 1.877 uV from ``.noise``.
+
+``doc/bias/run_study.sh`` stops when a hand check fails, so in this run it stopped after ``hand_check.py``. The
+variants and the headroom detail below were then run with the script's own commands, ``doc/bias/variants.py`` and
+``doc/bias/headroom.py --corner C --temp T`` for each corner and temperature, on the same build.
 
 Tables
 ------
@@ -415,8 +439,8 @@ Open items
   the three ff points. At 1 MHz the sink is over 3 %/V at every point and the source at ff and 0 or 27 C, before
   the latches add their own ripple. More decoupling on vbp and vbn, or vcp
   and vcn moved to give the composites more margin, are the next things to try on the generator's side.
-- OA_b's tail is one chain of six at the units' current density (see Headroom), so its drain-side unit leaves
-  saturation at the high-current corners.
+- OA_b's tail is one chain of six at the units' current density (see Headroom), and its drain-side unit is 40 to
+  54 mV out of saturation at every point.
 - The whole DAC draws 35.9 uA at ff and 0 C, over our aim of 35 uA, because the feeds of vcp and vcn now carry a
   unit current each.
 - The bias generator is 134.04 um by 54.54 um, 7,310 um2, which is more than the 2,000 um2 that the plan budgets.

@@ -1,17 +1,17 @@
 VDS - Vdsat in mV at ss and 0 C, least of each group
 | Device | outputs at vcm + 200 mV | outputs at vcm - 200 mV |
 |---|---|---|
-| M1, drain-side units | 199 | 199 |
-| M1c | 691 | 691 |
-| M3, drain-side units | 199 | 199 |
-| M3c | 603 | 603 |
-| M4, drain-side units | 184 | 184 |
-| M4c | 313 | 313 |
-| OA_b tail, drain-side units | 27 | 27 |
-| OA_b pair, Mb | 363 | 363 |
-| source, drain-side unit | 186 | 187 |
-| source cascode | 191 | 591 |
-| sink, drain-side unit | 172 | 169 |
-| sink cascode | 725 | 327 |
+| M1, drain-side units | 60 | 60 |
+| M1c | 661 | 661 |
+| M3, drain-side units | 59 | 59 |
+| M3c | 447 | 447 |
+| M4, drain-side units | 71 | 71 |
+| M4c | 466 | 466 |
+| OA_b tail, drain-side units | -54 | -54 |
+| OA_b pair, Mb | 139 | 139 |
+| source, drain-side unit | 52 | 54 |
+| source cascode | 158 | 558 |
+| sink, drain-side unit | 63 | 61 |
+| sink cascode | 755 | 356 |
 
-OA_b tail: 1.803 uA, drain at 0.145 V
+OA_b tail: 1.671 uA, drain at 0.145 V

@@ -1,17 +1,17 @@
 VDS - Vdsat in mV at ss and 85 C, least of each group
 | Device | outputs at vcm + 200 mV | outputs at vcm - 200 mV |
 |---|---|---|
-| M1, drain-side units | 225 | 225 |
-| M1c | 617 | 617 |
-| M3, drain-side units | 225 | 225 |
-| M3c | 578 | 578 |
-| M4, drain-side units | 208 | 208 |
-| M4c | 192 | 192 |
-| OA_b tail, drain-side units | 55 | 55 |
-| OA_b pair, Mb | 412 | 412 |
-| source, drain-side unit | 206 | 207 |
-| source cascode | 117 | 517 |
-| sink, drain-side unit | 193 | 190 |
-| sink cascode | 652 | 254 |
+| M1, drain-side units | 73 | 73 |
+| M1c | 579 | 579 |
+| M3, drain-side units | 73 | 73 |
+| M3c | 389 | 389 |
+| M4, drain-side units | 72 | 72 |
+| M4c | 376 | 376 |
+| OA_b tail, drain-side units | -46 | -46 |
+| OA_b pair, Mb | 155 | 155 |
+| source, drain-side unit | 62 | 64 |
+| source cascode | 76 | 476 |
+| sink, drain-side unit | 63 | 60 |
+| sink cascode | 688 | 289 |
 
-OA_b tail: 1.743 uA, drain at 0.202 V
+OA_b tail: 1.672 uA, drain at 0.201 V

@@ -1,17 +1,17 @@
 VDS - Vdsat in mV at tt and 85 C, least of each group
 | Device | outputs at vcm + 200 mV | outputs at vcm - 200 mV |
 |---|---|---|
-| M1, drain-side units | 222 | 222 |
-| M1c | 611 | 611 |
-| M3, drain-side units | 222 | 222 |
-| M3c | 582 | 582 |
-| M4, drain-side units | 195 | 195 |
-| M4c | 189 | 189 |
-| OA_b tail, drain-side units | 65 | 65 |
-| OA_b pair, Mb | 399 | 399 |
-| source, drain-side unit | 203 | 205 |
-| source cascode | 111 | 511 |
-| sink, drain-side unit | 182 | 179 |
-| sink cascode | 659 | 260 |
+| M1, drain-side units | 69 | 69 |
+| M1c | 566 | 566 |
+| M3, drain-side units | 69 | 69 |
+| M3c | 381 | 381 |
+| M4, drain-side units | 71 | 71 |
+| M4c | 361 | 361 |
+| OA_b tail, drain-side units | -41 | -41 |
+| OA_b pair, Mb | 133 | 133 |
+| source, drain-side unit | 58 | 61 |
+| source cascode | 63 | 462 |
+| sink, drain-side unit | 63 | 61 |
+| sink cascode | 679 | 280 |
 
-OA_b tail: 1.924 uA, drain at 0.215 V
+OA_b tail: 1.856 uA, drain at 0.214 V

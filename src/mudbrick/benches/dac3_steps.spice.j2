@@ -3,7 +3,7 @@
 .param vdd={{ vdd }}
 .param vcm={vdd/2}
 .param vref={{ vref }}
-.options method=gear
+.options method=gear klu
 
 * SUPPLIES, REFERENCE AND LOADS
 * The loads are the loop filter's virtual grounds, held at vcm
@@ -25,10 +25,10 @@ V{{ net }} {{ net }} 0 pwl({{ points }})
 Xdut avdd 0 dvdd 0 vref vcm clk {% for element in range(elements) %}p{{ element }} {% endfor %}{% for element in range(elements) %}n{{ element }} {% endfor %}outp outn {{ cell }}
 
 .control
-tran 0.2n {{ stop_ns }}n
-* Current out of the DAC into each load, positive when the element feeds it
-let iop = -i(voutp)
-let ion = -i(voutn)
+tran 1n {{ stop_ns }}n
+* Current from the DAC into each load: it enters the source's positive node
+let iop = i(voutp)
+let ion = i(voutn)
 {% for step in steps %}
 * {{ step.name }}: element {{ step.element }} from {{ step.before }} to {{ step.after }}, code at {{ step.code_ns }} ns
 meas tran {{ step.name }}_p0 avg iop from={{ step.code_ns - 60 }}n to={{ step.code_ns - 10 }}n

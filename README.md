@@ -6,16 +6,17 @@ klayout.db) and as a SPICE netlist with the same instance names. Every dimension
 `src/mudbrick/kits/`.
 
 The first block is the feedback DAC of the third-order audio modulator of the thesis (Continuous-Time ΣΔ Modulator
-for MEMS Microphones, section 3.4). Its core cell `dac3_core` is built on SKY130: seven three-level current-steering
-elements with their cascodes and switches, matched source arrays placed common-centroid, inside a deep n-well ring.
-The bias generator `dac3_bias` is drawn as a strip of its own in the same kind of ring. The retiming latches,
-decoder and switch-gate drivers form `dac3_latches`, a strip of static CMOS in a digital ring at dvdd and dvss. The
-top cell and SG13G2 follow in later work (see `signoff/pending`).
+for MEMS Microphones, section 3.4). Its top cell `dac3` is built on SKY130 from three cells. `dac3_core` holds seven
+three-level current-steering elements with their cascodes and switches, matched source arrays placed
+common-centroid, inside a deep n-well ring. The bias generator `dac3_bias` stands on it in a ring of the same kind.
+The retiming latches, decoders and switch-gate drivers form `dac3_latches`, a strip of static CMOS in a digital
+ring at dvdd and dvss below the core, and a p-tap ring at dvss surrounds all of it. The specification's benches and
+SG13G2 follow in later work (see `signoff/pending`).
 
 ## Commands
 
 ```
-make         # creates .venv with the package and compiles dac3_core and dac3_bias into build/sky130/dac3/
+make         # creates .venv with the package and compiles dac3 and its three cells into build/sky130/dac3/
 make test    # unit tests, compile, `signoff run signoff/dac3_sky130.toml`, then prints signoff/pending
 ```
 
@@ -24,9 +25,9 @@ at every corner and temperature, then its hand checks and variants, and keeps wh
 for `doc/bias.rst`. It is a study, not part of `make test`, and it takes about 20 minutes.
 
 `make` runs `mudbrick compile dac3 --kit sky130 --elements 7 --unit-w 4 --unit-l 2 --dummies 1 --ring deep`,
-which writes the GDS, SPICE netlist and placement file of each cell (`dac3_core.gds`, `dac3_bias.gds` and so on)
-and the bias generator's benches. A size off the kit's grid or under its rules, or a count that a cell can't
-hold, ends with exit status 2 and one line naming the rule, and nothing is written (the limits are in
+which writes the GDS, SPICE netlist and placement file of each cell (`dac3.gds`, `dac3_core.gds`,
+`dac3_bias.gds`, `dac3_latches.gds` and so on), the bias generator's benches and the step bench of `dac3`. A size
+off the kit's grid or under its rules, or a count that a cell can't hold, ends with exit status 2 and one line naming the rule, and nothing is written (the limits are in
 `doc/dac3.rst`, Sizes and counts, and `doc/dac3_bias.rst`).
 
 ## Sign-off
@@ -48,7 +49,7 @@ The corners and specification rows in `signoff/*.limits.toml` are copies of the 
 | Path | Contents |
 |---|---|
 | `src/mudbrick/` | kit loader, placement, devices, primitives, tiler, GDS and SPICE writers, command line |
-| `src/mudbrick/blocks/dac3/` | the DAC core and its bias generator |
+| `src/mudbrick/blocks/dac3/` | the DAC's top cell, core, bias generator and latch strip |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` that signoff applies to a copy of the project |
-| `doc/` | datasheets of the core (`dac3.rst`) and the bias generator's layout (`dac3_bias.rst`), the bias generator's design and study (`bias.rst`, with its scripts and runs in `doc/bias/`), the matched-device primitives (`primitives.rst`), source sizing probe, corner probes of the switch drop and the bias resistor in `doc/probes/`, design review table |
+| `doc/` | the DAC and its core (`dac3.rst`, with the step bench's runs and the area table in `doc/dac3/`), the bias generator's layout (`dac3_bias.rst`), the latches' circuit study (`latches.rst`, `doc/latches/`) and layout (`dac3_latches.rst`), the bias generator's design and study (`bias.rst`, with its scripts and runs in `doc/bias/`), the matched-device primitives (`primitives.rst`), source sizing probe, corner probes of the switch drop and the bias resistor in `doc/probes/`, design review table |

@@ -49,3 +49,19 @@ def test_both_views_carry_the_size_that_was_asked_for(tmp_path):
     poly = [shape.box for shape in unit.shapes(layout.layer(66, 20)).each() if shape.box.left < 0]
     assert [box.width() for box in diff] == [4005]
     assert [box.height() for box in poly] == [2010]
+
+
+@pytest.mark.parametrize("arguments, says", [
+    (["compile", "dac3"], "--kit"),
+    (["compile", "dac3", "--kit", "nokit"], "nokit"),
+    (["compile", "--kit", "sky130"], "block"),
+    (["compile", "dac4", "--kit", "sky130"], "dac4"),
+])
+def test_a_missing_or_wrong_argument_writes_nothing(tmp_path, arguments, says):
+    out = tmp_path / "build"
+    done = subprocess.run([sys.executable, "-m", "mudbrick.cli", *arguments, "--out", str(out)],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 2
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and says in lines[0], done.stderr
+    assert not out.exists() and not (tmp_path / "build").exists()

@@ -76,7 +76,10 @@ carry and the test or run that covers it. Where nothing in the project covers a 
      - medium
      - Every array declares its own ring by kind and nets in the placement, and the check fails an array whose
        innermost closed ring is not its own.
-     - not built yet (own ring check, latches); ``dac3_core`` already records its ring in the placement file
+     - The placement files of ``dac3_core``, ``dac3_bias``, ``dac3_latches`` and ``dac3`` record each array's
+       ring by kind and nets, and the latch strip's ring as digital at dvdd and dvss (``tests/test_latches.py``,
+       ``tests/test_top.py``). The own ring check that reads them and the fault latch_ring_removed are not built
+       yet
    * - DR8
      - If the netlister writes a dummy's terminals from the routed nets, a dummy drawn onto outp is written onto
        outp too, and LVS matches.

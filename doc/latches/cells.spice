@@ -62,24 +62,35 @@ Xn y a dvss dvss nch width={wn}
 Xp y a dvdd dvdd pch width={wp}
 .ends inv
 
-* ONE ELEMENT'S LOGIC: TWO LATCHES, SIX DECODER GATES, SIX DRIVERS
-* Sizes come from the parameters of the [dac3.logic] table, written by the driver script as latch_wn, nor_lp
-* and so on.
-.subckt element_logic p n clk swpp swpn swpc swnp swnn swnc dvdd dvss
-Xlp p clk rp rpb dvdd dvss latch wn={latch_wn} wp={latch_wp}
-Xln n clk rn rnb dvdd dvss latch wn={latch_wn} wp={latch_wp}
+* HOLD GATES OF THE INTERLOCKED DECODER
+* y = NOT(a1 a2 + b)
+.subckt aoi21 a1 a2 b y dvdd dvss wn=0.42 wp=0.42 lengthn=0.15 lengthp=0.15
+Xna1 y a1 m dvss nch width={wn} length={lengthn}
+Xna2 m a2 dvss dvss nch width={wn} length={lengthn}
+Xnb y b dvss dvss nch width={wn} length={lengthn}
+Xpa1 t a1 dvdd dvdd pch width={wp} length={lengthp}
+Xpa2 t a2 dvdd dvdd pch width={wp} length={lengthp}
+Xpb y b t dvdd pch width={wp} length={lengthp}
+.ends aoi21
 
-Xdpp rpb rn dpp dvdd dvss nor2 wn={nor_wn} wp={nor_wp} lengthn={nor_ln} lengthp={nor_lp}
-Xdpn rp rnb dpn dvdd dvss nor2 wn={nor_wn} wp={nor_wp} lengthn={nor_ln} lengthp={nor_lp}
-Xdpc rp rnb rpb rn dpc dvdd dvss aoi22 wn={aoi_p_wn} wp={aoi_p_wp} lengthn={aoi_p_ln} lengthp={aoi_p_lp}
-Xdnn rp rnb dnn dvdd dvss nand2 wn={nand_wn} wp={nand_wp} lengthn={nand_ln} lengthp={nand_lp}
-Xdnp rpb rn dnp dvdd dvss nand2 wn={nand_wn} wp={nand_wp} lengthn={nand_ln} lengthp={nand_lp}
-Xdnc rp rn rpb rnb dnc dvdd dvss aoi22 wn={aoi_n_wn} wp={aoi_n_wp} lengthn={aoi_n_ln} lengthp={aoi_n_lp}
+* y = NOT((a1 + a2) b)
+.subckt oai21 a1 a2 b y dvdd dvss wn=0.42 wp=0.42 lengthn=0.15 lengthp=0.15
+Xna1 m a1 dvss dvss nch width={wn} length={lengthn}
+Xna2 m a2 dvss dvss nch width={wn} length={lengthn}
+Xnb y b m dvss nch width={wn} length={lengthn}
+Xpa1 t a1 dvdd dvdd pch width={wp} length={lengthp}
+Xpa2 y a2 t dvdd pch width={wp} length={lengthp}
+Xpb y b dvdd dvdd pch width={wp} length={lengthp}
+.ends oai21
 
-Xvpp dpp swpp dvdd dvss inv wn={driver_wn} wp={driver_wp}
-Xvpn dpn swpn dvdd dvss inv wn={driver_wn} wp={driver_wp}
-Xvpc dpc swpc dvdd dvss inv wn={driver_wn} wp={driver_wp}
-Xvnn dnn swnn dvdd dvss inv wn={driver_wn} wp={driver_wp}
-Xvnp dnp swnp dvdd dvss inv wn={driver_wn} wp={driver_wp}
-Xvnc dnc swnc dvdd dvss inv wn={driver_wn} wp={driver_wp}
-.ends element_logic
+* y = NOT((a1 + a2)(b1 + b2))
+.subckt oai22 a1 a2 b1 b2 y dvdd dvss wn=0.42 wp=0.42 lengthn=0.15 lengthp=0.15
+Xna1 m a1 dvss dvss nch width={wn} length={lengthn}
+Xna2 m a2 dvss dvss nch width={wn} length={lengthn}
+Xnb1 y b1 m dvss nch width={wn} length={lengthn}
+Xnb2 y b2 m dvss nch width={wn} length={lengthn}
+Xpa1 s a1 dvdd dvdd pch width={wp} length={lengthp}
+Xpa2 y a2 s dvdd pch width={wp} length={lengthp}
+Xpb1 t b1 dvdd dvdd pch width={wp} length={lengthp}
+Xpb2 y b2 t dvdd pch width={wp} length={lengthp}
+.ends oai22

@@ -1,6 +1,6 @@
 * One DAC element with its latches, decoder and drivers, biased from ideal sources
 * Included by the case file that doc/latches/study.py writes: it sets the corner, temperature, the sizes as
-* parameters (iunit also as a control variable), and the clk, p and n stimulus. Source and sink are 8 units in
+* parameters (iunit also as a control variable), and the clk, p and n stimulus. Source and sink are 10 units in
 * series (the kit's source_series) with m = chains, the same circuit as chains of single units because the
 * chains are identical.
 
@@ -14,10 +14,14 @@ Vvcm vcm 0 {vcm}
 * BIAS
 * vbp and vbn are ideal sources that study.control sets, by a secant search over operating points, so that the
 * element's own source and sink carry iunit. The cascode gates come from diode stacks of the generator's replica
-* size fed by a third of iunit.
+* size, each fed by one chain of the generator's 5 units at vbn or vbp (2 uA, as in the generator).
 Vbp vbp 0 {vdd - 1.2}
 Vbn vbn 0 0.65
-Irvcp rvcp 0 {iunit / 3}
+Xfn0 fn1 vbn 0 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xfn1 fn2 vbn fn1 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xfn2 fn3 vbn fn2 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xfn3 fn4 vbn fn3 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xfn4 rvcp vbn fn4 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xrvcp0 rvcp1 rvcp avdd avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
 Xrvcp1 rvcp2 rvcp rvcp1 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
 Xrvcp2 rvcp3 rvcp rvcp2 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
@@ -25,7 +29,11 @@ Xrvcp3 rvcp4 rvcp rvcp3 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
 Xrvcp4 rvcp5 rvcp rvcp4 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
 Xrvcp5 rvcp rvcp rvcp5 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
 
-Irvcn avdd rvcn {iunit / 3}
+Xfp0 fp1 vbp avdd avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xfp1 fp2 vbp fp1 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xfp2 fp3 vbp fp2 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xfp3 fp4 vbp fp3 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xfp4 rvcn vbp fp4 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xrvcn0 rvcn1 rvcn 0 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
 Xrvcn1 rvcn2 rvcn rvcn1 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
 Xrvcn2 rvcn3 rvcn rvcn2 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
@@ -46,7 +54,9 @@ Xsp3 sp4 vbp sp3 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p}
 Xsp4 sp5 vbp sp4 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xsp5 sp6 vbp sp5 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xsp6 sp7 vbp sp6 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
-Xsp7 psrc vbp sp7 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsp7 sp8 vbp sp7 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsp8 sp9 vbp sp8 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsp9 psrc vbp sp9 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} m={chains_p} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xcp pcas vcp psrc avdd sky130_fd_pr__pfet_01v8 W={cas_w} L={cas_l} nf={cas_nf} ad={0.145*cas_w} as={0.29*cas_w} pd={cas_w+0.58} ps={cas_w+1.16}
 Xswpp outp swpp pcas avdd sky130_fd_pr__pfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
 Xswpn outn swpn pcas avdd sky130_fd_pr__pfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
@@ -60,14 +70,16 @@ Xsn3 sn4 vbn sn3 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad
 Xsn4 sn5 vbn sn4 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xsn5 sn6 vbn sn5 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xsn6 sn7 vbn sn6 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
-Xsn7 nsrc vbn sn7 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsn7 sn8 vbn sn7 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsn8 sn9 vbn sn8 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
+Xsn9 nsrc vbn sn9 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} m={chains_n} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xcn ncas vcn nsrc 0 sky130_fd_pr__nfet_01v8 W={cas_w} L={cas_l} nf={cas_nf} ad={0.145*cas_w} as={0.29*cas_w} pd={cas_w+0.58} ps={cas_w+1.16}
 Xswnp outp swnp ncas 0 sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
 Xswnn outn swnn ncas 0 sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
 Xswnc vcm swnc ncas 0 sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
 
-* LOGIC AND SWITCH-GATE ROUTES
-Xlogic p n clk swpp swpn swpc swnp swnn swnc dvdd 0 element_logic
+* SWITCH-GATE ROUTES
+* The case file places the element's logic, Xlogic, from the subcircuit of its decoder.
 Cswpp swpp 0 {route_c}
 Cswpn swpn 0 {route_c}
 Cswpc swpc 0 {route_c}

@@ -20,13 +20,23 @@ import measure  # noqa: E402
 from mudbrick.probe import SPICEINIT, run_problems  # noqa: E402
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
-VARIANTS = ("skewed", "symmetric")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 ROUTE_C = 15e-15  # F, met4 route of each switch gate, an estimate until the latch strip is drawn
-DECK_SERIES = 8  # units in series in element.spice
+DECK_SERIES = 10  # units in series in element.spice
+DECK_FEED = 5  # units of the single feed chain of each replica stack in element.spice
 DECK_REPLICA = {"p": 6, "n": 8}  # units in the cascode replica stacks of element.spice
-GATES = ("latch", "driver", "nor", "nand", "aoi_p", "aoi_n")
-DECODER = ("nor", "nand", "aoi_p", "aoi_n")
+# Decoder topologies: the subcircuit of cells.spice and its entries, and (entry, nMOS, pMOS) devices an element
+TOPOLOGIES = {
+    "interlocked": ("logic_interlocked.spice", "element_logic_gate", ("latch", "driver", "select", "hold_p", "hold_n", "buffer"),
+                    (("latch", 12, 12), ("driver", 6, 6), ("select", 8, 8), ("hold_p", 11, 11), ("hold_n", 11, 11),
+                     ("buffer", 6, 6))),
+    "input": ("logic_input.spice", "element_logic_input", ("latch", "driver", "select", "hold_p", "hold_n"),
+              (("latch", 12, 12), ("driver", 6, 6), ("select", 8, 8), ("hold_p", 11, 11), ("hold_n", 11, 11))),
+    "direct": ("logic_direct.spice", "element_logic", ("latch", "driver", "nor", "nand", "aoi_p", "aoi_n"),
+               (("latch", 12, 12), ("driver", 6, 6), ("nor", 4, 4), ("nand", 4, 4), ("aoi_p", 4, 4), ("aoi_n", 4, 4))),
+}
+FIXED_LENGTH = ("latch", "driver", "buffer")  # entries drawn at the least length
+CHOSEN = "interlocked"  # the variant of [dac3.logic]; the other tables of a sizes file are compared with it
 WIDTH_MIN, LENGTH_MIN, GRID = 0.42, 0.15, 0.005
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 OP_VALUES = {
@@ -52,7 +62,7 @@ def gate_sizes(table, name):
     entry = table.get(name)
     if not isinstance(entry, dict):
         raise StudyError(f"no sizes for {name}")
-    known = {"wn", "wp"} | ({"ln", "lp"} if name in DECODER else set())
+    known = {"wn", "wp"} | (set() if name in FIXED_LENGTH else {"ln", "lp"})
     unknown = set(entry) - known
     if unknown:
         raise StudyError(f"{name} has no size {', '.join(sorted(unknown))}")
@@ -72,8 +82,20 @@ def gate_sizes(table, name):
     return sizes
 
 
+def topology_of(table):
+    if "topology" in table:
+        if table["topology"] not in TOPOLOGIES:
+            raise StudyError(f"no decoder topology {table['topology']!r}")
+        return table["topology"]
+    for name, (_, _, entries, _) in TOPOLOGIES.items():
+        if set(entries) - {"latch", "driver"} <= set(table):
+            return name
+    raise StudyError(f"sizes for {', '.join(sorted(table))} fit no decoder topology")
+
+
 def load_sizes(path):
-    """The chosen [dac3.logic] table and the symmetric decoder that it is compared with, as deck parameters."""
+    """Variant name to (topology, sizes as deck parameters): the chosen [dac3.logic] table as CHOSEN and every
+    other table of the file, which takes the latch and driver of [dac3.logic] unless it gives its own."""
     try:
         text = Path(path).read_text()
         table = tomllib.loads(text)
@@ -82,9 +104,21 @@ def load_sizes(path):
     chosen = table.get("dac3", {}).get("logic")
     if not isinstance(chosen, dict) or not isinstance(table.get("symmetric"), dict):
         raise StudyError(f"{path} needs a [dac3.logic] and a [symmetric] table")
+    sources = {CHOSEN: chosen}
+    shared = {name: chosen[name] for name in ("latch", "driver") if name in chosen}
+    sources.update({name: {**shared, **entry} for name, entry in table.items() if name != "dac3"})
     variants = {}
-    for variant, source in (("skewed", chosen), ("symmetric", {**chosen, **table["symmetric"]})):
-        variants[variant] = {name: gate_sizes(source, name) for name in GATES}
+    for variant, source in sources.items():
+        if not isinstance(source, dict) or "_" in variant:
+            raise StudyError(f"{path}: [{variant}] is no table of sizes named without underscores")
+        topology = topology_of(source)
+        if variant == CHOSEN and topology != CHOSEN:
+            raise StudyError(f"{path}: [dac3.logic] is not an interlocked decoder")
+        entries = TOPOLOGIES[topology][2]
+        unknown = set(source) - set(entries) - {"topology"}
+        if unknown:
+            raise StudyError(f"{path}: [{variant}] has no use for {', '.join(sorted(unknown))}")
+        variants[variant] = (topology, {name: gate_sizes(source, name) for name in entries})
     return variants
 
 
@@ -94,7 +128,11 @@ def analogue_sizes():
     sizes = Kit.load("sky130").blocks["dac3"]
     if sizes["source_series"] != {"p": DECK_SERIES, "n": DECK_SERIES}:
         raise StudyError(f"the kit's source_series {sizes['source_series']} is not the deck's {DECK_SERIES}")
-    replica = sizes["bias"]["replica"]
+    bias = sizes["bias"]
+    if bias["rows"] != DECK_FEED or bias["feed"] != 1:
+        raise StudyError(f"the kit's feeds of {bias['feed']} chains of {bias['rows']} units are not the deck's one "
+                         f"chain of {DECK_FEED}")
+    replica = bias["replica"]
     if {"p": replica["p"], "n": replica["n"]} != DECK_REPLICA:
         raise StudyError(f"the kit's replica stacks {replica} are not the deck's {DECK_REPLICA}")
     cascode, switch = sizes["cascode"], sizes["switch"]
@@ -107,30 +145,32 @@ def analogue_sizes():
     }
 
 
-# Devices of each gate in one element: (gate, nMOS count, pMOS count); two latches, two of each two-input gate
-COUNTS = (("latch", 12, 12), ("driver", 6, 6), ("nor", 4, 4), ("nand", 4, 4), ("aoi_p", 4, 4), ("aoi_n", 4, 4))
-
-
-def gate_area(logic):
+def gate_area(topology, logic):
     """Sum of W L over the logic of one element, in um2."""
     return sum(count_n * logic[name]["wn"] * logic[name].get("ln", LENGTH_MIN)
-               + count_p * logic[name]["wp"] * logic[name].get("lp", LENGTH_MIN) for name, count_n, count_p in COUNTS)
+               + count_p * logic[name]["wp"] * logic[name].get("lp", LENGTH_MIN)
+               for name, count_n, count_p in TOPOLOGIES[topology][3])
 
 
-def sizes_table(variants):
+ROLES = {"latch": "every device of both latches", "driver": "the six switch-gate inverters",
+         "select": "xK = p XNOR n and xbK = p XOR n", "hold_p": "hppK, hpnK (AOI22), hpcK (AOI21)",
+         "hold_n": "hnnK, hnpK (OAI22), hncK (OAI21)", "buffer": "the six inverters from hold gate to driver",
+         "nor": "dppK, dpnK", "nand": "dnnK, dnpK", "aoi_p": "dpcK", "aoi_n": "dncK"}
+
+
+def sizes_table(variants, variant=CHOSEN):
     header = ["Entry", "wn (um)", "wp (um)", "ln (um)", "lp (um)", "used as"]
-    roles = {"latch": "every device of both latches", "driver": "the six switch-gate inverters",
-             "nor": "dppK, dpnK", "nand": "dnnK, dnpK", "aoi_p": "dpcK", "aoi_n": "dncK"}
+    topology, logic = variants[variant]
     rows = []
-    for name in GATES:
-        sizes = variants["skewed"][name]
+    for name in TOPOLOGIES[topology][2]:
+        sizes = logic[name]
         lengths = [f"{sizes[key]:g}" if key in sizes else "" for key in ("ln", "lp")]
-        rows.append([name, f"{sizes['wn']:g}", f"{sizes['wp']:g}", *lengths, roles[name]])
+        rows.append([name, f"{sizes['wn']:g}", f"{sizes['wp']:g}", *lengths, ROLES[name]])
     return header, rows
 
 
 # ONE RUN
-def case_deck(pdk_root, corner, temperature, logic, analogue, vdd=1.8):
+def case_deck(pdk_root, corner, temperature, topology, logic, analogue, vdd=1.8):
     parameters = dict(analogue, vdd=vdd, vcm=vdd / 2, route_c=ROUTE_C)
     for name, sizes in logic.items():
         for key, value in sizes.items():
@@ -144,7 +184,10 @@ def case_deck(pdk_root, corner, temperature, logic, analogue, vdd=1.8):
     lines += [f".param {name}={value:.6g}" for name, value in parameters.items()]
     lines.append(".csparam iunit={iunit}")
     lines += ["", measure.stimulus(vdd=vdd), ""]
-    lines += [f".include {HERE / name}" for name in ("cells.spice", "element.spice", "study.control")]
+    deck, subcircuit = TOPOLOGIES[topology][:2]
+    lines += [f".include {HERE / name}" for name in ("cells.spice", deck, "element.spice")]
+    lines += [f"Xlogic p n clk swpp swpn swpc swnp swnn swnc dvdd 0 {subcircuit}",
+              f".include {HERE / 'study.control'}"]
     return "\n".join(lines + [".end", ""])
 
 
@@ -163,11 +206,11 @@ def read_op(stdout):
     return found
 
 
-def run_case(rundir, pdk_root, variant, corner, temperature, logic, analogue):
+def run_case(rundir, pdk_root, variant, corner, temperature, topology, logic, analogue):
     folder = Path(rundir) / f"{variant}_{corner}_{temperature:g}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "case.spice").write_text(case_deck(pdk_root, corner, temperature, logic, analogue))
+    (folder / "case.spice").write_text(case_deck(pdk_root, corner, temperature, topology, logic, analogue))
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "case.spice"], cwd=folder, capture_output=True, text=True,
@@ -281,7 +324,7 @@ def op_table(runs):
               "switch Vth p, n (V)"]
     rows = []
     order = {corner: index for index, corner in enumerate(CORNERS)}
-    for key in sorted((key for key in runs if key[0] == "skewed"), key=lambda key: (order.get(key[1], 99), key[2])):
+    for key in sorted((key for key in runs if key[0] == CHOSEN), key=lambda key: (order.get(key[1], 99), key[2])):
         op = runs[key]["op"]
         rows.append([f"{key[1]}, {key[2]:g} C", *(fixed(op[name]) for name in ("vbp", "vcp", "vbn", "vcn", "pcas", "ncas")),
                      f"{op['iunit_p'] * 1e6:.3f}, {op['iunit_n'] * 1e6:.3f}", f"{op['vth_p']:.3f}, {op['vth_n']:.3f}"])
@@ -289,11 +332,13 @@ def op_table(runs):
 
 
 def tables(runs, variants):
-    areas = {variant: gate_area(logic) for variant, logic in variants.items()}
-    parts = [list_table(*sizes_table(variants), f"Chosen sizes, {areas['skewed']:.1f} um2 of gate an element "
+    areas = {variant: gate_area(*sizes) for variant, sizes in variants.items()}
+    parts = [list_table(*sizes_table(variants), f"Chosen sizes, {areas[CHOSEN]:.1f} um2 of gate an element "
                                                 f"({areas['symmetric']:.1f} um2 with the symmetric decoder)"),
              list_table(*op_table(runs), "Operating point with the bias found by the search")]
-    for variant in VARIANTS:
+    for variant in [CHOSEN] + sorted(set(variants) - {CHOSEN}):
+        if not any(key[0] == variant for key in runs):
+            continue
         parts.append(list_table(*corner_table(runs, variant), f"Worst change at each corner, {variant} decoder"))
         if (variant, "tt", 27.0) in runs:
             parts.append(list_table(*change_table(runs[(variant, "tt", 27.0)]),
@@ -322,7 +367,7 @@ def main():
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--temps", default="0,27,85")
     parser.add_argument("--points", help="corner:temperature pairs, such as tt:27,ss:85, in place of the grid")
-    parser.add_argument("--variants", default=",".join(VARIANTS))
+    parser.add_argument("--variants", default=f"{CHOSEN},symmetric")
     parser.add_argument("--sizes", default=str(HERE / "sizes.toml"))
     parser.add_argument("--rundir", default=str(ROOT / "build" / "latches"))
     parser.add_argument("--runs", default=str(HERE / "runs"))
@@ -381,13 +426,13 @@ def run_study(args):
     analogue = analogue_sizes()
     points = points_of(args)
     chosen = args.variants.split(",")
-    if any(variant not in VARIANTS for variant in chosen):
-        raise StudyError(f"variants are {', '.join(VARIANTS)}")
+    if any(variant not in variants for variant in chosen):
+        raise StudyError(f"variants of {args.sizes} are {', '.join(variants)}")
     cases = [(variant, corner, temperature) for variant in chosen for corner, temperature in points]
     Path(args.runs).mkdir(parents=True, exist_ok=True)
     failed = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(args.jobs, 3)) as pool:
-        futures = {pool.submit(run_case, args.rundir, pdk_root, variant, corner, temperature, variants[variant],
+        futures = {pool.submit(run_case, args.rundir, pdk_root, variant, corner, temperature, *variants[variant],
                                analogue): (variant, corner, temperature) for variant, corner, temperature in cases}
         for future in concurrent.futures.as_completed(futures):
             variant, corner, temperature = futures[future]

@@ -97,6 +97,28 @@ def aoi22(name, out, a1, b1, a2, b2, wn, wp, ln=0.15, lp=0.15):
                  [f"{name}_y", "dvdd", f"{name}_y", out, f"{name}_y"], outputs=[out])
 
 
+def aoi21(name, out, a1, a2, b, wn, wp, ln=0.15, lp=0.15):
+    """out = NOT(a1 a2 + b)."""
+    columns = [Column(Gate(net, wn, ln, f"{name}_n{net_name}"), Gate(net, wp, lp, f"{name}_p{net_name}"))
+               for net_name, net in (("a1", a1), ("a2", a2), ("b", b))]
+    return Stage(name, columns, [out, f"{name}_m", "dvss", out], [f"{name}_t", "dvdd", f"{name}_t", out], outputs=[out])
+
+
+def oai21(name, out, a1, a2, b, wn, wp, ln=0.15, lp=0.15):
+    """out = NOT((a1 + a2) b)."""
+    columns = [Column(Gate(net, wn, ln, f"{name}_n{net_name}"), Gate(net, wp, lp, f"{name}_p{net_name}"))
+               for net_name, net in (("a1", a1), ("a2", a2), ("b", b))]
+    return Stage(name, columns, [f"{name}_m", "dvss", f"{name}_m", out], [out, f"{name}_t", "dvdd", out], outputs=[out])
+
+
+def oai22(name, out, a1, b1, a2, b2, wn, wp, ln=0.15, lp=0.15):
+    """out = NOT((a1 + b1)(a2 + b2)): the pMOS pairs in series side by side, the nMOS pairs in parallel."""
+    columns = [Column(Gate(net, wn, ln, f"{name}_n{net_name}"), Gate(net, wp, lp, f"{name}_p{net_name}"))
+               for net_name, net in (("a1", a1), ("b1", b1), ("b2", b2), ("a2", a2))]
+    return Stage(name, columns, [f"{name}_y", "dvss", f"{name}_y", out, f"{name}_y"],
+                 [out, f"{name}_m1", "dvdd", f"{name}_m2", out], outputs=[out])
+
+
 class RowRules:
     """Dimensions of the row in database units, all from kit rules."""
 

@@ -1,3 +1,7 @@
+import copy
+import dataclasses
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -121,20 +125,34 @@ def test_sizes_hold_the_least_width_and_length_and_the_grid():
         study.gate_sizes({}, "nand")
 
 
-def test_the_symmetric_decoder_takes_the_chosen_latch_and_driver(tmp_path):
+def test_other_decoders_take_the_chosen_latch_and_driver(tmp_path):
     path = tmp_path / "sizes.toml"
-    gates = "\n".join(f"{name} = {{ wn = 0.42, wp = 0.42 }}" for name in study.GATES)
+    entries = study.TOPOLOGIES["interlocked"][2]
+    gates = "\n".join(f"{name} = {{ wn = 0.42, wp = 0.42 }}" for name in entries)
     chosen = gates.replace("latch = { wn = 0.42", "latch = { wn = 0.5")
-    path.write_text(f"[dac3.logic]\n{chosen}\n[symmetric]\nnor = {{ wn = 0.42, wp = 1.68 }}\n")
+    symmetric = "[symmetric]\n" + "\n".join(f"{name} = {{ wn = 0.42, wp = 1.68 }}" for name in ("nor", "nand", "aoi_p", "aoi_n"))
+    path.write_text(f"[dac3.logic]\n{chosen}\n{symmetric}\n")
     variants = study.load_sizes(path)
-    assert variants["symmetric"]["latch"]["wn"] == 0.5
-    assert variants["symmetric"]["nor"]["wp"] == 1.68 and variants["skewed"]["nor"]["wp"] == 0.42
+    assert variants["symmetric"][0] == "direct" and variants["interlocked"][0] == "interlocked"
+    assert variants["symmetric"][1]["latch"]["wn"] == 0.5
+    assert variants["symmetric"][1]["nor"]["wp"] == 1.68 and variants["interlocked"][1]["hold_p"]["wp"] == 0.42
     path.write_text(f"[dac3.logic]\n{gates}\n")
     with pytest.raises(study.StudyError, match="needs a \\[dac3.logic\\] and a \\[symmetric\\]"):
+        study.load_sizes(path)
+    path.write_text(f"[dac3.logic]\n{gates}\n{symmetric}\nbuffer = {{ wn = 0.42, wp = 0.42 }}\n")
+    with pytest.raises(study.StudyError, match="\\[symmetric\\] has no use for buffer"):
+        study.load_sizes(path)
+    path.write_text(f"[dac3.logic]\n{gates}\n{symmetric}\ntopology = \"nokit\"\n")
+    with pytest.raises(study.StudyError, match="no decoder topology 'nokit'"):
         study.load_sizes(path)
     path.write_text("[dac3.logic\n")
     with pytest.raises(study.StudyError):
         study.load_sizes(path)
+
+
+def test_the_sizes_file_holds_the_kit_table(kit):
+    text = (study.HERE / "sizes.toml").read_text()
+    assert tomllib.loads(text)["dac3"]["logic"] == kit.blocks["dac3"]["logic"]
 
 
 def test_worst_picks_in_either_order():
@@ -157,10 +175,12 @@ def test_operating_point_needs_every_figure_as_a_number():
 
 
 def test_gate_area_counts_every_device_of_an_element():
-    logic = {name: {"wn": 0.42, "wp": 0.42, "ln": 0.15, "lp": 0.15} for name in study.GATES}
-    assert study.gate_area(logic) == pytest.approx(0.42 * 0.15 * (24 + 12 + 8 + 8 + 8 + 8))
+    logic = {name: {"wn": 0.42, "wp": 0.42, "ln": 0.15, "lp": 0.15} for name in study.TOPOLOGIES["direct"][2]}
+    assert study.gate_area("direct", logic) == pytest.approx(0.42 * 0.15 * (24 + 12 + 8 + 8 + 8 + 8))
     logic["nor"]["ln"] = 4.15
-    assert study.gate_area(logic) == pytest.approx(0.42 * 0.15 * 68 + 4 * 0.42 * 4.0)
+    assert study.gate_area("direct", logic) == pytest.approx(0.42 * 0.15 * 68 + 4 * 0.42 * 4.0)
+    logic = {name: {"wn": 0.42, "wp": 0.42} for name in study.TOPOLOGIES["interlocked"][2]}
+    assert study.gate_area("interlocked", logic) == pytest.approx(0.42 * 0.15 * 108)
 
 
 def test_runs_that_are_missing_or_garbled_fail(tmp_path):
@@ -199,10 +219,28 @@ def test_a_rounded_zero_has_no_sign():
 
 
 def test_case_deck_sets_corner_sizes_and_includes():
-    logic = study.load_sizes(study.HERE / "sizes.toml")["skewed"]
-    deck = study.case_deck("/pdk", "ss", 85.0, logic, {"iunit": 2e-6, "chains_p": 6})
+    topology, logic = study.load_sizes(study.HERE / "sizes.toml")["interlocked"]
+    deck = study.case_deck("/pdk", "ss", 85.0, topology, logic, {"iunit": 2e-6, "chains_p": 2})
     lines = deck.splitlines()
     assert lines[1] == f".lib /pdk/{study.LIBRARY} ss" and lines[2] == ".temp 85"
-    assert f".param nor_ln={logic['nor']['ln']:g}" in lines and ".param chains_p=6" in lines
+    assert f".param hold_n_wp={logic['hold_n']['wp']:g}" in lines and ".param chains_p=2" in lines
+    assert any(line.endswith("logic_interlocked.spice") for line in lines)
+    assert "Xlogic p n clk swpp swpn swpc swnp swnn swnc dvdd 0 element_logic_gate" in lines
     assert ".csparam iunit={iunit}" in lines
     assert lines[-1] == ".end" and any(line.endswith("study.control") for line in lines)
+
+
+def test_the_deck_follows_the_kit_or_is_refused(kit):
+    sizes = study.analogue_sizes(kit)
+    assert (sizes["chains_p"], sizes["rep_w"], sizes["iunit"]) == (2, 1.8, 2e-6)
+    for change, message in ((("source_series", {"p": 8, "n": 10}), "source_series"),
+                            (("bias", "rows", 6), "feeds of 1 chains of 6 units"),
+                            (("bias", "feed", 2), "feeds of 2 chains of 5 units"),
+                            (("bias", "replica", "p", 5), "replica stacks")):
+        blocks = copy.deepcopy(kit.blocks)
+        table = blocks["dac3"]
+        for key in change[:-2]:
+            table = table[key]
+        table[change[-2]] = change[-1]
+        with pytest.raises(study.StudyError, match=message):
+            study.analogue_sizes(dataclasses.replace(kit, blocks=blocks))

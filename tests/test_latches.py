@@ -3,6 +3,7 @@ import dataclasses
 from collections import Counter
 
 import pytest
+from pathlib import Path
 
 from mudbrick.blocks.dac3 import SWITCHES, Dac3Core, Dac3Latches
 from mudbrick.blocks.dac3.latches import least_width
@@ -38,8 +39,8 @@ def strip(kit, core):
 
 def element_devices(cell, k):
     devices, _, _ = cell.flat()
-    own = (f"lp{k}_", f"ln{k}_", f"dpp{k}_", f"dpn{k}_", f"dpc{k}_", f"dnn{k}_", f"dnp{k}_", f"dnc{k}_")
-    drivers = tuple(f"drv_{name}{k}_" for name, _, _ in SWITCHES)
+    own = tuple(f"{name}{k}_" for name in ("lp", "ln", "x", "xb", "hpp", "hpn", "hpc", "hnn", "hnp", "hnc"))
+    drivers = tuple(f"{kind}_{name}{k}_" for name, _, _ in SWITCHES for kind in ("drv", "buf"))
     return [device for device in devices if device.name.startswith(own + drivers)]
 
 
@@ -82,11 +83,11 @@ def settle(devices, fixed, state=None):
 def test_one_element_holds_the_topology(strip):
     strip, cell = strip
     devices = element_devices(cell, 0)
-    assert Counter(device.kind for device in devices) == {"nfet": 34, "pfet": 34}
+    assert Counter(device.kind for device in devices) == {"nfet": 54, "pfet": 54}
     for latch in ("lp0", "ln0"):
         assert Counter(device.kind for device in devices if device.name.startswith(latch + "_")) == {"nfet": 6, "pfet": 6}
-    drivers = [device for device in devices if device.name.startswith("drv_")]
-    assert len(drivers) == 12
+    for kind in ("drv_", "buf_"):
+        assert len([device for device in devices if device.name.startswith(kind)]) == 12
     for device in devices:
         assert set(device.terminals) == {"d", "g", "s", "b"} and device.role == "active"
         assert device.terminals["b"] == ("dvss" if device.kind == "nfet" else "dvdd")
@@ -122,7 +123,7 @@ def test_every_element_has_its_own_nets_and_one_clock(strip):
     devices, _, _ = cell.flat()
     clocked = {device.name.split("_")[0] for device in devices if device.terminals.get("g") == "clk"}
     assert clocked == {f"{side}{k}" for side in ("lp", "ln") for k in range(7)}
-    assert len([device for device in devices if device.is_transistor]) == 7 * 68
+    assert len([device for device in devices if device.is_transistor]) == 7 * 108
 
 
 def test_driver_outputs_leave_at_their_gates(strip, core):
@@ -198,7 +199,7 @@ def test_gds_and_spice_name_the_same_devices(strip, kit, tmp_path):
 
 # SPACING OF THE DRIVERS
 def spaced(pitch, elements=7, slot=30000):
-    return [(f"{name}{k}", 1000 + k * slot + j * pitch) for k in range(elements) for j, (name, _, _) in enumerate(SWITCHES)]
+    return [(f"{name}{k}", 3000 + k * slot + j * pitch) for k in range(elements) for j, (name, _, _) in enumerate(SWITCHES)]
 
 
 def test_drivers_at_the_least_pitch_are_drawn(kit):
@@ -215,22 +216,23 @@ def test_drivers_closer_than_a_driver_are_refused(kit, where):
     index = 1 if where == 0 else len(gates) - 1
     net, x = gates[index]
     gates[index] = (net, gates[index - 1][1] + least - kit.step)
-    with pytest.raises(SizeError, match=f"closer than the {least / 1000:g} um that a driver takes"):
+    with pytest.raises(SizeError, match=f"closer than the {least / 1000:g} um that a driver and its buffer take"):
         Dac3Latches(kit, 7, gates, 214500)
 
 
-def test_a_row_too_narrow_for_the_logic_is_refused(kit):
-    gates = spaced(1200, slot=8000)
-    with pytest.raises(SizeError, match="holds no row of 7 elements' latches and decoders"):
-        Dac3Latches(kit, 7, gates, 56000).cell()
+@pytest.mark.parametrize("width, row", [(102000, "latches and select gates"), (120000, "hold gates")])
+def test_a_row_too_narrow_for_the_logic_is_refused(kit, width, row):
+    gates = spaced(2400, slot=14500)
+    with pytest.raises(SizeError, match=f"holds no row of 7 elements' {row}"):
+        Dac3Latches(kit, 7, gates, width).cell()
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda gates: gates[:-1], "missing swnc6"),
     (lambda gates: gates + [("swpp9", 100000)], "unknown swpp9"),
     (lambda gates: gates[:-1] + [(gates[0][0], 200000)], "doubled swpp0"),
-    (lambda gates: [(gates[0][0], 1002)] + gates[1:], "off the kit's 5 nm grid"),
-    (lambda gates: [(gates[0][0], 1000.0)] + gates[1:], "not a whole number of nm"),
+    (lambda gates: [(gates[0][0], 3002)] + gates[1:], "off the kit's 5 nm grid"),
+    (lambda gates: [(gates[0][0], 3000.0)] + gates[1:], "not a whole number of nm"),
     (lambda gates: [(gates[0][0], 300000)] + gates[1:], "outside the content"),
 ])
 def test_a_garbled_gate_list_is_refused(kit, change, message):
@@ -252,27 +254,28 @@ def with_logic(kit, **parts):
 
 
 def test_other_legal_sizes_are_drawn(kit):
-    core = Dac3Core(kit, elements=1)
+    sizes = {"latch": {"wn": 0.65, "wp": 1.0, "ln": 0.18}, "driver": {"wn": 1.5, "wp": 3.0},
+             "hold_p": {"wn": 0.5, "wp": 2.0, "ln": 1.0}, "hold_n": {"wn": 2.0, "wp": 0.5, "lp": 1.0},
+             "select": {"wn": 0.42, "wp": 0.42}, "buffer": {"wn": 0.42, "wp": 0.42, "ln": 0.155, "lp": 0.155}}
+    other = with_logic(kit, **sizes)
+    core = Dac3Core(other, elements=1, least_width=lambda elements: least_width(other, elements))
     core.cell()
     gates = [(net, x) for net, x, _ in core.controls]
-    sizes = {"latch": {"wn": 0.65, "wp": 1.0, "ln": 0.18}, "driver": {"wn": 1.5, "wp": 3.0},
-             "nor": {"wn": 0.5, "wp": 2.0, "ln": 1.0}, "nand": {"wn": 2.0, "wp": 0.5, "lp": 1.0},
-             "aoi_p": {"wn": 0.42, "wp": 0.42}, "aoi_n": {"wn": 0.42, "wp": 0.42, "ln": 0.155, "lp": 0.155}}
-    strip = Dac3Latches(with_logic(kit, **sizes), 1, gates, core.content_width(1))
+    strip = Dac3Latches(other, 1, gates, core.content_width(1))
     cell = strip.cell()
     devices, _, _ = cell.flat()
-    assert {(d.params["w"], d.params["l"]) for d in devices if d.name.startswith("dnn0_n")} == {(2.0, 0.15)}
-    assert {(d.params["w"], d.params["l"]) for d in devices if d.name.startswith("dpp0_n")} == {(0.5, 1.0)}
+    assert {(d.params["w"], d.params["l"]) for d in devices if d.name.startswith("hnn0_n")} == {(2.0, 0.15)}
+    assert {(d.params["w"], d.params["l"]) for d in devices if d.name.startswith("hpp0_n")} == {(0.5, 1.0)}
     assert strip.outputs.keys() == dict(gates).keys()
 
 
 @pytest.mark.parametrize("parts, message", [
-    ({"nor": {"wn": 0.41, "wp": 1.0}}, r"nor.wn 0.41 um is under the kit's least gate width"),
-    ({"nand": {"wn": 1.0, "wp": 0.42, "lp": 0.14}}, r"nand.lp 0.14 um is under the kit's least gate length"),
+    ({"hold_p": {"wn": 0.41, "wp": 1.0}}, r"hold_p.wn 0.41 um is under the kit's least gate width"),
+    ({"hold_n": {"wn": 1.0, "wp": 0.42, "lp": 0.14}}, r"hold_n.lp 0.14 um is under the kit's least gate length"),
     ({"driver": {"wn": 0.423, "wp": 0.84}}, r"driver.wn 0.423 um is off the kit's 0.005 um grid"),
     ({"latch": {"wn": 0.42}}, r"latch.wp is missing"),
-    ({"aoi_p": None}, r"aoi_p is missing"),
-    ({"aoi_n": {"wn": 1.0, "wp": 0.42, "w": 1.0}}, r"aoi_n has unknown keys w"),
+    ({"select": None}, r"select is missing"),
+    ({"buffer": {"wn": 1.0, "wp": 0.42, "w": 1.0}}, r"buffer has unknown keys w"),
 ])
 def test_bad_sizes_are_refused(kit, parts, message):
     with pytest.raises(SizeError, match=message):
@@ -284,3 +287,71 @@ def test_legalize_keeps_order_and_bounds():
     assert legalize([2, 2], [5, 5], 0, 10) == [4, 6]
     assert legalize([4, 4], [0, 9], 0, 10) == [0, 6]
     assert legalize([6, 6], [0, 0], 0, 10) is None
+
+
+# THE STUDY'S DECK AGAINST THE DRAWN NETLIST
+def read_subcircuits(*paths):
+    """name -> (ports, default parameters, instances) of every .subckt; an instance is (nets, cell, parameters)."""
+    found, current = {}, None
+    for path in paths:
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                defaults = dict(word.split("=") for word in words[2:] if "=" in word)
+                current = found[words[1]] = (ports, defaults, [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "Xx":
+                nets = [word for word in words[1:] if "=" not in word]
+                parameters = dict(word.split("=") for word in words[1:] if "=" in word)
+                current[2].append((nets[:-1], nets[-1], parameters))
+    return found
+
+
+def flatten(subcircuits, name, nets, parameters, prefix, out):
+    """(kind, gate, {drain, source}, w, l) of every transistor; inner nets get the instance path."""
+    ports, defaults, instances = subcircuits[name]
+    scope = {**defaults, **parameters}
+    local = dict(zip(ports, nets))
+    for index, (inner, cell, values) in enumerate(instances):
+        mapped = [local.get(net, f"{prefix}{net}") for net in inner]
+        given = {}
+        for key, value in values.items():
+            given[key] = str(scope[value.strip("{}")]) if value.startswith("{") else value
+        if cell in ("nch", "pch"):
+            drain, gate, source, _ = mapped
+            sizes = {**subcircuits[cell][1], **given}
+            out.append((cell[0], gate, frozenset((drain, source)), float(sizes["width"]), float(sizes["length"])))
+        else:
+            flatten(subcircuits, cell, mapped, given, f"{prefix}{index}.", out)
+    return out
+
+
+def test_the_study_deck_follows_the_drawn_element(strip, kit):
+    _, cell = strip
+    folder = Path(__file__).resolve().parent.parent / "doc" / "latches"
+    subcircuits = read_subcircuits(folder / "cells.spice", folder / "logic_interlocked.spice")
+    sizes = {f"{part}_{key}": str(value) for part, entry in kit.blocks["dac3"]["logic"].items()
+             for key, value in {"ln": 0.15, "lp": 0.15, **entry}.items()}
+    ports = subcircuits["element_logic_gate"][0]
+    deck = flatten(subcircuits, "element_logic_gate", ports, sizes, "", [])
+    named = set(ports) | {"rp", "rpb", "rn", "rnb", "x", "xb"} | {f"{side}{name}" for side in "hd" for name in
+                                                                   ("pp", "pn", "pc", "nn", "np", "nc")}
+
+    def outer(net):
+        return net if net in ("dvdd", "dvss", "clk") else f"{net}0" if net in named else "*"
+
+    deck = Counter((kind, outer(gate), frozenset(outer(net) for net in ends), width, length)
+                   for kind, gate, ends, width, length in deck)
+    drawn_nets = {outer(net) for net in named}
+
+    def drawn(net):
+        return net if net in drawn_nets else "*"
+
+    layout = Counter((device.kind[0], drawn(device.terminals["g"]),
+                      frozenset(drawn(device.terminals[key]) for key in "ds"), device.params["w"], device.params["l"])
+                     for device in element_devices(cell, 0))
+    assert deck == layout

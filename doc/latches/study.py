@@ -122,10 +122,10 @@ def load_sizes(path):
     return variants
 
 
-def analogue_sizes():
+def analogue_sizes(kit=None):
     from mudbrick.kit import Kit
 
-    sizes = Kit.load("sky130").blocks["dac3"]
+    sizes = (kit or Kit.load("sky130")).blocks["dac3"]
     if sizes["source_series"] != {"p": DECK_SERIES, "n": DECK_SERIES}:
         raise StudyError(f"the kit's source_series {sizes['source_series']} is not the deck's {DECK_SERIES}")
     bias = sizes["bias"]

@@ -33,118 +33,118 @@
      - 1.801
      - 1.809
      - 0.975
-     - 1.755
+     - 1.786
      - 0.000
      - 0.000
-     - 0.871
+     - 0.874
    * - 0.38
      - -0.003
      - 1.800
-     - 1.657
-     - 0.971
-     - 0.136
-     - 0.000
-     - 0.000
-     - 0.714
-   * - 0.50
-     - 0.284
-     - 1.800
-     - 1.238
-     - 1.021
-     - -0.002
-     - -0.004
-     - -0.003
-     - 0.653
-   * - 0.62
-     - 1.168
-     - 1.596
-     - 1.587
-     - 1.134
-     - 0.000
-     - 0.627
-     - 0.002
-     - 0.635
-   * - 0.75
-     - 1.640
-     - 0.006
-     - 1.756
-     - 1.060
-     - 0.000
-     - 1.394
-     - 0.000
-     - 0.636
-   * - 0.88
-     - 1.768
-     - 0.000
-     - 1.792
-     - 0.989
-     - 0.000
-     - 1.705
-     - 0.000
-     - 0.770
-   * - 1.00
-     - 1.797
-     - 0.000
-     - 1.799
-     - 0.975
-     - 0.000
-     - 1.788
-     - 0.000
-     - 0.857
-   * - 1.13
-     - 1.806
-     - 0.000
-     - 1.802
-     - 0.971
-     - 0.000
-     - 1.814
-     - 0.000
-     - 0.886
-   * - 1.25
-     - 1.804
-     - 0.000
-     - 1.801
-     - 0.972
-     - 0.000
-     - 1.812
-     - 0.000
-     - 0.885
-   * - 1.38
-     - 1.803
-     - 0.000
-     - 1.801
+     - 1.774
      - 0.973
+     - 0.609
      - 0.000
-     - 1.808
      - 0.000
-     - 0.883
-   * - 1.50
+     - 0.744
+   * - 0.50
+     - 0.537
+     - 1.800
+     - 1.662
+     - 1.049
+     - -0.009
+     - -0.004
+     - -0.004
+     - 0.656
+   * - 0.62
+     - 1.665
+     - 1.729
+     - 1.783
+     - 1.146
+     - 0.000
+     - 1.105
+     - 0.003
+     - 0.666
+   * - 0.75
+     - 1.803
+     - 0.241
+     - 1.801
+     - 1.143
+     - 0.000
+     - 1.763
+     - 0.001
+     - 0.810
+   * - 0.88
+     - 1.800
+     - -0.007
+     - 1.800
+     - 1.006
+     - 0.000
      - 1.801
      - 0.000
+     - 0.875
+   * - 1.00
      - 1.800
-     - 0.974
-     - 0.000
-     - 1.804
-     - 0.000
-     - 0.880
-   * - 1.62
-     - 1.801
      - 0.000
      - 1.800
-     - 0.974
+     - 0.978
      - 0.000
-     - 1.802
+     - 1.800
      - 0.000
      - 0.878
+   * - 1.13
+     - 1.800
+     - 0.000
+     - 1.800
+     - 0.972
+     - 0.000
+     - 1.800
+     - 0.000
+     - 0.878
+   * - 1.25
+     - 1.800
+     - 0.000
+     - 1.800
+     - 0.972
+     - 0.000
+     - 1.800
+     - 0.000
+     - 0.877
+   * - 1.38
+     - 1.800
+     - 0.000
+     - 1.800
+     - 0.972
+     - 0.000
+     - 1.800
+     - 0.000
+     - 0.877
+   * - 1.50
+     - 1.800
+     - 0.000
+     - 1.800
+     - 0.972
+     - 0.000
+     - 1.800
+     - 0.000
+     - 0.877
+   * - 1.62
+     - 1.800
+     - 0.000
+     - 1.800
+     - 0.973
+     - 0.000
+     - 1.800
+     - 0.000
+     - 0.877
    * - 1.75
      - 1.800
      - 0.000
      - 1.800
-     - 0.974
+     - 0.973
      - 0.000
-     - 1.801
+     - 1.800
      - 0.000
-     - 0.878
+     - 0.877
    * - 1.88
      - 1.800
      - 0.000
@@ -158,7 +158,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.975
+     - 0.974
      - 0.000
      - 1.800
      - 0.000
@@ -167,7 +167,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.975
+     - 0.974
      - 0.000
      - 1.800
      - 0.000
@@ -176,7 +176,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.975
+     - 0.974
      - 0.000
      - 1.800
      - 0.000
@@ -185,7 +185,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.975
+     - 0.974
      - 0.000
      - 1.800
      - 0.000
@@ -194,7 +194,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.975
+     - 0.974
      - 0.000
      - 1.800
      - 0.000
@@ -203,7 +203,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.975
+     - 0.974
      - 0.000
      - 1.800
      - 0.000
@@ -212,7 +212,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.975
+     - 0.974
      - 0.000
      - 1.800
      - 0.000

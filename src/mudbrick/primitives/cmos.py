@@ -390,6 +390,12 @@ class CmosRow:
         b = up(a + r.split) if split else a
         a_track, b_track = a + r.licon // 2, b + r.licon // 2
         upper_start = max(b_track if split else 0, a_track + self.split_levels * r.track_pitch)
+        # A node with an nMOS and a pMOS contact of different nets has two stubs in one column, one up from the
+        # lowest lower track and one down from the lowest upper track, so those tracks keep met1 space between them
+        shared = any(stage.metal("n", node) and stage.metal("p", node) and stage.nodes["n"][node] != stage.nodes["p"][node]
+                     for stage, _ in self.stages for node in range(len(stage.columns) + 1))
+        if shared:
+            upper_start = max(upper_start, up(a_track + 2 * (r.via1 // 2 + r.stub_end) + kit.rule("met1_space")))
         p_base = up(max(b + r.pad_to_pdiff, n_top + r.n_to_p))
         p_top = p_base + wp
         highest = upper_start + (max(self.levels["upper"], 1) - 1) * r.track_pitch

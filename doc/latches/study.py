@@ -359,7 +359,8 @@ def trace_table(folder, variant):
         raise StudyError(f"{folder}: {error}") from None
     header = ["after clk falls (ns)"] + [f"{name[2:-1]} (V)" for name in TRACE_NAMES]
     cells = [[fixed(row[0] * 1e9, 2)] + [fixed(value) for value in row[1:]] for row in rows]
-    return list_table(header, cells, f"The +1 to -1 change at {Path(folder).name.replace('_', ' ')} C, {variant} decoder")
+    point = Path(folder).name.split("_", 1)[1].replace("_", ", ")
+    return list_table(header, cells, f"The +1 to -1 change at {point} C, {variant} decoder")
 
 
 def main():

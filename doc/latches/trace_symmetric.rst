@@ -1,4 +1,4 @@
-.. list-table:: The +1 to -1 change at symmetric tt 27 C, symmetric decoder
+.. list-table:: The +1 to -1 change at tt, 27 C, symmetric decoder
    :header-rows: 1
 
    * - after clk falls (ns)

@@ -102,8 +102,8 @@ same W and L.
      - the dummy rows carry the gate buses and tap ties; a third row on each side puts the folded arrays past LU.2
    * - ``--elements``
      - 1
-     - 125
-     - the drop along the output buses at full scale, with the core as wide as the latch strip's logic row
+     - 139
+     - the drop along the output buses at full scale, with the core as wide as its arrays
 
 The output buses outp and outn are met3 lines 0.4 um wide across the whole core, with the port in the middle.
 At full scale every element feeds one of them at its own slot, so the current falls linearly towards each end
@@ -111,10 +111,11 @@ and the far element sits r I W / 8 above the port, for a bus of r ohm per um, a 
 W. We hold that drop to 20 mV, a tenth of the 200 mV by which the swing row moves the outputs, so every element
 sees nearly the swing that the row applies. The figures are the met3 sheet resistance of Magic's high-resistance
 extraction variants (0.056 ohm per square, in the kit file) and 3 uA a unit, the highest-current corner of the
-switch probe. ``mudbrick compile`` makes the core as wide as the latch strip's logic row, 24.25 um an element
-(169.78 um for seven), which drops 0.062 mV, and 125 elements drop 19.85 mV. Built alone (``Dac3Core`` without
-``least_width``), the arrays set the width, 19.5 um an element (146.25 um for seven, 0.054 mV), and the class
-holds up to 139 elements. The test ``test_output_drop_against_a_ladder_of_the_drawn_core`` in
+switch probe. The arrays set the width, 19.5 um an element (146.25 um for seven, 0.054 mV), and the class holds up
+to 139 elements. ``mudbrick compile`` passes the latch strip's least width to the core, but the strip's two logic
+rows need less (133.66 um for seven, doc/dac3_latches.rst), so the compiled core is as wide as one built alone.
+With the earlier strip of one logic row the core was 24.25 um an element (169.78 um for seven, 0.062 mV) and held
+125 elements. The test ``test_output_drop_against_a_ladder_of_the_drawn_core`` in
 ``tests/test_sizes.py`` sums the drops of the seven drawn switch feeds of the core built alone to the port label
 one by one. It holds the two within 5 %, and they differ by 3.5 %, because the slots sit to the right of the bias
 margin while the port is in the middle. The same sum on a 139-element core built alone, run once while the limit
@@ -188,9 +189,10 @@ met2 from the channel.
 An element's cascodes and switches need a slot of 19.25 um (the nMOS group and the pMOS group side by side, each
 9.625 um), and each group moves by up to 0.6 um so that its channel drop clears the arrays' stubs. With the bias
 margin below, the rows need 137.1 um, so the 146.25 um of the arrays set the width of a core built alone. The
-latch strip under the core needs 169.78 um for its row of latches and decoder gates, and it takes the driver
-x of every switch gate from the core, so ``mudbrick compile`` and the top cell pass that width to the core
-(``least_width``, a function of the element count) and the slots are spread over it. The sizes 12 by 2 and
+latch strip under the core takes the driver x of every switch gate from the core, so ``mudbrick compile`` and the
+top cell pass the width that the strip's logic rows need to the core (``least_width``, a function of the element
+count), and the slots are spread over the wider of the two. For seven elements the strip needs 133.66 um, so the
+arrays set the width. The sizes 12 by 2 and
 16 by 2 keep the width and change only the height, and 8 by 6 is not folded and gives the former 44 columns.
 
 Switch gates leave on met4 to labelled pins on the bottom edge, where the latch strip will sit. A top cell that
@@ -230,24 +232,20 @@ on their own nets.
    :header-rows: 1
 
    * - Figure
-     - Compiled, as wide as the latch strip
-     - Built alone
+     - Compiled, as wide as built alone
    * - Size
-     - 175.78 um by 76.97 um
      - 152.25 um by 76.97 um
    * - Area
-     - 13,529 um2
      - 11,718 um2
    * - Wiring capacitance in the extracted netlist
-     - 3,505 fF
-     - not extracted
+     - 3,142 fF
    * - Transistors
-     - 336 active, 140 dummies
      - 336 active, 140 dummies
 
 The size is printed by ``mudbrick compile dac3 --kit sky130``, and the area and wiring capacitance are the
 figures ``dac3_core.area_um2`` and ``dac3_core.wiring_fF`` of ``signoff run signoff/dac3_sky130.toml --only
-drc,lvs,pex,faults,lock`` on the compiled layout. The core built alone is the 10 by 2 row of the table below.
+drc,lvs,pex`` on the compiled layout. With the earlier latch strip the compiled core was 175.78 um by 76.97 um
+(13,529 um2, 3,505 fF of wiring). The core built alone is the 10 by 2 row of the table below.
 Before the latch strip was merged and the compile took its width, the same command with ``source_series`` and
 ``source_parallel`` set in the kit file gave these sizes of the core built alone (commit f1ba322), each passing
 drc and lvs in ``signoff run signoff/dac3_sky130.toml --only drc,lvs``. A whole ``signoff run

@@ -1,21 +1,26 @@
 Retiming latches, decoder and switch drivers on SKY130
 ======================================================
 
-Each element of the feedback DAC is steered by two latches, a decoder of six gates and six identical drivers
-(Continuous-Time ΣΔ Modulator for MEMS Microphones, section 3.4). The latches are transparent while clk is low,
-so a code that the quantizer gives out at a rising edge reaches the switches at the next falling edge, half a
-period later, as the loop's coefficients assume. Every switch gate of ``dac3_core`` is driven by the same inverter
-through a met4 route of the same length, so every control bit sees the same load.
+Each element of the feedback DAC is steered by two latches, a decoder and six identical drivers (Continuous-Time
+ΣΔ Modulator for MEMS Microphones, section 3.4). The latches are transparent while clk is low, so a code that the
+quantizer gives out at a rising edge reaches the switches at the next falling edge, half a period later, as the
+loop's coefficients assume. Every switch gate of ``dac3_core`` is driven by the same inverter through a met4
+route of the same length, so every control bit sees the same load.
 
-When an element changes state, one switch of each side turns off and another turns on. If both are off at once,
-the source's current has nowhere to go, pcasK rises towards psrcK and the cascode leaves saturation (ncasK falls
-on the nMOS side). The decoder therefore turns a switch on quickly and off slowly. Its pMOS-side gates have a
-strong pull-up and a weak pull-down, its nMOS-side gates the reverse, and the identical drivers pass the skew on.
-A pMOS pair then crosses near ground and an nMOS pair near dvdd, so both switches of the pair conduct during the
-change.
+When an element changes state, one switch of each side turns off and another turns on. If all three switches of
+a side are off at once, the source's current has nowhere to go, pcasK rises towards psrcK and the cascode leaves
+saturation (ncasK falls on the nMOS side). With body effect the switches have a threshold of about 0.9 V and
+pcasK and ncasK sit near 0.9 V, so a pMOS switch conducts only with its gate within about 0.1 V of ground and an
+nMOS switch only with its gate near dvdd. With symmetric edges a side is then left without a conducting switch
+for most of every change.
 
-This note is a schematic study of one element. The circuit, with its devices and net names, is fixed, and the
-study chooses the sizes of the kit table ``[dac3.logic]`` from which the latch strip will be drawn.
+The decoder is therefore interlocked. Each switch gate has a hold gate that keeps the switch on while its select
+is true or while both other switches of its side are off, and the other switches' gates are read at the switch
+gates themselves. A switch is thus released only once another switch of its side is on, whatever the delays of
+the latches and the decoder. A pMOS hold gate has a strong pull-down and a weak pull-up, so it reads a pMOS switch
+gate as low only near ground, and an nMOS hold gate reads an nMOS switch gate as high only near dvdd. The rest of
+the gap between that threshold and full conduction is covered by the loop delay of the hold gate, its buffer and
+the driver. No device is longer than 0.15 um.
 
 Circuit
 -------
@@ -29,43 +34,62 @@ Circuit
    * - latch lpK, lnK
      - clock inverter, C2MOS input stage, output inverter, C2MOS feedback; rpK = Q, rpbK = the inner node
      - all devices at ``latch``
-   * - dppK, dpnK
-     - NOR2(rpbK, rnK) and NOR2(rpK, rnbK), high turns a pMOS switch on
-     - strong pull-up, weak pull-down (``nor``)
-   * - dpcK
-     - AOI22(rpK, rnbK; rpbK, rnK), p XNOR n
-     - strong pull-up, weak pull-down (``aoi_p``)
-   * - dnnK, dnpK
-     - NAND2(rpK, rnbK) and NAND2(rpbK, rnK), low turns an nMOS switch on
-     - strong pull-down, weak pull-up (``nand``)
-   * - dncK
-     - AOI22(rpK, rnK; rpbK, rnbK), p XOR n
-     - strong pull-down, weak pull-up (``aoi_n``)
+   * - xK, xbK
+     - AOI22(rpK, rnbK; rpbK, rnK) = p XNOR n, and AOI22(rpK, rnK; rpbK, rnbK) = p XOR n
+     - ``select``
+   * - hppK, hpnK
+     - AOI22(rpK, rnbK; swpnK, swpcK) and AOI22(rpbK, rnK; swppK, swpcK)
+     - strong pull-down, weak pull-up (``hold_p``)
+   * - hpcK
+     - AOI21(swppK, swpnK; xK)
+     - ``hold_p``
+   * - hnnK, hnpK
+     - OAI22(rpbK, rnK; swnpK, swncK) and OAI22(rpK, rnbK; swnnK, swncK)
+     - strong pull-up, weak pull-down (``hold_n``)
+   * - hncK
+     - OAI21(swnnK, swnpK; xbK)
+     - ``hold_n``
+   * - six buffers
+     - dppK = NOT hppK and so on
+     - ``buffer``
    * - six drivers
      - swppK = NOT dppK and so on, one for each switch gate
      - ``driver``
 
-The weak devices are long rather than narrow, because every width is already at the minimum of 0.42 um.
+Written out, the pMOS side is dppK = p NOT n + swpnK swpcK, dpnK = NOT p n + swppK swpcK and dpcK = (p XNOR n) +
+swppK swpnK, where a pMOS switch is on while its driver input dpK is high. The nMOS side is dnnK = NOT(p NOT n)
+(swnpK + swncK) and the like, where an nMOS switch is on while its driver input is low. In a steady state exactly
+the two switches of the state table are on. When the select of every switch of a side is false for a moment,
+which happens when rpbK has already moved and rpK not yet, the switch that is on stays on. When two selects are
+true for a moment, both switches turn on and the one whose select falls is released by the other.
+
+The hold gates carry the interlock's threshold, so the buffer between each hold gate and its driver keeps the
+polarity that the identical driver needs. The circuit of one element is ``element_logic_gate`` in
+``doc/latches/logic_interlocked.spice``, and ``tests/test_latches.py`` checks it against the element that the
+library draws, device by device with its sizes.
 
 Testbench
 ---------
 
-``doc/latches/cells.spice`` holds the gates, ``doc/latches/element.spice`` the testbench and
-``doc/latches/study.control`` the analyses. ``doc/latches/study.py`` writes a case file for each corner,
-temperature and decoder (the corner's ``.lib`` section of the kit's combined library, ``.temp``, the sizes as
-parameters and the stimulus), runs ngspice in its own folder under ``build/latches/`` with the project's
-``.spiceinit``, and measures the waveforms with ``doc/latches/measure.py``.
+``doc/latches/cells.spice`` holds the gates, ``doc/latches/logic_*.spice`` one element's logic for each decoder,
+``doc/latches/element.spice`` the testbench and ``doc/latches/study.control`` the analyses.
+``doc/latches/study.py`` writes a case file for each corner, temperature and decoder (the corner's ``.lib``
+section of the kit's combined library, ``.temp``, the sizes as parameters, the element's logic and the stimulus),
+runs ngspice in its own folder under ``build/latches/`` with the project's ``.spiceinit``, and measures the
+waveforms with ``doc/latches/measure.py``.
 
 - The analogue half-circuits are those of ``dac3_core`` with the kit's ``[dac3]`` sizes, which the driver reads
-  from the kit and checks against the deck. The source is 8 units of W 4 um, L 2 um in series with m = 6, the
-  same circuit as 6 identical chains. Its cascode is W 4 um, L 1 um in
-  two fingers, the switches W 1 um, L 0.15 um. The sink is the nMOS mirror image.
+  from the kit and checks against the deck. The source is 10 units of W 4 um, L 2 um in series with m = 2, the
+  same circuit as 2 identical chains. Its cascode is W 4 um, L 1 um in two fingers, the switches W 1 um, L
+  0.15 um. The sink is the nMOS mirror image.
 - vbp and vbn are ideal sources. A secant search over operating points in the control script sets them so that
   both cascodes carry exactly 2 uA at state 0 with the outputs at vcm. vcp and vcn come from diode stacks of the
-  bias generator's replica size fed by a third of the unit current, buffered by ideal sources.
+  bias generator's replica size (6 and 8 units of W 1.8 um, L 2 um), each fed, as in the generator, by one chain
+  of 5 units at vbn or vbp (2 uA), and buffered by ideal sources. The driver refuses a kit whose source_series,
+  rows, feed or replica stacks differ from the deck.
 - dvdd = avdd = 1.8 V, and outp, outn and vcm are sources at 0.9 V.
-- Each switch gate carries 15 fF to ground for its met4 route. This is an estimate until the latch strip is
-  drawn. Junctions take 0.29 um of diffusion beside each gate.
+- Each switch gate carries 15 fF to ground for its met4 route. This is an estimate, because the strip has not been
+  simulated from its extracted netlist. Junctions take 0.29 um of diffusion beside each gate.
 - clk runs at 3 MHz with 0.1 ns edges. (p, n) steps through 0, +1, -1, 0, +1, 0 (as (1, 1)), -1, 0, -1, +1, 5 ns
   after each rising edge, so every change between the three states is seen at least once.
 
@@ -81,260 +105,190 @@ For every change the measurement takes, from the falling edge that passes it to 
   I(outp) - I(outn).
 
 The differential output current at the end of each half period must be within 5 % of 4 uA times the state, or
-the run fails. A run with any ngspice error or warning fails too.
-
-The transient uses gear integration with a largest step of 1 ns. The tt, 27 C case rerun with a largest step of
-0.1 ns (its case file from ``build/latches/`` with the tran line of ``study.control`` edited) moved every crossing
-by at most 7 mV and 33 ps and every excursion of pcasK and ncasK by at most 0.7 mV.
+the run fails. A run with any ngspice error or warning fails too. The transient uses gear integration with a
+largest step of 1 ns.
 
 Results
 -------
 
 Every figure below comes from ``doc/latches/runs/``, written with PDK_ROOT set by::
 
-    .venv/bin/python doc/latches/study.py --corners tt,ss,ff --temps 0,27,85
-    .venv/bin/python doc/latches/study.py --points sf:27,fs:27
+    .venv/bin/python doc/latches/study.py --corners tt,ss,ff --temps 0,27,85 --variants interlocked,symmetric,provisional
+    .venv/bin/python doc/latches/study.py --points sf:27,fs:27 --variants interlocked,symmetric,provisional
     .venv/bin/python doc/latches/study.py --tables doc/latches/tables.rst
 
-With the chosen sizes no change leaves a side without a conducting switch, at any of the eleven points. Over
-all of them the lowest pMOS gate stays below 0.21 V and the highest nMOS gate above 1.69 V during every change,
-pcasK rises by at most 48 mV (ss, 0 C) and ncasK falls by at most 25 mV (fs, 27 C). Away from ss and 0 C the
-rise of pcasK stays at 12 mV or less. Both cascodes keep at least 175 mV of VDS above Vdsat.
+With the interlocked decoder no change leaves a side without a conducting switch, at any of the eleven points.
+Over all of them the lowest pMOS gate stays at or below 5 mV and the highest nMOS gate at or above 1.737 V (ff,
+0 C) during every change. pcasK rises by at most 29 mV (ff, 85 C) and ncasK falls by at most 31 mV (fs, 27 C).
+The pMOS cascode keeps at least 169 mV of VDS above Vdsat (ss, 85 C) and the nMOS cascode at least 410 mV.
 
-The symmetric decoder (``[symmetric]`` in ``doc/latches/sizes.toml``, with the same latches and drivers) turns
-every switch off as fast as it turns one on. At every point some change holds all three pMOS gates above 1.0 V
-for a moment, and some change holds all three nMOS gates at ground. pcasK then rises by 162 to 210 mV and ncasK
-falls by 211 to 325 mV, and the pMOS cascode is left with as little as 33 mV above Vdsat (ss, 85 C).
+pcasK also dips by up to 42 mV when the new switch's gate falls, before the old one is released. This is charge
+from the falling gate through the switch's overlap capacitance, and it moves the cascode away from the edge of
+saturation, not towards it.
 
-The gates of the swapping switches cross 0.61 to 2.80 ns after clk falls, the skewed path being the slow one.
-The step of I(outp) - I(outn) is centred 168.0 to 169.4 ns after the rising edge at which the code was given out,
-so the outputs follow the code half a period (166.7 ns) after that edge, plus 1.3 to 2.8 ns. The extra delay is
-under 1 % of the period. The differential current at the end of every half period is 4 uA times the state
-within 0.01 % at every point. In its slowest change the symmetric decoder is 1.0 to 1.7 ns faster.
+The symmetric decoder (``[symmetric]`` in ``doc/latches/sizes.toml``: NOR2, NAND2 and AOI22 gates driven straight
+from the latches, with about equal rise and fall, and the same latches and drivers) turns every switch off as fast
+as it turns one on. At every point some change holds all three pMOS gates above 1.5 V and all three nMOS gates
+at ground for a moment. pcasK then rises by 176 to 229 mV and ncasK falls by 199 to 305 mV, and at ss the pMOS
+cascode leaves saturation (down to -8 mV of VDS above Vdsat at 85 C). The same decoder with the kit's earlier
+provisional skew (``[provisional]``: weak devices at L 0.5 um, driver Wn 0.42 um and Wp 0.84 um) does little
+better: pcasK rises by 172 to 246 mV and ncasK falls by 68 to 130 mV.
+
+The gates of the swapping switches cross 0.42 to 1.08 ns after clk falls with the interlocked decoder, against
+0.36 to 0.95 ns with the symmetric one. The step of I(outp) - I(outn) is centred 167.0 to 167.7 ns after the
+rising edge at which the code was given out, so the outputs follow the code half a period (166.7 ns) after that
+edge, plus 0.3 to 1.0 ns, under 1 % of the period. The differential current at the end of every half period is
+4 uA times the state within 0.001 % at every point.
 
 The two tables below show the +1 to -1 change at tt and 27 C, from the waveforms of the runs above
-(``study.py --trace skewed_tt_27 doc/latches/trace_skewed.rst`` and the same for ``symmetric_tt_27``). With the
-skewed decoder swpn and swnp are nearly fully on before swpp and swnn start to turn off. With the symmetric one
-all three pMOS gates are above 1.1 V at 0.625 ns, and all three nMOS gates are at ground at 0.5 ns.
+(``study.py --trace interlocked_tt_27 doc/latches/trace_interlocked.rst`` and the same for ``symmetric_tt_27``).
+With the interlocked decoder swpn is at 41 mV before swpp starts to rise, and swnp reaches 1.764 V while swnn is
+still at 1.759 V. With the symmetric one all three pMOS gates are above 1.6 V at 0.625 ns, and all three nMOS gates
+are at ground at 0.5 ns.
 
-.. include:: latches/trace_skewed.rst
+.. include:: latches/trace_interlocked.rst
 
 .. include:: latches/trace_symmetric.rst
 
 .. include:: latches/tables.rst
 
-Choice of sizes
----------------
+Choice of decoder
+-----------------
 
-The topology leaves four kinds of size free: the latch, the driver, the strong devices of the decoder and the
-weak ones. The skew has to cover the delay between the inner node of a latch (rpbK, rnbK) and its output (rpK,
-rnK), because in some changes the switch that turns off is driven from the inner node, which moves first, and the
-one that turns on from the output. It also has to cover the driver's own edge into its load of about 16 fF.
+The first decoder of this study was the symmetric one above, skewed by length: the weak device of each gate was
+made long, so that a switch turned on fast and off slowly. With the weak devices at L 4.5 um (pMOS side) and
+2.5 um (nMOS side) it kept every excursion under 50 mV at the earlier 8 x 6 sources, but drawn as a row of poly
+columns those devices make the strip 508.96 um wide, and dac3 512.20 by 142.53 um (73,000 um2), from ``mudbrick
+compile dac3`` on the main branch with those sizes in the kit. At L 0.5 um (``[provisional]``) it fits, and fails
+by a factor of four. Skew by width was not simulated. By the ratio of W / L, a strong device at the least length would
+need some 30 times the least width to match the skew of L 4.5 um, which costs as much row height as the long devices cost
+width, and any skew still has to cover the latch's own delay between rpbK and rpK at every corner.
 
-We searched at five points, tt at 27 C, ss at 85 C, ff at 0 C, fs at 27 C and sf at 27 C, with::
+The interlock makes the order of the edges a property of the logic rather than of its timing. We compared two
+forms, with the sizes searched at ss, 0 C and tt, 27 C first, with::
 
-    .venv/bin/python doc/latches/study.py --points tt:27,ss:85,ff:0,fs:27,sf:27 --variants skewed \
-        --sizes doc/latches/candidates/X.toml --runs RUNDIR
+    .venv/bin/python doc/latches/study.py --sizes doc/latches/candidates/interlock.toml --variants X \
+        --points ss:0,tt:27 --rundir RUNDIR --runs RUNS
 
-where X is the candidate. The runs of the candidates are not kept, only their sizes files. The latch is at
-0.42 um throughout except in F (wp 0.84 um), and the weak widths are 0.42 um. Gate area is the sum of W L of the
-68 devices of an element.
+where X is the candidate's table. B and E were then run at all eleven points and F at sf and fs. The runs of the
+candidates are not kept, only their sizes file. Gate area is the sum of W L of the devices of one element.
 
-.. list-table:: Candidates, worst change over the five points
+.. list-table:: Candidates, worst change over the points run
    :header-rows: 1
 
    * - Candidate
      - driver wn / wp (um)
-     - nor, aoi_p wp / ln (um)
-     - nand, aoi_n lp (um)
+     - hold_p wn / wp (um)
+     - hold_n wn / wp, ln (um)
      - gate area (um2)
+     - points
      - pcas rise (mV)
      - ncas fall (mV)
-     - lowest pMOS gate, highest (V)
      - highest nMOS gate, lowest (V)
+   * - inputs (hold gates read the drivers' inputs)
+     - 1.26 / 0.84
+     - 0.42 / 0.84 (OAI)
+     - 0.84 / 0.42 (AOI)
+     - 8.6
+     - ss 0 C, tt 27 C
+     - 11
+     - 94
+     - 1.425
    * - A
-     - 0.42 / 0.42
-     - 0.84 / 6
-     - 3
-     - 34.0
-     - 22
-     - 115
-     - 0.18
-     - 1.29
+     - 1.26 / 0.84
+     - 0.84 / 0.42
+     - 0.42 / 0.84
+     - 9.3
+     - ss 0 C, tt 27 C
+     - 12
+     - 81
+     - 1.580
    * - B
-     - 0.42 / 0.42
-     - 0.84 / 4
-     - 2
-     - 23.9
-     - 159
-     - 216
-     - 0.52
-     - 0.81
-   * - C
-     - 0.84 / 0.84
-     - 0.84 / 4
-     - 2
-     - 24.7
-     - 50
-     - 28
-     - 0.30
-     - 1.53
-   * - D
-     - 0.84 / 0.84
-     - 0.84 / 5
-     - 2.5
-     - 29.7
-     - 12
-     - 26
-     - 0.12
-     - 1.72
-   * - E
      - 0.84 / 1.26
-     - 0.84 / 4
-     - 2
-     - 25.1
-     - 60
-     - 25
-     - 0.32
-     - 1.73
-   * - F
-     - 0.84 / 0.84
-     - 0.84 / 4
-     - 2
-     - 25.5
-     - 54
-     - 25
-     - 0.27
-     - 1.77
-   * - G
+     - 0.84 / 0.42
+     - 0.42 / 1.26
+     - 10.0
+     - all eleven
+     - 26
+     - 45
+     - 1.653
+   * - C
+     - 0.84 / 1.26
+     - 0.84 / 0.42
+     - 0.42 / 0.84, 0.5
+     - 10.9
+     - ss 0 C, tt 27 C
+     - 16
+     - 37
+     - 1.759
+   * - D
      - 1.26 / 1.26
-     - 0.84 / 3
-     - 1.5
-     - 20.4
-     - 73
-     - 31
-     - 0.42
-     - 1.53
-   * - H
-     - 1.68 / 1.68
-     - 0.84 / 2.5
-     - 1.25
-     - 18.6
-     - 80
-     - 30
-     - 0.48
-     - 1.56
-   * - I
-     - 0.84 / 0.84
-     - 0.42 / 5
-     - 2.5
-     - 29.2
-     - 205
-     - 24
-     - 0.79
-     - 1.67
-   * - J
-     - 0.84 / 0.84
-     - 0.84 / 5
-     - 2
-     - 28.1
-     - 11
-     - 42
-     - 0.08
-     - 1.51
-   * - K
-     - 0.84 / 0.84
-     - 1.26 / 4
-     - 2
-     - 25.2
+     - 0.84 / 0.42
+     - 0.42 / 1.26, 0.3
+     - 11.1
+     - ss 0 C, tt 27 C
      - 15
+     - 44
+     - 1.723
+   * - E (chosen)
+     - 0.84 / 1.68
+     - 0.84 / 0.42
+     - 0.42 / 1.26
+     - 10.4
+     - all eleven
+     - 29
      - 31
-     - 0.08
-     - 1.44
-   * - L
-     - 1.26 / 0.84
-     - 0.84 / 4
-     - 2.5
-     - 26.8
-     - 11
-     - 25
-     - 0.14
-     - 1.74
-   * - M
-     - 1.26 / 0.84
-     - 0.84 / 3.5
-     - 2
-     - 23.4
-     - 41
-     - 30
-     - 0.26
-     - 1.60
-   * - N
-     - 1.26 / 0.84
-     - 0.84 / 3.5
-     - 2.5
-     - 25.1
-     - 52
-     - 25
-     - 0.30
-     - 1.75
-   * - O
-     - 1.26 / 0.84
-     - 0.84 / 4
-     - 2
-     - 25.1
-     - 12
-     - 30
-     - 0.12
-     - 1.57
-   * - P (chosen)
-     - 1.26 / 0.84
-     - 0.84 / 4.5
-     - 2.5
-     - 28.4
-     - 12
-     - 25
-     - 0.08
-     - 1.73
+     - 1.737
+   * - F
+     - 0.84 / 1.26
+     - 0.84 / 0.42
+     - 0.42 / 1.68
+     - 10.7
+     - sf, fs 27 C
+     - 24
+     - 35
+     - 1.676
 
-What the search shows:
+Latches, select gates and buffers are at 0.42 um throughout. What the search shows:
 
-- Minimum drivers (A, B) need long weak devices, because their slow edges eat the skew. A driver of 0.84 um or
-  more does better for less area.
-- A stronger pMOS in the driver (E) speeds the edge that turns a pMOS switch off and costs the pMOS side its
-  skew. A stronger nMOS (L, O, P) helps the pMOS side and leaves the nMOS side, which has more margin, about
-  where it was.
-- The strong devices of the pMOS-side gates must be at least 0.84 um (I has 0.42 um and fails).
-- Shorter weak devices with wider drivers (G, H, M, N) save area but let the pMOS gates rise to 0.26 to 0.48 V.
+- Hold gates that read the other drivers' inputs save the six buffers, but the driver's delay then falls inside
+  the interlock. The nMOS side releases its old switch while the new gate is at 1.43 V, and ncasK falls by 94 mV.
+- Reading the switch gates keeps pcasK within 12 mV from the first sizes (A). The pMOS side has the margin,
+  because the hold gate's nMOS reads low only below its threshold and the driver's strong nMOS pulls the new gate
+  the rest of the way fast.
+- The nMOS side is limited by the rise of the new nMOS gate from the hold gate's threshold, about 1.3 V, to near
+  dvdd, which is the weak edge of the driver. A stronger driver pMOS (B, E) helps most. A stronger pull-up in the
+  OAI gates (F) or a longer weak device (C, D) helps less for more area.
 
-D and L were then run at ss and tt at 0 C (``--points ss:0,tt:0``), which the five points leave out, and O over the
-full grid of the results above. At ss and 0 C pcasK rose by 75 mV (D), 92 mV (L) and 73 mV (O, whose ncasK also
-fell by 51 mV) in the +1 to -1 change, against 48 mV for P. The cold slow corner is the hardest for the pMOS side,
-probably because the long weak devices gain more from the higher mobility at 0 C than the velocity-limited short
-ones. We chose P, which costs 3.3 um2 of gate an element more than O (28.4 um2 against 25.1 um2, or 199 um2 of gate
-for all seven elements) and keeps every excursion under 50 mV. The 16 long devices take 23.5 um2 of the 28.4 um2.
+We chose E, the driver at Wn 0.84 um and Wp 1.68 um, which keeps both excursions near 30 mV at every point with
+every device at the least length. It has 108 transistors an element against 68 for the decoders of NOR2, NAND2 and
+AOI22 gates, and 10.4 um2 of gate against 28.4 um2 for the decoder skewed by length.
 
 Kit values
 ----------
 
 The chosen sizes in the kit's format, for ``src/mudbrick/kits/sky130.toml``. They are also in
-``doc/latches/sizes.toml``, from which the study reads them.
+``doc/latches/sizes.toml``, from which the study reads them, and a test keeps the two equal.
 
 .. code-block:: toml
 
    [dac3.logic]
    latch = { wn = 0.42, wp = 0.42 }
-   driver = { wn = 1.26, wp = 0.84 }
-   nor = { wn = 0.42, wp = 0.84, ln = 4.5 }
-   nand = { wn = 0.42, wp = 0.42, lp = 2.5 }
-   aoi_p = { wn = 0.42, wp = 0.84, ln = 4.5 }
-   aoi_n = { wn = 0.42, wp = 0.42, lp = 2.5 }
+   driver = { wn = 0.84, wp = 1.68 }
+   select = { wn = 0.42, wp = 0.42 }
+   hold_p = { wn = 0.84, wp = 0.42 }
+   hold_n = { wn = 0.42, wp = 1.26 }
+   buffer = { wn = 0.42, wp = 0.42 }
 
 Not covered
 -----------
 
-- Layout parasitics. The 15 fF route is an estimate, and the latch outputs carry no wiring capacitance.
+- Layout parasitics. The 15 fF route is an estimate, and the latch and hold gate outputs carry no wiring
+  capacitance here. The strip's extracted netlist (814.7 fF of wiring in all, ``dac3_latches.wiring_fF``) has not
+  been simulated.
 - The bias generator. The element is biased from ideal sources here, so coupling of the switch edges into vbp,
   vcp, vbn and vcn is not seen.
 - Mismatch between the two latches of an element and between elements, and supply noise on dvdd.
 - The clock tree. clk is an ideal source with 0.1 ns edges at every latch.
+- Start-up. At power-up every switch gate of a side can start high (pMOS) or low (nMOS), which turns all three on
+  until the selects settle. That is harmless but was not simulated.

@@ -18,13 +18,14 @@ says = "--elements"
 arguments = ["--elements", "1000"]
 says = "--elements 1000 would drop"
 
-# The core is as wide as the latch strip's logic row, 24.25 um an element, so the output buses limit the count
+# The latch strip's rows need less than the core's arrays, 19.5 um an element, so the output buses limit the count
+# as for a core built alone
 [[case]]
-arguments = ["--elements", "126"]
-says = "the core holds at most 125"
+arguments = ["--elements", "140"]
+says = "the core holds at most 139"
 
 [[case]]
-arguments = ["--elements", "125"]
+arguments = ["--elements", "139"]
 
 [[case]]
 arguments = ["--dummies", "-1"]

@@ -97,6 +97,28 @@ def aoi22(name, out, a1, b1, a2, b2, wn, wp, ln=0.15, lp=0.15):
                  [f"{name}_y", "dvdd", f"{name}_y", out, f"{name}_y"], outputs=[out])
 
 
+def aoi21(name, out, a1, a2, b, wn, wp, ln=0.15, lp=0.15):
+    """out = NOT(a1 a2 + b)."""
+    columns = [Column(Gate(net, wn, ln, f"{name}_n{net_name}"), Gate(net, wp, lp, f"{name}_p{net_name}"))
+               for net_name, net in (("a1", a1), ("a2", a2), ("b", b))]
+    return Stage(name, columns, [out, f"{name}_m", "dvss", out], [f"{name}_t", "dvdd", f"{name}_t", out], outputs=[out])
+
+
+def oai21(name, out, a1, a2, b, wn, wp, ln=0.15, lp=0.15):
+    """out = NOT((a1 + a2) b)."""
+    columns = [Column(Gate(net, wn, ln, f"{name}_n{net_name}"), Gate(net, wp, lp, f"{name}_p{net_name}"))
+               for net_name, net in (("a1", a1), ("a2", a2), ("b", b))]
+    return Stage(name, columns, [f"{name}_m", "dvss", f"{name}_m", out], [out, f"{name}_t", "dvdd", out], outputs=[out])
+
+
+def oai22(name, out, a1, b1, a2, b2, wn, wp, ln=0.15, lp=0.15):
+    """out = NOT((a1 + b1)(a2 + b2)): the pMOS pairs in series side by side, the nMOS pairs in parallel."""
+    columns = [Column(Gate(net, wn, ln, f"{name}_n{net_name}"), Gate(net, wp, lp, f"{name}_p{net_name}"))
+               for net_name, net in (("a1", a1), ("b1", b1), ("b2", b2), ("a2", a2))]
+    return Stage(name, columns, [f"{name}_y", "dvss", f"{name}_y", out, f"{name}_y"],
+                 [out, f"{name}_m1", "dvdd", f"{name}_m2", out], outputs=[out])
+
+
 class RowRules:
     """Dimensions of the row in database units, all from kit rules."""
 
@@ -368,6 +390,12 @@ class CmosRow:
         b = up(a + r.split) if split else a
         a_track, b_track = a + r.licon // 2, b + r.licon // 2
         upper_start = max(b_track if split else 0, a_track + self.split_levels * r.track_pitch)
+        # A node with an nMOS and a pMOS contact of different nets has two stubs in one column, one up from the
+        # lowest lower track and one down from the lowest upper track, so those tracks keep met1 space between them
+        shared = any(stage.metal("n", node) and stage.metal("p", node) and stage.nodes["n"][node] != stage.nodes["p"][node]
+                     for stage, _ in self.stages for node in range(len(stage.columns) + 1))
+        if shared:
+            upper_start = max(upper_start, up(a_track + 2 * (r.via1 // 2 + r.stub_end) + kit.rule("met1_space")))
         p_base = up(max(b + r.pad_to_pdiff, n_top + r.n_to_p))
         p_top = p_base + wp
         highest = upper_start + (max(self.levels["upper"], 1) - 1) * r.track_pitch

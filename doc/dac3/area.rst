@@ -8,34 +8,34 @@
      - Area (um2)
      - Share
    * - core, inside its n-well ring
-     - 172.92 x 74.11
-     - 12,814
-     - 50.7 %
+     - 149.39 x 74.11
+     - 11,071
+     - 48.1 %
    * - core, its n-well ring
-     - 175.78 x 76.97
-     - 715
+     - 152.25 x 76.97
+     - 647
      - 2.8 %
    * - bias generator, inside its n-well ring
      - 131.18 x 45.99
      - 6,033
-     - 23.9 %
+     - 26.2 %
    * - bias generator, its n-well ring
      - 134.03 x 48.85
      - 515
-     - 2.0 %
+     - 2.2 %
    * - latch strip, inside its n-well ring
-     - 172.68 x 8.40
-     - 1,451
-     - 5.7 %
+     - 149.15 x 15.53
+     - 2,316
+     - 10.1 %
    * - latch strip, its n-well ring
-     - 174.36 x 10.08
-     - 307
+     - 150.83 x 17.21
+     - 279
      - 1.2 %
    * - p-tap ring at dvss, spacings and the room beside the bias generator
      - 
-     - 3,432
-     - 13.6 %
+     - 2,163
+     - 9.4 %
    * - dac3
-     - 177.85 x 142.07
-     - 25,267
+     - 154.32 x 149.20
+     - 23,025
      - 100.0 %

@@ -54,6 +54,23 @@ meas tran ncas{{ element }}_low min v(xdut.core_ncas{{ element }}) from={{ windo
 let pcas{{ element }}_rise_mv = 1e3*(pcas{{ element }}_top - pcas{{ element }}_base)
 let ncas{{ element }}_fall_mv = 1e3*(ncas{{ element }}_base - ncas{{ element }}_low)
 print pcas{{ element }}_rise_mv ncas{{ element }}_fall_mv
+* The lowest of the three pMOS gates at its highest, and the highest nMOS gate at its lowest: a side is all off
+* only if the first rises to about 0.9 V or the second falls to about 0.9 V
+let pl{{ element }} = (v(xdut.swpp{{ element }}) + v(xdut.swpn{{ element }}) - abs(v(xdut.swpp{{ element }}) - v(xdut.swpn{{ element }})))/2
+let plow{{ element }} = (pl{{ element }} + v(xdut.swpc{{ element }}) - abs(pl{{ element }} - v(xdut.swpc{{ element }})))/2
+let nh{{ element }} = (v(xdut.swnp{{ element }}) + v(xdut.swnn{{ element }}) + abs(v(xdut.swnp{{ element }}) - v(xdut.swnn{{ element }})))/2
+let nhigh{{ element }} = (nh{{ element }} + v(xdut.swnc{{ element }}) + abs(nh{{ element }} - v(xdut.swnc{{ element }})))/2
+meas tran p{{ element }}_gate_v max plow{{ element }} from={{ windows[element][0] }}n to={{ windows[element][1] }}n
+meas tran n{{ element }}_gate_v min nhigh{{ element }} from={{ windows[element][0] }}n to={{ windows[element][1] }}n
+print p{{ element }}_gate_v n{{ element }}_gate_v
 {% endfor %}
+* Peak-to-peak of the cascode gate lines that every element shares, over all the changes
+meas tran vcp_top max v(xdut.vcp) from={{ windows[0][0] }}n to={{ windows[-1][1] }}n
+meas tran vcp_low min v(xdut.vcp) from={{ windows[0][0] }}n to={{ windows[-1][1] }}n
+meas tran vcn_top max v(xdut.vcn) from={{ windows[0][0] }}n to={{ windows[-1][1] }}n
+meas tran vcn_low min v(xdut.vcn) from={{ windows[0][0] }}n to={{ windows[-1][1] }}n
+let vcp_swing_mv = 1e3*(vcp_top - vcp_low)
+let vcn_swing_mv = 1e3*(vcn_top - vcn_low)
+print vcp_swing_mv vcn_swing_mv
 .endc
 .end

@@ -1,15 +1,181 @@
-DAC core on SKY130
-==================
+DAC on SKY130
+=============
 
-``dac3_core`` holds the seven three-level current-steering elements of the feedback DAC (Continuous-Time ΣΔ
-Modulator for MEMS Microphones, section 3.4 and Figure 3.28). Each element has a pMOS source with its cascode and
-an nMOS sink with its cascode, and six switches steer the two currents into outp, outn or vcm. The bias
-generator (``dac3_bias``) and the latch strip (``dac3_latches``, doc/dac3_latches.rst) are cells of their own, and
-the top cell ``dac3`` is not built yet, so the bias and cascode voltages and the 42 switch gates are ports of the
-core.
+``dac3`` is the 15-level feedback DAC of the modulator (Continuous-Time ΣΔ Modulator for MEMS Microphones, section
+3.4). It holds three cells, each of which is also signed off on its own:
+
+- ``dac3_core``, the seven three-level current-steering elements (Core, below);
+- ``dac3_bias``, the cascode bias generator (``doc/bias.rst`` for the circuit and its study, ``doc/dac3_bias.rst``
+  for the layout);
+- ``dac3_latches``, the retiming latches with their decoders and switch drivers (``doc/latches.rst`` for the
+  circuit and its study, ``doc/dac3_latches.rst`` for the layout).
+
+The latches are transparent while clk is low. A code that changes after a rising edge of clk reaches the switches
+at the next falling edge, so the excess loop delay is half a period, as the thesis's coefficients assume
+(Architecture, section 2.3). Each switch's decoder gate holds it on until another switch of its side is on, so a
+source never sees all three of its switches off.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Label
+     - Description
+   * - avdd, avss
+     - supply
+     - met1, on the core's n-tap ring and on its sink array's tap strip
+     - analogue supply and ground; avss is the isolated p-well inside the deep n-well
+   * - dvdd, dvss
+     - supply
+     - met1, on the latch strip's rails; dvss also on the outer p-tap ring
+     - latch supply and ground; dvss is the substrate
+   * - vref
+     - input
+     - met4, at the top edge
+     - bias reference, 0.6 V
+   * - vcm
+     - input
+     - met3, on the core's vcm bus
+     - dump node of idle elements, at avdd/2
+   * - clk
+     - input
+     - met4, at the bottom edge
+     - sampling clock, 3 MHz
+   * - p0 to p6, n0 to n6
+     - input
+     - met4, at the bottom edge
+     - signed-thermometer code of each element: (1, 0) is +1, (0, 1) is -1, (0, 0) and (1, 1) are 0
+   * - outp, outn
+     - output
+     - met3, on the core's output buses
+     - currents into the virtual grounds of the loop filter
+
+Floorplan
+---------
+
+From the bottom, ``dac3`` holds the latch strip in its own ring, a gap of substrate, the core in its deep n-well
+ring and the bias generator in a second deep n-well ring standing on the core's, with their left sides in line. A
+p-tap ring at dvss, 0.5 um clear of everything, surrounds it all. The core's arrays set the width (146.25 um
+inside its ring), and the strip's rows and the generator are narrower.
+
+- The two analogue rings meet along the generator's bottom side, where their n-well sides lie against each other.
+  A strip of deep n-well under those two sides joins the two deep n-wells into one, because two separate ones
+  would stand 0.8 um apart against the 6.3 um of dnwell.3. avdd is joined by met1 between the two n-tap sides over
+  their common length, and avss by four met2 links between the two p-tap sides. The core and the generator so sit
+  in one analogue ring with a bar across it, and each array still has its own ring nearest around it.
+- The latch strip's ring is a plain one (an n-tap ring on an n-well at dvdd around a p-tap ring at dvss, with no
+  deep n-well), declared in the placement as a digital ring. Its n-well keeps the 4.5 um of nwell.7 from the
+  core's deep n-well, which sets the gap.
+- The bias lines vbp, vcp, vcn and vbn leave the generator's pads on met4, jog once on met3 over the core's source
+  array, where met3 is free, and come down on met4 to the core's pads in its left margin. The generator and the
+  core stand their pads in different orders, so each jog crosses the other lines' met4.
+- vref rises on met4 from the generator to the top edge. clk and the 14 code inputs leave the strip on met4 to
+  the bottom edge. Every port is labelled on metal in the top cell.
+- A placed cell keeps the nets of its ports and renames its other nets with its instance name, so the generator's
+  inner p1, p3 and n4 become ``bias_p1`` and so on in the netlist and never meet the code inputs p1, p3 and n4.
+
+Switch gate routes
+------------------
+
+The 42 switch gates rise on met4, 0.4 um wide, straight up from their drivers in the strip to their 0.5 um gate
+pads in the core. Every driver stands at the x of its gate, so no route needs a jog, and all start at one height.
+The nMOS switches sit 7.71 um lower than the pMOS ones, so the tiler's ``MatchedBus`` pads each nMOS route with a
+hairpin: the route leaves its column 0.75 um below its pad, rises in a column 0.95 um to the side to 2.905 um
+above the pad, and comes back down onto it. Every route is 46.345 um long as drawn, along its centre line from
+the strip's edge to its pad. Inside the strip, the 42 output lines also start at one height, so the whole path
+from each driver has one length. A rectilinear route between two points of the 5 nm grid has the parity of their
+distance, so a route whose padding would be an odd number of grid steps ends one step above its pad's centre,
+still on the pad.
+
+``tests/test_routes.py`` fails a bus with one route one grid step (5 nm) short, wherever it stands in the list,
+and passes equal ones. ``tests/test_top.py`` runs the same check on the routes that the drawn ``dac3`` records in
+its placement file, and fails that bus with its first or last route shortened by one grid step.
+
+Switching on the schematic
+--------------------------
+
+The step bench (``src/mudbrick/benches/dac3_steps.spice.j2``, rendered by ``mudbrick compile`` into
+``build/sky130/dac3/dac3_steps.spice``) drives clk at 3 MHz and steps each element in turn from 0 to +1 to -1 to
+0, one change a period, each 20 ns after a rising edge of clk. The loads are voltage sources at vcm, so I(outp)
+and I(outn) are the currents into the loop filter's virtual grounds. For each change it reads the time at which
+each output current crosses the middle of its step, the step itself, the largest rise of pcasK and fall of ncasK,
+and the switch gates: the lowest of the three pMOS gates at its highest, and the highest of the three nMOS gates
+at its lowest. A side is all off only if the first rises to about 0.9 V or the second falls to about 0.9 V (the
+switches' thresholds with body effect, ``doc/latches.rst``).
+
+This is a design check of the schematic netlist of ``dac3``, at tt and 27 C, and not the settling row of the
+specification. ``doc/dac3/run_steps.sh`` runs it with ``signoff sim signoff/dac3_sky130.toml dac3_steps --schematic
+--corner tt``, keeps the printed figures in ``doc/dac3/runs/steps_tt.txt``, and ``doc/dac3/steps.py`` writes the
+table below from them. The run took 4 minutes 26 seconds on one core.
+
+.. include:: dac3/steps.rst
+
+Every output follows its code 167.06 to 167.32 ns after the latching edge, half a period (166.67 ns) plus 0.4 to
+0.65 ns. A pMOS gate of each element stays within 5.2 mV of ground and an nMOS gate within 1 mV of dvdd through
+every change, so one switch of each side conducts at all times. pcasK still rises by 35.5 mV and ncasK falls by
+50.8 mV, against 17 mV and 29 mV in the latch study at the same point, which biases the element from ideal
+sources and gives every device its junction areas. The schematic netlist of ``dac3`` carries no junction areas
+and no wiring, so its cascode drains hold less charge against the switches' gate feedthrough. The extracted
+netlist has not been run with this bench.
+
+Area
+----
+
+The area row (``dac3.area_um2``, at most 30,000 um2) is measured by ``signoff run signoff/dac3_sky130.toml`` on
+this cell as 23,025 um2 (154.32 um by 149.20 um, implants included). The table splits it by part. It is written
+by ``doc/dac3/area.py`` from the layout that ``mudbrick compile`` draws.
+
+.. include:: dac3/area.rst
+
+Our own aim of 15,000 um2 is not met. The two source arrays with their dummies and tap strips take 6,230 um2
+(146.25 um by 21.30 um each, from ``Dac3Core`` as compiled), the bias generator takes 6,033 um2 inside its ring
+against the plan's 2,000 um2, and the room beside the generator is unused.
+
+Sign-off
+--------
+
+``signoff run signoff/dac3_sky130.toml`` passes drc (KLayout sky130A_mr deck and Magic's full rules), lvs (Magic
+and netgen) and pex for ``dac3``, ``dac3_core``, ``dac3_bias`` and ``dac3_latches``, the lock check and the area
+row. Two planted faults guard what is built, and both are caught in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - dummy_on_output
+     - the drawer wires the top diffusion row of one sink dummy to outp
+     - lvs: avss and outp shorted through the dummy's ties
+   * - tiler_offset
+     - the tiler places the fourth column of every array one 5 nm grid step off its pitch
+     - drc: li.1, where a dummy's tie line meets its tap bridge
+
+The verdict is SIGNOFF OPEN, because every other row of the specification needs its bench, and the benches are not
+built yet. Each open row is named in ``signoff/pending``.
+
+Benches to come
+---------------
+
+The benches of the specification are not built yet. Besides the plan, they follow this rule from the second
+review (SR1 in ``doc/design_review.rst``): at code all +1, outp carries only the pMOS sources and outn only the
+nMOS sinks, so the supply and ripple benches report the worst relative change of I(outp), I(outn) and
+I(outp) - I(outn), and the settling bench takes the later of the two outputs.
+
+Core
+----
+
+``dac3_core`` holds the seven three-level current-steering elements (Continuous-Time ΣΔ Modulator for MEMS
+Microphones, section 3.4 and Figure 3.28). Each element has a pMOS source with its cascode and an nMOS sink with
+its cascode, and six switches steer the two currents into outp, outn or vcm. Built alone, the core takes the bias
+and cascode voltages and the 42 switch gates as ports.
 
 Element
--------
+~~~~~~~
 
 The unit current is 2 uA. A pMOS switch conducts with its gate low and an nMOS switch with its gate high.
 
@@ -72,7 +238,7 @@ probe's 8 by 6 still builds, and so do 12 by 2 and 16 by 2 (see Layout). The swi
 the 0.7 V that the pMOS side has between avdd and the highest output voltage.
 
 Sizes and counts
-----------------
+~~~~~~~~~~~~~~~~
 
 ``mudbrick compile dac3`` and the class ``Dac3Core`` check every size and count against the kit before anything
 is drawn. A refusal ends the command with exit status 2 and one line that names the argument and the rule, and
@@ -127,7 +293,7 @@ in ``signoff run signoff/dac3_sky130.toml --only drc,lvs``, where ``dac3_core`` 
 and 2.2 both cells pass.
 
 Ports
------
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +328,7 @@ Ports
      - currents into the virtual grounds of the loop filter
 
 Layout
-------
+~~~~~~
 
 From the bottom, the core holds the sink array, a channel of seven met3 buses (nsrcK), the nMOS cascode and switch
 row, the three output buses, the pMOS switch and cascode row, a channel of seven met3 buses (psrcK) and the source
@@ -192,11 +358,11 @@ margin below, the rows need 137.1 um, so the 146.25 um of the arrays set the wid
 latch strip under the core takes the driver x of every switch gate from the core, so ``mudbrick compile`` and the
 top cell pass the width that the strip's logic rows need to the core (``least_width``, a function of the element
 count), and the slots are spread over the wider of the two. For seven elements the strip needs 133.66 um, so the
-arrays set the width. The sizes 12 by 2 and
-16 by 2 keep the width and change only the height, and 8 by 6 is not folded and gives the former 44 columns.
+arrays set the width. The sizes 12 by 2 and 16 by 2 keep the width and change only the height, and 8 by 6 is not
+folded and gives the former 44 columns.
 
-Switch gates leave on met4 to labelled pins on the bottom edge, where the latch strip will sit. A top cell that
-draws its own gate lines calls ``cell(controls=False)``, which leaves out the 42 lines and their labels. In both
+In the core built alone, the switch gates leave on met4 to labelled pins on the bottom edge. The top cell draws
+its own gate lines and calls ``cell(controls=False)``, which leaves out the 42 lines and their labels. In both
 forms the attribute ``controls`` lists (net, x, y) of every switch gate's met4 pad (0.5 um square) in the cell's
 frame.
 
@@ -276,34 +442,3 @@ wiring.
      - 220.50 um by 94.00 um
      - 20,728 um2
 
-Sign-off
---------
-
-``signoff run signoff/dac3_sky130.toml`` passes drc (KLayout sky130A_mr deck and Magic's full rules), lvs (Magic
-and netgen) and pex for ``dac3_core``, and its lock check. Two planted faults guard what this cell already has,
-and both are caught in ``signoff run signoff/dac3_sky130.toml --only faults``:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Fault
-     - Patch
-     - Caught by
-   * - dummy_on_output
-     - the drawer wires the top diffusion row of one sink dummy to outp
-     - lvs: avss and outp shorted through the dummy's ties
-   * - tiler_offset
-     - the tiler places the fourth column of every array one 5 nm grid step off its pitch
-     - drc: li.1, where a dummy's tie line meets its tap bridge (signoff names dac3_bias first, and dac3_core
-       fails the same rule at four places)
-
-The verdict is SIGNOFF OPEN, because every row of the specification needs the whole DAC and its benches, which
-are not built yet. Each open row is named in ``signoff/pending``.
-
-Benches to come
----------------
-
-The benches of the specification are not built yet. Besides the plan, they follow this rule from the second
-review (SR1 in ``doc/design_review.rst``): at code all +1, outp carries only the pMOS sources and outn only the
-nMOS sinks, so the supply and ripple benches report the worst relative change of I(outp), I(outn) and
-I(outp) - I(outn), and the settling bench takes the later of the two outputs.

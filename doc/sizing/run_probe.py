@@ -39,6 +39,13 @@ ROLE = {"nmos": "current sink", "pmos": "current source"}
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
+def hand_line(polarity, best, estimate):
+    """The report's line comparing the chosen size's Monte Carlo spread with its hand estimate."""
+    return (f"{LABEL[polarity]} hand estimate for {best['series']} x {best['parallel']}: gm/Id "
+            f"{estimate['gm_over_id']:.2f} /V, sigma VT of a unit {estimate['sigma_vt_mv']:.3f} mV, "
+            f"sigma {estimate['sigma_hand']:.3f} %, Monte Carlo over hand {best['sigma_rms'] / estimate['sigma_hand']:.2f}")
+
+
 def render_deck(polarity, series, corner, temp, vds, seed, pdk_root, copies=COPIES, parallel=None):
     device = DEVICE[polarity]
     parallel = parallel or series
@@ -439,9 +446,7 @@ def run_squares(rundir, seeds, pdk_root, jobs):
         report.append(f"{LABEL[polarity]} smallest size within {LIMIT_PERCENT} % by one standard error, with an even "
                       f"chain count: {best['series']} x {best['parallel']} ({best['units']} units, {best['sigma_rms']:.3f} %, "
                       f"{upper(best):.3f} % with one standard error)")
-        report.append(f"{LABEL[polarity]} hand estimate for {best['series']} x {best['parallel']}: gm/Id "
-                      f"{estimate['gm_over_id']:.2f} /V, sigma VT of a unit {estimate['sigma_vt_mv']:.3f} mV, "
-                      f"sigma {estimate['sigma_hand']:.3f} %, Monte Carlo over hand {best['sigma_rms'] / estimate['sigma_hand']:.2f}")
+        report.append(hand_line(polarity, best, estimate))
         report.append("")
     slowest = max(summaries, key=lambda row: row["seconds_max"])
     report.append(f"slowest ngspice run: {case_name(slowest)}, {slowest['seconds_max']:.1f} s")
@@ -540,9 +545,7 @@ def run_chains(rundir, seeds, pdk_root, jobs, build):
         report.append(f"{LABEL[polarity]} smallest size within {LIMIT_PERCENT} % by one standard error, with an even "
                       f"chain count, saturated at {deciding[0]} {deciding[1]} C: {best['series']} x {best['parallel']} "
                       f"({best['units']} units, {best['sigma_rms']:.3f} %, {upper(best):.3f} % with one standard error)")
-        report.append(f"{LABEL[polarity]} hand estimate for {best['series']} x {best['parallel']}: gm/Id "
-                      f"{estimate['gm_over_id']:.2f} /V, sigma VT of a unit {estimate['sigma_vt_mv']:.3f} mV, sigma "
-                      f"{estimate['sigma_hand']:.3f} %, Monte Carlo over hand {best['sigma_rms'] / estimate['sigma_hand']:.2f}")
+        report.append(hand_line(polarity, best, estimate))
         report.append("")
     slowest = max(summaries, key=lambda row: row["seconds_max"])
     report.append(f"slowest Monte Carlo run: {case_name(slowest)}, {slowest['seconds_max']:.1f} s")

@@ -18,6 +18,7 @@ from mudbrick.primitives import Mirror
 PORTS = ["avdd", "avss", "vref", "vbp", "vcp", "vbn", "vcn"]
 PFET, NFET, LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 ROWS = Kit.load("sky130").blocks["dac3"]["bias"]["rows"]  # units in each mirror chain
+LOAD_ROWS = Kit.load("sky130").blocks["dac3"]["bias"]["load"]["rows"]
 
 
 @dataclass
@@ -121,7 +122,7 @@ def test_mirror_chains(views, group, model, gate, source, body, size, drains):
 
 
 @pytest.mark.parametrize("group, model, gate, source, body, size, drain, rows", [
-    ("vcp_replica", PFET, "vcp", "avdd", "avdd", (1.8, 2), "vcp", 6),
+    ("vcp_replica", PFET, "vcp", "avdd", "avdd", (1.7, 2), "vcp", 4),
     ("vcn_replica", NFET, "vcn", "avss", "avss", (1.8, 2), "vcn", 8),
 ])
 def test_replica_stacks(views, group, model, gate, source, body, size, drain, rows):
@@ -135,17 +136,18 @@ def test_replica_stacks(views, group, model, gate, source, body, size, drain, ro
 @pytest.mark.parametrize("group, model, drain, gate, source, count, size", [
     ("pair", LVT, "da", "vx", "tail", 4, (8, 2)),
     ("pair", LVT, "vbp", "vref", "tail", 4, (8, 2)),
-    ("load", PFET, "da", "da", "avdd", 1, (4, 4)),
-    ("load", PFET, "vbp", "da", "avdd", 1, (4, 4)),
+    ("load", PFET, "da", "da", "avdd", 1, (2, 5)),
+    ("load", PFET, "vbp", "da", "avdd", 1, (2, 5)),
 ])
 def test_oa_pair_and_load(views, group, model, drain, gate, source, count, size):
     _, _, _, cards = views
+    series = 1 if group == "pair" else LOAD_ROWS
     units = [card for card in cards if card.name.startswith(f"{group}_r") and card.nets[0] == drain]
     body = "avss" if group == "pair" else "avdd"
     assert len(units) == count
-    assert {(*card.nets, card.model, card.params["W"], card.params["L"]) for card in units} == \
-           {(drain, gate, source, body, model, *size)}
-    assert chains(cards, group, drain, source) == [1] * count
+    assert {(card.nets[0], card.nets[1], card.nets[3], card.model, card.params["W"], card.params["L"]) for card in units} == \
+           {(drain, gate, body, model, *size)}
+    assert chains(cards, group, drain, source) == [series] * count
 
 
 def test_only_the_pair_and_its_dummies_are_low_threshold(views):
@@ -247,7 +249,7 @@ def damaged(kit_folder, pattern, replacement):
 @pytest.mark.parametrize("pattern, replacement, says", [
     (r"^rows = 5 *\n", "", "kit sky130: [dac3.bias] has no rows"),
     (r"^\[dac3\.bias\]\n", "[dac3.other]\n", "kit sky130 gives no [dac3.bias] sizes"),
-    (r"p = 6, n = 8 }", "p = 6 }", "[dac3.bias] replica has no n"),
+    (r"p = 4, n = 8 }", "p = 4 }", "[dac3.bias] replica has no n"),
     (r"^rx = 100\.0", 'rx = "100k"', "[dac3.bias] rx must be a number, not '100k'"),
     (r"^rows = 5", "rows = true", "[dac3.bias] rows must be a number, not True"),
     (r"^cascode = \{ w = 12\.0.*", "cascode = 12.0", "[dac3.bias] cascode must be a table of w, l, fingers"),
@@ -265,12 +267,11 @@ def test_a_missing_or_garbled_table_is_refused(kit_folder, pattern, replacement,
 @pytest.mark.parametrize("pattern, replacement, argument, says", [
     (r"^rows = 5", "rows = 5.0", "rows", "5.0 is not a whole number"),
     (r"^rows = 5", "rows = 9", "pmirror", r"has 11 rows of 2.84 um, which put units 16.04 um from its tap contacts, past the kit's 14.915 um (LU.2, as sky130A.tech grows it)"),
-    (r"p = 6, n = 8", "p = 6, n = 9", "vcn_replica", "past the kit's 14.915 um (LU.2"),
-    (r"p = 6, n = 8", "p = 9, n = 8", "vcp_replica", "past the kit's 14.915 um (LU.2"),
+    (r"p = 4, n = 8", "p = 4, n = 9", "vcn_replica", "past the kit's 14.915 um (LU.2"),
+    (r"p = 4, n = 8", "p = 9, n = 8", "vcp_replica", "past the kit's 14.915 um (LU.2"),
     (r"^cascode = \{ w = 12\.0", "cascode = { w = 12.1", "finger width", "2.0166666666666666 um is off the kit's 0.005 um grid"),
     (r"pair = \{ w = 8\.0", "pair = { w = 3.705", "pair.w", "leaves no room for the drain of Msl1"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 4.285", "unit_w", "past the end of the pair's vbp track at"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 6.995", "unit_w", "past the vcn replica at"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 6.165", "unit_w", "past the vcn replica at"),
 ])
 def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argument, says):
     kit = damaged(kit_folder, pattern, replacement)
@@ -281,14 +282,14 @@ def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argume
 
 @pytest.mark.parametrize("pattern, replacement", [
     (r"^rows = 5", "rows = 8"),
-    (r"p = 6, n = 8", "p = 8, n = 8"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 7.0"),
+    (r"p = 4, n = 8", "p = 8, n = 8"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 6.17"),
 ])
 def test_a_size_just_inside_a_limit_builds(kit_folder, pattern, replacement):
     Dac3Bias(damaged(kit_folder, pattern, replacement)).cell()
 
 
-@pytest.mark.parametrize("width, refusal", [(3.71, "Msl1"), (4.29, "vbp track")])
+@pytest.mark.parametrize("width, refusal", [(3.71, "Msl1")])
 def test_a_pair_just_wider_than_a_limit_gets_past_it(kit_folder, width, refusal):
     kit = damaged(kit_folder, r"pair = \{ w = 8\.0", f"pair = {{ w = {width}")
     with pytest.raises(SizeError) as caught:
@@ -297,19 +298,19 @@ def test_a_pair_just_wider_than_a_limit_gets_past_it(kit_folder, width, refusal)
 
 
 def test_the_vcn_replica_leaves_the_pair_when_the_row_over_it_is_full(kit):
-    assert Dac3Bias(kit).replica_on_pair and Dac3Bias(kit, unit_w=5.31).replica_on_pair
-    beside = Dac3Bias(kit, unit_w=5.315)
+    assert Dac3Bias(kit).replica_on_pair and Dac3Bias(kit, unit_w=10.655).replica_on_pair
+    beside = Dac3Bias(kit, unit_w=10.66)
     assert not beside.replica_on_pair and beside.place["vcn_replica"][1] == 0
     beside.cell()
 
 
 def test_the_pmos_mirror_may_grow_until_the_right_hand_side_is_full(kit):
-    Dac3Bias(kit, unit_w=11.08).cell()
+    Dac3Bias(kit, unit_w=16.57).cell()
     with pytest.raises(SizeError) as caught:
-        Dac3Bias(kit, unit_w=11.085)
+        Dac3Bias(kit, unit_w=16.575)
     assert caught.value.argument == "unit_w"
-    assert "makes the pMOS mirror 107.64 um wide, and the load, the decoupling and the vcp replica beside it would " \
-           "reach 185.69 um, past the vcn replica at 185.69 um" in caught.value.problem
+    assert "makes the pMOS mirror 157.05 um wide, and the load, the decoupling and the vcp replica beside it would " \
+           "reach 230.45 um, past the vcn replica at 229.61 um" in caught.value.problem
 
 
 @pytest.mark.parametrize("arguments, argument, says", [

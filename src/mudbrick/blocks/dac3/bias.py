@@ -11,8 +11,8 @@ PORTS = ("avdd", "avss", "vref", "vbp", "vcp", "vbn", "vcn")
 # Keys of the kit's [dac3.bias] table, with the fields of those that are tables
 TABLE = {
     "rows": None, "reference": None, "tail": None, "feed": None,
-    "cascode": ("w", "l", "fingers"), "pair": ("w", "l", "units", "threshold"), "load": ("w", "l"),
-    "replica": ("w", "l", "p", "n"), "leaker": ("w", "pull_l", "kick_l"), "decap": ("w", "l", "units"),
+    "cascode": ("w", "l", "fingers"), "pair": ("w", "l", "units", "threshold"), "load": ("w", "l", "rows"),
+    "replica": ("p_w", "n_w", "l", "p", "n"), "leaker": ("w", "pull_l", "kick_l"), "decap": ("w", "l", "units"),
     "rx": None, "rx_width": None,
 }
 WORDS = {("pair", "threshold")}  # fields that are names, not numbers
@@ -119,7 +119,7 @@ class Dac3Bias:
         sizes = read_sizes(kit)
         for key in ("rows", "reference", "tail", "feed"):
             check_whole(key, sizes[key])
-        for key, field in (("cascode", "fingers"), ("pair", "units"), ("replica", "p"), ("replica", "n"),
+        for key, field in (("cascode", "fingers"), ("pair", "units"), ("load", "rows"), ("replica", "p"), ("replica", "n"),
                            ("decap", "units")):
             check_whole(f"{key}.{field}", sizes[key][field])
         self.kit, self.sizes, self.dummies, self.ring_kind = kit, sizes, dummies, ring
@@ -144,10 +144,10 @@ class Dac3Bias:
                                         source="tail", body="avss", units=pair["units"], name="pair",
                                         threshold=pair["threshold"]))
         self.load = UnitArray(Mirror(kit, load["w"], load["l"], (1, 1), "p", gate="da", source="avdd",
-                                     drains=("da", "vbp"), name="load"))
-        self.replica_p = UnitArray(Mirror(kit, replica["w"], replica["l"], (1,), "p", gate="vcp", source="avdd",
+                                     drains=("da", "vbp"), name="load"), rows=load["rows"], fold=False)
+        self.replica_p = UnitArray(Mirror(kit, replica["p_w"], replica["l"], (1,), "p", gate="vcp", source="avdd",
                                           drains=("vcp",), name="vcp_replica"), rows=replica["p"], fold=False)
-        self.replica_n = UnitArray(Mirror(kit, replica["w"], replica["l"], (1,), "n", gate="vcn", source="avss",
+        self.replica_n = UnitArray(Mirror(kit, replica["n_w"], replica["l"], (1,), "n", gate="vcn", source="avss",
                                           drains=("vcn",), name="vcn_replica"), rows=replica["n"], fold=False)
         self.arrays = (self.pmirror, self.nmirror, self.pair, self.load, self.replica_p, self.replica_n)
         # Drawn now, because the floorplan reads their stubs, buses and tracks

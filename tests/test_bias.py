@@ -18,6 +18,7 @@ from mudbrick.primitives import Mirror
 PORTS = ["avdd", "avss", "vref", "vbp", "vcp", "vbn", "vcn"]
 PFET, NFET, LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 ROWS = Kit.load("sky130").blocks["dac3"]["bias"]["rows"]  # units in each mirror chain
+TAIL = Kit.load("sky130").blocks["dac3"]["bias"]["tail"]  # chains of the OA_b tail
 LOAD_ROWS = Kit.load("sky130").blocks["dac3"]["bias"]["load"]["rows"]
 
 
@@ -109,7 +110,7 @@ def test_the_block_fits_over_the_core(views):
 # CONNECTIVITY OF THE WRITTEN NETLIST
 @pytest.mark.parametrize("group, model, gate, source, body, size, drains", [
     ("pmirror", PFET, "vbp", "avdd", "avdd", (4, 2), {"p1": 3, "p3": 3, "vcn": 1}),
-    ("nmirror", NFET, "vbn", "avss", "avss", (4, 2), {"n4": 3, "tail": 1, "vcp": 1, "kick": 1}),
+    ("nmirror", NFET, "vbn", "avss", "avss", (4, 2), {"n4": 3, "tail": TAIL, "vcp": 1, "kick": 1}),
 ])
 def test_mirror_chains(views, group, model, gate, source, body, size, drains):
     _, _, _, cards = views
@@ -197,7 +198,7 @@ def test_nothing_else_is_in_the_netlist(views):
     dummies = [card for card in cards if "_dummy_" in card.name]
     assert all(len(set(card.nets)) == 1 and card.nets[0] in ("avdd", "avss") for card in dummies)
     active = len(cards) - len(dummies)
-    assert active == ROWS * 7 + ROWS * 6 + 8 + 2 + 6 + 8 + 3 + 3 + 4 + 14
+    assert active == ROWS * 7 + ROWS * (5 + TAIL) + 8 + 2 * LOAD_ROWS + 4 + 8 + 3 + 3 + 4 + 14
 
 
 # INTERLEAVED MIRROR
@@ -215,13 +216,13 @@ def test_only_two_equal_owners_are_interleaved(kit):
 
 
 # SUPPLY COUPLING
-def test_n4_faces_p3_across_the_meeting_line_and_no_vbn_side_net_runs_beside_vcp(views):
+def test_n4_faces_no_avdd_net_across_the_meeting_line_and_neither_n4_nor_vx_runs_beside_vcp(views):
     bias, _, _, _ = views
     lanes = sorted(bias.lanes, key=bias.lanes.get, reverse=True)
     index = lanes.index("vcp")
     facing = min(bias.p_lanes, key=bias.p_lanes.get)
-    assert (lanes[0], facing) == ("n4", "p3") and "vbn" not in lanes
-    assert not {"n4", "vcn"} & set(lanes[index - 1:index + 2])
+    assert (lanes[0], facing) == (("tail", "p1") if TAIL > 1 else ("n4", "p3")) and "vbn" not in lanes
+    assert not {"n4", "vx"} & set(lanes[max(index - 1, 0):index + 2])
 
 
 def test_vbn_and_vcn_keep_off_the_load_and_the_pmos_decoupling(views):
@@ -310,7 +311,7 @@ def test_the_pmos_mirror_may_grow_until_the_right_hand_side_is_full(kit):
         Dac3Bias(kit, unit_w=16.575)
     assert caught.value.argument == "unit_w"
     assert "makes the pMOS mirror 157.05 um wide, and the load, the decoupling and the vcp replica beside it would " \
-           "reach 230.45 um, past the vcn replica at 229.61 um" in caught.value.problem
+           "reach 247.90 um, past the vcn replica at 247.06 um" in caught.value.problem
 
 
 @pytest.mark.parametrize("arguments, argument, says", [
@@ -339,7 +340,7 @@ def test_a_standard_pair_keeps_the_size_of_the_block(kit, kit_folder):
     cell = standard.cell()
     assert not [shape for shape in cell.flat()[1] if shape.layer == "lvtn"]
     assert (lvt.width, lvt.height) == (standard.width, standard.height)
-    assert lvt.width <= 134035 and lvt.height <= 54535
+    assert lvt.width <= 138910 and lvt.height <= 48855
 
 
 def test_two_dummy_rows_still_build(kit):

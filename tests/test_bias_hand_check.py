@@ -177,3 +177,24 @@ def test_the_pair_goes_back_to_standard_nmos_and_a_netlist_without_lvt_fails(kit
     assert "Xma_0 da vx tail avss sky130_fd_pr__nfet_01v8 W=8" in swapped and "_lvt" not in swapped
     with pytest.raises(variants.CheckError, match="no sky130_fd_pr__nfet_01v8_lvt device"):
         variants.standard_pair(NETLIST, kit)
+
+
+def test_a_held_drain_keeps_the_chain_current_and_fails_on_a_missing_chain():
+    supply = load("supply")
+    held = supply.held_drain(CHAINS, "p3", "vbp", "avdd")
+    assert "Xp_c held_p3_d vbp avdd avdd" in held and "Xm3c vbn vcp p3" in held
+    assert "Vheld_p3 held_p3_d held_p3_m dc 0" in held and "Fheld_p3 avdd p3 Vheld_p3 1" in held
+    assert held.index("Fheld_p3") < held.index(".ends dac3_bias")
+    with pytest.raises(supply.CheckError, match="2 cards of the chain on vbp end on p1"):
+        supply.held_drain(CHAINS, "p1", "vbp", "avdd")
+    with pytest.raises(supply.CheckError, match="no chain on vbn drains to vcp"):
+        supply.held_drain(CHAINS, "vcp", "vbn", "avss")
+
+
+def test_regating_moves_only_the_named_cards_and_fails_when_none_match():
+    supply = load("supply")
+    deck = "Xsn0 sn_1 vbn 0 0 nfet W=4 L=2\nXsn1 nsrc vbn sn_1 0 nfet W=4 L=2\nXln0 ln_1 vbn 0 0 nfet W=4 L=2 m=12\n"
+    moved = supply.regated(deck, ("Xsn",), "vbn", "vbn_held")
+    assert moved.count(" vbn_held ") == 2 and "Xln0 ln_1 vbn 0 0" in moved
+    with pytest.raises(supply.CheckError, match="no card of Xcn has its gate on vcn"):
+        supply.regated(deck, ("Xcn",), "vcn", "vcn_held")

@@ -17,9 +17,10 @@ TABLE = {
 }
 WORDS = {("pair", "threshold")}  # fields that are names, not numbers
 
-# Met3 lanes below the mirrors' meeting line, from the top, after the tracks of the nMOS mirror's drains. n4 and
-# vcn must not run beside vcp, because any charge that they pick up from a net that follows avdd ends up on vbn.
-LANES = ("tail", "n4", "kick", "vcp", "vx", "vcn")
+# Met3 lanes below the mirrors' meeting line, from the top, after the tracks of the nMOS mirror's drains. n4 must not
+# run beside vcp, because any charge that it picks up from a net that follows avdd ends up on vbn. vx keeps off vcp
+# too: charge on vx moves Iref itself. vcn may face vcp, as the sink hardly follows vcn.
+LANES = ("tail", "n4", "kick", "vx", "vcn", "vcp")
 
 # Met3 lanes over the pair's bottom tap strip, from the bottom
 FLOORS = ("vbn", "vcn")

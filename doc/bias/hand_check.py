@@ -21,17 +21,16 @@ BAND = (20.0, 20e3)
 DELTA = 1e-3  # V, each way, for gm of the M1 replica
 TEMPERATURE = 27.0
 
+RIPPLE = "1 MHz ripple of the unit current (%/V), the source alone driven by the ripple of avdd, vbp and vcp against AC"
+
 # (name, tolerance as a ratio each way)
 CHECKS = {
     "unit current (uA), vref / Rx / 3 against the operating point": 1.03,
     "loop unity gain (MHz), gm_a gm1 Rx / (2 pi C_vbp) against AC": 1.3,
     "1 MHz ripple of the unit current (%/V), AC against the transient bench": 1.3,
-    "1 MHz ripple of the unit current (%/V), the source composite's gm and gds times its VSG and VSD ripple against AC": 1.3,
+    RIPPLE: 1.05,
     "Rx thermal noise at the input (uV), by formula against .noise": 1.05,
 }
-
-
-RIPPLE = "1 MHz ripple of the unit current (%/V), the source composite's gm and gds times its VSG and VSD ripple against AC"
 
 
 class CheckError(Exception):
@@ -239,8 +238,8 @@ def run(build, rundir, pdk_root, transient_ripple):
               "let loop_mag = mag(loop)", "meas ac ugf_hz when loop_mag=1 fall=1",
               "alter @vref[acmag] = 0", "alter @vdd[acmag] = 1", "ac lin 1 1meg 1meg",
               "let vsg_ripple = mag(v(avdd) - v(vbp))", "let unit_ripple = mag(i(vp))", "print vsg_ripple unit_ripple",
-              "let vsg_re = real(v(avdd) - v(vbp))", "let vsg_im = imag(v(avdd) - v(vbp))",
-              "let vsd_re = real(v(avdd) - v(psrc))", "let vsd_im = imag(v(avdd) - v(psrc))", "print vsg_re vsg_im vsd_re vsd_im",
+              "let vbp_re = real(v(vbp))", "let vbp_im = imag(v(vbp))", "let vcp_re = real(v(vcp))",
+              "let vcp_im = imag(v(vcp))", "print vbp_re vbp_im vcp_re vcp_im",
               "let da_ripple = mag(v(avdd) - v(xdut.da))", "let vx_ripple = mag(v(xdut.vx))", "print da_ripple vx_ripple",
               "noise v(nout) vref dec 20 20 20k 1", "let rx_sq = 0"]
     for name, _ in rx:
@@ -248,7 +247,7 @@ def run(build, rundir, pdk_root, transient_ripple):
             lines.append(f"let rx_sq = rx_sq + onoise_total_r.xdut.{name}.x0.{part}^2")
     lines += ["let rx_uv = 1e6*sqrt(rx_sq)", "print rx_uv", ".endc", ".end"]
     first = ngspice(rundir / "closed", "\n".join(lines) + "\n", corner)
-    names = prints + ["vsg_ripple", "unit_ripple", "vsg_re", "vsg_im", "vsd_re", "vsd_im", "da_ripple", "vx_ripple", "rx_uv",
+    names = prints + ["vsg_ripple", "unit_ripple", "vbp_re", "vbp_im", "vcp_re", "vcp_im", "da_ripple", "vx_ripple", "rx_uv",
              "ugf_hz"] + idents
     got = values(first, names)
 
@@ -267,24 +266,29 @@ def run(build, rundir, pdk_root, transient_ripple):
     second = ngspice(rundir / "replica", "\n".join(replica) + "\n", corner)
     open_loop = values(second, ["gm1", "id1"])
 
-    # SOURCE COMPOSITE, OPEN LOOP, FOR GM AND GDS
-    # The source's ripple enters through its gate and through its drain side, which follows vcp, so both count.
-    vsd_source = got["v(avdd)"] - got["v(psrc)"]
-    series, chains_p = core.series["p"], core.parallel["p"]
-    composite = ["* source composite for gm and gds", ".include corner.spice", f"Vs s 0 {kit.vdd}",
-                 f"Vd d 0 {kit.vdd - vsd_source:.6f}", f"Vg g 0 {kit.vdd - vsg:.6f}"]
-    nodes = ["s"] + [f"n{index}" for index in range(1, series)] + ["d"]
+    # SOURCE ALONE, DRIVEN BY THE CLOSED LOOP'S RIPPLE
+    # The source composite and its cascode, with avdd, vbp and vcp carrying the phasors of the closed run at 1 MHz.
+    # The same run splits the ripple into what is left when both gates follow avdd exactly, and what VSG and the
+    # cascode gate's lag behind avdd add.
+    series, chains_p, cascode = core.series["p"], core.parallel["p"], core.cascode
+    gate, cascode_gate = (complex(got[f"{node}_re"], got[f"{node}_im"]) for node in ("vbp", "vcp"))
+    cases = {"all": (1, gate, cascode_gate), "follow": (1, 1, 1), "vsg": (0, gate - 1, 0), "cascode": (0, 0, cascode_gate - 1)}
+    lone = ["* source composite and cascode driven by the closed loop's ripple", ".include corner.spice",
+            f"Vs avdd 0 dc {kit.vdd} ac 0", f"Vg vbp 0 dc {got['v(vbp)']:.6f} ac 0", f"Vc vcp 0 dc {got['v(vcp)']:.6f} ac 0"]
+    nodes = ["avdd"] + [f"n{index}" for index in range(1, series)] + ["psrc"]
     for index in range(series):
-        composite.append(f"X{index} {nodes[index + 1]} g {nodes[index]} s {pfet} W={core.unit_w} L={core.unit_l} m={chains_p}")
-    composite += [".control", "op", "let ids = -i(vd)", "print ids"]
-    for source, name in (("vg", "gms"), ("vd", "gds")):
-        level = kit.vdd - (vsg if source == "vg" else vsd_source)
-        composite += [f"alter {source} dc = {level + DELTA:.6f}", "op", "let low = -i(vd)", 'set low = "$&low"',
-                      f"alter {source} dc = {level - DELTA:.6f}", "op", f"let {name} = (-i(vd) - $low)/{2 * DELTA}",
-                      f"print {name}", f"alter {source} dc = {level:.6f}"]
-    composite += [".endc", ".end"]
-    third = ngspice(rundir / "composite", "\n".join(composite) + "\n", corner)
-    source_fit = values(third, ["ids", "gms", "gds"])
+        lone.append(f"X{index} {nodes[index + 1]} vbp {nodes[index]} avdd {pfet} W={core.unit_w} L={core.unit_l} m={chains_p}")
+    lone += [f"Xc out vcp psrc avdd {pfet} W={cascode['w']} L={cascode['l']} nf={cascode['fingers']}",
+             f"Vo out 0 dc {kit.vdd / 2}", ".control", "op", "let unit = i(vo)", 'set unit = "$&unit"']
+    for label, phasors in cases.items():
+        for source, phasor in zip(("vs", "vg", "vc"), phasors):
+            phasor = complex(phasor)
+            lone += [f"alter @{source}[acmag] = {abs(phasor):.6e}",
+                     f"alter @{source}[acphase] = {math.degrees(math.atan2(phasor.imag, phasor.real)):.4f}"]
+        lone += ["ac lin 1 1meg 1meg", f"let lone_{label} = 100*mag(i(vo))/abs($unit)", f"print lone_{label}"]
+    lone += [".endc", ".end"]
+    third = ngspice(rundir / "lone", "\n".join(lone) + "\n", corner)
+    paths = values(third, [f"lone_{label}" for label in cases])
 
     # HAND FIGURES
     iref = sum(got[probe(name, pfet, "id")] for name, _, _ in m1)
@@ -309,9 +313,7 @@ def run(build, rundir, pdk_root, transient_ripple):
                 CHECKS["loop unity gain (MHz), gm_a gm1 Rx / (2 pi C_vbp) against AC"]),
         compare("1 MHz ripple of the unit current (%/V), AC against the transient bench", transient_ripple, unit_ac,
                 CHECKS["1 MHz ripple of the unit current (%/V), AC against the transient bench"]),
-        compare(RIPPLE, 100 * abs(complex(got["vsg_re"], got["vsg_im"]) * source_fit["gms"]
-                                  + complex(got["vsd_re"], got["vsd_im"]) * source_fit["gds"]) / source_fit["ids"],
-                unit_ac, CHECKS[RIPPLE]),
+        compare(RIPPLE, paths["lone_all"], unit_ac, CHECKS[RIPPLE]),
         compare("Rx thermal noise at the input (uV), by formula against .noise", 1e6 * thermal_noise(rx_nominal, gain, ri),
                 got["rx_uv"], CHECKS["Rx thermal noise at the input (uV), by formula against .noise"]),
     ]
@@ -319,8 +321,9 @@ def run(build, rundir, pdk_root, transient_ripple):
              f"{got['v(avdd)'] - got['v(psrc)']:.3f} V, sink composite VDS {got['v(nsrc)']:.3f} V, kick {1e3 * got['v(xdut.kick)']:.2f} mV.",
              f"gm/Id of M1 {gm_per_id:.2f} /V at {1e6 * iref:.3f} uA, gm_a {1e6 * gm_a:.2f} uS, C_vbp {1e12 * avdd_side:.2f} pF, "
              f"Rx {resistance / 1e3:.2f} kohm.",
-             f"Source composite: gm/Id {source_fit['gms'] / source_fit['ids']:.2f} /V, gds/Id {source_fit['gds'] / source_fit['ids']:.3f} /V; "
-             f"at 1 MHz VSG carries {got['vsg_ripple']:.3g} and VSD {abs(complex(got['vsd_re'], got['vsd_im'])):.3g} of the avdd ripple.",
+             f"The source alone moves by {paths['lone_follow']:.3g} %/V at 1 MHz when vbp and vcp follow avdd exactly, by "
+             f"{paths['lone_vsg']:.3g} %/V from the VSG ripple of the closed run alone and by {paths['lone_cascode']:.3g} %/V "
+             f"from vcp's lag behind avdd alone.",
              f"The capacitive divider at vbp, C_g / (C_a + C_g) = {1e15 * ground:.1f} fF / {1e12 * (avdd_side + ground):.2f} pF, "
              f"gives {divider:.3g} of the avdd ripple across VSG, against {got['vsg_ripple']:.3g} in the AC run. In the same run "
              f"avdd - da carries {got['da_ripple']:.3g} and vx {got['vx_ripple']:.3g} of the ripple."]

@@ -20,6 +20,7 @@ python="${PYTHON:-.venv/bin/python}"
 "$python" doc/bias/tables.py doc/bias/runs > doc/bias/tables.rst
 "$python" doc/bias/hand_check.py | tee doc/bias/runs/hand_check.md
 "$python" doc/bias/variants.py | tee doc/bias/runs/variants.md
+"$python" doc/bias/supply.py | tee doc/bias/runs/supply.md
 for corner in tt ss ff; do
     for temp in 0 27 85; do
         "$python" doc/bias/headroom.py --corner $corner --temp $temp | tee doc/bias/runs/headroom_${corner}_${temp}.md

@@ -52,11 +52,11 @@ Devices
      - Devices
      - Drawn as
    * - pMOS mirror
-     - M3 (p3), M1 (p1), M5 (vcn)
-     - one UnitArray of 3, 3 and 1 chains of 6 units of W 4 um, L 2 um, M3 and M1 interleaved ABBAAB
+     - M1 (p1), M3 (p3), M5 (vcn)
+     - one UnitArray of 3, 3 and 1 chains of 5 units of W 4 um, L 2 um, M1 and M3 interleaved ABBAAB
    * - nMOS mirror
-     - M4 (n4), Mt (tail), M6 (vcp), Msk (kick)
-     - one UnitArray of 1, 3, 1 and 1 chains of 6 units
+     - Mt (tail), M4 (n4), M6 (vcp), Msk (kick)
+     - one UnitArray of 2, 3, 1 and 1 chains of 5 units
    * - cascodes
      - M1c, M3c (pMOS), M4c (nMOS)
      - lone transistors of W 12 um, L 1 um, six fingers of 2 um
@@ -65,10 +65,10 @@ Devices
      - CommonCentroid of 4 units of W 8 um, L 2 um each, ABBAABBA, low-threshold nMOS
    * - OA_b load
      - Mla (diode on da), Mlb (vbp)
-     - UnitArray of one unit each, W 4 um, L 4 um
+     - UnitArray of one unit each, W 2 um, L 5 um
    * - replicas
      - vcp stack, vcn stack
-     - UnitArrays of one chain of 6 (pMOS) and 8 (nMOS) units of W 1.8 um, L 2 um
+     - UnitArrays of one chain of 4 pMOS units of W 1.7 um and 8 nMOS units of W 1.8 um, L 2 um
    * - start-up leaker
      - Msw (pMOS, L 2 um), Msl1 and Msl2 (nMOS, L 1 um)
      - lone transistors of W 0.6 um
@@ -79,7 +79,7 @@ Devices
      - vx to avss
      - 14 straight segments of 6.21 um of the 0.35 um p+ poly resistor, 99.98 kohm at tt
 
-The cell has 112 active transistors, 130 dummies and 14 resistor segments. Each decoupling capacitor is one
+The cell has 102 active transistors, 124 dummies and 14 resistor segments. Each decoupling capacitor is one
 four-finger device rather than a UnitArray of four units, which would take five times its area with its dummies.
 It keeps the same gate, four units of W 5 um and L 5 um.
 
@@ -100,8 +100,8 @@ reach the lanes under the meeting line. Rx stands above the load. The pMOS decou
 to the right in one n-well with the load. The nMOS decoupling and the vcn replica close the row on the pair, the
 replica at the pair's right-hand end. Their avss strips reach the pair's top tap strip on met1.
 
-- Six met3 lanes run below the meeting line, 0.65 um apart. The top one is the nMOS mirror's own n4 track, carried
-  on to the right. Below it come tail, kick, vcp, vx and vcn.
+- Six met3 lanes run below the meeting line, 0.65 um apart. The top two are the nMOS mirror's own tail and n4
+  tracks, carried on to the right. Below them come kick, vx, vcn and vcp.
 - Two floor lanes on met3 run over the pair's bottom tap strip, vbn at its centre and vcn 0.65 um above. vbn
   comes down from the nMOS mirror's gate bus and rises on met4 to the drains of M4c and M3c and to its
   capacitor. vcn comes down on met4 from its lane after the tail and vx drops, and rises on met4 to its capacitor
@@ -113,8 +113,8 @@ replica at the pair's right-hand end. Their avss strips reach the pair's top tap
 - Everything stands in one deep n-well ring. avss strips reach the p-tap ring on met1, and avdd strips cross it
   on met2 to the n-tap ring.
 
-When the row over the pair does not fit on it, which happens for a unit wider than 5.31 um or a pair narrower than
-7.865 um, the vcn replica stands beside the pair instead, on the bottom of the ring, and the cell grows by its
+When the row over the pair does not fit on it, which happens for a unit wider than 10.655 um or a pair narrower than
+7.035 um, the vcn replica stands beside the pair instead, on the bottom of the ring, and the cell grows by its
 width. The floorplan is computed from the arrays as drawn, so it follows the unit size. The order of the lanes and
 the tracks is chosen for supply coupling, as described below.
 
@@ -124,17 +124,17 @@ the tracks is chosen for supply coupling, as described below.
    * - Figure
      - Value
    * - Size, ring included
-     - 134.035 um by 54.535 um
+     - 138.91 um by 48.855 um
    * - Area
-     - 7,310 um2
+     - 6,786 um2
    * - Wiring capacitance in the extracted netlist
-     - 1,864 fF
+     - 1,760 fF
 
 The figures come from ``mudbrick`` itself (``Dac3Bias.width`` and ``height``) and from ``signoff run
 signoff/dac3_sky130.toml --only drc,lvs,pex``, which prints ``dac3_bias.area_um2`` and ``dac3_bias.wiring_fF``.
-The width is set by the nMOS mirror (39.0 um) and the pair (88.75 um) side by side, and the height by the two
-mirrors stacked (24.14 um each). Compared with the cell of chains of four, the mirrors lost half their width and
-gained two rows, so the height grew from 43.2 um and the width fell from 178.26 um, for about the same area.
+The width is set by the nMOS mirror (43.875 um) and the pair (88.75 um) side by side, and the height by the two
+mirrors stacked (21.3 um each). The second chain of OA_b's tail widened the nMOS mirror by one column, 4.875 um,
+and the cell with it. The cell of one tail chain was 134.035 um by 48.855 um, 6,547 um2.
 
 Content, ring and pads
 ----------------------
@@ -158,15 +158,15 @@ box, and above the vref pad none up to the top edge. ``enclose()`` checks every 
      - Reached from
      - Corridor
    * - vbp
-     - 4.000, 46.755
+     - 4.000, 41.075
      - its gate bus, on met3 left over the pMOS mirror's top dummy row
      - down to y = -2.825
    * - vcp
-     - 5.500, 21.890
+     - 5.500, 17.750
      - its lane, carried on to the left
      - down
    * - vcn
-     - 7.000, 20.590
+     - 7.000, 18.400
      - its lane, carried on to the left
      - down
    * - vbn
@@ -174,11 +174,11 @@ box, and above the vref pad none up to the top edge. ``enclose()`` checks every 
      - the nMOS mirror's gate bus
      - down
    * - vref
-     - 66.955, 1.725
+     - 71.830, 1.725
      - the pair's vref bus, at the first column from its left end that no met4 comes within 0.5 um of
-     - up to y = 51.710
+     - up to y = 46.030
 
-The ring box runs from (-2.830, -2.825) to (131.205, 51.710) um. The labels and ports of the cell are those of
+The ring box runs from (-2.830, -2.825) to (136.080, 46.030) um. The labels and ports of the cell are those of
 the standalone cell, listed above.
 
 Supply coupling
@@ -186,18 +186,17 @@ Supply coupling
 
 Ripple on avdd reaches the sink current through vbn, which is a low-impedance node only at DC. At 1 MHz the 1/gm
 of M4 is shunted by the gates of the sinks, so wiring capacitance from any net that follows avdd moves vbn. The
-same holds for n4, because charge put on n4 passes through M4c into vbn. The nets that follow avdd are avdd itself
-with the n-wells, vbp, vcp, da and p1. p3 does not, and tail, vx and vcn hardly matter. An AC probe of an earlier
-layout (mirror chains of four units), run with single capacitors taken out of the extracted netlist, found that a
-femtofarad from such a net on vbn or n4 moved the sink's ripple figure five times as much as one on vcn. That probe
-is not kept and was not repeated for this layout.
+same holds for n4, because charge put on n4 passes through M4c into vbn. Charge put on vx moves Iref itself,
+because the loop holds vx, so M1 supplies or takes that charge's current. The nets that follow avdd are avdd
+itself with the n-wells, vbp, vcp, da and p1. p3 does not, and tail and vcn hardly matter.
 
 The layout keeps to four rules:
 
-- n4 does not face p1 across the meeting line. With tail a single chain, tail has no track, so n4's track is the
-  nMOS mirror's top one, and the pMOS mirror puts p3's track, not p1's, nearest the line. With a tail of several
-  chains the mirrors swap back, tail faces p1, and p1 still has its capacitance to a quiet net.
-- Neither n4 nor vcn runs beside vcp, and vbn has no lane under the meeting line.
+- n4 does not face p1 across the meeting line. With two tail chains tail has a track, and it faces p1, while n4's
+  track faces p3. With a tail of one chain n4's track is the top one, and the pMOS mirror puts p3's track nearest
+  the line.
+- Neither n4 nor vx runs beside vcp, and vbn has no lane under the meeting line. vcn runs beside vcp, because the
+  sink follows vcn very little (see ``doc/bias.rst``, Supply sensitivity).
 - vbn and vcn reach the decoupling and the vcn replica on the floor lanes over avss, not over the load, the pMOS
   decoupling and their n-wells.
 - vbn's capacitor stands against the vcn replica, not beside the vcp capacitor or an n-well.
@@ -211,23 +210,26 @@ signoff/dac3_sky130.toml --only pex`` (``build/signoff/dac3_sky130/netlists/dac3
    * - Nets
      - Capacitance (fF)
    * - vbn to avdd
-     - 2.00
+     - 1.90
    * - vbn to vcp
-     - 1.47
+     - 2.91
    * - vbn to vbp, da
-     - 0.10, 0.09
+     - 0.11, 0.09
    * - n4 to p1, p3
-     - 0.01, 1.00
+     - 0.00, 0.00
    * - vcn to avdd
-     - 2.12
+     - 1.66
    * - vcn to vcp
-     - 3.28
+     - 6.45
    * - vcn to vbp
      - 0.88
+   * - vx to da, avdd, vcp, p1, vbp
+     - 2.57, 1.66, 1.57, 1.45, 0.71
 
-vcn to vcp is 1.9 fF more than in the cell of chains of four. Most of it comes from the vcn lane carried left to
-its pad, which runs two lanes under vcp for 35 um. That lane could take the floor instead if the sink's ripple
-figure needs it.
+The 8.0 fF between vx and the nets that follow avdd carry a large share of the source's ripple on the extracted
+cell. ``doc/bias.rst`` (Supply sensitivity) gives it. Most of it lies inside the pair, where the vx bus runs along
+the da track, and inside M1c, whose drain is vx and whose gate and source are vcp and p1. Moving the vx lane away
+from vcp took vx to vcp from 2.60 fF to 1.57 fF, and put vcn to vcp from 3.25 fF up to 6.45 fF.
 
 Sizes and limits
 ----------------
@@ -247,8 +249,8 @@ and counts then go through the checks of the devices and arrays. We add three li
      - 8
      - the 15 um latch-up distance (LU.2) of the middle row of an array with one dummy row
    * - ``--unit-w``
-     - 11.085 um
-     - 11.08 um
+     - 16.575 um
+     - 16.57 um
      - the load, the decoupling and the vcp replica must fit over the pair beside the pMOS mirror, with the vcn
        replica beside the pair
    * - pair w
@@ -256,26 +258,22 @@ and counts then go through the checks of the devices and arrays. We add three li
      - (3.71 um)
      - the drain of Msl1 must drop between the pair's side strap and its first stub
    * - pair w
-     - 4.285 um
-     - (4.29 um)
-     - the load's drain stubs must land on the pair's da and vbp tracks
-   * - pair w
-     - 6.995 um
-     - 7.0 um
+     - 6.165 um
+     - 6.17 um
      - as ``--unit-w``
 
 Between the limits the row over the pair decides where the vcn replica stands: on the pair up to a unit of
-5.31 um and down to a pair of 7.865 um, beside it past them. Rows are limited to 8 with one dummy row, and two
-dummy rows leave room for 6. The two pair widths in brackets pass their own limit but are still refused by the
-last one. The tests in ``tests/test_bias.py`` hold every limit at both values.
+10.655 um and down to a pair of 7.035 um, beside it past them. Rows are limited to 8 with one dummy row, and two
+dummy rows leave room for 6. The pair width in brackets passes its own limit but is still refused by the last
+one. The load's drain stubs must also land on the pair's da and vbp tracks, and with the load of W 2 um that
+check refuses nothing that the last limit lets through, so no test reaches it. The tests in
+``tests/test_bias.py`` hold every other limit at both values.
 
 Sign-off
 --------
 
-``signoff run signoff/dac3_sky130.toml --only drc,lvs,pex`` passes ``dac3_bias``: no DRC violation, 256 devices
-and 7 ports matched, and 1,864 fF of wiring extracted. In this clone the kit's sources are 12 x 2 while
-``dac3_core`` is still tiled for 8 x 6, and its arrays of 14 rows are refused by the latch-up distance, so
-``make compile`` stops at the core. The bias views and benches were written by the same calls as ``mudbrick
-compile`` makes, without the core, and dac3_core's checks were not run. The bench ``bias`` runs on the extracted
-netlist at every corner, and its figures are printed as stretch rows that gate nothing. ``doc/bias.rst`` gives
-them with the runs that made them.
+``signoff run signoff/dac3_sky130.toml --only drc,lvs,pex`` after ``make compile`` passes all four cells. For
+``dac3_bias`` DRC finds no violation, LVS matches 240 devices and 7 ports, and PEX extracts 1,760 fF of wiring.
+The top cell ``dac3`` matches 1,192 devices and 23 ports. The bench ``bias`` runs on the extracted netlist at
+every corner, and its figures are printed as stretch rows that gate nothing. ``doc/bias.rst`` gives them with the
+runs that made them.

@@ -198,3 +198,12 @@ def test_regating_moves_only_the_named_cards_and_fails_when_none_match():
     assert moved.count(" vbn_held ") == 2 and "Xln0 ln_1 vbn 0 0" in moved
     with pytest.raises(supply.CheckError, match="no card of Xcn has its gate on vcn"):
         supply.regated(deck, ("Xcn",), "vcn", "vcn_held")
+
+
+def test_a_held_source_goes_ahead_of_the_control_block_which_must_be_there():
+    supply = load("supply")
+    deck = "* bench\nVdd avdd 0 1.8\n.control\nop\n.endc\n.end\n"
+    added = supply.with_source(deck, "Vh h 0 dc 0")
+    assert added.index("Vh h 0") < added.index(".control") and added.count("Vh h 0") == 1
+    with pytest.raises(supply.CheckError, match="no control block"):
+        supply.with_source("* bench\n.end\n", "Vh h 0 dc 0")

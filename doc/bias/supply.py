@@ -89,18 +89,25 @@ def held_drain(text, drain, gate, rail, cell="dac3_bias"):
     return text.replace(top[0], " ".join(words), 1).replace(f".ends {cell}", "\n".join(extra) + f"\n.ends {cell}", 1)
 
 
+def with_source(deck, line):
+    """The bench with one more card ahead of its control block."""
+    if "\n.control" not in deck:
+        raise CheckError("the bench has no control block")
+    return deck.replace("\n.control", f"\n{line}\n.control", 1)
+
+
 def cases(text, deck):
     """(label, netlist, bench, holds) of every case; holds are (source, expression) pairs."""
     return [
         ("as built", text, deck, ()),
-        ("sink gate on a held vbn", text, regated(deck, ("Xsn",), "vbn", "vbn_held") + "Vheldbn vbn_held 0 dc 0\n",
+        ("sink gate on a held vbn", text, with_source(regated(deck, ("Xsn",), "vbn", "vbn_held"), "Vheldbn vbn_held 0 dc 0"),
          (("vheldbn", "v(vbn)"),)),
-        ("sink cascode on a held vcn", text, regated(deck, ("Xcn",), "vcn", "vcn_held") + "Vheldcn vcn_held 0 dc 0\n",
+        ("sink cascode on a held vcn", text, with_source(regated(deck, ("Xcn",), "vcn", "vcn_held"), "Vheldcn vcn_held 0 dc 0"),
          (("vheldcn", "v(vcn)"),)),
-        ("source gate on vbp held to avdd", text, regated(deck, ("Xsp",), "vbp", "vbp_held") + "Vheldbp vbp_held avdd dc 0\n",
-         (("vheldbp", "v(vbp) - v(avdd)"),)),
-        ("source cascode on vcp held to avdd", text, regated(deck, ("Xcp",), "vcp", "vcp_held") + "Vheldcp vcp_held avdd dc 0\n",
-         (("vheldcp", "v(vcp) - v(avdd)"),)),
+        ("source gate on vbp held to avdd", text,
+         with_source(regated(deck, ("Xsp",), "vbp", "vbp_held"), "Vheldbp vbp_held avdd dc 0"), (("vheldbp", "v(vbp) - v(avdd)"),)),
+        ("source cascode on vcp held to avdd", text,
+         with_source(regated(deck, ("Xcp",), "vcp", "vcp_held"), "Vheldcp vcp_held avdd dc 0"), (("vheldcp", "v(vcp) - v(avdd)"),)),
         ("vcp feed M6 on a held drain", held_drain(text, "vcp", "vbn", "avss"), deck,
          (("v.xdut.vhold_held_vcp", "v(vcp)"),)),
         ("vcn feed M5 on a held drain", held_drain(text, "vcn", "vbp", "avdd"), deck,

@@ -207,3 +207,12 @@ def test_a_held_source_goes_ahead_of_the_control_block_which_must_be_there():
     assert added.index("Vh h 0") < added.index(".control") and added.count("Vh h 0") == 1
     with pytest.raises(supply.CheckError, match="no control block"):
         supply.with_source("* bench\n.end\n", "Vh h 0 dc 0")
+
+
+def test_uncoupling_drops_only_the_named_capacitors_and_fails_when_there_are_none():
+    supply = load("supply")
+    text = NETLIST.replace(".ends", "C1 vx da 2e-15\nC2 vx avss 5e-15\nC3 da vbp 7e-15\n.ends")
+    kept = supply.uncoupled(text, "vx", supply.AVDD_SIDE)
+    assert "C1 " not in kept and "C2 vx avss" in kept and "C3 da vbp" in kept
+    with pytest.raises(supply.CheckError, match="no capacitor between vx and"):
+        supply.uncoupled(NETLIST, "vx", supply.AVDD_SIDE)

@@ -17,6 +17,7 @@ CheckError = hand_check.CheckError
 POINTS = (("tt", 27.0), ("ff", 0.0))
 SIDES = {"tt": "typ", "ss": "high", "ff": "low"}
 FIGURES = ("dc_p", "dc_n", "ac_p", "ac_n", "vx_mv", "pm_deg")
+AVDD_SIDE = ("da", "vcp", "avdd", "p1", "vbp")  # nets that follow avdd at 1 MHz
 
 # Each "hold" source is set to its net's value at the first operating point, then held there.
 CONTROL = """.control
@@ -96,9 +97,24 @@ def with_source(deck, line):
     return deck.replace("\n.control", f"\n{line}\n.control", 1)
 
 
-def cases(text, deck):
+def uncoupled(text, net, others, cell="dac3_bias"):
+    """The netlist without its wiring capacitors between net and any of others; at least one must go."""
+    kept, dropped = [], 0
+    for line, _ in variants.subcircuit_lines(text, cell):
+        words = line.split()
+        if words and words[0][0] in "Cc" and len(words) >= 4 and {words[1], words[2]} & {net} and {words[1], words[2]} & set(others):
+            dropped += 1
+            continue
+        kept.append(line)
+    if not dropped:
+        raise CheckError(f"the netlist has no capacitor between {net} and {', '.join(others)}")
+    return "\n".join(kept) + "\n"
+
+
+def cases(text, deck, extracted=False):
     """(label, netlist, bench, holds) of every case; holds are (source, expression) pairs."""
-    return [
+    wiring = [("vx kept from the wiring to da, vcp, avdd, p1 and vbp", uncoupled(text, "vx", AVDD_SIDE), deck, ())]
+    return (wiring if extracted else []) + [
         ("as built", text, deck, ()),
         ("sink gate on a held vbn", text, with_source(regated(deck, ("Xsn",), "vbn", "vbn_held"), "Vheldbn vbn_held 0 dc 0"),
          (("vheldbn", "v(vbn)"),)),
@@ -137,6 +153,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", nargs="?", default=str(hand_check.ROOT / "build" / "sky130" / "dac3"))
     parser.add_argument("--rundir", default=os.path.join(tempfile.gettempdir(), "bias_supply"))
+    parser.add_argument("--netlist", help="a netlist of dac3_bias to run instead of the compiled schematic, such as the "
+                                          "extracted one, which adds a case without vx's wiring to the nets that follow avdd")
     args = parser.parse_args()
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -144,11 +162,12 @@ def main():
     build, rundir = Path(args.build), Path(args.rundir)
     rows = []
     try:
-        for name in ("dac3_bias.spice", "bias.spice"):
-            if not (build / name).is_file():
-                raise CheckError(f"{build / name} is missing: run make compile")
-        text, deck = (build / "dac3_bias.spice").read_text(), (build / "bias.spice").read_text()
-        for index, (label, netlist, bench, holds) in enumerate(cases(text, deck)):
+        netlist_path = Path(args.netlist) if args.netlist else build / "dac3_bias.spice"
+        for path in (netlist_path, build / "bias.spice"):
+            if not path.is_file():
+                raise CheckError(f"{path} is missing: run make compile")
+        text, deck = netlist_path.read_text(), (build / "bias.spice").read_text()
+        for index, (label, netlist, bench, holds) in enumerate(cases(text, deck, extracted=bool(args.netlist))):
             for corner, temperature in POINTS:
                 folder = rundir / f"case{index}_{corner}_{temperature:g}"
                 rows.append((label, corner, temperature, run_case(build, folder, netlist, bench, holds, corner, temperature,

@@ -11,15 +11,14 @@ zero-current state.
 Circuit
 -------
 
-Every mirror device is a set of chains of six units of the DAC's unit size (W 4 um, L 2 um) in series. A DAC
-source or sink is two chains of twelve, each carrying 1 uA. A chain of six at 2 uA runs at the same current
-density, so three chains of six carry three unit currents and Iref is 6 uA.
+Every mirror device is a set of chains of five units of the DAC's unit size (W 4 um, L 2 um) in series. A DAC
+source or sink is two chains of ten, each carrying 1 uA. A chain of five at 2 uA runs at the same current density,
+so three chains of five carry three unit currents and Iref is 6 uA.
 
-The other choice at that density is chains of twelve at 1 uA, as in the DAC (six reference chains, two for the
-tail, one feed each). It doubles every mirror's gate area, and an array of 12 rows and two dummy rows puts its
-middle row 20.2 um from its tap strips, past the latch-up distance of 15 um (LU.2) that UnitArray keeps, so it
-would need mirrors split across two arrays. We use chains of six. The feeds are then one chain at 2 uA instead
-of 0.67 uA, and the cascode references draw 4 uA instead of 1.3 uA.
+The other choice at that density is chains of ten at 1 uA, as in the DAC (six reference chains, two for each feed).
+It doubles every mirror's gate area, and an array of 10 rows and two dummy rows puts units 17.32 um from its tap
+contacts, past the latch-up distance of 14.915 um (LU.2) that UnitArray keeps, so it would need folded or split
+mirrors. We use chains of five. The feeds are then one chain at 2 uA, and the cascode references draw 4 uA.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +30,7 @@ of 0.67 uA, and the cascode references draw 4 uA instead of 1.3 uA.
      - Current at tt, 27 C
    * - M1
      - pMOS
-     - 3 chains of 6 units
+     - 3 chains of 5 units
      - p1, vbp, avdd
      - Iref, 6.0 uA
    * - M1c
@@ -51,37 +50,37 @@ of 0.67 uA, and the cascode references draw 4 uA instead of 1.3 uA.
      - 6.0 uA
    * - M4, M4c
      - nMOS diode and its cascode
-     - 3 chains of 6 units; W 12 um, L 1 um, 6 fingers
+     - 3 chains of 5 units; W 12 um, L 1 um, 6 fingers
      - n4, vbn, avss; vbn, vcn, n4
      - 6.0 uA
    * - Ma, Mb
      - low-threshold nMOS input pair of OA_b
      - W 32 um, L 2 um each, four units of 8 um in a common centroid
      - da, vx, tail; vbp, vref, tail
-     - 1.0 uA each
+     - 2.0 uA each
    * - Mla, Mlb
      - pMOS load of OA_b
-     - W 4 um, L 4 um each
+     - W 2 um, L 5 um each
      - da, da, avdd; vbp, da, avdd
-     - 1.0 uA each
+     - 2.0 uA each
    * - Mt
      - nMOS tail of OA_b
-     - 1 chain of 6 units
+     - 2 chains of 5 units
      - tail, vbn, avss
-     - 2.0 uA
+     - 4.0 uA
    * - M5, Mrn
      - pMOS feed and nMOS diode stack of vcn
-     - 1 chain of 6 units; 8 units of W 1.8 um, L 2 um in series
+     - 1 chain of 5 units; 8 units of W 1.8 um, L 2 um in series
      - vcn, vbp, avdd; vcn, vcn, avss
      - 2.0 uA
    * - M6, Mrp
      - nMOS feed and pMOS diode stack of vcp
-     - 1 chain of 6 units; 6 units of W 1.8 um, L 2 um in series
+     - 1 chain of 5 units; 4 units of W 1.7 um, L 2 um in series
      - vcp, vbn, avss; vcp, vcp, avdd
      - 2.0 uA
    * - Msk, Msw
      - start-up sense (nMOS) and pull-up (pMOS)
-     - 1 chain of 6 units; W 0.6 um, L 2 um
+     - 1 chain of 5 units; W 0.6 um, L 2 um
      - kick, vbn, avss; kick, vcn, avdd
      - off once vcn is up
    * - Msl1, Msl2
@@ -96,41 +95,45 @@ of 0.67 uA, and the cascode references draw 4 uA instead of 1.3 uA.
      - none
 
 The loop of OA_b and M1 holds vx at vref. Vx drives the diode side of OA_b, so a rise of vx raises vbp and lowers
-Iref. Because the input pair is nMOS and its load is a pMOS mirror from avdd, OA_b's output follows avdd with no
-offset of its own, and the loop keeps Iref still when avdd moves. Our first schematic had a pMOS input pair with an
-nMOS load, and it left 0.4 to 0.9 %/V of DC supply sensitivity in the unit current at tt and 27 C, because the
-pair's offset moved with avdd. That netlist came before the compiled one and is not kept.
+Iref. The input pair is nMOS and its load is a pMOS mirror from avdd, so OA_b's output follows avdd. Its input
+offset still moves with avdd when the two pair devices sit at different VDS, because both drains follow avdd while
+the tail does not, and the device at the lower VDS gains more current per volt. The load is therefore sized so
+that its VSG at 2 uA is close to M1's, which puts da next to vbp and gives Ma and Mb the same VDS (see Supply
+sensitivity). Our first schematic had a pMOS input pair with an nMOS load, and it left 0.4 to 0.9 %/V of DC supply
+sensitivity in the unit current at tt and 27 C, because the pair's offset moved with avdd. That netlist came before
+the compiled one and is not kept.
 
 The pair's gates sit at 0.6 V, so its VGS sets the voltage across the tail. The pair is the kit's low-threshold
-nMOS (sky130_fd_pr__nfet_01v8_lvt), because with the standard one the tail is left too little voltage to
-saturate (see Headroom).
+nMOS (sky130_fd_pr__nfet_01v8_lvt), because with the standard one the tail is left far less voltage (see
+Headroom). The tail carries 4 uA, two unit currents, which puts the loop's unity gain near 2 MHz and makes it
+correct more of the supply ripple at 1 MHz.
 
 M1 and M3 each have a cascode at vcp, as the DAC sources do (design review DR1). Their drains then sit at the same
 voltage as the sources' drains, so the mirror ratio does not move with the supply. M4 has a cascode at vcn with its
 gate taken from the cascode's drain, which puts M4 at the VDS of the DAC sinks.
 
-The cascode references are diode stacks of 1.8 um units of the DAC's length, 2 um, so their threshold tracks the
-units over process and temperature. The units are three times as wide as in the generator of chains of four,
-because the feeds carry three times the current, which keeps vcp and vcn where they were. Six pMOS units put vcp at
-0.168 V and eight nMOS units put vcn at 0.979 V at tt and 27 C. That leaves the source composite 0.452 V and the
-sink composite 0.297 V of VDS at vcm (the operating point of ``doc/bias/runs/hand_check.md``), above their
-saturation voltages. Narrower stacks (W 1.2 and 1.5 um, run through ``doc/bias/headroom.py`` at ff while the size
-was chosen, not kept) give the source composite more margin at 0 C but leave its cascode less at 85 C, so W 1.8 um
-keeps the largest least margin. Headroom below gives the margins.
+The cascode references are diode stacks of units of the DAC's length, 2 um, so their threshold tracks the units
+over process and temperature. Four pMOS units of W 1.7 um put vcp at 0.259 V and eight nMOS units of W 1.8 um put
+vcn at 0.982 V at tt and 27 C. That leaves the source composite 0.377 V and the sink composite 0.299 V of VDS at vcm
+(the operating point of ``doc/bias/runs/hand_check.md``), above their saturation voltages. vcp also sets the drain
+voltage of its own feed M6. With six units of W 1.8 um M6 was 40 mV out of saturation, and vcp followed avdd
+by only 0.65 V/V (see Supply sensitivity). The vcp stack is the shortest that keeps M6 in
+saturation while the stand-in's least margin stays above zero at all nine points. Headroom below gives the
+margins.
 
 OA_b's tail, the cascode feeds and the start-up sense are all mirrored from the reference branch, so the circuit has
 a second stable state with no current. In that state vbn and vcn are at avss, so Msw pulls kick up, and Msl1 and
 Msl2 pull vbp and vcp down. M1 and M3 then turn on, the current flows, vbn rises, Msk pulls kick down and the
 leakers turn off. In normal operation vcn holds the gate of Msw 0.8 V below avdd, under its threshold, so Msk
-holds kick near avss (0.28 mV at tt and 27 C).
+holds kick near avss (0.25 mV at tt and 27 C).
 
 Currents
 --------
 
-The generator draws 17.67 uA at tt and 27 C, and with the seven pMOS units of the elements the whole DAC draws
-31.42 uA from avdd (figure ``bias.dac_ua`` of the extracted run). That is below our aim of 35 uA and the
-specification's 80 uA. The nMOS units return their current to vcm and do not load avdd. The feeds of the cascode
-references now carry a unit current each, which adds 2.7 uA against the generator of chains of four.
+The generator draws 19.69 uA at tt and 27 C, and with the seven pMOS units of the elements the whole DAC draws
+33.50 uA from avdd (figure ``bias.dac_ua`` of the extracted run). That is below our aim of 35 uA at tt and 27 C and
+the specification's 80 uA. The nMOS units return their current to vcm and do not load avdd. The second tail chain
+adds 2 uA against the generator of one tail chain.
 
 .. list-table::
    :header-rows: 1
@@ -144,11 +147,11 @@ references now carry a unit current each, which adds 2.7 uA against the generato
    * - nMOS mirror branch
      - 6.0 uA
    * - OA_b tail
-     - 2.0 uA
+     - 4.0 uA
    * - Cascode references
      - 4.0 uA
    * - Total
-     - 32.0 uA against 80 uA
+     - 34.0 uA against 80 uA
 
 Bias resistor
 -------------
@@ -223,9 +226,10 @@ The benches are Jinja2 templates in ``src/mudbrick/benches/``, rendered by ``mud
 ``build/sky130/dac3/`` as plain ngspice decks with a title line. Each instantiates ``dac3_bias`` by name and carries
 no models, temperature or seed, so ``signoff sim`` runs it on the schematic (``--schematic``) or on the extracted
 cell. The bias generator drives a stand-in element: one pMOS source composite of ``dac3_core`` (two chains of
-twelve units, from ``source_series`` and ``source_parallel`` in the kit's ``[dac3]`` table) with its cascode, and one nMOS sink composite with its cascode, each into a voltage source at vcm. The
-other six elements' composites and cascodes hang on vbp, vbn, vcp and vcn as one multiplied copy, so OA_b sees the
-gate load of all 14 source composites.
+ten units, from ``source_series`` and ``source_parallel`` in the kit's ``[dac3]`` table) with its cascode, and one
+nMOS sink composite with its cascode, each into a voltage source at vcm. The other six elements' composites and
+cascodes hang on vbp, vbn, vcp and vcn as one multiplied copy, so OA_b sees the gate load of all 14 source
+composites.
 
 .. list-table::
    :header-rows: 1
@@ -254,35 +258,34 @@ capacitance of every source, because the loop is never opened.
 top cell ``dac3`` and stay in ``signoff/pending``. ``make bias-study`` (``doc/bias/run_study.sh``) runs all three
 benches on the schematic and on the extracted cell at the nine points and keeps what they print in
 ``doc/bias/runs/``. The tables below are generated from those files by ``doc/bias/tables.py``. Then it runs the hand
-checks, the variants and the headroom detail, also kept in ``doc/bias/runs/``.
+checks, the variants, the supply probes and the headroom detail, also kept in ``doc/bias/runs/``.
 
 Results
 -------
 
-All figures in this section come from one run of ``doc/bias/run_study.sh``, the script of ``make bias-study``,
-whose output is in ``doc/bias/runs/``, on the layout committed with it. ``make bias-study`` compiles first, and in
-this tree ``make compile`` stops at ``dac3_core`` (see ``doc/dac3_bias.rst``, Sign-off), so the views and benches
-of ``dac3_bias`` were written without the core and the script was started directly. It stopped at the failed hand
-check, and its last steps were run with its own commands (see Hand checks). Figures of the earlier generator, of
-mirror chains of four, come from the previous run (commit 5e402c4) and are named as such.
+All figures in this section come from one run of ``make bias-study`` (``doc/bias/run_study.sh``), whose output is
+in ``doc/bias/runs/``, on the layout committed with it (sources of 10 x 2 units, mirror chains of five). The script
+stopped in ``doc/bias/supply.py``, which could not yet handle a tail of two chains. That script was fixed, and it
+and the headroom detail were then run with the script's own commands on the same build. Figures of the generator
+before this change, with one tail chain, the load of W 4 um and L 4 um and six vcp units, come from
+``doc/bias/supply.py`` run on a build of commit 3716f71 and are named as such.
 
 Unit current
 ~~~~~~~~~~~~
 
-The unit current is 1.965 uA (source) and 1.956 uA (sink) at tt and 27 C, and it spans 1.734 to 2.249 uA
-(source) and 1.721 to 2.240 uA (sink) over the nine points, -11.8 % to +14.4 %. The spread is Rx's: the
-high-resistance corner at 85 C gives the least current and the low one at 0 C the most. The extracted cell gives
-the same currents to four digits. The mirror's error between chains of six and the DAC's chains of twelve is
-1.7 % at tt and 27 C. The whole DAC draws 27.8 to 35.9 uA from avdd (31.42 uA at tt and 27 C), over our aim of
-35 uA at ff and 0 C (35.88 uA) and ff and 27 C (35.50 uA).
+The unit current is 1.973 uA (source) and 1.959 uA (sink) at tt and 27 C, and it spans 1.741 to 2.258 uA (source)
+and 1.724 to 2.245 uA (sink) over the nine points, -11.8 % to +14.4 %. The spread is Rx's: the high-resistance
+corner at 85 C gives the least current and the low one at 0 C the most. The extracted cell gives the same currents
+to four digits. The whole DAC draws 29.6 to 38.3 uA from avdd (33.50 uA at tt and 27 C), within our aim of 35 uA
+at tt and 27 C, and over it at ff at every temperature (38.34, 37.96 and 36.97 uA).
 
 Headroom
 ~~~~~~~~
 
-M1 keeps 0.420 V of VSD or more at every point (DR4 asks for 0.2 V). The least VDS - Vdsat of the stand-in's
-drain-side source and sink units and their cascodes, over both swing ends, is 41 mV (ff, 0 C) on both netlists.
-``doc/bias/headroom.py`` reads every device on the schematic at the highest-current point, ff and 0 C, and at ss
-and 0 C, where the tail of OA_b has the least voltage:
+M1 keeps 0.349 V of VSD or more at every point (DR4 asks for 0.2 V). The least VDS - Vdsat of the stand-in's
+drain-side source and sink units and their cascodes, over both swing ends, is 6.8 mV (ff, 85 C) to 10.7 mV on both
+netlists. ``doc/bias/headroom.py`` reads every device at every point (``doc/bias/runs/headroom_*.md``). At ff and
+0 C and at ss and 0 C:
 
 .. include:: bias/runs/headroom_ff_0.md
    :literal:
@@ -290,62 +293,118 @@ and 0 C, where the tail of OA_b has the least voltage:
 .. include:: bias/runs/headroom_ss_0.md
    :literal:
 
-At both points every device of the bias path and of the element other than the tail is saturated, with at least
-41 mV to spare at ff and 0 C and 52 mV at ss and 0 C. The drain-side units of the composites and of M1 and M3 set
-those figures, and the cascodes keep 131 mV or more. The sink side has room to spare: its cascode keeps 265 mV or
-more at every point, so vcn could rise if the sinks need more.
+Every device of the bias path and of the element other than the tail is saturated at every point. The source's
+drain-side unit sets the least margin, 7 to 12 mV, and M1 and M3 keep 13 to 20 mV. Raising vcp to keep the vcp feed
+in saturation took most of the margin that the generator with six vcp units left there. The source cascode keeps
+127 mV or more and the sink side 78 mV or more. The margin is thin, and a random offset of the unit's threshold
+moves it, which the study does not run.
 
-The tail's drain sits at vref less the pair's VGS. The same script at all nine points
-(``doc/bias/runs/headroom_*.md``) puts it at 0.145 to 0.226 V, as before, but the tail is now one chain of six at
-the units' current density and needs more than that. Its drain-side unit is 40 to 54 mV below saturation at every
-point, the most at ss and 0 C, and the tail carries 1.67 to 2.15 uA against unit currents of 1.73 to 2.25 uA, 3 to
-7 % less than its share. The loop still settles and keeps its phase margin, but OA_b then runs with a tail that
-follows its common-mode input. A tail of longer chains, or a drawn device of lower current density outside the
-nMOS mirror, would bring it back, and it is an open item.
+The tail's drain sits at vref less the pair's VGS, 0.124 to 0.201 V, and the tail's drain-side units are 44 to
+59 mV below saturation at every point, the most at ss and 0 C. The tail carries 3.24 to 4.22 uA, 4 to 11 % less
+than two unit currents. The tail runs at the unit's current density, set by vbn, so any chain of units on vbn needs
+about vbn less the threshold across it, whatever its length or count of chains. Only a higher tail node (a pair of
+lower VGS) or a gate voltage of its own would saturate it. ``doc/bias/supply.py`` holds the tail's drain at its
+operating point, which is what a saturated tail would do, and the unit current's supply sensitivity changes by
+0.01 %/V at DC and by at most 0.11 %/V at 1 MHz (see Supply sensitivity), so the tail is left as it is.
 
 ``doc/bias/variants.py`` writes the pair back as the standard nMOS, of the same sizes, and reads the tail again.
-Its drain then sits at 0.066 V (ss, 0 C) and 0.081 V (ff, 0 C), 127 and 128 mV below saturation, and the tail
-carries 1.06 and 1.45 uA. That is why the pair is drawn with the low-threshold device.
+Its drain then sits at 0.050 V (ss, 0 C) and 0.064 V (ff, 0 C), 127 and 129 mV below saturation, and the tail
+carries 1.81 and 2.57 uA. That is why the pair is drawn with the low-threshold device.
 
 Loop
 ~~~~
 
-The loop crosses unity at 0.74 to 1.11 MHz with 79.2 to 82.3 degrees of phase margin on the extracted cell (80.9
-to 83.6 on the schematic), above our aim of 60 degrees at every point. A 10 mV step of vref moves the unit current
-by 29 to 37 nA, overshoots by at most 0.40 % of the step, and settles within 1 % in 412 to 673 ns.
+The loop crosses unity at 1.57 to 2.28 MHz with 68.1 to 73.5 degrees of phase margin on the extracted cell (71.4 to
+76.1 on the schematic), above our aim of 60 degrees at every point. A 10 mV step of vref moves the unit current by
+29.0 to 37.7 nA, overshoots by 5.9 to 12.5 % of the step on the extracted cell (3.9 to 8.5 % on the schematic), and
+settles within 1 % in 439 to 634 ns. The generator before this change had 79 degrees of phase margin at tt and
+ff on the schematic (``doc/bias/runs/supply_before.md``). The faster loop and the slower pole of the new load at da
+cost the margin and add the overshoot.
 
 Supply sensitivity
 ~~~~~~~~~~~~~~~~~~
 
-With avdd moved by 50 mV each way and vcm and the loads held at 0.9 V (DR2), the unit current moves by 0.22 to
-1.28 %/V (source) and 0.65 to 1.92 %/V (sink) on the extracted cell, the most at ff. Our aim is 0.5 %/V, half of
-the specification's 1 %/V, and at ff both sides are over 1 %/V, the sink at tt and 0 or 27 C as well. With 10 mV of 1 MHz ripple on
-avdd, the source's current moves by 1.46 to 4.25 %/V on the extracted cell (1.35 to 4.55 on the schematic), and
-the sink's by 3.64 to 4.87 %/V (3.07 to 4.51 on the schematic), against our aim of 1.5 %/V and the
-specification's 3 %/V for the whole DAC.
+With avdd moved by 50 mV each way and vcm and the loads held at 0.9 V (DR2), the unit current moves by 0.079 to
+0.196 %/V (source) and 0.131 to 0.342 %/V (sink) on the extracted cell, within our aim of 0.5 %/V at every point.
+With 10 mV of 1 MHz ripple on avdd, the sink's current moves by 1.011 to 1.199 %/V on the extracted cell (0.476 to
+0.823 on the schematic), within our aim of 1.5 %/V. The source's moves by 0.681 to 1.643 %/V on the extracted cell
+(0.237 to 0.925 on the schematic), over 1.5 %/V at ss and 27 C and ss and 85 C. The specification's row for the
+whole DAC is 3 %/V.
 
-The previous run of ``make bias-study`` (commit 5e402c4, sources of six chains of eight) gave at most 0.03 %/V at
-DC and 1.18 %/V at 1 MHz, with the generator and its wiring drawn as now. Two things changed with the composite.
-Each source or sink now has half the gate area (24 units instead of 48), so vbp and vbn carry half the
-capacitance that filtered the ripple. And a unit runs at 4.5 times the current per square, so the stand-in's
-drain-side units keep 41 to 60 mV of saturation margin instead of 96 mV or more, where we expect their output
-conductance to be higher. We have not separated the two shares. Neither is a choice of the generator, and both
-are open items below. ``doc/dac3_bias.rst`` (Supply coupling) describes how the
-layout keeps the wiring capacitance onto vbn small.
+``doc/bias/supply.py`` runs the same figures as the bench, by operating points and by an AC analysis at 1 MHz
+(which agrees with the bench's transient, see Hand checks), with one part of the circuit made ideal at a time, at
+tt and 27 C, ff and 0 C and ss and 85 C. Its columns add vx's move per volt of avdd, vcp's move per volt of avdd and the
+saturation margin of the vcp feed M6. On the schematic of the generator before this change (``doc/bias/supply.py``
+on a build of commit 3716f71, ``doc/bias/runs/supply_before.md``):
+
+.. include:: bias/runs/supply_before.md
+   :literal:
+
+Three mechanisms carried the figures:
+
+- **Iref followed avdd.** vx moved by 3.07 mV/V (tt) and 4.59 mV/V (ff), so Iref = vx / Rx moved by 0.51 and
+  0.77 %/V. With the sink's gate held at its operating point the sink's figures fell to 0.001 %/V at DC and
+  0.02 %/V at 1 MHz, and with vcn held they did not move, so all of the sink's DC figure was Iref's. vx moved
+  because OA_b's input offset did: da sat at the load's VSG below avdd and vbp at M1's larger VSG, so Ma and Mb
+  had different VDS, and as avdd rose both gained the same VDS but not the same current.
+- **vcp lagged avdd.** vcp sat so low that the vcp feed M6 was 40 mV (tt) and 55 mV (ff) out of saturation,
+  drew more current as vcp rose, and held vcp to 0.65 V/V (tt) and 0.55 V/V (ff) of avdd. M1's and the source's
+  VSD then moved with avdd, and M1's chains of five gain more current per volt than the source's chains of ten, so
+  the source's DC figure was Iref's less 0.35 %/V (tt). Held at its operating point M6 let vcp follow avdd by
+  0.999 V/V, and both DC figures became Iref's, 0.51 %/V.
+- **M6 coupled vcp's ripple into vbn.** In triode M6's drain-side unit has its gate capacitance split between
+  drain and source, so vcp's ripple, which follows avdd's through Ccp and the stack, reached vbn, the gate of every
+  sink. Holding M6's drain took the sink's 1 MHz figure from 3.02 to 0.45 %/V (tt) and from 3.33 to 0.42 %/V (ff).
+
+The tail's drain, M5's drain and vcn carried 0.01 %/V or less at DC and up to 0.05 %/V at 1 MHz. The decoupling
+was drawn at one unit of four gates, and ``doc/bias/variants.py`` shows below what more would do.
+
+The generator now has the load of W 2 um and L 5 um, whose VSG at 2 uA is close to M1's, and OA_b's tail carries
+4 uA so that each side runs at 2 uA. vx then moves by 1.16 mV/V (tt) and 1.92 mV/V (ff). Four vcp units of W
+1.7 um put vcp at 0.259 V, where M6 keeps 52 mV (tt) and 26 mV (ff) of margin and vcp follows avdd by 0.958 and
+0.917 V/V. The same script on the schematic of this build (``doc/bias/runs/supply.md``):
+
+.. include:: bias/runs/supply.md
+   :literal:
+
+The sink's DC figure is again all Iref's (0.207 and 0.343 %/V, 0.002 with vbn held). The source's is Iref's less
+what is left of vcp's lag (0.115 %/V at tt). Holding M6's drain now makes the source's 1 MHz figure worse, from 0.63 to
+1.16 %/V at tt, because vcp's remaining ripple partly cancels the ripple at the source's gate.
+
+On the extracted cell the 1 MHz figures rise. ``doc/bias/supply.py --netlist`` runs the extracted netlist of
+``signoff run signoff/dac3_sky130.toml --only pex`` and adds one case, the wiring capacitance between vx and the
+nets that follow avdd (da, vcp, avdd, p1 and vbp, 8.0 fF in all) taken out (``doc/bias/runs/supply_extracted.md``):
+
+.. include:: bias/runs/supply_extracted.md
+   :literal:
+
+On the extracted cell the source's 1 MHz figure is 1.26 %/V at tt and 27 C and 1.64 %/V at ss and 85 C, against
+0.63 and 0.93 %/V on the schematic. With the source's gate held to avdd it would be 0.92 and 0.90 %/V, so the
+excess arrives on vbp. Without the 8.0 fF between vx and the nets that follow avdd it is 0.79 and 1.10 %/V. Charge
+from those nets lands on vx, the loop answers it with a change of M1's current, and vbp carries that change to
+every source. The same capacitors cancel part of the sink's ripple, which rises from 1.01 to 1.28 %/V (tt) and from
+1.20 to 1.36 %/V (ss, 85 C) without them. The sink's ripple on the extracted cell all comes through vbn (0.04 %/V
+with vbn held at tt), and the tail, the feeds and vcn each move it by 0.2 %/V or less. The same script on the
+extracted netlist of the generator before this change is kept in ``doc/bias/runs/supply_before_extracted.md``.
+There the source's 1 MHz figure was 0.88 (tt), 1.39 (ff) and 0.98 %/V (ss, 85 C) and the sink's 3.19 to
+3.71 %/V, and the same wiring to vx lowered the source's figure, which was 1.35, 1.93 and 1.04 %/V without it. The
+charge on vx helps or hurts by its phase against the other paths, so keeping vx away from the nets that follow avdd
+is the fix that holds for both.
 
 Start-up
 ~~~~~~~~
 
-After avdd ramps from 0 V in 1 us, both unit currents are within 1 % of their final values from 2.3 to 3.1 us on
-the extracted cell. With the 100 us ramp they are within 1 % from 91 to 95 us, while avdd is still rising through
-about 1.65 V. The composites of twelve units need more supply than those of eight, which made that 77 to 81 us. With the two leakers Msl1 and Msl2 taken out of the netlist (``doc/bias/variants.py``), both currents
-stay at about 1 pA after either ramp at tt and 27 C, the zero-current state that the leaker removes.
+After avdd ramps from 0 V in 1 us, both unit currents are within 1 % of their final values from 1.98 to 2.41 us on
+the extracted cell. With the 100 us ramp they are within 1 % from 87.7 to 91.5 us, while avdd is still rising. With
+the two leakers Msl1 and Msl2 taken out of the netlist (``doc/bias/variants.py``), both currents stay at about
+1 pA (0.92 pA for the source, 1.12 pA for the sink) after either ramp at tt and 27 C, the zero-current state that
+the leaker removes.
 
 Noise
 ~~~~~
 
-The generator alone puts 7.62 uV at the modulator input at tt and 27 C (7.15 to 8.26 uV over the nine points on
-the extracted cell), and the element with its bias 9.65 uV. The thesis gives 2.84 uV for its bias generator and
+The generator alone puts 8.22 uV at the modulator input at tt and 27 C (7.54 to 9.02 uV over the nine points on the
+extracted cell), and the element with its bias 10.57 uV. The thesis gives 2.84 uV for its bias generator and
 5.07 uV for one element with it (Table 3.7 and section 3.4.3). ``doc/bias/variants.py`` splits our figure by part
 on the schematic (flicker, and all noise of the part, in uV at the modulator input):
 
@@ -356,75 +415,69 @@ on the schematic (flicker, and all noise of the part, in uV at the modulator inp
      - Flicker
      - All
    * - M4
-     - 4.88
-     - 5.26
+     - 5.77
+     - 6.14
    * - M1
-     - 2.65
-     - 3.74
+     - 2.97
+     - 4.05
    * - M3
-     - 1.33
-     - 1.88
-   * - OA_b load
-     - 1.91
-     - 2.19
+     - 1.48
+     - 2.02
    * - OA_b pair
-     - 1.02
-     - 2.13
+     - 1.07
+     - 1.76
+   * - OA_b load
+     - 1.53
+     - 1.64
    * - Rx
      - 0
      - 1.88
 
-Flicker noise dominates, and most of it comes from M4. The mirrors run at a higher current density than the chains
-of four, which lowers their share. With the pair written back as the standard nMOS, the same run gives 4.73 uV of
-flicker and 5.30 uV in all for the pair, and 9.15 uV for the generator. Iref is three unit currents, not the
-thesis's six, to hold the DAC near 31 uA. The same run doubled M1, M3, M4, their cascodes and Rx, which makes Iref
-six unit currents: the generator's noise fell to 5.81 uV (2.4 dB) and the whole DAC rose to 43.36 uA, over our aim
-of 35 uA. The noise row of the specification is a stretch row, and its bench on the whole DAC comes with the
-specification's benches.
+Flicker noise dominates, and most of it comes from M4, whose chains of five have less gate area than the chains
+of six before them. With the pair written back as the standard nMOS, the same run gives 4.67 uV of flicker and
+5.02 uV in all for the pair, and 9.51 uV for the generator. Iref is three unit currents, not the thesis's six, to
+hold the DAC near 34 uA. The same run doubled M1, M3, M4, their cascodes and Rx, which makes Iref six unit
+currents: the generator's noise fell to 6.06 uV (2.6 dB) and the whole DAC rose to 45.49 uA, over our aim of 35 uA.
+The noise row of the specification is a stretch row, and its bench on the whole DAC comes with the specification's
+benches.
 
 Decoupling
 ~~~~~~~~~~
 
-Each bias line has a MOS capacitor of four 5 um by 5 um gates (about 0.85 pF) to its own rail. vbp carries about
-12 pF of source gates (C_vbp in the hand check), half of what the sources of six chains of eight gave it, and no
-decoupling filters the noise below 20 kHz.
+Each bias line has a MOS capacitor of four 5 um by 5 um gates (about 0.85 pF) to its own rail. vbp carries 10.2 pF
+of source gates (C_vbp in the hand check), and no decoupling filters the noise below 20 kHz.
 ``doc/bias/variants.py`` scaled all four capacitors together:
 
 .. include:: bias/runs/variants.md
    :literal:
 
-The drawn size takes 0.63 %/V off the source's ripple and 0.42 off the sink's. Four times the size brings the
-source to 1.20 %/V and the sink to 3.34 %/V, and slows the step from 521 to 665 ns. With the sources of six chains
-of eight, four times the size added little, so the capacitors were drawn at one unit of four gates. They stay at
-that size in this layout, and a larger vbp capacitor is the first thing to try against the source's ripple.
+The drawn size takes 0.31 %/V off the source's ripple and 0.10 off the sink's on the schematic. Four times the size
+brings the sink to 0.41 %/V but the source back up to 0.82 %/V, and slows the step from 524 to 773 ns. The
+capacitors stay at one unit of four gates.
 
 Hand checks
 ~~~~~~~~~~~
 
 ``doc/bias/hand_check.py`` compares one point of each kind of figure with a hand calculation or a second
 simulation, at tt and 27 C on the schematic, and fails past the ratio it allows (1.03 for the current, 1.05 for the
-noise, 1.3 for the rest).
+noise and the lone source, 1.3 for the rest).
 
 .. include:: bias/runs/hand_check.md
    :literal:
 
-- Unit current: vref / Rx is 6.0 uA, a third of it 2.0 uA, against 1.965 uA simulated. The 1.7 % is the mirror's
-  error between chains of six and chains of twelve.
+- Unit current: vref / Rx is 6.0 uA, a third of it 2.0 uA, against 1.973 uA simulated. The 1.4 % is the mirror's
+  error between chains of five and chains of ten.
 - Loop: with OA_b's transconductance gm_a (the input device at its operating point), M1's gm/Id from an open-loop
   copy of M1 at the same VSG and VSD, Rx, and the gate capacitance on vbp, the two-pole estimate gm_a gm1 Rx / (2 pi
-  C_vbp) lands within 17 % of the unity-gain frequency of the AC run.
-- Ripple: an AC analysis at 1 MHz agrees with the transient's Fourier figure to 0.2 %. M1's gm/Id times the
-  simulated VSG ripple is 0.73 %/V against 2.77 %/V in the AC run, a ratio of 3.8, so this row fails. With the
-  sources of six chains of eight the same estimate came within 21 %. Now only about a quarter of the source's
-  ripple arrives through its gate, and the rest through its drain side, which is where the smaller saturation
-  margin of the new composite points (see Supply sensitivity). The check is kept as it is, because it shows that
-  the ripple mechanism has changed.
+  C_vbp) lands within 2 % of the unity-gain frequency of the AC run.
+- Ripple: an AC analysis at 1 MHz agrees with the transient's Fourier figure to 0.7 %. A second run drives the
+  source composite and its cascode alone with the phasors of avdd, vbp and vcp from the closed run, and gives the
+  same figure to 0.1 %, so the source's ripple arrives through those three nets only. The same run splits it: with
+  vbp and vcp following avdd exactly the source moves by 0.36 %/V, VSG's ripple alone adds 1.32 %/V and vcp's lag
+  alone 0.46 %/V, and the three partly cancel to 0.63 %/V. The earlier check, gm/Id times VSG's ripple, counted only
+  the second of these, and it no longer holds now that vcp and the gate carry ripple of opposite sign.
 - Noise: Rx's thermal noise, 4 k T / Rx over 20 Hz to 20 kHz, divided by three into the source and into the sink,
-  added in phase and taken through R_i, is 1.918 uV against 1.877 uV from ``.noise``.
-
-``doc/bias/run_study.sh`` stops when a hand check fails, so in this run it stopped after ``hand_check.py``. The
-variants and the headroom detail below were then run with the script's own commands, ``doc/bias/variants.py`` and
-``doc/bias/headroom.py --corner C --temp T`` for each corner and temperature, on the same build.
+  added in phase and taken through R_i, is 1.918 uV against 1.876 uV from ``.noise``.
 
 Tables
 ------
@@ -434,16 +487,19 @@ Tables
 Open items
 ----------
 
-- Supply sensitivity rose with the 12 x 2 composite (see Supply sensitivity). At DC the sink misses the
-  specification's 1 %/V at five of the nine points (ff at every temperature, tt at 0 and 27 C) and the source at
-  the three ff points. At 1 MHz the sink is over 3 %/V at every point and the source at ff and 0 or 27 C, before
-  the latches add their own ripple. More decoupling on vbp and vbn, or vcp
-  and vcn moved to give the composites more margin, are the next things to try on the generator's side.
-- OA_b's tail is one chain of six at the units' current density (see Headroom), and its drain-side unit is 40 to
-  54 mV out of saturation at every point.
-- The whole DAC draws 35.9 uA at ff and 0 C, over our aim of 35 uA, because the feeds of vcp and vcn now carry a
-  unit current each.
-- The bias generator is 134.04 um by 54.54 um, 7,310 um2, which is more than the 2,000 um2 that the plan budgets.
-  The two mirrors stacked set the height. Placed side by side, with the pair under them, the cell would be about
-  41 um tall at 155 um wide, but that needs a new floorplan and new wiring.
-- No mismatch was run on the generator. Its mismatch moves every unit together, which is a gain error of the DAC.
+- On the extracted cell the source's 1 MHz figure is 1.52 and 1.64 %/V at ss and 27 C and ss and 85 C, over our
+  aim of 1.5 %/V and within the specification's 3 %/V. Most of the excess comes from vx's wiring to the nets that
+  follow avdd (see Supply sensitivity), much of it inside the pair and M1c. A vx bus shielded from the pair's da
+  track, or a vcp capacitor of twice the size, are the next things to try.
+- OA_b's tail is 44 to 59 mV out of saturation at every point and carries 4 to 11 % less than two unit currents
+  (see Headroom). It costs the supply figures 0.01 %/V at DC. A saturated tail needs a gate voltage of its own or a
+  pair of lower VGS.
+- The least saturation margin of the stand-in's source is 7 to 12 mV, so a unit whose threshold is a few mV off
+  leaves saturation at vcm + 200 mV. No mismatch was run on the generator or the stand-in.
+- The whole DAC draws 37.0 to 38.3 uA at ff, over our aim of 35 uA, because OA_b's tail now carries two unit
+  currents.
+- The bias generator is 138.91 um by 48.855 um, 6,786 um2, against 6,547 um2 before the second tail chain and
+  more than the 2,000 um2 that the plan budgets. The top cell ``dac3`` keeps its size, 177.60 um by 141.82 um.
+- ``doc/latches/study.py`` checks that its element deck has the kit's replica stacks, and it now stops, because
+  the deck still has six vcp units. Its deck also feeds the stacks with a third of a unit current, as the generator
+  of chains of four did, so the deck needs the generator's current sizes, not only the count.

@@ -185,8 +185,8 @@ def test_a_held_drain_keeps_the_chain_current_and_fails_on_a_missing_chain():
     assert "Xp_c held_p3_d vbp avdd avdd" in held and "Xm3c vbn vcp p3" in held
     assert "Vheld_p3 held_p3_d held_p3_m dc 0" in held and "Fheld_p3 avdd p3 Vheld_p3 1" in held
     assert held.index("Fheld_p3") < held.index(".ends dac3_bias")
-    with pytest.raises(supply.CheckError, match="2 cards of the chain on vbp end on p1"):
-        supply.held_drain(CHAINS, "p1", "vbp", "avdd")
+    both = supply.held_drain(CHAINS, "p1", "vbp", "avdd")
+    assert "Xm1_0 held_p1_d vbp m1_1" in both and "Xp_b held_p1_d vbp m1_n" in both and "Xm1c vx vcp p1" in both
     with pytest.raises(supply.CheckError, match="no chain on vbn drains to vcp"):
         supply.held_drain(CHAINS, "vcp", "vbn", "avss")
 
@@ -216,3 +216,18 @@ def test_uncoupling_drops_only_the_named_capacitors_and_fails_when_there_are_non
     assert "C1 " not in kept and "C2 vx avss" in kept and "C3 da vbp" in kept
     with pytest.raises(supply.CheckError, match="no capacitor between vx and"):
         supply.uncoupled(NETLIST, "vx", supply.AVDD_SIDE)
+
+
+def test_the_feed_probe_names_the_drain_side_card_and_fails_on_two():
+    supply = load("supply")
+    assert supply.feed_probe(CHAINS, "p3", "vbp", "avdd") == "@m.xdut.xp_c.msky130_fd_pr__pfet_01v8"
+    with pytest.raises(supply.CheckError, match="2 cards of the chain on vbp end on p1"):
+        supply.feed_probe(CHAINS, "p1", "vbp", "avdd")
+
+
+def test_a_chain_is_found_with_either_diffusion_as_its_drain():
+    supply = load("supply")
+    flipped = CHAINS.replace("Xp_b p1 vbp m1_n avdd", "Xp_b m1_n vbp p1 avdd")
+    assert [line.split()[0] for line in supply.chain(flipped, "p1", "vbp", "avdd")] == ["Xm1_0", "Xp_b", "Xp_a"]
+    held = supply.held_drain(flipped, "p1", "vbp", "avdd")
+    assert "Xp_b m1_n vbp held_p1_d avdd" in held

@@ -1,7 +1,8 @@
 #!/bin/bash
 # Runs the bias generator's benches with signoff sim on the schematic and on the extracted cell, at every corner
 # and at 0, 27 and 85 C, and keeps each run's printed figures in doc/bias/runs/. Then the tables of doc/bias.rst,
-# the hand checks and the variants at tt and 27 C. Run it from a compiled tree (make compile).
+# the hand checks and the variants at tt and 27 C, the supply probes and the headroom detail. Run it from a compiled
+# tree (make compile).
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 config=signoff/dac3_sky130.toml

@@ -53,11 +53,11 @@ arguments = ["--unit-l", "3.3"]
 
 # The bias generator's pMOS mirror grows with the unit width until the right-hand side no longer fits over its pair
 [[case]]
-arguments = ["--unit-w", "11.085"]
-says = "--unit-w 11.085 um makes the pMOS mirror 107.64 um wide"
+arguments = ["--unit-w", "16.575"]
+says = "--unit-w 16.575 um makes the pMOS mirror 157.05 um wide"
 
 [[case]]
-arguments = ["--unit-w", "11.08"]
+arguments = ["--unit-w", "16.57"]
 
 # GATE LENGTH
 [[case]]

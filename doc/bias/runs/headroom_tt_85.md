@@ -1,17 +1,17 @@
 VDS - Vdsat in mV at tt and 85 C, least of each group
 | Device | outputs at vcm + 200 mV | outputs at vcm - 200 mV |
 |---|---|---|
-| M1, drain-side units | 69 | 69 |
-| M1c | 566 | 566 |
-| M3, drain-side units | 69 | 69 |
-| M3c | 381 | 381 |
-| M4, drain-side units | 71 | 71 |
-| M4c | 361 | 361 |
-| OA_b tail, drain-side units | -41 | -41 |
-| OA_b pair, Mb | 133 | 133 |
-| source, drain-side unit | 58 | 61 |
-| source cascode | 63 | 462 |
-| sink, drain-side unit | 63 | 61 |
-| sink cascode | 679 | 280 |
+| M1, drain-side units | 18 | 18 |
+| M1c | 649 | 649 |
+| M3, drain-side units | 17 | 17 |
+| M3c | 491 | 491 |
+| M4, drain-side units | 92 | 92 |
+| M4c | 336 | 336 |
+| OA_b tail, drain-side units | -46 | -46 |
+| OA_b pair, Mb | 195 | 195 |
+| source, drain-side unit | 8 | 10 |
+| source cascode | 149 | 548 |
+| sink, drain-side unit | 85 | 82 |
+| sink cascode | 677 | 278 |
 
-OA_b tail: 1.856 uA, drain at 0.214 V
+OA_b tail: 3.668 uA, drain at 0.189 V

@@ -18,6 +18,8 @@ from mudbrick.primitives import Mirror
 PORTS = ["avdd", "avss", "vref", "vbp", "vcp", "vbn", "vcn"]
 PFET, NFET, LVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 ROWS = Kit.load("sky130").blocks["dac3"]["bias"]["rows"]  # units in each mirror chain
+TAIL = Kit.load("sky130").blocks["dac3"]["bias"]["tail"]  # chains of the OA_b tail
+LOAD_ROWS = Kit.load("sky130").blocks["dac3"]["bias"]["load"]["rows"]
 
 
 @dataclass
@@ -108,7 +110,7 @@ def test_the_block_fits_over_the_core(views):
 # CONNECTIVITY OF THE WRITTEN NETLIST
 @pytest.mark.parametrize("group, model, gate, source, body, size, drains", [
     ("pmirror", PFET, "vbp", "avdd", "avdd", (4, 2), {"p1": 3, "p3": 3, "vcn": 1}),
-    ("nmirror", NFET, "vbn", "avss", "avss", (4, 2), {"n4": 3, "tail": 1, "vcp": 1, "kick": 1}),
+    ("nmirror", NFET, "vbn", "avss", "avss", (4, 2), {"n4": 3, "tail": TAIL, "vcp": 1, "kick": 1}),
 ])
 def test_mirror_chains(views, group, model, gate, source, body, size, drains):
     _, _, _, cards = views
@@ -121,7 +123,7 @@ def test_mirror_chains(views, group, model, gate, source, body, size, drains):
 
 
 @pytest.mark.parametrize("group, model, gate, source, body, size, drain, rows", [
-    ("vcp_replica", PFET, "vcp", "avdd", "avdd", (1.8, 2), "vcp", 6),
+    ("vcp_replica", PFET, "vcp", "avdd", "avdd", (1.7, 2), "vcp", 4),
     ("vcn_replica", NFET, "vcn", "avss", "avss", (1.8, 2), "vcn", 8),
 ])
 def test_replica_stacks(views, group, model, gate, source, body, size, drain, rows):
@@ -135,17 +137,18 @@ def test_replica_stacks(views, group, model, gate, source, body, size, drain, ro
 @pytest.mark.parametrize("group, model, drain, gate, source, count, size", [
     ("pair", LVT, "da", "vx", "tail", 4, (8, 2)),
     ("pair", LVT, "vbp", "vref", "tail", 4, (8, 2)),
-    ("load", PFET, "da", "da", "avdd", 1, (4, 4)),
-    ("load", PFET, "vbp", "da", "avdd", 1, (4, 4)),
+    ("load", PFET, "da", "da", "avdd", 1, (2, 5)),
+    ("load", PFET, "vbp", "da", "avdd", 1, (2, 5)),
 ])
 def test_oa_pair_and_load(views, group, model, drain, gate, source, count, size):
     _, _, _, cards = views
+    series = 1 if group == "pair" else LOAD_ROWS
     units = [card for card in cards if card.name.startswith(f"{group}_r") and card.nets[0] == drain]
     body = "avss" if group == "pair" else "avdd"
     assert len(units) == count
-    assert {(*card.nets, card.model, card.params["W"], card.params["L"]) for card in units} == \
-           {(drain, gate, source, body, model, *size)}
-    assert chains(cards, group, drain, source) == [1] * count
+    assert {(card.nets[0], card.nets[1], card.nets[3], card.model, card.params["W"], card.params["L"]) for card in units} == \
+           {(drain, gate, body, model, *size)}
+    assert chains(cards, group, drain, source) == [series] * count
 
 
 def test_only_the_pair_and_its_dummies_are_low_threshold(views):
@@ -195,7 +198,7 @@ def test_nothing_else_is_in_the_netlist(views):
     dummies = [card for card in cards if "_dummy_" in card.name]
     assert all(len(set(card.nets)) == 1 and card.nets[0] in ("avdd", "avss") for card in dummies)
     active = len(cards) - len(dummies)
-    assert active == ROWS * 7 + ROWS * 6 + 8 + 2 + 6 + 8 + 3 + 3 + 4 + 14
+    assert active == ROWS * 7 + ROWS * (5 + TAIL) + 8 + 2 * LOAD_ROWS + 4 + 8 + 3 + 3 + 4 + 14
 
 
 # INTERLEAVED MIRROR
@@ -213,13 +216,13 @@ def test_only_two_equal_owners_are_interleaved(kit):
 
 
 # SUPPLY COUPLING
-def test_n4_faces_p3_across_the_meeting_line_and_no_vbn_side_net_runs_beside_vcp(views):
+def test_n4_faces_no_avdd_net_across_the_meeting_line_and_neither_n4_nor_vx_runs_beside_vcp(views):
     bias, _, _, _ = views
     lanes = sorted(bias.lanes, key=bias.lanes.get, reverse=True)
     index = lanes.index("vcp")
     facing = min(bias.p_lanes, key=bias.p_lanes.get)
-    assert (lanes[0], facing) == ("n4", "p3") and "vbn" not in lanes
-    assert not {"n4", "vcn"} & set(lanes[index - 1:index + 2])
+    assert (lanes[0], facing) == (("tail", "p1") if TAIL > 1 else ("n4", "p3")) and "vbn" not in lanes
+    assert not {"n4", "vx"} & set(lanes[max(index - 1, 0):index + 2])
 
 
 def test_vbn_and_vcn_keep_off_the_load_and_the_pmos_decoupling(views):
@@ -247,7 +250,7 @@ def damaged(kit_folder, pattern, replacement):
 @pytest.mark.parametrize("pattern, replacement, says", [
     (r"^rows = 5 *\n", "", "kit sky130: [dac3.bias] has no rows"),
     (r"^\[dac3\.bias\]\n", "[dac3.other]\n", "kit sky130 gives no [dac3.bias] sizes"),
-    (r"p = 6, n = 8 }", "p = 6 }", "[dac3.bias] replica has no n"),
+    (r"p = 4, n = 8 }", "p = 4 }", "[dac3.bias] replica has no n"),
     (r"^rx = 100\.0", 'rx = "100k"', "[dac3.bias] rx must be a number, not '100k'"),
     (r"^rows = 5", "rows = true", "[dac3.bias] rows must be a number, not True"),
     (r"^cascode = \{ w = 12\.0.*", "cascode = 12.0", "[dac3.bias] cascode must be a table of w, l, fingers"),
@@ -265,12 +268,11 @@ def test_a_missing_or_garbled_table_is_refused(kit_folder, pattern, replacement,
 @pytest.mark.parametrize("pattern, replacement, argument, says", [
     (r"^rows = 5", "rows = 5.0", "rows", "5.0 is not a whole number"),
     (r"^rows = 5", "rows = 9", "pmirror", r"has 11 rows of 2.84 um, which put units 16.04 um from its tap contacts, past the kit's 14.915 um (LU.2, as sky130A.tech grows it)"),
-    (r"p = 6, n = 8", "p = 6, n = 9", "vcn_replica", "past the kit's 14.915 um (LU.2"),
-    (r"p = 6, n = 8", "p = 9, n = 8", "vcp_replica", "past the kit's 14.915 um (LU.2"),
+    (r"p = 4, n = 8", "p = 4, n = 9", "vcn_replica", "past the kit's 14.915 um (LU.2"),
+    (r"p = 4, n = 8", "p = 9, n = 8", "vcp_replica", "past the kit's 14.915 um (LU.2"),
     (r"^cascode = \{ w = 12\.0", "cascode = { w = 12.1", "finger width", "2.0166666666666666 um is off the kit's 0.005 um grid"),
     (r"pair = \{ w = 8\.0", "pair = { w = 3.705", "pair.w", "leaves no room for the drain of Msl1"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 4.285", "unit_w", "past the end of the pair's vbp track at"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 6.995", "unit_w", "past the vcn replica at"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 6.165", "unit_w", "past the vcn replica at"),
 ])
 def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argument, says):
     kit = damaged(kit_folder, pattern, replacement)
@@ -281,14 +283,14 @@ def test_a_size_past_a_limit_is_refused(kit_folder, pattern, replacement, argume
 
 @pytest.mark.parametrize("pattern, replacement", [
     (r"^rows = 5", "rows = 8"),
-    (r"p = 6, n = 8", "p = 8, n = 8"),
-    (r"pair = \{ w = 8\.0", "pair = { w = 7.0"),
+    (r"p = 4, n = 8", "p = 8, n = 8"),
+    (r"pair = \{ w = 8\.0", "pair = { w = 6.17"),
 ])
 def test_a_size_just_inside_a_limit_builds(kit_folder, pattern, replacement):
     Dac3Bias(damaged(kit_folder, pattern, replacement)).cell()
 
 
-@pytest.mark.parametrize("width, refusal", [(3.71, "Msl1"), (4.29, "vbp track")])
+@pytest.mark.parametrize("width, refusal", [(3.71, "Msl1")])
 def test_a_pair_just_wider_than_a_limit_gets_past_it(kit_folder, width, refusal):
     kit = damaged(kit_folder, r"pair = \{ w = 8\.0", f"pair = {{ w = {width}")
     with pytest.raises(SizeError) as caught:
@@ -297,19 +299,19 @@ def test_a_pair_just_wider_than_a_limit_gets_past_it(kit_folder, width, refusal)
 
 
 def test_the_vcn_replica_leaves_the_pair_when_the_row_over_it_is_full(kit):
-    assert Dac3Bias(kit).replica_on_pair and Dac3Bias(kit, unit_w=5.31).replica_on_pair
-    beside = Dac3Bias(kit, unit_w=5.315)
+    assert Dac3Bias(kit).replica_on_pair and Dac3Bias(kit, unit_w=10.655).replica_on_pair
+    beside = Dac3Bias(kit, unit_w=10.66)
     assert not beside.replica_on_pair and beside.place["vcn_replica"][1] == 0
     beside.cell()
 
 
 def test_the_pmos_mirror_may_grow_until_the_right_hand_side_is_full(kit):
-    Dac3Bias(kit, unit_w=11.08).cell()
+    Dac3Bias(kit, unit_w=16.57).cell()
     with pytest.raises(SizeError) as caught:
-        Dac3Bias(kit, unit_w=11.085)
+        Dac3Bias(kit, unit_w=16.575)
     assert caught.value.argument == "unit_w"
-    assert "makes the pMOS mirror 107.64 um wide, and the load, the decoupling and the vcp replica beside it would " \
-           "reach 185.69 um, past the vcn replica at 185.69 um" in caught.value.problem
+    assert "makes the pMOS mirror 157.05 um wide, and the load, the decoupling and the vcp replica beside it would " \
+           "reach 247.90 um, past the vcn replica at 247.06 um" in caught.value.problem
 
 
 @pytest.mark.parametrize("arguments, argument, says", [
@@ -338,7 +340,7 @@ def test_a_standard_pair_keeps_the_size_of_the_block(kit, kit_folder):
     cell = standard.cell()
     assert not [shape for shape in cell.flat()[1] if shape.layer == "lvtn"]
     assert (lvt.width, lvt.height) == (standard.width, standard.height)
-    assert lvt.width <= 134035 and lvt.height <= 54535
+    assert lvt.width <= 138910 and lvt.height <= 48855
 
 
 def test_two_dummy_rows_still_build(kit):

@@ -177,3 +177,57 @@ def test_the_pair_goes_back_to_standard_nmos_and_a_netlist_without_lvt_fails(kit
     assert "Xma_0 da vx tail avss sky130_fd_pr__nfet_01v8 W=8" in swapped and "_lvt" not in swapped
     with pytest.raises(variants.CheckError, match="no sky130_fd_pr__nfet_01v8_lvt device"):
         variants.standard_pair(NETLIST, kit)
+
+
+def test_a_held_drain_keeps_the_chain_current_and_fails_on_a_missing_chain():
+    supply = load("supply")
+    held = supply.held_drain(CHAINS, "p3", "vbp", "avdd")
+    assert "Xp_c held_p3_d vbp avdd avdd" in held and "Xm3c vbn vcp p3" in held
+    assert "Vheld_p3 held_p3_d held_p3_m dc 0" in held and "Fheld_p3 avdd p3 Vheld_p3 1" in held
+    assert held.index("Fheld_p3") < held.index(".ends dac3_bias")
+    both = supply.held_drain(CHAINS, "p1", "vbp", "avdd")
+    assert "Xm1_0 held_p1_d vbp m1_1" in both and "Xp_b held_p1_d vbp m1_n" in both and "Xm1c vx vcp p1" in both
+    with pytest.raises(supply.CheckError, match="no chain on vbn drains to vcp"):
+        supply.held_drain(CHAINS, "vcp", "vbn", "avss")
+
+
+def test_regating_moves_only_the_named_cards_and_fails_when_none_match():
+    supply = load("supply")
+    deck = "Xsn0 sn_1 vbn 0 0 nfet W=4 L=2\nXsn1 nsrc vbn sn_1 0 nfet W=4 L=2\nXln0 ln_1 vbn 0 0 nfet W=4 L=2 m=12\n"
+    moved = supply.regated(deck, ("Xsn",), "vbn", "vbn_held")
+    assert moved.count(" vbn_held ") == 2 and "Xln0 ln_1 vbn 0 0" in moved
+    with pytest.raises(supply.CheckError, match="no card of Xcn has its gate on vcn"):
+        supply.regated(deck, ("Xcn",), "vcn", "vcn_held")
+
+
+def test_a_held_source_goes_ahead_of_the_control_block_which_must_be_there():
+    supply = load("supply")
+    deck = "* bench\nVdd avdd 0 1.8\n.control\nop\n.endc\n.end\n"
+    added = supply.with_source(deck, "Vh h 0 dc 0")
+    assert added.index("Vh h 0") < added.index(".control") and added.count("Vh h 0") == 1
+    with pytest.raises(supply.CheckError, match="no control block"):
+        supply.with_source("* bench\n.end\n", "Vh h 0 dc 0")
+
+
+def test_uncoupling_drops_only_the_named_capacitors_and_fails_when_there_are_none():
+    supply = load("supply")
+    text = NETLIST.replace(".ends", "C1 vx da 2e-15\nC2 vx avss 5e-15\nC3 da vbp 7e-15\n.ends")
+    kept = supply.uncoupled(text, "vx", supply.AVDD_SIDE)
+    assert "C1 " not in kept and "C2 vx avss" in kept and "C3 da vbp" in kept
+    with pytest.raises(supply.CheckError, match="no capacitor between vx and"):
+        supply.uncoupled(NETLIST, "vx", supply.AVDD_SIDE)
+
+
+def test_the_feed_probe_names_the_drain_side_card_and_fails_on_two():
+    supply = load("supply")
+    assert supply.feed_probe(CHAINS, "p3", "vbp", "avdd") == "@m.xdut.xp_c.msky130_fd_pr__pfet_01v8"
+    with pytest.raises(supply.CheckError, match="2 cards of the chain on vbp end on p1"):
+        supply.feed_probe(CHAINS, "p1", "vbp", "avdd")
+
+
+def test_a_chain_is_found_with_either_diffusion_as_its_drain():
+    supply = load("supply")
+    flipped = CHAINS.replace("Xp_b p1 vbp m1_n avdd", "Xp_b m1_n vbp p1 avdd")
+    assert [line.split()[0] for line in supply.chain(flipped, "p1", "vbp", "avdd")] == ["Xm1_0", "Xp_b", "Xp_a"]
+    held = supply.held_drain(flipped, "p1", "vbp", "avdd")
+    assert "Xp_b m1_n vbp held_p1_d avdd" in held

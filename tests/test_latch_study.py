@@ -232,7 +232,7 @@ def test_case_deck_sets_corner_sizes_and_includes():
 
 def test_the_deck_follows_the_kit_or_is_refused(kit):
     sizes = study.analogue_sizes(kit)
-    assert (sizes["chains_p"], sizes["rep_w"], sizes["iunit"]) == (2, 1.8, 2e-6)
+    assert (sizes["chains_p"], sizes["rep_p_w"], sizes["rep_n_w"], sizes["iunit"]) == (2, 1.7, 1.8, 2e-6)
     for change, message in ((("source_series", {"p": 8, "n": 10}), "source_series"),
                             (("bias", "rows", 6), "feeds of 1 chains of 6 units"),
                             (("bias", "feed", 2), "feeds of 2 chains of 5 units"),

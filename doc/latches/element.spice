@@ -14,7 +14,7 @@ Vvcm vcm 0 {vcm}
 * BIAS
 * vbp and vbn are ideal sources that study.control sets, by a secant search over operating points, so that the
 * element's own source and sink carry iunit. The cascode gates come from diode stacks of the generator's replica
-* size, each fed by one chain of the generator's 5 units at vbn or vbp (2 uA, as in the generator).
+* size, each fed by one chain of the generator's 5 units at vbn or vbp (2 uA, as in the generator). The vcp stack has 4 units and the vcn stack 8.
 Vbp vbp 0 {vdd - 1.2}
 Vbn vbn 0 0.65
 Xfn0 fn1 vbn 0 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
@@ -22,26 +22,24 @@ Xfn1 fn2 vbn fn1 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w
 Xfn2 fn3 vbn fn2 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xfn3 fn4 vbn fn3 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xfn4 rvcp vbn fn4 0 sky130_fd_pr__nfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
-Xrvcp0 rvcp1 rvcp avdd avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
-Xrvcp1 rvcp2 rvcp rvcp1 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
-Xrvcp2 rvcp3 rvcp rvcp2 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
-Xrvcp3 rvcp4 rvcp rvcp3 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
-Xrvcp4 rvcp5 rvcp rvcp4 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
-Xrvcp5 rvcp rvcp rvcp5 avdd sky130_fd_pr__pfet_01v8 W={rep_w} L={rep_l}
+Xrvcp0 rvcp1 rvcp avdd avdd sky130_fd_pr__pfet_01v8 W={rep_p_w} L={rep_l}
+Xrvcp1 rvcp2 rvcp rvcp1 avdd sky130_fd_pr__pfet_01v8 W={rep_p_w} L={rep_l}
+Xrvcp2 rvcp3 rvcp rvcp2 avdd sky130_fd_pr__pfet_01v8 W={rep_p_w} L={rep_l}
+Xrvcp3 rvcp rvcp rvcp3 avdd sky130_fd_pr__pfet_01v8 W={rep_p_w} L={rep_l}
 
 Xfp0 fp1 vbp avdd avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xfp1 fp2 vbp fp1 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xfp2 fp3 vbp fp2 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xfp3 fp4 vbp fp3 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
 Xfp4 rvcn vbp fp4 avdd sky130_fd_pr__pfet_01v8 W={unit_w} L={unit_l} ad={0.29*unit_w} as={0.29*unit_w} pd={2*unit_w+0.58} ps={2*unit_w+0.58}
-Xrvcn0 rvcn1 rvcn 0 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
-Xrvcn1 rvcn2 rvcn rvcn1 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
-Xrvcn2 rvcn3 rvcn rvcn2 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
-Xrvcn3 rvcn4 rvcn rvcn3 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
-Xrvcn4 rvcn5 rvcn rvcn4 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
-Xrvcn5 rvcn6 rvcn rvcn5 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
-Xrvcn6 rvcn7 rvcn rvcn6 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
-Xrvcn7 rvcn rvcn rvcn7 0 sky130_fd_pr__nfet_01v8 W={rep_w} L={rep_l}
+Xrvcn0 rvcn1 rvcn 0 0 sky130_fd_pr__nfet_01v8 W={rep_n_w} L={rep_l}
+Xrvcn1 rvcn2 rvcn rvcn1 0 sky130_fd_pr__nfet_01v8 W={rep_n_w} L={rep_l}
+Xrvcn2 rvcn3 rvcn rvcn2 0 sky130_fd_pr__nfet_01v8 W={rep_n_w} L={rep_l}
+Xrvcn3 rvcn4 rvcn rvcn3 0 sky130_fd_pr__nfet_01v8 W={rep_n_w} L={rep_l}
+Xrvcn4 rvcn5 rvcn rvcn4 0 sky130_fd_pr__nfet_01v8 W={rep_n_w} L={rep_l}
+Xrvcn5 rvcn6 rvcn rvcn5 0 sky130_fd_pr__nfet_01v8 W={rep_n_w} L={rep_l}
+Xrvcn6 rvcn7 rvcn rvcn6 0 sky130_fd_pr__nfet_01v8 W={rep_n_w} L={rep_l}
+Xrvcn7 rvcn rvcn rvcn7 0 sky130_fd_pr__nfet_01v8 W={rep_n_w} L={rep_l}
 
 Evcp vcp 0 rvcp 0 1
 Evcn vcn 0 rvcn 0 1

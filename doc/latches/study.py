@@ -24,7 +24,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 ROUTE_C = 15e-15  # F, met4 route of each switch gate, an estimate until the latch strip is drawn
 DECK_SERIES = 10  # units in series in element.spice
 DECK_FEED = 5  # units of the single feed chain of each replica stack in element.spice
-DECK_REPLICA = {"p": 6, "n": 8}  # units in the cascode replica stacks of element.spice
+DECK_REPLICA = {"p": 4, "n": 8}  # units in the cascode replica stacks of element.spice
 # Decoder topologies: the subcircuit of cells.spice and its entries, and (entry, nMOS, pMOS) devices an element
 TOPOLOGIES = {
     "interlocked": ("logic_interlocked.spice", "element_logic_gate", ("latch", "driver", "select", "hold_p", "hold_n", "buffer"),
@@ -140,7 +140,8 @@ def analogue_sizes(kit=None):
         "unit_w": 4.0, "unit_l": 2.0,  # the unit of make compile
         "chains_p": sizes["source_parallel"]["p"], "chains_n": sizes["source_parallel"]["n"],
         "cas_w": cascode["w"], "cas_l": cascode["l"], "cas_nf": cascode.get("fingers", 1),
-        "sw_w": switch["w"], "sw_l": switch["l"], "rep_w": replica["w"], "rep_l": replica["l"],
+        "sw_w": switch["w"], "sw_l": switch["l"],
+        "rep_p_w": replica["p_w"], "rep_n_w": replica["n_w"], "rep_l": replica["l"],
         "iunit": sizes["unit_current"] * 1e-6,
     }
 

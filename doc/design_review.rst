@@ -24,8 +24,9 @@ carry and the test or run that covers it. Where nothing in the project covers a 
      - M1 and the pMOS copy that feeds the vbn branch get a cascode at vcp.
      - SKY130: ``dac3_bias`` has the cascodes M1c and M3c at vcp (and M4c at vcn). The bench ``bias`` moves avdd by
        50 mV each way with vcm and the loads held, on the extracted cell at tt, ss and ff and at 0, 27 and 85 C,
-       in every ``signoff run`` (stretch rows bias_supply_dc_p and bias_supply_dc_n): at most 0.014 %/V (source)
-       and 0.028 %/V (sink), in ``doc/bias.rst``. The supply_dc row needs the top cell and is not built yet.
+       in every ``signoff run`` (stretch rows bias_supply_dc_p and bias_supply_dc_n): 0.079 to 0.196 %/V
+       (source) and 0.131 to 0.342 %/V (sink) in the study of ``doc/bias.rst`` on the 10 by 2 sources. The
+       supply_dc row needs its bench of ``dac3`` and is not built yet.
        SG13G2: not built yet
    * - DR2
      - A supply bench that moves vcm and the loads with {vdd}/2 measures another quantity and reads worse
@@ -49,10 +50,10 @@ carry and the test or run that covers it. Where nothing in the project covers a 
        corner; M1 gets at least 0.2 V of VDS.
      - SKY130: ``doc/probes/rx_candidates.py`` measured the p+ poly candidates over the three corners and 0 to 85 C,
        and Rx is res_high_po_0p35 (26.1 % as drawn, against 30.0 % for res_xhigh_po). The bench ``bias`` reads
-       M1's VSD (at least 0.387 V, stretch row bias_m1_vsd) and the least VDS - Vdsat of the stand-in's sources and
-       cascodes at both swing ends (at least 96 mV, bias_headroom) at all nine points on the extracted cell;
-       ``doc/bias/headroom.py`` reads every device at ff and 0 C, the highest-current point. The swing_change and
-       static_current rows need the top cell and are not built yet. SG13G2: not built yet
+       M1's VSD (at least 0.349 V, stretch row bias_m1_vsd) and the least VDS - Vdsat of the stand-in's sources and
+       cascodes at both swing ends (at least 6.8 mV, bias_headroom) at all nine points on the extracted cell;
+       ``doc/bias/headroom.py`` reads every device at each of the nine points. The swing_change and
+       static_current rows need their benches of ``dac3`` and are not built yet. SG13G2: not built yet
    * - DR5
      - A bias generator left in its zero-current state after a supply ramp passes every row, since idd_ua reads
        near the latch leakage and no row looks for a minimum.
@@ -61,8 +62,8 @@ carry and the test or run that covers it. Where nothing in the project covers a 
      - SKY130: ``dac3_bias`` has a start-up leaker (Msw, Msk, Msl1, Msl2). The bench ``bias_startup`` ramps avdd in
        1 us and 100 us on the schematic and the extracted cell at the nine points, and both unit currents come
        within 1 % of their final values; ``doc/bias/variants.py`` takes the leakers out and the currents stay at
-       about 1 pA, the zero-current state (``doc/bias.rst``, Start-up). The start_up row, its static bench and the
-       fault need the top cell and are not built yet. SG13G2: not built yet
+       about 1 pA, the zero-current state (``doc/bias.rst``, Start-up). The start_up row, its static bench of ``dac3`` and
+       the fault are not built yet. SG13G2: not built yet
    * - DR6
      - The fault cascode_l_halved can't break swing_change: the row needs only 40 MOhm and halving the cascode's L
        gives the source more VDS (SKY130 0.0099 % to 0.0095 %, SG13G2 0.14 % to 0.09 % at tt).

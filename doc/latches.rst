@@ -83,9 +83,12 @@ waveforms with ``doc/latches/measure.py``.
   same circuit as 2 identical chains. Its cascode is W 4 um, L 1 um in two fingers, the switches W 1 um, L
   0.15 um. The sink is the nMOS mirror image.
 - vbp and vbn are ideal sources. A secant search over operating points in the control script sets them so that
-  both cascodes carry exactly 2 uA at state 0 with the outputs at vcm. vcp and vcn come from diode stacks of the
-  bias generator's replica size (6 and 8 units of W 1.8 um, L 2 um), each fed, as in the generator, by one chain
-  of 5 units at vbn or vbp (2 uA), and buffered by ideal sources. The driver refuses a kit whose source_series,
+  both cascodes carry exactly 2 uA at state 0 with the outputs at vcm. Its steps are held under 0.1 V and shrink
+  once a current is within 0.1 nA, because at fs and 27 C a secant on two nearly equal currents threw the search
+  off. vcp and vcn come from diode stacks of the bias generator's replica sizes (4 units of W 1.7 um and 8 of
+  W 1.8 um, L 2 um), each fed, as in the generator, by one chain of 5 units at vbn or vbp (2 uA), and buffered by
+  ideal sources. Every node has 1 TOhm to ground (rshunt), without which the first time point at fs and 27 C
+  fails on the vcn buffer. The driver refuses a kit whose source_series,
   rows, feed or replica stacks differ from the deck.
 - dvdd = avdd = 1.8 V, and outp, outn and vcm are sources at 0.9 V.
 - Each switch gate carries 15 fF to ground for its met4 route. This is an estimate, because the strip has not been
@@ -120,7 +123,8 @@ Every figure below comes from ``doc/latches/runs/``, written with PDK_ROOT set b
 With the interlocked decoder no change leaves a side without a conducting switch, at any of the eleven points.
 Over all of them the lowest pMOS gate stays at or below 5 mV and the highest nMOS gate at or above 1.737 V (ff,
 0 C) during every change. pcasK rises by at most 29 mV (ff, 85 C) and ncasK falls by at most 31 mV (fs, 27 C).
-The pMOS cascode keeps at least 169 mV of VDS above Vdsat (ss, 85 C) and the nMOS cascode at least 410 mV.
+The pMOS cascode keeps at least 237 mV of VDS above Vdsat (sf, 27 C) and the nMOS cascode at least 409 mV (ss,
+85 C).
 
 pcasK also dips by up to 42 mV when the new switch's gate falls, before the old one is released. This is charge
 from the falling gate through the switch's overlap capacitance, and it moves the cascode away from the edge of
@@ -129,10 +133,10 @@ saturation, not towards it.
 The symmetric decoder (``[symmetric]`` in ``doc/latches/sizes.toml``: NOR2, NAND2 and AOI22 gates driven straight
 from the latches, with about equal rise and fall, and the same latches and drivers) turns every switch off as fast
 as it turns one on. At every point some change holds all three pMOS gates above 1.5 V and all three nMOS gates
-at ground for a moment. pcasK then rises by 176 to 229 mV and ncasK falls by 199 to 305 mV, and at ss the pMOS
-cascode leaves saturation (down to -8 mV of VDS above Vdsat at 85 C). The same decoder with the kit's earlier
+at ground for a moment. pcasK then rises by 200 to 256 mV and ncasK falls by 199 to 305 mV, and the pMOS
+cascode keeps as little as 37 mV of VDS above Vdsat (ss, 27 C). The same decoder with the kit's earlier
 provisional skew (``[provisional]``: weak devices at L 0.5 um, driver Wn 0.42 um and Wp 0.84 um) does little
-better: pcasK rises by 172 to 246 mV and ncasK falls by 68 to 130 mV.
+better: pcasK rises by 187 to 279 mV and ncasK falls by 68 to 130 mV.
 
 The gates of the swapping switches cross 0.42 to 1.08 ns after clk falls with the interlocked decoder, against
 0.36 to 0.95 ns with the symmetric one. The step of I(outp) - I(outn) is centred 167.0 to 167.7 ns after the
@@ -142,7 +146,7 @@ edge, plus 0.3 to 1.0 ns, under 1 % of the period. The differential current at t
 
 The two tables below show the +1 to -1 change at tt and 27 C, from the waveforms of the runs above
 (``study.py --trace interlocked_tt_27 doc/latches/trace_interlocked.rst`` and the same for ``symmetric_tt_27``).
-With the interlocked decoder swpn is at 41 mV before swpp starts to rise, and swnp reaches 1.764 V while swnn is
+With the interlocked decoder swpn is at 40 mV before swpp starts to rise, and swnp reaches 1.764 V while swnn is
 still at 1.759 V. With the symmetric one all three pMOS gates are above 1.6 V at 0.625 ns, and all three nMOS gates
 are at ground at 0.5 ns.
 
@@ -171,7 +175,8 @@ forms, with the sizes searched at ss, 0 C and tt, 27 C first, with::
         --points ss:0,tt:27 --rundir RUNDIR --runs RUNS
 
 where X is the candidate's table. B and E were then run at all eleven points and F at sf and fs. The runs of the
-candidates are not kept, only their sizes file. Gate area is the sum of W L of the devices of one element.
+candidates are not kept, only their sizes file. The candidates ran on the deck's earlier vcp stack (6 units of W 1.8 um), before
+the bias generator moved to 4 units of W 1.7 um; only the runs of Results are on the present deck. Gate area is the sum of W L of the devices of one element.
 
 .. list-table:: Candidates, worst change over the points run
    :header-rows: 1

@@ -180,7 +180,8 @@ def case_deck(pdk_root, corner, temperature, topology, logic, analogue, vdd=1.8)
         f"Latch study of one element, {corner} at {temperature:g} C",
         f".lib {pdk_root}/{LIBRARY} {corner}",
         f".temp {temperature:g}",
-        ".options klu method=gear",
+        # Without the 1 TOhm shunts the first time point of fs at 27 C fails on the vcn buffer (timestep too small)
+        ".options klu method=gear rshunt=1e12",
     ]
     lines += [f".param {name}={value:.6g}" for name, value in parameters.items()]
     lines.append(".csparam iunit={iunit}")

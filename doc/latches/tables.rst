@@ -57,17 +57,17 @@
      - source, sink (uA)
      - switch Vth p, n (V)
    * - tt, 0 C
-     - 0.355
-     - 0.149
+     - 0.354
+     - 0.238
      - 0.784
-     - 0.979
+     - 0.980
      - 1.003
      - 0.874
      - 2.000, 2.000
      - 0.921, 0.912
    * - tt, 27 C
-     - 0.379
-     - 0.160
+     - 0.378
+     - 0.253
      - 0.777
      - 0.984
      - 0.974
@@ -75,82 +75,82 @@
      - 2.000, 2.000
      - 0.872, 0.895
    * - tt, 85 C
-     - 0.434
-     - 0.186
+     - 0.433
+     - 0.291
      - 0.764
-     - 0.995
+     - 0.996
      - 0.943
      - 0.881
      - 2.000, 2.000
      - 0.763, 0.858
    * - ss, 0 C
      - 0.340
-     - 0.138
+     - 0.219
      - 0.802
-     - 1.003
+     - 1.004
      - 1.044
      - 0.857
      - 2.000, 2.000
      - 0.963, 0.943
    * - ss, 27 C
-     - 0.365
-     - 0.148
+     - 0.364
+     - 0.234
      - 0.795
-     - 1.008
+     - 1.009
      - 1.008
      - 0.864
      - 2.000, 2.000
      - 0.918, 0.926
    * - ss, 85 C
-     - 0.419
-     - 0.173
+     - 0.418
+     - 0.270
      - 0.782
-     - 1.020
+     - 1.021
      - 0.961
      - 0.872
      - 2.000, 2.000
      - 0.817, 0.887
    * - ff, 0 C
      - 0.369
-     - 0.162
+     - 0.257
      - 0.766
-     - 0.955
+     - 0.956
      - 0.970
      - 0.885
      - 2.000, 2.000
      - 0.874, 0.877
    * - ff, 27 C
-     - 0.394
-     - 0.173
+     - 0.393
+     - 0.273
      - 0.759
-     - 0.959
+     - 0.960
      - 0.951
      - 0.886
      - 2.000, 2.000
      - 0.821, 0.860
    * - ff, 85 C
-     - 0.449
-     - 0.201
+     - 0.448
+     - 0.311
      - 0.746
-     - 0.969
+     - 0.970
      - 0.932
      - 0.887
      - 2.000, 2.000
      - 0.702, 0.825
    * - sf, 27 C
-     - 0.337
-     - 0.134
+     - 0.336
+     - 0.210
      - 0.748
-     - 0.952
+     - 0.953
      - 1.041
      - 0.887
      - 2.000, 2.000
      - 0.970, 0.832
    * - fs, 27 C
      - 0.421
-     - 0.192
+     - 0.298
      - 0.806
-     - 1.015
+     - 1.016
      - 0.942
      - 0.855
      - 2.000, 2.000
@@ -176,7 +176,7 @@
      - 1.752
      - 15
      - 30
-     - 223, 490
+     - 297, 489
      - 0.50 to 0.85
      - 167.5
    * - tt, 27 C
@@ -184,9 +184,9 @@
      - 0.003
      - 1.743
      - 1.767
-     - 17
+     - 18
      - 29
-     - 219, 470
+     - 297, 469
      - 0.50 to 0.86
      - 167.4
    * - tt, 85 C
@@ -194,9 +194,9 @@
      - 0.003
      - 1.744
      - 1.762
-     - 24
+     - 25
      - 26
-     - 182, 426
+     - 268, 425
      - 0.50 to 0.87
      - 167.4
    * - ss, 0 C
@@ -206,7 +206,7 @@
      - 1.786
      - 13
      - 30
-     - 185, 468
+     - 252, 467
      - 0.63 to 1.08
      - 167.7
    * - ss, 27 C
@@ -216,7 +216,7 @@
      - 1.786
      - 14
      - 29
-     - 190, 450
+     - 261, 449
      - 0.64 to 1.07
      - 167.7
    * - ss, 85 C
@@ -224,9 +224,9 @@
      - 0.003
      - 1.772
      - 1.787
-     - 18
+     - 19
      - 26
-     - 169, 410
+     - 249, 409
      - 0.64 to 1.08
      - 167.7
    * - ff, 0 C
@@ -236,7 +236,7 @@
      - 1.737
      - 19
      - 30
-     - 254, 507
+     - 332, 506
      - 0.42 to 0.68
      - 167.3
    * - ff, 27 C
@@ -246,7 +246,7 @@
      - 1.740
      - 22
      - 28
-     - 240, 486
+     - 322, 485
      - 0.42 to 0.68
      - 167.3
    * - ff, 85 C
@@ -256,7 +256,7 @@
      - 1.750
      - 29
      - 26
-     - 191, 439
+     - 283, 438
      - 0.42 to 0.69
      - 167.3
    * - sf, 27 C
@@ -264,9 +264,9 @@
      - 0.003
      - 1.719
      - 1.759
-     - 12
+     - 13
      - 23
-     - 174, 488
+     - 237, 487
      - 0.51 to 0.93
      - 167.5
    * - fs, 27 C
@@ -276,7 +276,7 @@
      - 1.777
      - 26
      - 31
-     - 234, 443
+     - 321, 443
      - 0.51 to 0.83
      - 167.4
 
@@ -312,7 +312,7 @@
      - 0.85
      - 1.743
      - 0.66
-     - 17
+     - 18
      - 24
      - 167.2
    * - 0 to +1
@@ -320,7 +320,7 @@
      - 0.66
      - 1.779
      - 0.54
-     - 15
+     - 16
      - 29
      - 167.3
    * - +1 to 0
@@ -328,7 +328,7 @@
      - 0.62
      - 1.752
      - 0.69
-     - 17
+     - 18
      - 25
      - 167.2
    * - 0 to -1
@@ -336,15 +336,15 @@
      - 0.61
      - 1.764
      - 0.73
-     - 15
+     - 16
      - 28
      - 167.4
    * - -1 to 0
      - 0.000
      - 0.86
-     - 1.760
+     - 1.759
      - 0.66
-     - 17
+     - 18
      - 23
      - 167.2
    * - 0 to -1
@@ -360,7 +360,7 @@
      - 0.65
      - 1.766
      - 0.77
-     - 14
+     - 15
      - 28
      - 167.4
 
@@ -382,9 +382,9 @@
      - 1.362
      - 0.695
      - 0.895
-     - 214
+     - 238
      - 94
-     - 24, 426
+     - 74, 426
      - 0.55 to 1.15
      - 167.5
    * - tt, 27 C
@@ -392,29 +392,29 @@
      - 1.333
      - 0.757
      - 0.966
-     - 211
+     - 235
      - 95
-     - 25, 404
+     - 79, 404
      - 0.56 to 1.12
      - 167.5
    * - tt, 85 C
      - 1.415
-     - 1.161
+     - 1.162
      - 0.864
      - 0.905
-     - 190
+     - 215
      - 86
-     - 14, 366
+     - 78, 365
      - 0.57 to 1.08
      - 167.5
    * - ss, 0 C
      - 1.545
-     - 1.513
+     - 1.499
      - 0.708
      - 0.876
-     - 218
+     - 258
      - 100
-     - -23, 398
+     - 6, 397
      - 0.70 to 1.45
      - 167.8
    * - ss, 27 C
@@ -422,19 +422,19 @@
      - 1.437
      - 0.773
      - 0.849
-     - 219
+     - 255
      - 91
-     - -17, 388
-     - 0.71 to 1.45
+     - 19, 387
+     - 0.71 to 1.44
      - 167.8
    * - ss, 85 C
      - 1.482
      - 1.354
      - 0.876
      - 1.064
-     - 208
+     - 249
      - 87
-     - -23, 348
+     - 19, 348
      - 0.73 to 1.41
      - 167.7
    * - ff, 0 C
@@ -442,9 +442,9 @@
      - 1.259
      - 0.747
      - 0.967
-     - 201
+     - 214
      - 90
-     - 72, 447
+     - 138, 446
      - 0.45 to 0.89
      - 167.4
    * - ff, 27 C
@@ -452,29 +452,29 @@
      - 1.239
      - 0.797
      - 1.031
-     - 197
+     - 211
      - 88
-     - 64, 426
+     - 134, 425
      - 0.45 to 0.87
      - 167.4
    * - ff, 85 C
      - 1.305
-     - 1.115
+     - 1.114
      - 0.867
      - 0.880
-     - 172
+     - 187
      - 84
-     - 48, 380
+     - 124, 379
      - 0.46 to 0.84
      - 167.4
    * - sf, 27 C
      - 1.444
-     - 1.293
+     - 1.292
      - 0.401
      - 0.646
-     - 183
+     - 209
      - 130
-     - 2, 380
+     - 40, 380
      - 0.58 to 1.16
      - 167.6
    * - fs, 27 C
@@ -482,9 +482,9 @@
      - 1.413
      - 1.031
      - 1.118
-     - 246
+     - 279
      - 68
-     - 12, 407
+     - 68, 406
      - 0.57 to 1.13
      - 167.5
 
@@ -510,9 +510,9 @@
    * - +1 to -1
      - 1.352
      - 0.68
-     - 1.117
+     - 1.119
      - 0.64
-     - 203
+     - 223
      - 95
      - 167.5
    * - -1 to 0
@@ -520,7 +520,7 @@
      - 0.77
      - 1.790
      - 0.90
-     - 211
+     - 235
      - 16
      - 167.3
    * - 0 to +1
@@ -544,7 +544,7 @@
      - 0.75
      - 1.800
      - 1.12
-     - 153
+     - 162
      - 12
      - 167.5
    * - -1 to 0
@@ -552,7 +552,7 @@
      - 0.79
      - 1.790
      - 0.91
-     - 210
+     - 232
      - 17
      - 167.3
    * - 0 to -1
@@ -568,7 +568,7 @@
      - 0.73
      - 0.757
      - 0.59
-     - 112
+     - 115
      - 60
      - 167.5
 
@@ -590,19 +590,19 @@
      - 1.683
      - -0.011
      - -0.006
-     - 203
+     - 225
      - 237
-     - 34, 284
+     - 87, 283
      - 0.43 to 0.75
      - 167.4
    * - tt, 27 C
      - 1.752
-     - 1.669
+     - 1.670
      - -0.010
      - -0.006
-     - 204
+     - 226
      - 237
-     - 32, 262
+     - 88, 261
      - 0.44 to 0.74
      - 167.4
    * - tt, 85 C
@@ -610,9 +610,9 @@
      - 1.619
      - -0.009
      - -0.006
-     - 190
+     - 215
      - 236
-     - 15, 216
+     - 77, 216
      - 0.46 to 0.71
      - 167.4
    * - ss, 0 C
@@ -620,9 +620,9 @@
      - 1.732
      - -0.004
      - -0.005
-     - 196
+     - 227
      - 248
-     - 0, 250
+     - 38, 249
      - 0.52 to 0.95
      - 167.6
    * - ss, 27 C
@@ -630,39 +630,39 @@
      - 1.716
      - -0.007
      - -0.005
-     - 205
+     - 237
      - 244
-     - -3, 236
+     - 37, 235
      - 0.55 to 0.94
      - 167.6
    * - ss, 85 C
      - 1.745
-     - 1.696
+     - 1.695
      - -0.010
      - -0.006
-     - 193
+     - 227
      - 236
-     - -8, 200
+     - 41, 199
      - 0.58 to 0.91
      - 167.6
    * - ff, 0 C
      - 1.705
-     - 1.672
+     - 1.666
      - -0.011
      - -0.007
-     - 207
+     - 222
      - 245
-     - 65, 292
+     - 130, 291
      - 0.36 to 0.59
      - 167.3
    * - ff, 27 C
      - 1.704
-     - 1.617
+     - 1.616
      - -0.005
      - -0.007
-     - 203
+     - 218
      - 243
-     - 58, 271
+     - 126, 270
      - 0.36 to 0.58
      - 167.3
    * - ff, 85 C
@@ -670,19 +670,19 @@
      - 1.544
      - -0.002
      - 0.001
-     - 186
+     - 208
      - 235
-     - 33, 230
+     - 104, 229
      - 0.37 to 0.57
      - 167.2
    * - sf, 27 C
      - 1.772
-     - 1.633
+     - 1.634
      - -0.002
      - -0.004
-     - 176
+     - 200
      - 305
-     - 9, 206
+     - 49, 206
      - 0.43 to 0.83
      - 167.5
    * - fs, 27 C
@@ -690,9 +690,9 @@
      - 1.654
      - -0.008
      - -0.007
-     - 229
+     - 256
      - 199
-     - 29, 276
+     - 92, 275
      - 0.46 to 0.69
      - 167.4
 
@@ -720,15 +720,15 @@
      - 0.63
      - -0.009
      - 0.50
-     - 194
-     - 229
+     - 212
+     - 228
      - 167.3
    * - -1 to 0
      - 1.665
      - 0.74
      - 1.704
      - 0.73
-     - 204
+     - 226
      - 26
      - 167.3
    * - 0 to +1
@@ -752,16 +752,16 @@
      - 0.66
      - 1.751
      - 0.67
-     - 194
+     - 212
      - 27
      - 167.4
    * - -1 to 0
-     - 1.658
+     - 1.662
      - 0.74
-     - 1.698
+     - 1.699
      - 0.73
-     - 204
-     - 26
+     - 225
+     - 27
      - 167.3
    * - 0 to -1
      - -0.007
@@ -776,6 +776,6 @@
      - 0.69
      - -0.003
      - 0.45
-     - 174
+     - 186
      - 237
      - 167.4

@@ -48,24 +48,24 @@
      - 0.878
    * - 0.50
      - -0.001
-     - 1.234
+     - 1.232
      - 1.799
-     - 0.966
+     - 0.965
      - 1.807
-     - 0.118
+     - 0.119
      - 0.009
      - 0.883
    * - 0.62
      - -0.002
-     - 0.041
+     - 0.040
      - 1.800
-     - 0.937
+     - 0.936
      - 1.801
-     - 1.327
+     - 1.328
      - -0.006
      - 0.903
    * - 0.75
-     - 0.681
+     - 0.683
      - 0.000
      - 1.801
      - 0.984

@@ -47,28 +47,28 @@
      - 0.000
      - 0.744
    * - 0.50
-     - 0.537
+     - 0.539
      - 1.800
-     - 1.662
-     - 1.049
+     - 1.663
+     - 1.051
      - -0.009
      - -0.004
      - -0.004
      - 0.656
    * - 0.62
      - 1.665
-     - 1.729
+     - 1.728
      - 1.783
-     - 1.146
+     - 1.158
      - 0.000
-     - 1.105
+     - 1.108
      - 0.003
-     - 0.666
+     - 0.667
    * - 0.75
      - 1.803
-     - 0.241
+     - 0.240
      - 1.801
-     - 1.143
+     - 1.153
      - 0.000
      - 1.763
      - 0.001
@@ -77,7 +77,7 @@
      - 1.800
      - -0.007
      - 1.800
-     - 1.006
+     - 1.004
      - 0.000
      - 1.801
      - 0.000
@@ -86,7 +86,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.978
+     - 0.977
      - 0.000
      - 1.800
      - 0.000
@@ -95,7 +95,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.972
+     - 0.971
      - 0.000
      - 1.800
      - 0.000
@@ -104,7 +104,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.972
+     - 0.971
      - 0.000
      - 1.800
      - 0.000
@@ -212,7 +212,7 @@
      - 1.800
      - 0.000
      - 1.800
-     - 0.974
+     - 0.975
      - 0.000
      - 1.800
      - 0.000

@@ -110,14 +110,14 @@ switches' thresholds with body effect, ``doc/latches.rst``).
 This is a design check of the schematic netlist of ``dac3``, at tt and 27 C, and not the settling row of the
 specification. ``doc/dac3/run_steps.sh`` runs it with ``signoff sim signoff/dac3_sky130.toml dac3_steps --schematic
 --corner tt``, keeps the printed figures in ``doc/dac3/runs/steps_tt.txt``, and ``doc/dac3/steps.py`` writes the
-table below from them. The run took 4 minutes 26 seconds on one core.
+table below from them. The run took 5 minutes 22 seconds on one core.
 
 .. include:: dac3/steps.rst
 
 Every output follows its code 167.06 to 167.32 ns after the latching edge, half a period (166.67 ns) plus 0.4 to
 0.65 ns. A pMOS gate of each element stays within 5.2 mV of ground and an nMOS gate within 1 mV of dvdd through
-every change, so one switch of each side conducts at all times. pcasK still rises by 35.5 mV and ncasK falls by
-50.8 mV, against 17 mV and 29 mV in the latch study at the same point, which biases the element from ideal
+every change, so one switch of each side conducts at all times. pcasK still rises by 36.1 mV and ncasK falls by
+50.8 mV, against 17.7 mV and 28.8 mV in the latch study at the same point, which biases the element from ideal
 sources and gives every device its junction areas. The schematic netlist of ``dac3`` carries no junction areas
 and no wiring, so its cascode drains hold less charge against the switches' gate feedthrough. The extracted
 netlist has not been run with this bench.
@@ -132,7 +132,7 @@ by ``doc/dac3/area.py`` from the layout that ``mudbrick compile`` draws.
 .. include:: dac3/area.rst
 
 Our own aim of 15,000 um2 is not met. The two source arrays with their dummies and tap strips take 6,230 um2
-(146.25 um by 21.30 um each, from ``Dac3Core`` as compiled), the bias generator takes 6,033 um2 inside its ring
+(146.25 um by 21.30 um each, from ``Dac3Core`` as compiled), the bias generator takes 6,258 um2 inside its ring
 against the plan's 2,000 um2, and the room beside the generator is unused.
 
 Sign-off

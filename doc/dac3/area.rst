@@ -16,13 +16,13 @@
      - 647
      - 2.8 %
    * - bias generator, inside its n-well ring
-     - 131.18 x 45.99
-     - 6,033
-     - 26.2 %
+     - 136.05 x 45.99
+     - 6,258
+     - 27.2 %
    * - bias generator, its n-well ring
-     - 134.03 x 48.85
-     - 515
-     - 2.2 %
+     - 138.91 x 48.85
+     - 529
+     - 2.3 %
    * - latch strip, inside its n-well ring
      - 149.15 x 15.53
      - 2,316
@@ -33,8 +33,8 @@
      - 1.2 %
    * - p-tap ring at dvss, spacings and the room beside the bias generator
      - 
-     - 2,163
-     - 9.4 %
+     - 1,924
+     - 8.4 %
    * - dac3
      - 154.32 x 149.20
      - 23,025

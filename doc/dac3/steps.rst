@@ -14,64 +14,64 @@
      - Highest nMOS gate, at its lowest (V)
    * - 0
      - 167.06 to 167.32
-     - +1.963, -1.952
-     - -3.914, +3.914
-     - +1.952, -1.963
-     - 35.5
+     - +1.973, -1.959
+     - -3.932, +3.932
+     - +1.959, -1.973
+     - 36.1
      - 50.8
      - 0.005
      - 1.799
    * - 1
      - 167.06 to 167.32
-     - +1.963, -1.952
-     - -3.914, +3.914
-     - +1.952, -1.963
-     - 35.5
+     - +1.973, -1.959
+     - -3.932, +3.932
+     - +1.959, -1.973
+     - 36.1
      - 50.8
      - 0.005
      - 1.799
    * - 2
      - 167.06 to 167.32
-     - +1.963, -1.952
-     - -3.914, +3.914
-     - +1.952, -1.963
-     - 35.5
+     - +1.973, -1.959
+     - -3.932, +3.932
+     - +1.959, -1.973
+     - 36.1
      - 50.8
      - 0.005
      - 1.799
    * - 3
      - 167.06 to 167.32
-     - +1.963, -1.952
-     - -3.914, +3.914
-     - +1.952, -1.963
-     - 35.5
+     - +1.973, -1.959
+     - -3.932, +3.932
+     - +1.959, -1.973
+     - 36.1
      - 50.8
      - 0.005
      - 1.799
    * - 4
      - 167.06 to 167.32
-     - +1.963, -1.952
-     - -3.914, +3.914
-     - +1.952, -1.963
-     - 35.5
+     - +1.973, -1.959
+     - -3.932, +3.932
+     - +1.959, -1.973
+     - 36.1
      - 50.8
      - 0.005
      - 1.799
    * - 5
      - 167.06 to 167.32
-     - +1.963, -1.952
-     - -3.914, +3.914
-     - +1.952, -1.963
-     - 35.5
+     - +1.973, -1.959
+     - -3.932, +3.932
+     - +1.959, -1.973
+     - 36.1
      - 50.8
      - 0.005
      - 1.799
    * - 6
      - 167.06 to 167.32
-     - +1.963, -1.952
-     - -3.914, +3.914
-     - +1.952, -1.963
-     - 35.5
+     - +1.973, -1.959
+     - -3.932, +3.932
+     - +1.959, -1.973
+     - 36.1
      - 50.8
      - 0.005
      - 1.799

@@ -49,23 +49,7 @@ class GuardRing:
         self.name = name or f"{content.name}_ring"
 
     def rectangle(self, cell, box, kind, net, prefix):
-        """Four tap strips on the edges of box, as one closed ring of diffusion, li and met1."""
-        kit = self.kit
-        x0, y0, x1, y1 = box
-        thick = TapStrip(kit, kind, 1000).thick
-        level = TapStrip(kit, kind, x1 - x0).template()
-        upright = TapStrip(kit, kind, y1 - y0 - 2 * thick, upright=True, inset=kit.up(0.3)).template()
-        pieces = ((f"{prefix}_bottom", level, x0, y0), (f"{prefix}_top", level, x0, y1 - thick),
-                  (f"{prefix}_left", upright, x0, y0 + thick), (f"{prefix}_right", upright, x1 - thick, y0 + thick))
-        for name, template, x, y in pieces:
-            cell.add(Device(name, f"{kind}tap", {"t": net}, "ring", template=template, at=Transform(x, y)))
-
-        # Sides joined to top and bottom
-        strap, li = level.pins["t"][0], level.pins["li"][0]
-        for x in (x0, x1 - thick):
-            cell.draw("met1", (x + strap[1], y0 + strap[1], x + strap[3], y1 - thick + strap[3]), net)
-            cell.draw("li", (x + li[1], y0 + li[1], x + li[3], y1 - thick + li[3]), net)
-        return [(x + strap[1], x + strap[3]) for x in (x0, x1 - thick)]
+        return tap_rectangle(self.kit, cell, box, kind, net, prefix)
 
     def cell(self):
         kit, rule = self.kit, self.kit.rule
@@ -103,8 +87,8 @@ class GuardRing:
         self.outer = self.rectangle(cell, (x0 + tap_at, y0 + tap_at, x1 - tap_at, y1 - tap_at), "n", self.supply, "ring")
         gap = rule("ptap_to_nwell") + kit.up(0.12)
         hole = self.hole
-        self.inner = self.rectangle(cell, (hole[0] + gap, hole[1] + gap, hole[2] - gap, hole[3] - gap), "p",
-                                    self.well, "well")
+        self.well_box = (hole[0] + gap, hole[1] + gap, hole[2] - gap, hole[3] - gap)  # outer edge of the p-tap ring
+        self.inner = self.rectangle(cell, self.well_box, "p", self.well, "well")
         if hole[0] + gap + tap_thick + kit.up(0.3) > inner[0]:
             raise AssertionError(f"{self.name}: no room for the p-tap ring inside the n-well ring")
         self.tap_at, self.tap_thick, self.width = tap_at, tap_thick, width
@@ -137,3 +121,25 @@ class GuardRing:
                     for at in (x, end):
                         cell.draw("via1", (at - size // 2, middle - size // 2, at - size // 2 + size, middle - size // 2 + size), net)
                     cell.draw("met2", (min(x, end) - up(0.16), middle - up(0.16), max(x, end) + up(0.16), middle + up(0.16)), net)
+
+
+def tap_rectangle(kit, cell, box, kind, net, prefix):
+    """Four tap strips on the edges of box, as one closed ring of diffusion, li and met1.
+
+    Returns the x spans of the met1 of the left and right sides.
+    """
+    x0, y0, x1, y1 = box
+    thick = TapStrip(kit, kind, 1000).thick
+    level = TapStrip(kit, kind, x1 - x0).template()
+    upright = TapStrip(kit, kind, y1 - y0 - 2 * thick, upright=True, inset=kit.up(0.3)).template()
+    pieces = ((f"{prefix}_bottom", level, x0, y0), (f"{prefix}_top", level, x0, y1 - thick),
+              (f"{prefix}_left", upright, x0, y0 + thick), (f"{prefix}_right", upright, x1 - thick, y0 + thick))
+    for name, template, x, y in pieces:
+        cell.add(Device(name, f"{kind}tap", {"t": net}, "ring", template=template, at=Transform(x, y)))
+
+    # Sides joined to top and bottom
+    strap, li = level.pins["t"][0], level.pins["li"][0]
+    for x in (x0, x1 - thick):
+        cell.draw("met1", (x + strap[1], y0 + strap[1], x + strap[3], y1 - thick + strap[3]), net)
+        cell.draw("li", (x + li[1], y0 + li[1], x + li[3], y1 - thick + li[3]), net)
+    return [(x + strap[1], x + strap[3]) for x in (x0, x1 - thick)]

@@ -1,5 +1,6 @@
 from ...devices import TapStrip
-from ...placement import Cell, Device, Guard, Transform
+from ...placement import Cell, Guard, Transform
+from ...primitives.guard_ring import tap_rectangle
 from ...tiler import MatchedBus, Route
 from .bias import Dac3Bias
 from .core import Dac3Core
@@ -119,9 +120,8 @@ class Dac3:
         top.draw("met1", (left, core_ntap + up(0.1), right, bias_ntap - up(0.1)), "avdd")
 
         # p-tap sides, through met2 over the n-tap sides
-        gap = kit.rule("ptap_to_nwell") + up(0.12)
-        core_ptap = core.hole[3] - gap - core.tap_thick // 2
-        bias_ptap = bias.hole[1] + at.y + gap + bias.tap_thick // 2
+        core_ptap = core.well_box[3] - core.tap_thick // 2
+        bias_ptap = bias.well_box[1] + at.y + bias.tap_thick // 2
         core_ptap -= core_ptap % 5
         bias_ptap -= bias_ptap % 5
         size = kit.rule("via1_size")
@@ -139,17 +139,9 @@ class Dac3:
         thick = TapStrip(kit, "p", 1000).thick
         x0, y0 = kit.snap(inside[0] - clear - thick), kit.snap(inside[1] - clear - thick)
         x1, y1 = kit.snap(inside[2] + clear + thick), kit.snap(inside[3] + clear + thick)
-        level = TapStrip(kit, "p", x1 - x0).template()
-        upright = TapStrip(kit, "p", y1 - y0 - 2 * thick, upright=True, inset=up(0.3)).template()
-        for name, template, x, y in (("outer_bottom", level, x0, y0), ("outer_top", level, x0, y1 - thick),
-                                     ("outer_left", upright, x0, y0 + thick), ("outer_right", upright, x1 - thick, y0 + thick)):
-            top.add(Device(name, "ptap", {"t": "dvss"}, "ring", template=template, at=Transform(x, y)))
-        strap, li = level.pins["t"][0], level.pins["li"][0]
-        for x in (x0, x1 - thick):
-            top.draw("met1", (x + strap[1], y0 + strap[1], x + strap[3], y1 - thick + strap[3]), "dvss")
-            top.draw("li", (x + li[1], y0 + li[1], x + li[3], y1 - thick + li[3]), "dvss")
+        sides = tap_rectangle(kit, top, (x0, y0, x1, y1), "p", "dvss", "outer")
         top.guards.append(Guard("dac3_outer", "substrate", ("dvss",), (x0, y0, x1, y1)))
-        self.outer_strap = (strap[1], strap[3])
+        self.outer_strap = (sides[0][0] - x0, sides[0][1] - x0)  # the strap's span across every side
         return (x0, y0, x1, y1)
 
     # BIAS LINES

@@ -142,4 +142,43 @@ def test_bias_pads_leave_room_for_lines_to_the_top_of_the_ring(kit, both, contro
             for box in own:
                 assert min(gap(box, other) for other in others) >= kit.rule(f"{layer}_space"), (net, layer)
                 layers.add(layer)
-        assert layers == ({"met1", "met2", "met3"} if net in ("vcp", "vcn") else {"met3"})
+        # vcp and vcn stack up from their met1 lines; vbp's pad stands over its gate bus, run on in met2 to the
+        # array's side strap, and vbn's pad stands left of that strap
+        assert layers == {"vcp": {"met1", "met2", "met3"}, "vcn": {"met1", "met2", "met3"}, "vbp": {"met2", "met3"},
+                          "vbn": {"met3"}}[net]
+
+
+# SHIELD OVER THE SINK ARRAY AND GUARD BESIDE THE VBN LINE
+def shield_of(core, cell):
+    planes = [box for owner, box in layer_boxes(cell, "met3") if owner == "avss"]
+    assert planes, "the core draws no met3 at avss"
+    return max(planes, key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+
+
+@pytest.mark.parametrize("controls", [True, False])
+def test_every_switch_line_crosses_the_sink_array_over_the_shield(kit, both, controls):
+    core, cell = both[controls]
+    shield = shield_of(core, cell)
+    low, high = core.sinks.tap_metal[0][0], core.sinks.tap_metal[1][1]
+    assert shield[1] <= low and shield[3] >= high
+    for net, x, _ in core.controls:
+        assert shield[0] <= x - kit.up(0.2) and x + kit.up(0.2) <= shield[2], net
+    # vbn reaches its pad left of the shield; inside the shield's span every vbn wire lies under it
+    for owner, box in layer_boxes(cell, "met2") + layer_boxes(cell, "met3"):
+        if owner == "vbn" and box[2] > shield[0] and box[1] < high:
+            assert box[1] >= shield[1] and box[3] <= shield[3]
+
+
+@pytest.mark.parametrize("controls", [True, False])
+def test_a_guard_at_avss_stands_between_the_vbn_track_and_the_switch_lines(kit, both, controls):
+    core, cell = both[controls]
+    guards = [box for owner, box in layer_boxes(cell, "met4") if owner == "avss"]
+    assert len(guards) == 1
+    guard = guards[0]
+    x = core.bias_x["vbp"]
+    assert (guard[0] + guard[2]) // 2 == x
+    assert core.bias_x["vbn"] < guard[0] and guard[2] < min(x for _, x, _ in core.controls)
+    # from the sink array past every switch pad, and clear of the vbp pad, whose track the top cell uses above it
+    assert guard[1] <= core.sinks.tap_metal[0][0]
+    assert guard[3] >= max(y for _, _, y in core.controls) + kit.up(2.905)
+    assert guard[3] < core.bias_pads["vbp"][1] - kit.up(0.25)

@@ -375,8 +375,10 @@ class UnitArray:
 
         # SIDE STRAPS JOINING THE TAP STRIPS
         half = kit.up(0.15)
+        self.side_straps = []
         for x in (width // 2, self.span - width // 2):
             x -= x % 5
+            self.side_straps.append(x)
             cell.draw("met2", (x - half, tap_metal[1], x + half, top_tap_y + tap_metal[3]), body)
             for y in ((tap_metal[1] + tap_metal[3]) // 2, top_tap_y + (tap_metal[1] + tap_metal[3]) // 2):
                 y -= y % 5

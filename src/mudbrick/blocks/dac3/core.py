@@ -322,20 +322,61 @@ class Dac3Core:
 
         # BIAS PADS IN THE LEFT MARGIN
         # The gate buses reach their pads on met3 over the arrays' rail-side dummy rows
+        ends = {}
         for net in BIASES:
             x = self.bias_x[net]
             if net in plan["bias"]:
                 y = plan["bias"][net]
                 self.stack(cell, net, x, y)
             else:
+                # The gate bus runs on in met2 past the array's side strap to a short met3 strap under the pad. Where
+                # the array stands clear of the margin, met2 runs on to the pad and crosses the side strap on met1.
                 array, at = (sink_array, (sink_x, 0)) if net == "vbn" else (source_array, (source_x, source_y))
                 box = array.buses[net][1]
                 y = at[1] + centre(box)[1]
-                reach = at[0] + box[0] + up(0.5)
+                low, high = at[1] + box[1], at[1] + box[3]
+                side = at[0] + array.side_straps[0]
+                space = kit.rule("met2_space")
+                start = side + up(0.15) + space + up(0.05)
+                cell.draw("met2", (start, low, at[0] + box[0] + up(0.3), high), net)
+                reach = kit.snap(start + up(0.2))
+                bridge = kit.snap(side - up(0.15) - space - up(0.2))
+                if bridge - up(0.6) >= x + up(0.6):
+                    reach = x + up(0.6)
+                    cell.draw("met2", (reach - up(0.2), low, bridge + up(0.2), high), net)
+                    cell.draw("met1", (bridge - up(0.2), low, start + up(0.3), high), net)
+                    for bridge_x in (bridge, kit.snap(start + up(0.16))):
+                        self.via(cell, "via1", bridge_x, y, net)
                 self.via(cell, "via2", reach, y, net)
                 cell.draw("met3", (x - up(0.25), y - up(0.25), reach + up(0.25), y + up(0.25)), net)
                 self.stack(cell, net, x, y, bottom="met3")
+                ends[net] = reach + up(0.25)
             self.bias_pads[net] = (x, y)
+
+        # SHIELD OVER THE SINK ARRAY
+        # The switch gate lines cross the sink array on met4. An element's four changing gates couple onto vbn below
+        # them by unequal amounts, and the step that vbn takes moves every sink for a few hundred ns (doc/dac3.rst,
+        # Settling). A met3 plane at avss between the lines and the array takes that coupling to ground.
+        low, high = sink_array.tap_metal[0][0], sink_array.tap_metal[1][1]
+        left = ends["vbn"] + kit.rule("met3_space") + up(0.1)
+        if min(x for _, x, _ in self.controls) - up(0.2) < left:
+            raise AssertionError("a switch gate line would cross the sink array left of its shield")
+        cell.draw("met3", (left, low, sink_x + sink_array.span, high), "avss")
+        strap_x = sink_x + sink_array.side_straps[-1]
+        for index in range(1, 6):
+            self.via(cell, "via2", strap_x, kit.snap(low + index * (high - low) // 6), "avss")
+
+        # GUARD BESIDE THE VBN LINE
+        # A top cell brings vbn down the margin on met4 beside the first switch lines. An avss line on the vbp track,
+        # from the sink array up to the source channel, keeps their edges off vbn, and leaves the vbp track over the
+        # source array to the top cell. It drops onto a met3 tab of the shield.
+        guard_x, half_line = self.bias_x["vbp"], up(0.2)
+        if max(y for _, _, y in self.controls) + up(3) > plan["source_channel"]:
+            raise AssertionError("the switch gate pads reach past the guard beside the vbn line")
+        cell.draw("met4", (guard_x - half_line, low, guard_x + half_line, plan["source_channel"]), "avss")
+        tab_y = kit.snap((low + high) // 2)
+        cell.draw("met3", (guard_x - up(0.2), tab_y - up(0.2), left + up(0.2), tab_y + up(0.2)), "avss")
+        self.via(cell, "via3", guard_x, tab_y, "avss")
 
         # SWITCH GATES TO THE BOTTOM EDGE
         if controls:

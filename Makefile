@@ -11,7 +11,7 @@ setup: $(BIN)/mudbrick
 
 $(BIN)/mudbrick: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet -e '.[test]'
+	$(BIN)/pip install --quiet -e '.[test,plot]'
 	touch $@
 
 compile: setup

@@ -385,14 +385,34 @@ metals touch nothing else. The attribute ``bias_pads`` gives {net: (x, y)} in th
      - the vcp line (met1), by a stack of via1 to via3
    * - vbn
      - 2.1 um
-     - the vbn gate bus of the sink array (met2), through a via2 and a met3 strap over the bottom dummy row
+     - the vbn gate bus of the sink array (met2), run on in met2 over the bottom dummy row to beside the array's
+       side strap, then a via2 and a met3 strap over the side strap
    * - vbp
      - 2.9 um
-     - the vbp gate bus of the source array (met2), through a via2 and a met3 strap over the top dummy row
+     - the vbp gate bus of the source array (met2), run on in met2 over the top dummy row to beside the array's
+       side strap, then a via2 and a met3 strap
 
 The vbn pad is in the sink array, below the vcn line, so its line is the only one to run on past the switch
-rows. Nothing else in the core uses met4 at these x, and the standalone cell keeps the four pads as met4 islands
-on their own nets.
+rows. Nothing else in the core uses met4 at these x, but for the guard below, and the standalone cell keeps the four
+pads as met4 islands on their own nets.
+
+The 42 switch gate lines cross the sink array on met4 on their way from the bottom edge to the switch rows. Each
+line couples to the vbn wiring under it, and an element that changes state swings four of its gates, two up and
+two down. Where those four couplings are unequal, vbn takes a step, and every sink then moves with it while the
+mirror's diode recovers over about 170 ns. In the first settling runs (Specification table, below) element 6
+settled in 166 ns against 40 ns: its swpc6 line passed beyond the end of the sink array's vbn bus, so 0.665 fC
+reached vbn and stepped it by 243 uV. Two shapes now keep vbn clear of the gate lines:
+
+- a met3 plane at avss over the whole sink array, right of the vbn pad's strap, which takes every gate line's
+  coupling to the array; it is tied to the array's right side strap by five via2;
+- an avss line on met4 on the vbp track, from the sink array up to the source channel, between the vbn line that
+  a top cell brings down the margin and the first element's switch lines. It drops onto a met3 tab of the plane.
+  Above the source channel the vbp track is left to the top cell.
+
+With both, the extracted ``dac3`` gives at most 0.009 fC onto vbn for any change of one element (0 to +1, 0 to -1
+or +1 to -1), summed over the coupling capacitances of its four moving gates, against 0.665 fC before, and the
+worst element settles in 5.5 ns at tt and 27 C (a run of the settling deck on the extracted ``dac3`` with both
+shapes, before the timed runs). The plane and the line change neither the cell's size nor its sign-off.
 
 .. list-table::
    :header-rows: 1

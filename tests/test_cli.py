@@ -26,12 +26,14 @@ def test_compile_arguments(tmp_path, case):
     else:
         assert done.returncode == 0, done.stderr
         names = sorted(path.name for path in (out / "sky130" / "dac3").iterdir())
-        assert names == ["bias.spice", "bias_noise.spice", "bias_startup.spice",
+        assert names == sorted(["bias.spice", "bias_noise.spice", "bias_startup.spice",
                          "dac3.gds", "dac3.placement.json", "dac3.spice",
-                         "dac3_bias.gds", "dac3_bias.placement.json", "dac3_bias.spice",
+                         "dac3_bias.gds", "dac3_bias.placement.json", "dac3_bias.spice", "dac3_checks.spice",
+                         "dac3_nodes.spice",
                          "dac3_core.gds", "dac3_core.placement.json", "dac3_core.spice",
                          "dac3_latches.gds", "dac3_latches.placement.json", "dac3_latches.spice",
-                         "dac3_steps.spice"]
+                         "dac3_steps.spice", "mismatch.spice", "mismatch_dac3.spice", "ripple.spice",
+                         "settling.spice", "static.spice", "supply.spice", "swing.spice"])
 
 
 def test_both_views_carry_the_size_that_was_asked_for(tmp_path):

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from .kit import Kit, KitError, SizeError
+from .sim import SimError
 
 # Arguments of the block that the command line takes as options of the same name
 OPTIONS = ("elements", "unit_w", "unit_l", "dummies")
@@ -29,6 +30,14 @@ def parser():
     compile_.add_argument("--dummies", type=int, default=1)
     compile_.add_argument("--ring", default="deep")
     compile_.add_argument("--out", default="build")
+    sim = commands.add_parser("sim", help="run a block's benches with signoff sim and draw the datasheet plots")
+    sim.add_argument("block", choices=["dac3"])
+    sim.add_argument("--kit", required=True)
+    sim.add_argument("--corners", default="tt,ss,ff")
+    sim.add_argument("--mc", type=int, default=40, help="Monte Carlo samples of the rows that have any")
+    sim.add_argument("--seed", type=int, default=11)
+    sim.add_argument("--out", default="build/sim")
+    sim.add_argument("--plots", default="doc/dac3/plots")
     return top
 
 
@@ -76,6 +85,18 @@ def main(argv=None):
         args = parser().parse_args(argv)
         if args.command == "compile":
             return compile_dac3(args)
+        if args.command == "sim":
+            from .sim import run
+            corners = [corner for corner in args.corners.split(",") if corner]
+            if not corners:
+                raise ArgumentError("--corners names no corner")
+            if args.mc < 0:
+                raise ArgumentError(f"--mc {args.mc} is under 0")
+            run(args.block, args.kit, corners, args.mc, args.seed, args.out, args.plots)
+            return 0
+    except SimError as error:
+        print(f"mudbrick sim: {error}", file=sys.stderr)
+        return 1
     except (ArgumentError, KitError) as error:
         print(f"mudbrick: {error}", file=sys.stderr)
         return 2

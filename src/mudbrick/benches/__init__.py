@@ -95,7 +95,78 @@ def steps_context(kit, elements):
     }
 
 
+# SPECIFICATION BENCHES OF THE WHOLE DAC
+SPEC_BENCHES = ("mismatch", "swing", "supply", "ripple", "settling", "static")
+# Design aids that no row reads: second simulations for doc/dac3/checks.py and the operating point that
+# doc/dac3/nodesets.py turns into the starting guesses of the mismatch and swing benches
+CHECK_BENCHES = ("dac3_checks", "mismatch_dac3", "dac3_nodes")
+SWING = (-0.2, 0.0, 0.2)  # V about vcm, the two ends of the swing row and the centre
+RIPPLE = 1e6                # Hz
+RIPPLE_SETTLE = 1           # us for the generator's loop to take up the ripple, before whole periods are read
+BAND = 1e-3                 # settling band, a fraction of the element's step
+GUARD = 0.5                 # ns between the end of a settling window and the rising clk edge that closes it
+RAMPS = ((1, "fast", 20), (100, "slow", 500))  # us of supply ramp, name, ns of print step (the longest internal step)
+HOLD = 3                    # us after a supply ramp before the static bench reads the supplies
+SEGMENT = 600               # ns that the mismatch bench holds each element at +1
+READ = 20                   # ns at the end of a segment over which its currents are read
+
+
+def spec_context(kit, elements):
+    """Clock, codes, sweep points and windows of the specification benches of dac3."""
+    period = round(1e9 / CLOCK, 3)
+    vdd = kit.vdd
+    swing_step = round(SWING[1] - SWING[0], 6)
+    quiet = 1  # periods before the first change, after the operating point
+    steps = []
+    for element in range(elements):
+        edge = (quiet + 1 + element) * period
+        steps.append({"element": element, "code_ns": round(edge - period / 2 + LAG, 3), "edge_ns": round(edge, 3),
+                      "end_ns": round(edge + period / 2 - GUARD, 3), "rise_ns": round(edge + period / 2, 3),
+                      "next_ns": round(edge + period, 3)})
+    from ..blocks.dac3.core import SWITCHES
+    return {
+        "cell": "dac3",
+        "core": "dac3_core",
+        "bias": "dac3_bias",
+        "gates": [f"{gate}{element}" for gate, _, _ in SWITCHES for element in range(elements)],
+        "segment_ns": SEGMENT,
+        "read_ns": READ,
+        "mismatch_step_ns": 10,
+        "elements": elements,
+        "vdd": vdd,
+        "vref": kit.blocks["dac3"]["vref"],
+        "swing_points": [f"{point:g}" for point in SWING],
+        "swing_step": f"{swing_step:g}",
+        "swing_span": f"{SWING[-1] - SWING[0]:g}",
+        "centre": SWING.index(0.0),
+        "clock_mhz": f"{CLOCK / 1e6:g}",
+        "ripple_mhz": f"{RIPPLE / 1e6:g}",
+        "settle_us": RIPPLE_SETTLE,
+        "measure_us": round(1e6 / RIPPLE),
+        "period_ns": period,
+        "half_ns": round(period / 2, 4),
+        "high_ns": round(period / 2 - EDGE, 4),
+        "edge_ns": EDGE,
+        "lag_ns": f"{LAG:g}",
+        "step_ns": 1,
+        "reltol": "1e-4",
+        "band": f"{BAND:g}",
+        "steps": steps,
+        "stop_ns": steps[-1]["next_ns"],
+        "ramps": [{"us": us, "label": label, "step_ns": step} for us, label, step in RAMPS],
+        "hold_us": HOLD,
+    }
+
+
 def write_dac3_benches(kit, elements, folder):
+    """Render the step bench and the specification benches of dac3 beside its views."""
+    written = []
     path = Path(folder) / "dac3_steps.spice"
     path.write_text(TEMPLATES.get_template("dac3_steps.spice.j2").render(**steps_context(kit, elements)))
-    return [path]
+    written.append(path)
+    values = spec_context(kit, elements)
+    for name in SPEC_BENCHES + CHECK_BENCHES:
+        path = Path(folder) / f"{name}.spice"
+        path.write_text(TEMPLATES.get_template(f"{name}.spice.j2").render(**values))
+        written.append(path)
+    return written

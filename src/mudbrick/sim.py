@@ -1,0 +1,189 @@
+import csv
+import re
+import shutil
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from .benches import SPEC_BENCHES, SWING
+
+LINE = re.compile(r"^(?P<bench>[a-z0-9_]+) (?P<where>[^:]+): (?P<figures>.*)$")
+FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+)=(?P<value>\S+)$")
+ROW = re.compile(r"^(row|note|Not a sign-off|signoff) ")
+
+
+class SimError(Exception):
+    pass
+
+
+def parse_runs(text, benches=SPEC_BENCHES):
+    """Figures of every run that signoff sim printed, as {bench: {where: {name: value}}}.
+
+    A line that starts with a bench's name must be a whole run's figures; anything garbled in it is an error.
+    """
+    runs = defaultdict(dict)
+    for line in text.splitlines():
+        words = line.split(" ", 1)
+        if not words or words[0] not in benches:
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise SimError(f"unreadable run line: {line!r}")
+        figures = {}
+        for item in match["figures"].split(", "):
+            part = FIGURE.match(item.strip())
+            if not part:
+                raise SimError(f"unreadable figure {item!r} in: {line!r}")
+            try:
+                figures[part["name"]] = float(part["value"])
+            except ValueError:
+                raise SimError(f"figure {part['name']} is no number ({part['value']!r}) in: {line!r}") from None
+        runs[match["bench"]][match["where"].strip()] = figures
+    return dict(runs)
+
+
+def read_values(path):
+    """Rows of signoff's spec/values.csv as (row, where, value, unit)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"{path} is missing: signoff sim left no values")
+    rows = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise SimError(f"{path} has no row, where, value and unit columns")
+        for entry in reader:
+            try:
+                rows.append((entry["row"], entry["where"], float(entry["value"]), entry["unit"]))
+            except (TypeError, ValueError):
+                raise SimError(f"{path}: unreadable value in {entry}") from None
+    return rows
+
+
+def element_series(figures, pattern, elements):
+    """Values of pattern.format(element) for every element; each must be there."""
+    values = []
+    for element in range(elements):
+        name = pattern.format(element)
+        if name not in figures:
+            raise SimError(f"figure {name} is missing from a run")
+        values.append(figures[name])
+    return values
+
+
+def read_trace(path):
+    """Columns time, source and sink of the settling bench's trace (wrdata pairs of time and value)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"{path} is missing: the settling run left no trace")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SimError(f"{path}:{number}: unreadable line {line!r}") from None
+        if len(values) != 4:
+            raise SimError(f"{path}:{number}: {len(values)} columns where the trace has 4")
+        rows.append((values[0], values[1], values[3]))
+    if not rows:
+        raise SimError(f"{path} holds no trace")
+    return rows
+
+
+def plot(runs, out, elements, traces):
+    """Datasheet plots: unit currents by element, current against output voltage, the settling transient."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        from matplotlib import pyplot
+    except ImportError:
+        raise SimError("matplotlib is not installed: pip install '.[plot]'") from None
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+
+    # UNIT CURRENTS BY ELEMENT
+    figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.5), sharey=False)
+    for side, axis, title in (("ip{}_ua", axes[0], "source units"), ("in{}_ua", axes[1], "sink units")):
+        for where, figures in sorted(runs.get("mismatch", {}).items()):
+            axis.plot(range(elements), element_series(figures, side, elements), ".", alpha=0.5)
+        axis.set_title(title)
+        axis.set_xlabel("element")
+        axis.set_ylabel("current (uA)")
+    figure.tight_layout()
+    written.append(out / "unit_currents.png")
+    figure.savefig(written[-1], dpi=100)
+    pyplot.close(figure)
+
+    # CURRENT AGAINST OUTPUT VOLTAGE
+    figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.5))
+    centre = SWING.index(0.0)
+    for side, axis, title in (("ip{}_s{}_ua", axes[0], "source units into outp"), ("in{}_s{}_ua", axes[1], "sink units from outn")):
+        for where, figures in sorted(runs.get("swing", {}).items()):
+            for element in range(elements):
+                points = [figures[side.format(element, index)] for index in range(len(SWING))
+                          if side.format(element, index) in figures]
+                if len(points) != len(SWING):
+                    raise SimError(f"swing run {where} lacks points of element {element}")
+                change = [100 * (point / points[centre] - 1) for point in points]
+                axis.plot([1000 * offset for offset in SWING], change, "-", alpha=0.6)
+        axis.set_title(title)
+        axis.set_xlabel("output - vcm (mV)")
+        axis.set_ylabel("change from vcm (%)")
+    figure.tight_layout()
+    written.append(out / "swing.png")
+    figure.savefig(written[-1], dpi=100)
+    pyplot.close(figure)
+
+    # SETTLING TRANSIENT
+    figure, axis = pyplot.subplots(figsize=(9, 3.5))
+    for where, rows in sorted(traces.items()):
+        times = [1e9 * row[0] for row in rows]
+        axis.plot(times, [1e6 * row[1] for row in rows], "-", label=f"outp {where}")
+        axis.plot(times, [1e6 * row[2] for row in rows], "--", label=f"outn {where}")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("current (uA)")
+    axis.legend(fontsize="small")
+    figure.tight_layout()
+    written.append(out / "settling.png")
+    figure.savefig(written[-1], dpi=100)
+    pyplot.close(figure)
+    return written
+
+
+def run(block, kit, corners, samples, seed, out, plots, elements=7, signoff="signoff"):
+    """signoff sim on every specification bench of a block, then the datasheet plots from what it leaves."""
+    if block != "dac3":
+        raise SimError(f"no benches for block {block}")
+    tool = shutil.which(signoff)
+    if tool is None:
+        raise SimError(f"{signoff} is not on PATH; mudbrick sim runs the benches through it")
+    config = Path("signoff") / f"{block}_{kit}.toml"
+    if not config.is_file():
+        raise SimError(f"{config} is missing")
+    folder = Path(out) / f"{block}_{kit}"
+    command = [tool, "sim", str(config), *SPEC_BENCHES, "--corner", ",".join(corners), "--samples", str(samples),
+               "--seed", str(seed), "--out", str(folder)]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise SimError(f"signoff sim ended with status {result.returncode}")
+    runs = parse_runs(result.stdout)
+    missing = [bench for bench in SPEC_BENCHES if bench not in runs]
+    if missing:
+        raise SimError(f"signoff sim printed no run of {', '.join(missing)}")
+    values = read_values(folder / "spec" / "values.csv")
+    traces = {}
+    for trace in sorted((folder / "spec" / "settling").glob("*/settling.txt")):
+        traces[trace.parent.name] = read_trace(trace)
+    if not traces:
+        raise SimError(f"no settling trace under {folder / 'spec' / 'settling'}")
+    written = plot(runs, plots, elements, traces)
+    print(f"mudbrick sim: {len(values)} values in {folder / 'spec' / 'values.csv'}, plots {', '.join(map(str, written))}")
+    return written

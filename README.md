@@ -10,8 +10,9 @@ for MEMS Microphones, section 3.4). Its top cell `dac3` is built on SKY130 from 
 three-level current-steering elements with their cascodes and switches, matched source arrays placed
 common-centroid, inside a deep n-well ring. The bias generator `dac3_bias` stands on it in a ring of the same kind.
 The retiming latches, decoders and switch-gate drivers form `dac3_latches`, a strip of static CMOS in a digital
-ring at dvdd and dvss below the core, and a p-tap ring at dvss surrounds all of it. The specification's benches and
-SG13G2 follow in later work (see `signoff/pending`).
+ring at dvdd and dvss below the core, and a p-tap ring at dvss surrounds all of it. Six benches measure the rows of
+the DAC's specification on the extracted cells at every corner and temperature (`doc/dac3.rst`, Specification
+benches). SG13G2 follows in later work (see `signoff/pending`).
 
 ## Commands
 
@@ -19,6 +20,14 @@ SG13G2 follow in later work (see `signoff/pending`).
 make         # creates .venv with the package and compiles dac3 and its three cells into build/sky130/dac3/
 make test    # unit tests, compile, `signoff run signoff/dac3_sky130.toml`, then prints signoff/pending
 ```
+
+`mudbrick sim dac3 --kit sky130 --corners tt,ss,ff --mc 40 --seed 11` runs the specification's benches with
+`signoff sim` and draws the datasheet plots (unit currents by element, current against output voltage, the
+settling transient) into `doc/dac3/plots/` from what that run leaves in `build/sim/`. It is a simulation aid, not a
+sign-off, and it ends with status 1 where `signoff` is missing or a run fails.
+
+`doc/dac3/run_checks.sh`, run after `make signoff`, compares each kind of figure of the benches with a second
+simulation or a second calculation at tt and writes `doc/dac3/checks.rst`.
 
 `make bias-study` runs the bias generator's benches with `signoff sim` on the schematic and on the extracted cell
 at every corner and temperature, then its hand checks and variants, and keeps what they print in `doc/bias/runs/`
@@ -42,7 +51,8 @@ The corners and specification rows in `signoff/*.limits.toml` are copies of the 
 ## Requirements
 
 - `PDK_ROOT` holding `sky130A`, and Magic, netgen, KLayout, ngspice and `signoff` on `PATH`.
-- Python 3.11 or newer. The package imports klayout, numpy and jinja2, and the tests use pytest.
+- Python 3.11 or newer. The package imports klayout, numpy and jinja2, `mudbrick sim` imports matplotlib, and the
+  tests use pytest. `make` installs all of them into `.venv`.
 
 ## Layout of the repository
 

@@ -9,43 +9,62 @@ from mudbrick.benches import SPEC_BENCHES, SWING
 ELEMENTS = 7
 
 
-def mismatch_line(where="tt temp=0.0 sample=1", scale=1.0):
-    figures = [f"ip{k}_ua={1.97 + 0.001 * k * scale:g}" for k in range(ELEMENTS)]
-    figures += [f"in{k}_ua={1.96 - 0.001 * k * scale:g}" for k in range(ELEMENTS)]
-    return f"mismatch {where}: " + ", ".join(figures + ["unit_sigma_pct=0.11"])
+def mismatch_log(scale=1.0):
+    lines = [f"ip{k}_ua = {1.97 + 0.001 * k * scale:g}" for k in range(ELEMENTS)]
+    lines += [f"in{k}_ua = {1.96 - 0.001 * k * scale:g}" for k in range(ELEMENTS)]
+    return "\n".join(lines + ["p0_before = -2e-15 from= 6e-07 to= 6.6e-07", "unit_sigma_pct = 0.11"]) + "\n"
 
 
-def swing_line(where="tt temp=27.0"):
-    figures = []
+def swing_log():
+    lines = []
     for k in range(ELEMENTS):
         for index in range(len(SWING)):
-            figures += [f"ip{k}_s{index}_ua={1.97 + 1e-4 * index:g}", f"in{k}_s{index}_ua={1.96 - 1e-4 * index:g}"]
-    return f"swing {where}: " + ", ".join(figures + ["change_pct=0.01"])
+            lines += [f"ip{k}_s{index}_ua = {1.97 + 1e-4 * index:g}", f"in{k}_s{index}_ua = {1.96 - 1e-4 * index:g}"]
+    return "\n".join(lines + ["change_pct = 0.01"]) + "\n"
 
 
-def printed():
-    lines = [mismatch_line(), mismatch_line("tt temp=85.0 sample=1", 2.0), swing_line()]
-    lines += [f"{bench} tt temp=27.0: x=1" for bench in SPEC_BENCHES if bench not in ("mismatch", "swing")]
-    lines += ["row unit_mismatch, met: 0.11 % (at most 0.5) at tt temp=0.0", "Not a sign-off. Extracted netlists"]
-    return "\n".join(lines) + "\n"
+def logs():
+    """Run folders as signoff sim leaves them: {(bench, point): log text}."""
+    found = {("mismatch", "tt_temp_0.0_sample_1"): mismatch_log(), ("mismatch", "tt_temp_85.0_sample_1"): mismatch_log(2.0),
+             ("swing", "tt_temp_27.0"): swing_log()}
+    found.update({(bench, "tt_temp_27.0"): "x = 1\n" for bench in SPEC_BENCHES if bench not in ("mismatch", "swing")})
+    return found
 
 
-def test_runs_are_read_by_bench_and_place():
-    runs = sim.parse_runs(printed())
+def write_logs(folder, skip=(), extra=None):
+    for (bench, point), text in logs().items():
+        if bench in skip:
+            continue
+        run = folder / "spec" / bench / point
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "run.log").write_text(text + (extra or {}).get(bench, ""))
+
+
+def test_runs_are_read_by_bench_and_place(tmp_path):
+    write_logs(tmp_path)
+    runs = sim.read_runs(tmp_path)
     assert sorted(runs) == sorted(SPEC_BENCHES)
-    assert runs["mismatch"]["tt temp=85.0 sample=1"]["ip2_ua"] == pytest.approx(1.974)
-    assert sim.element_series(runs["mismatch"]["tt temp=0.0 sample=1"], "in{}_ua", ELEMENTS)[6] == pytest.approx(1.954)
+    assert runs["mismatch"]["tt_temp_85.0_sample_1"]["ip2_ua"] == pytest.approx(1.974)
+    assert "p0_before" not in runs["mismatch"]["tt_temp_0.0_sample_1"]
+    assert sim.element_series(runs["mismatch"]["tt_temp_0.0_sample_1"], "in{}_ua", ELEMENTS)[6] == pytest.approx(1.954)
 
 
-@pytest.mark.parametrize("line", ["supply tt temp=27.0: dc_pct_per_v=fast", "supply tt temp=27.0 dc_pct_per_v=0.2",
-                                  "supply tt temp=27.0: dc_pct_per_v 0.2"])
-def test_a_garbled_run_line_fails(line):
+@pytest.mark.parametrize("line", ["dc_pct_per_v = fast", "Error: measure dc_pct_per_v failed"])
+def test_a_garbled_or_failed_run_fails(tmp_path, line):
+    write_logs(tmp_path, extra={"supply": line + "\n"})
     with pytest.raises(sim.SimError):
-        sim.parse_runs(printed() + line + "\n")
+        sim.read_runs(tmp_path)
 
 
-def test_a_missing_element_fails():
-    figures = sim.parse_runs(printed())["mismatch"]["tt temp=0.0 sample=1"]
+def test_a_bench_without_runs_fails(tmp_path):
+    write_logs(tmp_path, skip=("ripple",))
+    with pytest.raises(sim.SimError, match="ripple"):
+        sim.read_runs(tmp_path)
+
+
+def test_a_missing_element_fails(tmp_path):
+    write_logs(tmp_path)
+    figures = sim.read_runs(tmp_path)["mismatch"]["tt_temp_0.0_sample_1"]
     del figures["ip6_ua"]
     with pytest.raises(sim.SimError, match="ip6_ua"):
         sim.element_series(figures, "ip{}_ua", ELEMENTS)
@@ -77,19 +96,22 @@ def test_a_trace_is_read_and_a_short_line_fails(tmp_path):
         sim.read_trace(path)
 
 
-def fake_signoff(folder, status=0, benches=SPEC_BENCHES):
-    """A stand-in for signoff sim that prints runs and leaves values.csv and one settling trace."""
+def fake_signoff(folder, status=0, skip=()):
+    """A stand-in for signoff sim that leaves run folders, values.csv and one settling trace."""
     script = folder / "signoff"
-    lines = [line for line in printed().splitlines() if line.split(" ", 1)[0] in benches or line.startswith("row")]
+    writes = []
+    for (bench, point), text in logs().items():
+        if bench in skip:
+            continue
+        writes.append(f'mkdir -p "$out/spec/{bench}/{point}"')
+        writes.append(f"cat > \"$out/spec/{bench}/{point}/run.log\" <<'END'\n{text}END")
+    body = "\n".join(writes)
     script.write_text(f"""#!/bin/sh
 out=""
 while [ $# -gt 0 ]; do [ "$1" = --out ] && out=$2; shift; done
-mkdir -p "$out/spec/settling/tt_temp_27.0"
+{body}
 printf 'row,where,value,unit,netlist\\nsupply_dc,tt temp=27.0,0.21,%%/V,layout\\n' > "$out/spec/values.csv"
 printf ' 0 0 0 0\\n 1e-9 2e-6 1e-9 -2e-6\\n' > "$out/spec/settling/tt_temp_27.0/settling.txt"
-cat <<'END'
-{chr(10).join(lines)}
-END
 exit {status}
 """)
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
@@ -129,8 +151,8 @@ def test_sim_fails_where_a_run_fails(project):
         sim.run("dac3", "sky130", ["tt"], 2, 11, root / "build", root / "plots")
 
 
-def test_sim_fails_where_a_bench_printed_nothing(project):
+def test_sim_fails_where_a_bench_left_no_run(project):
     root, tools = project
-    fake_signoff(tools, benches=[bench for bench in SPEC_BENCHES if bench != "ripple"])
+    fake_signoff(tools, skip=("ripple",))
     with pytest.raises(sim.SimError, match="ripple"):
         sim.run("dac3", "sky130", ["tt"], 2, 11, root / "build", root / "plots")

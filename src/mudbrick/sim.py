@@ -3,44 +3,43 @@ import re
 import shutil
 import subprocess
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 from .benches import SPEC_BENCHES, SWING
 
-LINE = re.compile(r"^(?P<bench>[a-z0-9_]+) (?P<where>[^:]+): (?P<figures>.*)$")
-FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+)=(?P<value>\S+)$")
-ROW = re.compile(r"^(row|note|Not a sign-off|signoff) ")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
 class SimError(Exception):
     pass
 
 
-def parse_runs(text, benches=SPEC_BENCHES):
-    """Figures of every run that signoff sim printed, as {bench: {where: {name: value}}}.
-
-    A line that starts with a bench's name must be a whole run's figures; anything garbled in it is an error.
-    """
-    runs = defaultdict(dict)
-    for line in text.splitlines():
-        words = line.split(" ", 1)
-        if not words or words[0] not in benches:
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise SimError(f"unreadable run line: {line!r}")
-        figures = {}
-        for item in match["figures"].split(", "):
-            part = FIGURE.match(item.strip())
-            if not part:
-                raise SimError(f"unreadable figure {item!r} in: {line!r}")
+def read_run(path):
+    """Printed figures of one run's log; a run with an error line or no figure fails."""
+    figures = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith(("Error", "PPerror")):
+            raise SimError(f"{path}: {line.strip()}")
+        match = FIGURE.match(line.strip())
+        if match:
             try:
-                figures[part["name"]] = float(part["value"])
+                figures[match[1]] = float(match[2])
             except ValueError:
-                raise SimError(f"figure {part['name']} is no number ({part['value']!r}) in: {line!r}") from None
-        runs[match["bench"]][match["where"].strip()] = figures
-    return dict(runs)
+                raise SimError(f"{path}: unreadable figure {line.strip()!r}") from None
+    if not figures:
+        raise SimError(f"{path} holds no figure")
+    return figures
+
+
+def read_runs(folder, benches=SPEC_BENCHES):
+    """Figures of every run that signoff sim left, as {bench: {point: {name: value}}}; every bench must have one."""
+    runs = {}
+    for bench in benches:
+        logs = sorted(Path(folder).glob(f"spec/{bench}/*/run.log"))
+        if not logs:
+            raise SimError(f"signoff sim left no run of {bench} under {folder}")
+        runs[bench] = {log.parent.name: read_run(log) for log in logs}
+    return runs
 
 
 def read_values(path):
@@ -174,10 +173,7 @@ def run(block, kit, corners, samples, seed, out, plots, elements=7, signoff="sig
     sys.stderr.write(result.stderr)
     if result.returncode != 0:
         raise SimError(f"signoff sim ended with status {result.returncode}")
-    runs = parse_runs(result.stdout)
-    missing = [bench for bench in SPEC_BENCHES if bench not in runs]
-    if missing:
-        raise SimError(f"signoff sim printed no run of {', '.join(missing)}")
+    runs = read_runs(folder)
     values = read_values(folder / "spec" / "values.csv")
     traces = {}
     for trace in sorted((folder / "spec" / "settling").glob("*/settling.txt")):

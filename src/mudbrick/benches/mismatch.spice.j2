@@ -17,26 +17,25 @@ Voutn outn 0 {vcm}
 
 .control
 * ONE ELEMENT AT +1, THE OTHERS AT 0
-* outp then carries that element's source unit and outn its sink unit. Every op makes a plot of its own, so the
-* currents come across in variables.
+* outp then carries that element's source unit and outn its sink unit
 {% for element in range(elements) %}
 {{ element_on(element) }}
 op
 let ip{{ element }}_ua = 1e6*i(voutp)
 let in{{ element }}_ua = -1e6*i(voutn)
 print ip{{ element }}_ua in{{ element }}_ua
-set ip{{ element }} = "$&ip{{ element }}_ua"
-set in{{ element }} = "$&in{{ element }}_ua"
 {{ element_off(element) }}
 {% endfor %}
 
 * SPREAD WITHIN EACH POLARITY
-* Deviations are taken about each polarity's own mean; the pooled sigma has {{ 2 * elements - 2 }} degrees of freedom.
+* The k-th op of the run makes plot opk. Its currents are read from there by name, because a variable would keep
+* only six digits. Deviations are taken about each polarity's own mean; the pooled sigma has {{ 2 * elements - 2 }}
+* degrees of freedom.
 let source = vector({{ elements }})
 let sink = vector({{ elements }})
 {% for element in range(elements) %}
-let source[{{ element }}] = $ip{{ element }}
-let sink[{{ element }}] = $in{{ element }}
+let source[{{ element }}] = op{{ element + 1 }}.ip{{ element }}_ua
+let sink[{{ element }}] = op{{ element + 1 }}.in{{ element }}_ua
 {% endfor %}
 let dp = source/mean(source) - 1
 let dn = sink/mean(sink) - 1

@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 BUILD := build
 
-.PHONY: all setup compile test pytest signoff pending bias-study clean
+.PHONY: all setup compile test pytest signoff record-check record pending bias-study clean
 
 all: setup compile
 
@@ -23,11 +23,21 @@ pytest: setup
 signoff: compile
 	signoff run signoff/dac3_sky130.toml
 
+# signoff keeps no record of an analog run, so the last run's figures are held to runs/ here (signoff/pending)
+VALUES := build/signoff/dac3_sky130/spec/values.csv
+RECORD := runs/dac3_sky130.values.csv
+
+record-check:
+	$(BIN)/python doc/dac3/record.py check $(VALUES) $(RECORD)
+
+record:
+	$(BIN)/python doc/dac3/record.py write $(VALUES) $(RECORD) "$(RUN)"
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest signoff record-check pending
 
 # Schematic and extracted runs of the bias generator's benches, hand checks and variants for doc/bias.rst
 bias-study: compile

@@ -97,4 +97,4 @@ def test_a_trace_with_a_short_line_fails(tmp_path):
 
 def test_the_whole_check_fails_without_its_runs(tmp_path):
     with pytest.raises(checks.CheckError, match="mismatch"):
-        checks.checks(tmp_path, tmp_path, [STEP], 1e-3)
+        checks.checks(tmp_path, tmp_path, tmp_path, [STEP], 1e-3)

@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 """Each kind of figure of the DAC's benches against a second simulation or a second calculation, at tt.
 
-Usage: checks.py RUN EXTRA [RST]. RUN is the output folder of signoff run (build/signoff/dac3_sky130), EXTRA that of
-doc/dac3/run_checks.sh. The table goes to RST, or to standard output; the status is 1 when a check fails.
+Usage: checks.py RUN EXTRA SAMPLES [RST]. RUN is the output folder of signoff run (build/signoff/dac3_sky130), EXTRA
+and SAMPLES those of the nominal and the Monte Carlo runs of doc/dac3/run_checks.sh. The table goes to RST, or to
+standard output; the status is 1 when a check fails.
 """
 import math
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+from mudbrick.sim import SimError, read_run
+from mudbrick.sim import read_trace as trace_rows
+
 ELEMENTS = 7
 
 
@@ -18,28 +20,17 @@ class CheckError(Exception):
 
 
 def read_figures(path):
-    """Printed figures of one run; a run with an error line or with no figure fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith(("Error", "PPerror")) or "measure failed" in line.lower():
-            raise CheckError(f"{path}: {line.strip()}")
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise CheckError(f"{path}: unreadable figure {line.strip()!r}") from None
-    if not figures:
-        raise CheckError(f"{path} holds no figure")
-    return figures
+    """Printed figures of one run, as mudbrick sim reads them."""
+    try:
+        return read_run(path)
+    except SimError as error:
+        raise CheckError(str(error)) from None
 
 
 def run_log(folder, bench, point):
     """The one run.log of a bench at a point (tt_temp_27, or tt_temp_27.0 from signoff sim --at) under a folder."""
-    found = [path for name in (point, f"{point}.0") for path in Path(folder).glob(f"spec/{bench}/{name}/run.log")]
+    names = {point, point.replace("_sample", ".0_sample") if "_sample" in point else f"{point}.0"}
+    found = [path for name in sorted(names) for path in Path(folder).glob(f"spec/{bench}/{name}/run.log")]
     if len(found) != 1:
         raise CheckError(f"{len(found)} runs of {bench} at {point} under {folder}")
     return found[0]
@@ -76,23 +67,10 @@ def largest_difference(first, second):
 # SETTLING
 def read_trace(path):
     """(time, I(outp), I(outn)) of the settling bench's wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 4:
-            raise CheckError(f"{path}:{number}: {len(words)} columns where the trace has 4")
-        try:
-            rows.append((float(words[0]), float(words[1]), float(words[3])))
-        except ValueError:
-            raise CheckError(f"{path}:{number}: unreadable line") from None
-    if not rows:
-        raise CheckError(f"{path} holds no trace")
-    return rows
+    try:
+        return trace_rows(path)
+    except SimError as error:
+        raise CheckError(str(error)) from None
 
 
 def mean_between(times, values, start, stop):
@@ -141,15 +119,15 @@ def ratio_row(name, figure, second, low, high):
 def difference_row(name, figure, second, tolerance):
     """Passes when the two differ by tolerance or less."""
     difference = figure - second
-    return {"name": name, "figure": figure, "second": second, "test": f"{difference:+.3f} within {tolerance:g}",
+    return {"name": name, "figure": figure, "second": second, "test": f"{difference:+.3g} within {tolerance:g}",
             "passed": abs(difference) <= tolerance}
 
 
-def checks(run, extra, steps, band, point="tt_temp_27", sample="tt_temp_0_sample_1"):
+def checks(run, extra, samples, steps, band, point="tt_temp_27", sample="tt_temp_0.0_sample_1"):
     rows = []
 
     # A sample's sigma from its printed currents, and the cells of the bench against the whole dac3
-    figures = read_figures(run_log(run, "mismatch", sample))
+    figures = read_figures(run_log(samples, "mismatch", sample))
     rows.append(ratio_row("mismatch: unit_sigma_pct of one sample against the sigma of its 14 printed currents",
                           *need(figures, "unit_sigma_pct"), pooled_sigma_pct(*unit_currents(figures)), 0.9999, 1.0001))
     core = read_figures(run_log(extra, "mismatch", point))
@@ -204,20 +182,20 @@ def rst(rows, source):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
+    if len(argv) not in (4, 5):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     from mudbrick.benches import BAND, spec_context
     from mudbrick.kit import Kit
     values = spec_context(Kit.load("sky130"), ELEMENTS)
     try:
-        rows = checks(argv[1], argv[2], values["steps"], BAND)
+        rows = checks(argv[1], argv[2], argv[3], values["steps"], BAND)
     except CheckError as error:
         print(f"checks: {error}", file=sys.stderr)
         return 1
-    text = rst(rows, f"{argv[1]} and {argv[2]}")
-    if len(argv) == 4:
-        Path(argv[3]).write_text(text)
+    text = rst(rows, f"{argv[1]}, {argv[2]} and {argv[3]}")
+    if len(argv) == 5:
+        Path(argv[4]).write_text(text)
     else:
         sys.stdout.write(text)
     failed = [row["name"] for row in rows if not row["passed"]]

@@ -15,10 +15,13 @@ class SimError(Exception):
 
 
 def read_run(path):
-    """Printed figures of one run's log; a run with an error line or no figure fails."""
+    """Printed figures of one run's log; a missing log, an error line or a run with no figure fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"{path} is missing")
     figures = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        if line.startswith(("Error", "PPerror")):
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith(("Error", "PPerror")) or "measure failed" in line.lower():
             raise SimError(f"{path}: {line.strip()}")
         match = FIGURE.match(line.strip())
         if match:

@@ -35,9 +35,10 @@ for `doc/bias.rst`. It is a study, not part of `make test`, and it takes about 2
 
 `make` runs `mudbrick compile dac3 --kit sky130 --elements 7 --unit-w 4 --unit-l 2 --dummies 1 --ring deep`,
 which writes the GDS, SPICE netlist and placement file of each cell (`dac3.gds`, `dac3_core.gds`,
-`dac3_bias.gds`, `dac3_latches.gds` and so on), the bias generator's benches and the step bench of `dac3`. A size
-off the kit's grid or under its rules, or a count that a cell can't hold, ends with exit status 2 and one line naming the rule, and nothing is written (the limits are in
-`doc/dac3.rst`, Sizes and counts, and `doc/dac3_bias.rst`).
+`dac3_bias.gds`, `dac3_latches.gds` and so on), the bias generator's benches, the specification's benches of `dac3`
+and its design checks. A size off the kit's grid or under its rules, or a count that a cell can't hold, ends with
+exit status 2 and one line naming the rule, and nothing is written (the limits are in `doc/dac3.rst`, Sizes and
+counts, and `doc/dac3_bias.rst`).
 
 ## Sign-off
 
@@ -60,6 +61,7 @@ The corners and specification rows in `signoff/*.limits.toml` are copies of the 
 |---|---|
 | `src/mudbrick/` | kit loader, placement, devices, primitives, tiler, GDS and SPICE writers, command line |
 | `src/mudbrick/blocks/dac3/` | the DAC's top cell, core, bias generator and latch strip |
+| `src/mudbrick/benches/` | Jinja2 templates of the benches, which `mudbrick compile` renders into ngspice decks |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` that signoff applies to a copy of the project |
-| `doc/` | the DAC and its core (`dac3.rst`, with the step bench's runs and the area table in `doc/dac3/`), the bias generator's layout (`dac3_bias.rst`), the latches' circuit study (`latches.rst`, `doc/latches/`) and layout (`dac3_latches.rst`), the bias generator's design and study (`bias.rst`, with its scripts and runs in `doc/bias/`), the matched-device primitives (`primitives.rst`), source sizing probe, corner probes of the switch drop and the bias resistor in `doc/probes/`, design review table |
+| `doc/` | the DAC and its core (`dac3.rst`, with its specification table, the checks of its figures, the datasheet plots, the step bench's runs and the area table in `doc/dac3/`), the bias generator's layout (`dac3_bias.rst`), the latches' circuit study (`latches.rst`, `doc/latches/`) and layout (`dac3_latches.rst`), the bias generator's design and study (`bias.rst`, with its scripts and runs in `doc/bias/`), the matched-device primitives (`primitives.rst`), source sizing probe, corner probes of the switch drop and the bias resistor in `doc/probes/`, design review table |

@@ -135,36 +135,225 @@ Our own aim of 15,000 um2 is not met. The two source arrays with their dummies a
 (146.25 um by 21.30 um each, from ``Dac3Core`` as compiled), the bias generator takes 6,258 um2 inside its ring
 against the plan's 2,000 um2, and the room beside the generator is unused.
 
-Sign-off
---------
+Specification benches
+---------------------
 
-``signoff run signoff/dac3_sky130.toml`` passes drc (KLayout sky130A_mr deck and Magic's full rules), lvs (Magic
-and netgen) and pex for ``dac3``, ``dac3_core``, ``dac3_bias`` and ``dac3_latches``, the lock check and the area
-row. Two planted faults guard what is built, and both are caught in the same run:
+Each binding row of the DAC table is measured by a bench of ``src/mudbrick/benches/``, which ``mudbrick compile``
+renders into a plain ngspice deck beside the cells (``build/sky130/dac3/NAME.spice``). ``signoff run`` runs every
+bench on the extracted netlists at tt, ss and ff and at 0, 27 and 85 C, the mismatch bench on 40 samples at 0 and
+85 C, with the models, corner, temperature and seed that it supplies. Every supply is fed from {vdd}, vcm and the
+two loads sit at {vdd}/2, and the loads are voltage sources that stand for the loop filter's virtual grounds, so
+I(outp) and I(outn) are the currents into them. Where a bench moves the supplies, vcm and the loads stay at the
+nominal {vdd}/2 (DR2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cells
+     - Analysis
+     - Figure
+   * - mismatch
+     - ``dac3_core``, ``dac3_bias``
+     - one run a sample; seven operating points in the run, each with one element at +1 and the others at 0
+     - unit_sigma_pct, the pooled sigma of the 14 unit currents about the mean of their own polarity, in % of
+       that mean, with 12 degrees of freedom
+   * - swing
+     - ``dac3_core``, ``dac3_bias``
+     - one element at a time at +1, outp and outn swept together to vcm - 200 mV, vcm and vcm + 200 mV
+     - change_pct, (greatest - least) over the current at vcm, the largest of both polarities and all elements
+   * - supply
+     - ``dac3``
+     - code all +1 through the transparent latches, avdd and dvdd moved together to vdd - 50 mV, vdd and
+       vdd + 50 mV
+     - dc_pct_per_v, the change over the 100 mV per volt in % of the value at vdd, the worst of I(outp),
+       I(outn) and I(outp) - I(outn) (SR1)
+   * - ripple
+     - ``dac3``
+     - code all +1, clk at 3 MHz, 10 mV of 1 MHz on avdd and dvdd; 2 us of transient from the operating point
+     - ac_pct_per_v, the 1 MHz component over the second microsecond (whole periods of the ripple and of clk),
+       per volt of ripple in % of the mean, the worst of the same three currents (SR1)
+   * - settling
+     - ``dac3``
+     - clk at 3 MHz; element k steps from 0 to +1 at the falling edge of period k + 2 and stays there
+     - settle_ns, from the falling edge to the last entry of the current into 0.1 % of the element's step about
+       its final value (read just before the next falling edge), the later of outp and outn (SR1), the worst
+       element
+   * - static
+     - ``dac3``
+     - supplies, vref, vcm and loads ramped from 0 V in 1 us and in 100 us, clk held low, one run of 3 us past the
+       ramp for each ramp and each code (all 0, all +1, all -1)
+     - idd_ua, the current of avdd and dvdd over the last microsecond, the greatest over ramps and codes; ifs_ua,
+       the current into outp at all +1, the least over the ramps
+
+The settling window of an element opens at the falling edge of clk, where the latches turn transparent and the
+new code reaches the switches, and closes 0.5 ns before the next rising edge. The feedthrough of that rising edge
+into the outputs is printed apart (pK_feed_na and nK_feed_na) and is no part of the figure. A current that is
+still outside the band at the end of its window reads as settling in the whole window (166.2 ns), never as a
+shorter time. Every figure comes from measures of its own run, and a measure that fails stops ngspice with an
+error, which voids the run.
+
+The two DC rows run on the extracted ``dac3_core`` and ``dac3_bias`` with the 42 switch gates held at the rails,
+as the plan allows for DC rows. Extraction is capacitance only, so at DC the latch strip does nothing but hold
+those gates at the rails. The bench ``mismatch_dac3`` measures the 14 nominal unit currents on the whole ``dac3``
+through its latches, and they agree with the mismatch bench's within 0.01 % (Checks of the figures, below). The
+swing sweep on ``dac3`` and on the two cells gave 0.0117513 % and 0.0117514 % at tt and 27 C, in two runs of the
+rendered decks on the cells as extracted before the shield of the sink array (Layout, above). Every operating point of the generator needs gmin stepping
+from a cold start, which costs about 750 Newton iterations, so the two DC benches include starting guesses
+(``src/mudbrick/benches/dac3_nodesets.spice``, written by ``doc/dac3/run_nodesets.sh`` from one operating point at
+tt and 27 C). With them an operating point takes 13 to 22 iterations at every corner, and its currents agree with
+the gmin-stepped ones within 1e-8. A mismatch sample then takes about 8 s on one core, most of it loading the
+models.
+
+Specification table
+-------------------
+
+Every binding row is met at every corner and temperature on the extracted cells. The table comes from the whole
+``signoff run signoff/dac3_sky130.toml`` of commit f7e0db9 on 2026-12-20, run under ``taskset -c 0,1`` (Run time,
+below). ``doc/dac3/spec_table.py`` writes it from that run's ``spec/values.csv`` and the locked limits.
+signoff keeps a record of figures for digital blocks only, so ``make record`` copied the same file to
+``runs/dac3_sky130.values.csv``, and ``make test`` holds every later run to it within 2 % with
+``doc/dac3/record.py`` (the tool row record:dac3_sky130 on ``signoff/pending``).
+
+.. include:: dac3/spec.rst
+
+The tightest row is supply_1mhz, 2.65 %/V at ss and 85 C against 3 %/V, set by the source side at every point. At
+1 MHz the supply reaches the unit currents through capacitance as well, and the figure is several times the DC
+one (0.14 to 0.35 %/V, set by the sink side at every point). The mismatch row has about twice its figure in hand
+(0.218 to 0.275 %), close to the 0.30 to 0.32 % that the sizing probe gave for one composite at ss and 0 C
+(``doc/sizing/README.md``). The swing row changes by no more than 0.021 %, because the cascoded units need only
+40 MOhm and have far more.
+
+Checks of the figures
+---------------------
+
+Each kind of figure is compared once with a second simulation or a second calculation, at tt (27 C, or 0 C for the
+mismatch samples), by ``doc/dac3/run_checks.sh``. It runs ``dac3_checks`` and ``mismatch_dac3`` with ``signoff
+sim`` on the extracted cells, and ``doc/dac3/checks.py`` compares them with the whole run above.
+
+- mismatch: one sample's unit_sigma_pct against the pooled sigma of its 14 printed currents, recomputed apart from
+  the deck; and the bench's 14 nominal currents on ``dac3_core`` with ``dac3_bias`` against ``mismatch_dac3``,
+  which steps the codes through the latches of the whole ``dac3``;
+- swing: the change of element 0 against its small-signal output conductance times the 0.4 V of the swing;
+- supply: the DC figure against the small-signal supply gain at 1 Hz;
+- ripple: the 1 MHz figure with clk running against the small-signal gain at 1 MHz with clk stopped;
+- settling: every element's time on both outputs against the same time read from the transient's trace by a
+  second calculation (``settle_from_trace``);
+- static: idd_ua against the generator and seven source units of the bias bench (dac_ua), and ifs_ua against the
+  full-scale current of the supply bench.
+
+.. include:: dac3/checks.rst
+
+The ripple figure with clk running lies close to the small-signal one with clk stopped, so the clock's edges add
+little at 1 MHz, and the window over whole periods of both leaves their harmonics out. The settling figure was
+also set against an RC estimate of the sink's cascode source node, the node that the switch's gate charge
+disturbs. About 100 fF (32 fF of extracted wiring on core_nsrc0 and half the channel of the two top units,
+2 x 8.3 fF/um2 x 4 um x 2 um / 2) over gm + gmb of the cascode (2 uA / (1.3 x 25.9 mV) x 1.25, 74 uS) gives
+1.35 ns. In the settling trace of the recorded run at tt and 27 C, element 0's sink error falls from 12.1 nA
+1.95 ns after the edge to 4.9 nA at 2.72 ns and 0.69 nA at 3.63 ns, time constants of 0.85 ns and then 0.59 ns, so
+the estimate is 1.6 to 2.3 times slow. A smaller bump of 1.2 nA follows at 5.6 ns and decays with about 5 ns, as the
+disturbance spreads into the chain's inner nodes, which the single node leaves out. The settling time of 5.5 ns
+(the band is 2 nA) is about four of the estimated time constants.
+
+Datasheet plots
+---------------
+
+``mudbrick sim dac3 --kit sky130 --corners tt,ss,ff --mc 40 --seed 11`` runs the six benches with ``signoff sim``
+and draws these plots from what the run leaves: the unit currents of every mismatch sample by element, the
+change of every unit current over the swing, and the settling trace of the seven steps.
+
+.. image:: dac3/plots/unit_currents.png
+.. image:: dac3/plots/swing.png
+.. image:: dac3/plots/settling.png
+
+Planted faults
+--------------
+
+``signoff run`` plants each fault of ``tests/faults/`` in a copy of the project, rebuilds it with ``make compile``
+and runs the check that the fault must fail. The results are those of the whole run under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Patch
-     - Caught by
+     - Must fail
+     - Result of the whole run
+   * - source_w_cut
+     - every pMOS source unit of element 3 drawn and written 5 % narrower (3.8 um)
+     - spec:unit_mismatch
+     - caught: the mean over 40 samples reads 1.24 to 1.28 % at the six points, against 0.5 %
+   * - cascode_l_halved
+     - the unit cascodes of every element (M2 and M4) at half their L; the generator keeps its own
+     - spec:swing_change
+     - not caught, as the design review expects (DR6): swing_change reads 0.0066 to 0.0078 % at the nine points,
+       against 0.0072 to 0.0213 % as drawn, because the shorter cascode needs less VGS and leaves the source more
+       VDS. It stays on ``signoff/pending`` as a listed miss, and the design is not changed to catch it.
+   * - startup_leaker_removed
+     - the leakers Msl1 and Msl2 of the bias generator left out of the drawing and the netlist
+     - spec:start_up
+     - caught: 31 to 50 pA at outp after both ramps at every point, against at least 7 uA: the zero-current
+       state
    * - dummy_on_output
      - the drawer wires the top diffusion row of one sink dummy to outp
-     - lvs: avss and outp shorted through the dummy's ties
+     - lvs
+     - caught: avss and outp shorted in ``dac3_core``
    * - tiler_offset
      - the tiler places the fourth column of every array one 5 nm grid step off its pitch
-     - drc: li.1, where a dummy's tie line meets its tap bridge
+     - drc
+     - caught: li.1 in ``dac3_core``
 
-The verdict is SIGNOFF OPEN, because every other row of the specification needs its bench, and the benches are not
-built yet. Each open row is named in ``signoff/pending``.
+The hand estimate of source_w_cut: a source unit 5 % low among six equal ones and seven equal sinks gives a pooled
+sigma of 1.35 %, the square root of (6 x 0.0072^2 + 0.0432^2) / 12, before the mismatch of the sample adds to it.
+The runs read a little less, so the cut takes about 4.6 % off the element's source current.
+The latch_ring_removed fault needs the own ring check of the next work and is on ``signoff/pending``.
 
-Benches to come
----------------
+Sign-off
+--------
 
-The benches of the specification are not built yet. Besides the plan, they follow this rule from the second
-review (SR1 in ``doc/design_review.rst``): at code all +1, outp carries only the pMOS sources and outn only the
-nMOS sinks, so the supply and ripple benches report the worst relative change of I(outp), I(outn) and
-I(outp) - I(outn), and the settling bench takes the later of the two outputs.
+``signoff run signoff/dac3_sky130.toml`` passes drc (KLayout sky130A_mr deck and Magic's full rules), lvs (Magic
+and netgen) and pex for ``dac3``, ``dac3_core``, ``dac3_bias`` and ``dac3_latches``, the lock check and every
+binding row of the specification, and four of the five planted faults are caught. The verdict is SIGNOFF OPEN
+while ``signoff/pending`` holds the expected miss of cascode_l_halved, the record that signoff keeps for no analog
+run (a tool row, with ``doc/dac3/record.py`` standing in), and the parts of the plan not built yet.
+
+Run time
+--------
+
+The first whole runs of the full-size DAC were timed on this machine, which has eight cores, at the commits
+named. Every ngspice run has one thread. signoff runs as many simulations at once as it has cores, and each planted
+fault on one core, the faults side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall
+     - CPU
+     - drc, lvs, pex
+     - spec
+     - faults
+   * - ``signoff run`` on all eight cores, commit 93a04ef
+     - 44 min 49 s
+     - 156 min
+     - 39 s
+     - 847 s
+     - 1,839 s
+   * - ``taskset -c 0,1 signoff run``, commit f7e0db9
+     - 79 min 22 s
+     - 145 min
+     - 74 s
+     - 3,128 s
+     - 1,633 s
+
+The two commits run the same decks but for the mismatch bench, which reads its currents from the op plots in the
+second. During the first 48 minutes of the run on two cores, ``mudbrick sim`` ran on the other six cores of the
+machine. On two cores the spec check spends 103 CPU minutes: the 240 mismatch samples 31.4 (7.9 s each, most of
+it loading the models), settling 28.5 (190 s a run), static 15.7 (105 s), ripple 14.7 (98 s), bias 5.4, supply 5.2
+and swing 2.0. The faults then take 27 to 31 minutes on either machine, because source_w_cut runs its 240 samples
+one after another on one core. ``make test`` adds about six minutes (the venv, pytest and the compile), so CI ends in
+about 52 minutes on eight cores and would take about 86 on two, past the 60 minutes. No row, corner, sample count
+or fault was eased (DR10).
 
 Core
 ----

@@ -106,12 +106,17 @@ def fake_signoff(folder, status=0, skip=()):
         writes.append(f'mkdir -p "$out/spec/{bench}/{point}"')
         writes.append(f"cat > \"$out/spec/{bench}/{point}/run.log\" <<'END'\n{text}END")
     body = "\n".join(writes)
+    trace = "".join(f" {time * 1e-9:g} {2e-6 * (time // 333):g} {time * 1e-9:g} {-2e-6 * (time // 333):g}\n"
+                    for time in range(0, 3001))
     script.write_text(f"""#!/bin/sh
 out=""
 while [ $# -gt 0 ]; do [ "$1" = --out ] && out=$2; shift; done
 {body}
 printf 'row,where,value,unit,netlist\\nsupply_dc,tt temp=27.0,0.21,%%/V,layout\\n' > "$out/spec/values.csv"
-printf ' 0 0 0 0\\n 1e-9 2e-6 1e-9 -2e-6\\n' > "$out/spec/settling/tt_temp_27.0/settling.txt"
+if [ -d "$out/spec/settling/tt_temp_27.0" ]; then
+cat > "$out/spec/settling/tt_temp_27.0/settling.txt" <<'END'
+{trace}END
+fi
 exit {status}
 """)
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
@@ -156,3 +161,10 @@ def test_sim_fails_where_a_bench_left_no_run(project):
     fake_signoff(tools, skip=("ripple",))
     with pytest.raises(sim.SimError, match="ripple"):
         sim.run("dac3", "sky130", ["tt"], 2, 11, root / "build", root / "plots")
+
+
+@pytest.mark.parametrize("arguments", [["--mc", "-1"], ["--corners", ","]])
+def test_the_command_refuses_a_count_under_zero_or_no_corner(arguments, capsys):
+    from mudbrick.cli import main
+    assert main(["sim", "dac3", "--kit", "sky130", *arguments]) == 2
+    assert "mudbrick:" in capsys.readouterr().err

@@ -9,6 +9,8 @@ import math
 import sys
 from pathlib import Path
 
+from mudbrick.benches import BAND, spec_context
+from mudbrick.kit import Kit
 from mudbrick.sim import SimError, read_run
 from mudbrick.sim import read_trace as trace_rows
 
@@ -185,8 +187,6 @@ def main(argv):
     if len(argv) not in (4, 5):
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    from mudbrick.benches import BAND, spec_context
-    from mudbrick.kit import Kit
     values = spec_context(Kit.load("sky130"), ELEMENTS)
     try:
         rows = checks(argv[1], argv[2], argv[3], values["steps"], BAND)

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .kit import Kit, KitError, SizeError
-from .sim import SimError
+from .sim import SimError, run
 
 # Arguments of the block that the command line takes as options of the same name
 OPTIONS = ("elements", "unit_w", "unit_l", "dummies")
@@ -86,7 +86,6 @@ def main(argv=None):
         if args.command == "compile":
             return compile_dac3(args)
         if args.command == "sim":
-            from .sim import run
             corners = [corner for corner in args.corners.split(",") if corner]
             if not corners:
                 raise ArgumentError("--corners names no corner")

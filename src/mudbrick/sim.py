@@ -74,6 +74,13 @@ def element_series(figures, pattern, elements):
     return values
 
 
+def mean_between(times, values, start, stop):
+    picked = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not picked:
+        raise SimError(f"the trace holds no point from {start} to {stop} ns")
+    return sum(picked) / len(picked)
+
+
 def read_trace(path):
     """Columns time, source and sink of the settling bench's trace (wrdata pairs of time and value)."""
     path = Path(path)
@@ -96,7 +103,7 @@ def read_trace(path):
     return rows
 
 
-def plot(runs, out, elements, traces):
+def plot(runs, out, elements, traces, steps, band):
     """Datasheet plots: unit currents by element, current against output voltage, the settling transient."""
     try:
         import matplotlib
@@ -109,13 +116,16 @@ def plot(runs, out, elements, traces):
     written = []
 
     # UNIT CURRENTS BY ELEMENT
-    figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.5), sharey=False)
+    # Each sample's currents as deviations from the mean of their own polarity, as the mismatch row takes them
+    figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.5), sharey=True)
     for side, axis, title in (("ip{}_ua", axes[0], "source units"), ("in{}_ua", axes[1], "sink units")):
         for where, figures in sorted(runs.get("mismatch", {}).items()):
-            axis.plot(range(elements), element_series(figures, side, elements), ".", alpha=0.5)
+            currents = element_series(figures, side, elements)
+            mean = sum(currents) / len(currents)
+            axis.plot(range(elements), [100 * (current / mean - 1) for current in currents], ".", alpha=0.4)
         axis.set_title(title)
         axis.set_xlabel("element")
-        axis.set_ylabel("current (uA)")
+    axes[0].set_ylabel("deviation from the sample's mean (%)")
     figure.tight_layout()
     written.append(out / "unit_currents.png")
     figure.savefig(written[-1], dpi=100)
@@ -142,14 +152,26 @@ def plot(runs, out, elements, traces):
     pyplot.close(figure)
 
     # SETTLING TRANSIENT
-    figure, axis = pyplot.subplots(figsize=(9, 3.5))
-    for where, rows in sorted(traces.items()):
-        times = [1e9 * row[0] for row in rows]
-        axis.plot(times, [1e6 * row[1] for row in rows], "-", label=f"outp {where}")
-        axis.plot(times, [1e6 * row[2] for row in rows], "--", label=f"outn {where}")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("current (uA)")
-    axis.legend(fontsize="small")
+    # Distance of each output from its final value after each element's falling edge, at one point
+    where = next((name for name in sorted(traces) if name.startswith("tt_temp_27")), sorted(traces)[0])
+    rows = traces[where]
+    times = [1e9 * row[0] for row in rows]
+    figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.5), sharey=True)
+    for column, sign, axis, title in ((1, 1, axes[0], "outp"), (2, -1, axes[1], "outn")):
+        values = [sign * row[column] for row in rows]
+        for step in steps:
+            final = mean_between(times, values, step["next_ns"] - 30, step["next_ns"] - 5)
+            before = mean_between(times, values, step["edge_ns"] - 30, step["edge_ns"] - 5)
+            window = [(time - step["edge_ns"], abs(value - final)) for time, value in zip(times, values)
+                      if step["edge_ns"] <= time <= step["end_ns"]]
+            axis.semilogy([point[0] for point in window], [max(1e-3, 1e9 * point[1]) for point in window],
+                          label=f"element {step['element']}")
+            axis.axhline(1e9 * band * abs(final - before), color="grey", linewidth=0.5)
+        axis.set_xlim(0, 40)
+        axis.set_title(f"{title}, {where}")
+        axis.set_xlabel("time after the falling edge of clk (ns)")
+    axes[0].set_ylabel("distance from the final current (nA)")
+    axes[1].legend(fontsize="small")
     figure.tight_layout()
     written.append(out / "settling.png")
     figure.savefig(written[-1], dpi=100)
@@ -168,21 +190,29 @@ def run(block, kit, corners, samples, seed, out, plots, elements=7, signoff="sig
     if not config.is_file():
         raise SimError(f"{config} is missing")
     folder = Path(out) / f"{block}_{kit}"
-    command = [tool, "sim", str(config), *SPEC_BENCHES, "--corner", ",".join(corners), "--samples", str(samples),
-               "--seed", str(seed), "--out", str(folder)]
-    print(" ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0:
-        raise SimError(f"signoff sim ended with status {result.returncode}")
-    runs = read_runs(folder)
-    values = read_values(folder / "spec" / "values.csv")
+    # signoff sim draws samples for every bench that it runs with --samples, so the mismatch bench runs apart
+    sampled = ("mismatch",)
+    nominal = tuple(bench for bench in SPEC_BENCHES if bench not in sampled)
+    runs, values = {}, []
+    for name, benches, count in (("samples", sampled, samples), ("nominal", nominal, 0)):
+        command = [tool, "sim", str(config), *benches, "--corner", ",".join(corners), "--samples", str(count),
+                   "--seed", str(seed), "--out", str(folder / name)]
+        print(" ".join(command), flush=True)
+        result = subprocess.run(command, capture_output=True, text=True)
+        sys.stdout.write(result.stdout)
+        sys.stderr.write(result.stderr)
+        if result.returncode != 0:
+            raise SimError(f"signoff sim of {', '.join(benches)} ended with status {result.returncode}")
+        runs.update(read_runs(folder / name, benches))
+        values += read_values(folder / name / "spec" / "values.csv")
     traces = {}
-    for trace in sorted((folder / "spec" / "settling").glob("*/settling.txt")):
+    for trace in sorted((folder / "nominal" / "spec" / "settling").glob("*/settling.txt")):
         traces[trace.parent.name] = read_trace(trace)
     if not traces:
-        raise SimError(f"no settling trace under {folder / 'spec' / 'settling'}")
-    written = plot(runs, plots, elements, traces)
-    print(f"mudbrick sim: {len(values)} values in {folder / 'spec' / 'values.csv'}, plots {', '.join(map(str, written))}")
+        raise SimError(f"no settling trace under {folder / 'nominal' / 'spec' / 'settling'}")
+    from .benches import BAND, spec_context
+    from .kit import Kit
+    steps = spec_context(Kit.load(kit), elements)["steps"]
+    written = plot(runs, plots, elements, traces, steps, BAND)
+    print(f"mudbrick sim: {len(values)} values in {folder}, plots {', '.join(map(str, written))}")
     return written

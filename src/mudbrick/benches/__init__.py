@@ -2,6 +2,8 @@ from pathlib import Path
 
 import jinja2
 
+from ..blocks.dac3.core import SWITCHES
+
 TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent), undefined=jinja2.StrictUndefined,
                                keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 BIAS_BENCHES = ("bias", "bias_startup", "bias_noise")
@@ -107,8 +109,6 @@ BAND = 1e-3                 # settling band, a fraction of the element's step
 GUARD = 0.5                 # ns between the end of a settling window and the rising clk edge that closes it
 RAMPS = ((1, "fast", 20), (100, "slow", 500))  # us of supply ramp, name, ns of print step (the longest internal step)
 HOLD = 3                    # us after a supply ramp before the static bench reads the supplies
-SEGMENT = 600               # ns that the mismatch bench holds each element at +1
-READ = 20                   # ns at the end of a segment over which its currents are read
 
 
 def spec_context(kit, elements):
@@ -123,15 +123,11 @@ def spec_context(kit, elements):
         steps.append({"element": element, "code_ns": round(edge - period / 2 + LAG, 3), "edge_ns": round(edge, 3),
                       "end_ns": round(edge + period / 2 - GUARD, 3), "rise_ns": round(edge + period / 2, 3),
                       "next_ns": round(edge + period, 3)})
-    from ..blocks.dac3.core import SWITCHES
     return {
         "cell": "dac3",
         "core": "dac3_core",
         "bias": "dac3_bias",
         "gates": [f"{gate}{element}" for gate, _, _ in SWITCHES for element in range(elements)],
-        "segment_ns": SEGMENT,
-        "read_ns": READ,
-        "mismatch_step_ns": 10,
         "elements": elements,
         "vdd": vdd,
         "vref": kit.blocks["dac3"]["vref"],

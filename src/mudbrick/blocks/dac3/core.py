@@ -356,7 +356,7 @@ class Dac3Core:
         # SHIELD OVER THE SINK ARRAY
         # The switch gate lines cross the sink array on met4. An element's four changing gates couple onto vbn below
         # them by unequal amounts, and the step that vbn takes moves every sink for a few hundred ns (doc/dac3.rst,
-        # Settling). A met3 plane at avss between the lines and the array takes that coupling to ground.
+        # Core, Layout). A met3 plane at avss between the lines and the array takes that coupling to ground.
         low, high = sink_array.tap_metal[0][0], sink_array.tap_metal[1][1]
         left = ends["vbn"] + kit.rule("met3_space") + up(0.1)
         if min(x for _, x, _ in self.controls) - up(0.2) < left:

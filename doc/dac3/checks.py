@@ -11,7 +11,7 @@ from pathlib import Path
 
 from mudbrick.benches import BAND, spec_context
 from mudbrick.kit import Kit
-from mudbrick.sim import SimError, read_run
+from mudbrick.sim import SimError, mean_between, read_run
 from mudbrick.sim import read_trace as trace_rows
 
 ELEMENTS = 7
@@ -73,13 +73,6 @@ def read_trace(path):
         return trace_rows(path)
     except SimError as error:
         raise CheckError(str(error)) from None
-
-
-def mean_between(times, values, start, stop):
-    picked = [value for time, value in zip(times, values) if start <= time <= stop]
-    if not picked:
-        raise CheckError(f"the trace holds no point from {start} to {stop} ns")
-    return sum(picked) / len(picked)
 
 
 def settle_from_trace(rows, step, band):
@@ -190,7 +183,7 @@ def main(argv):
     values = spec_context(Kit.load("sky130"), ELEMENTS)
     try:
         rows = checks(argv[1], argv[2], argv[3], values["steps"], BAND)
-    except CheckError as error:
+    except (CheckError, SimError) as error:
         print(f"checks: {error}", file=sys.stderr)
         return 1
     text = rst(rows, f"{argv[1]}, {argv[2]} and {argv[3]}")

@@ -68,8 +68,8 @@ carry and the test or run that covers it. Where nothing in the project covers a 
        within 1 % of their final values; ``doc/bias/variants.py`` takes the leakers out and the currents stay at
        about 1 pA, the zero-current state (``doc/bias.rst``, Start-up). The start_up row on the extracted
        ``dac3`` reads 12.2 to 15.8 uA at outp after both ramps at the nine points. The fault
-       startup_leaker_removed takes Msl1 and Msl2 out of the drawing and the netlist and leaves 31 pA there, so
-       the row catches it. SG13G2: not built yet
+       startup_leaker_removed takes Msl1 and Msl2 out of the drawing and the netlist and leaves 31 to 50 pA there,
+       so the row catches it. SG13G2: not built yet
    * - DR6
      - The fault cascode_l_halved can't break swing_change: the row needs only 40 MOhm and halving the cascode's L
        gives the source more VDS (SKY130 0.0099 % to 0.0095 %, SG13G2 0.14 % to 0.09 % at tt).
@@ -141,7 +141,7 @@ carry and the test or run that covers it. Where nothing in the project covers a 
      - Each kit sets its own series and parallel counts; SG13G2 takes short pMOS chains, and the sizing probe
        checks saturation at 0 C and at 85 C on both kits.
      - SKY130: the swing_change row on the extracted cells at the nine points (``doc/dac3.rst``, Specification
-       table), 0.0072 to 0.0213 % in the first whole run; the 85 C check of the sizing probe is not built yet.
+       table), 0.0072 to 0.0213 % in the whole runs there; the 85 C check of the sizing probe is not built yet.
        SG13G2: not built yet
    * - DR13
      - The start-up leaker's pull-up Msw has its gate at vcn, which on SG13G2 sits 0.4 to 0.65 V below avdd, so

@@ -18,7 +18,7 @@ benches). SG13G2 follows in later work (see `signoff/pending`).
 
 ```
 make         # creates .venv with the package and compiles dac3 and its three cells into build/sky130/dac3/
-make test    # unit tests, compile, `signoff run signoff/dac3_sky130.toml`, then prints signoff/pending
+make test    # unit tests, compile, `signoff run signoff/dac3_sky130.toml`, the record check, then signoff/pending
 ```
 
 `mudbrick sim dac3 --kit sky130 --corners tt,ss,ff --mc 40 --seed 11` runs the specification's benches with
@@ -48,6 +48,10 @@ project's sign-off: it runs DRC, LVS, extraction and the specification table. On
 
 The corners and specification rows in `signoff/*.limits.toml` are copies of the locked files, made with
 `rsync -rl --exclude pending ../shared/lock/ .`, and are never edited here.
+
+signoff keeps a record of figures for digital blocks only. For the DAC, `make test` holds each run's figures to
+`runs/dac3_sky130.values.csv` within 2 % (`make record-check`), and `make record RUN="..."` writes that file from
+the last run after a change that moves them.
 
 ## Requirements
 

@@ -351,9 +351,10 @@ second. During the first 48 minutes of the run on two cores, ``mudbrick sim`` ra
 machine. On two cores the spec check spends 103 CPU minutes: the 240 mismatch samples 31.4 (7.9 s each, most of
 it loading the models), settling 28.5 (190 s a run), static 15.7 (105 s), ripple 14.7 (98 s), bias 5.4, supply 5.2
 and swing 2.0. The faults then take 27 to 31 minutes on either machine, because source_w_cut runs its 240 samples
-one after another on one core. ``make test`` adds about six minutes (the venv, pytest and the compile), so CI ends in
-about 52 minutes on eight cores and would take about 86 on two, past the 60 minutes. No row, corner, sample count
-or fault was eased (DR10).
+one after another on one core. ``make test`` adds about six minutes (the venv, pytest and the compile). On a clean
+clone of commit 5d5c823 with an empty HOME, ``CI=true bash .ci/run`` took 46 min 24 s on the eight cores (spec
+796 s, faults 1,649 s). On two cores CI would take about 86 minutes, past the 60. No row, corner, sample count or
+fault was eased (DR10).
 
 Core
 ----

@@ -108,7 +108,8 @@ carry and the test or run that covers it. Where nothing in the project covers a 
      - high
      - The first whole run of a full-size DAC is timed under ``taskset -c 0,1`` and recorded; nothing is eased.
      - SKY130: the first whole run took 44 min 49 s on eight cores and 79 min 22 s under ``taskset -c 0,1``
-       (``doc/dac3.rst``, Run time), so CI fits 60 minutes on eight cores and not on two. Two changes made the
+       (``doc/dac3.rst``, Run time), and CI on a clean clone took 46 min 24 s on eight cores, so CI fits 60 minutes
+       on eight cores and not on two. Two changes made the
        mismatch row cheap: the DC benches run on ``dac3_core`` with ``dac3_bias``, and they start from committed
        guesses that take Newton straight to the operating point. The fault source_w_cut still runs its 240 samples
        on one core, about 30 minutes. SG13G2: not built yet

@@ -589,9 +589,9 @@ pads as met4 islands on their own nets.
 The 42 switch gate lines cross the sink array on met4 on their way from the bottom edge to the switch rows. Each
 line couples to the vbn wiring under it, and an element that changes state swings four of its gates, two up and
 two down. Where those four couplings are unequal, vbn takes a step, and every sink then moves with it while the
-mirror's diode recovers over about 170 ns. In the first settling runs (Specification table, below) element 6
-settled in 166 ns against 40 ns: its swpc6 line passed beyond the end of the sink array's vbn bus, so 0.665 fC
-reached vbn and stepped it by 243 uV. Two shapes now keep vbn clear of the gate lines:
+mirror's diode recovers over about 170 ns. In the first whole ``signoff run`` of the benches, before the two
+shapes below, element 6 settled in 165 to 166 ns against 40 ns at every point: its swpc6 line passed beyond the
+end of the sink array's vbn bus, so 0.665 fC reached vbn and stepped it by 243 uV. Two shapes now keep vbn clear of the gate lines:
 
 - a met3 plane at avss over the whole sink array, right of the vbn pad's strap, which takes every gate line's
   coupling to the array; it is tied to the array's right side strap by five via2;
@@ -601,8 +601,8 @@ reached vbn and stepped it by 243 uV. Two shapes now keep vbn clear of the gate 
 
 With both, the extracted ``dac3`` gives at most 0.009 fC onto vbn for any change of one element (0 to +1, 0 to -1
 or +1 to -1), summed over the coupling capacitances of its four moving gates, against 0.665 fC before, and the
-worst element settles in 5.5 ns at tt and 27 C (a run of the settling deck on the extracted ``dac3`` with both
-shapes, before the timed runs). The plane and the line change neither the cell's size nor its sign-off.
+worst element settles in 4.6 to 6.8 ns over the nine points (Specification table, below). The plane and the line
+change neither the cell's size nor its sign-off.
 
 .. list-table::
    :header-rows: 1

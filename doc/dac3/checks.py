@@ -11,22 +11,14 @@ from pathlib import Path
 
 from mudbrick.benches import BAND, spec_context
 from mudbrick.kit import Kit
-from mudbrick.sim import SimError, mean_between, read_run
-from mudbrick.sim import read_trace as trace_rows
+from mudbrick.sim import SimError, mean_between
+from mudbrick.sim import read_run as read_figures
+from mudbrick.sim import read_trace
 
 ELEMENTS = 7
 
-
-class CheckError(Exception):
-    pass
-
-
-def read_figures(path):
-    """Printed figures of one run, as mudbrick sim reads them."""
-    try:
-        return read_run(path)
-    except SimError as error:
-        raise CheckError(str(error)) from None
+# Runs and traces are read as mudbrick sim reads them, so one error serves both
+CheckError = SimError
 
 
 def run_log(folder, bench, point):
@@ -67,14 +59,6 @@ def largest_difference(first, second):
 
 
 # SETTLING
-def read_trace(path):
-    """(time, I(outp), I(outn)) of the settling bench's wrdata file."""
-    try:
-        return trace_rows(path)
-    except SimError as error:
-        raise CheckError(str(error)) from None
-
-
 def settle_from_trace(rows, step, band):
     """Settling (ns) of both outputs after one step, from the falling edge to the last entry into the band.
 
@@ -183,7 +167,7 @@ def main(argv):
     values = spec_context(Kit.load("sky130"), ELEMENTS)
     try:
         rows = checks(argv[1], argv[2], argv[3], values["steps"], BAND)
-    except (CheckError, SimError) as error:
+    except CheckError as error:
         print(f"checks: {error}", file=sys.stderr)
         return 1
     text = rst(rows, f"{argv[1]}, {argv[2]} and {argv[3]}")

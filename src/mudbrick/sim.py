@@ -5,7 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .benches import SPEC_BENCHES, SWING
+from .benches import BAND, SPEC_BENCHES, SWING, spec_context
+from .kit import Kit
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -210,8 +211,6 @@ def run(block, kit, corners, samples, seed, out, plots, elements=7, signoff="sig
         traces[trace.parent.name] = read_trace(trace)
     if not traces:
         raise SimError(f"no settling trace under {folder / 'nominal' / 'spec' / 'settling'}")
-    from .benches import BAND, spec_context
-    from .kit import Kit
     steps = spec_context(Kit.load(kit), elements)["steps"]
     written = plot(runs, plots, elements, traces, steps, BAND)
     print(f"mudbrick sim: {len(values)} values in {folder}, plots {', '.join(map(str, written))}")

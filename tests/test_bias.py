@@ -5,8 +5,9 @@ from dataclasses import dataclass
 
 import pytest
 
-from mudbrick.blocks.dac3 import Dac3Bias
+from mudbrick.blocks.dac3 import Dac3Bias, Dac3Core
 from mudbrick.blocks.dac3.bias import Interleaved, corridor_blockers
+from mudbrick.blocks.dac3.latches import least_width
 from mudbrick.draw import instance_names as gds_names
 from mudbrick.draw import write_gds
 from mudbrick.kit import Kit, KitError, SizeError
@@ -101,10 +102,13 @@ def test_the_placement_records_the_ring_of_every_array(views):
     assert [guard["name"] for guard in record["guards"]] == ["dac3_bias"]
 
 
-def test_the_block_fits_over_the_core(views):
-    bias, _, _, _ = views
-    assert bias.width <= 155000 and bias.height <= 55000
-    assert bias.box == bias.ring.box and bias.width == bias.box[2] - bias.box[0]
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_the_block_fits_over_the_core(kit, dummies):
+    bias = Dac3Bias(kit, dummies=dummies)
+    bias.cell()
+    core = Dac3Core(kit, 7, bias.unit_w, bias.unit_l, dummies, bias.ring_kind, lambda count: least_width(kit, count))
+    core.cell(controls=False)
+    assert bias.width <= core.width
 
 
 # CONNECTIVITY OF THE WRITTEN NETLIST
@@ -256,6 +260,7 @@ def damaged(kit_folder, pattern, replacement):
     (r"^cascode = \{ w = 12\.0.*", "cascode = 12.0", "[dac3.bias] cascode must be a table of w, l, fingers"),
     (r"pull_l = 2\.0", 'pull_l = "2"', "[dac3.bias] leaker.pull_l must be a number, not '2'"),
     (r', threshold = "lvt"', "", "[dac3.bias] pair has no threshold"),
+    (r"^tap_reach_grown = .*\n", "", "kit sky130: a unit array needs rule tap_reach_grown"),
     (r'threshold = "lvt"', "threshold = 1", "[dac3.bias] pair.threshold must be a name, not 1"),
 ])
 def test_a_missing_or_garbled_table_is_refused(kit_folder, pattern, replacement, says):
@@ -305,6 +310,44 @@ def test_the_vcn_replica_leaves_the_pair_when_the_row_over_it_is_full(kit):
     beside.cell()
 
 
+@pytest.mark.parametrize("width, on_pair", [(7.035, True), (7.03, False)])
+def test_the_vcn_replica_leaves_a_narrower_pair(kit_folder, width, on_pair):
+    bias = Dac3Bias(damaged(kit_folder, r"pair = \{ w = 8\.0", f"pair = {{ w = {width}"))
+    assert bias.replica_on_pair == on_pair and (bias.place["vcn_replica"][1] > 0) == on_pair
+    bias.cell()
+
+
+# A pair of two units leaves short da and vbp tracks, and a narrow decoupling leaves room on the right-hand side,
+# so that the load's vbp stub is the first limit that a narrower pair meets.
+SHORT_TRACKS = [("units = 4, threshold", "units = 2, threshold"), (r"^decap = \{ w = 5\.0", "decap = { w = 1.5")]
+
+
+def short_tracks(kit_folder, width):
+    path = kit_folder / "sky130.toml"
+    text = path.read_text()
+    for pattern, replacement in SHORT_TRACKS + [(r"pair = \{ w = 8\.0", f"pair = {{ w = {width}")]:
+        text, count = re.subn(pattern, replacement, text, flags=re.M)
+        assert count == 1, pattern
+    path.write_text(text)
+    return Kit.load("sky130", kit_folder)
+
+
+def test_the_load_stub_just_on_the_vbp_track_builds(kit_folder):
+    bias = Dac3Bias(short_tracks(kit_folder, 8.68))
+    bias.cell()
+    x_pair, x_load = bias.place["pair"][0], bias.place["load"][0]
+    stubs = {bias.load.devices.drains[owner]: x_load + stub for owner, stub in bias.load.ends}
+    assert x_pair + bias.pair.tracks["vbp"][2] - stubs["vbp"] == 620
+
+
+def test_a_load_stub_past_the_vbp_track_is_refused(kit_folder):
+    with pytest.raises(SizeError) as caught:
+        Dac3Bias(short_tracks(kit_folder, 8.675))
+    assert caught.value.argument == "unit_w"
+    assert "which puts the load's vbp stub at 77.95 um, past the end of the pair's vbp track at 77.66 um" in \
+           caught.value.problem
+
+
 def test_the_pmos_mirror_may_grow_until_the_right_hand_side_is_full(kit):
     Dac3Bias(kit, unit_w=16.57).cell()
     with pytest.raises(SizeError) as caught:
@@ -343,8 +386,27 @@ def test_a_standard_pair_keeps_the_size_of_the_block(kit, kit_folder):
     assert lvt.width <= 138910 and lvt.height <= 48855
 
 
-def test_two_dummy_rows_still_build(kit):
-    Dac3Bias(kit, dummies=2).cell()
+def dummy_rows(record, array):
+    """Rows of an array's placement in which every column is a dummy."""
+    columns = {}
+    for device in record["devices"]:
+        found = re.fullmatch(rf"{array.name}_dummy_r(\d+)_c(\d+)", device["name"])
+        if found:
+            columns.setdefault(int(found[1]), set()).add(int(found[2]))
+    return sorted(row for row, seen in columns.items() if len(seen) == array.columns)
+
+
+def test_two_dummy_rows_still_build(kit, views):
+    one, _, _, _ = views
+    two = Dac3Bias(kit, dummies=2)
+    record = two.cell().record(kit)
+    for array in (two.pmirror, two.nmirror):
+        assert array.all_rows == ROWS + 4
+        assert dummy_rows(record, array) == [0, 1, ROWS + 2, ROWS + 3]
+
+    # The two mirrors stand on each other, so the block grows by both mirrors' extra rows
+    grown = 2 * (two.pmirror.unit.height + two.nmirror.unit.height)
+    assert two.height == one.height + grown
 
 
 def test_an_unknown_ring_kind_is_refused(kit):

@@ -6,14 +6,14 @@ import pytest
 from pathlib import Path
 
 from mudbrick.blocks.dac3 import SWITCHES, Dac3Core, Dac3Latches
-from mudbrick.blocks.dac3.latches import least_width
-from mudbrick.blocks.dac3.latches import legalize
+from mudbrick.blocks.dac3.latches import latch_stages, least_width, legalize, row_need
 from mudbrick.draw import instance_names as gds_names
 from mudbrick.draw import write_gds
 from mudbrick.kit import Kit, KitError, SizeError
 from mudbrick.netlist import instance_names as spice_names
 from mudbrick.netlist import spice
 from mudbrick.placement import Ring
+from mudbrick.primitives.cmos import CmosRow
 
 # Switch states of an element (doc/dac3.rst): the level each switch gate takes, pMOS on when low, nMOS when high
 STATES = {(1, 0): {"swpp", "swnn"}, (0, 1): {"swpn", "swnp"}, (0, 0): {"swpc", "swnc"}, (1, 1): {"swpc", "swnc"}}
@@ -227,6 +227,49 @@ def test_a_row_too_narrow_for_the_logic_is_refused(kit, width, row):
         Dac3Latches(kit, 7, gates, width).cell()
 
 
+# A row may reach 1 um past each side of the content, so the narrowest content that holds a row is its need less
+# 2 um. The hold row needs more than the latch row, so a strip at the latch row's limit goes on to refuse the hold row.
+@pytest.mark.parametrize("row, need", [("latches and select gates", 105660), ("hold gates", 133660)])
+def test_a_row_one_step_narrower_than_its_limit_is_refused(kit, row, need):
+    gates = spaced(2400, slot=14500)
+    with pytest.raises(SizeError, match=f"holds no row of 7 elements' {row}, which needs {need / 1000:g} um"):
+        Dac3Latches(kit, 7, gates, need - 2000 - kit.step).cell()
+
+
+def test_the_latch_row_at_its_limit_is_placed(kit):
+    with pytest.raises(SizeError) as caught:
+        Dac3Latches(kit, 7, spaced(2400, slot=14500), 105660 - 2000).cell()
+    assert "7 elements' hold gates" in caught.value.problem
+
+
+def test_the_hold_row_at_its_limit_is_drawn(kit):
+    strip = Dac3Latches(kit, 7, spaced(2400, slot=14500), 133660 - 2000)
+    strip.cell()
+    assert strip.rows[1].span == (-1000, 132660)
+
+
+def test_the_needs_of_the_rows_are_the_ones_above(kit):
+    assert least_width(kit, 7) == 133660
+    stages = [stage for k in range(7) for stage in latch_stages(k, Dac3Latches(kit, 7, spaced(3000), 214500).sizes)]
+    assert row_need(kit, CmosRow(kit, "probe", [], (0, 1000)), stages) == 105660
+
+
+# A driver's buffer stands left of it, so only the first gate can push the strip past the content. The drivers end
+# 145 nm right of their gate, and with the row's margin of 0.325 um that is within 1 um of any gate inside the
+# content, so the right-hand side of the same check is never reached.
+@pytest.mark.parametrize("first, refused", [(1260, False), (1255, True)])
+def test_drivers_more_than_1_um_past_the_content_are_refused(kit, first, refused):
+    gates = spaced(3000, elements=1)
+    gates[0] = (gates[0][0], first)
+    strip = Dac3Latches(kit, 1, gates, 30000)
+    if not refused:
+        strip.cell()
+        assert strip.rows[2].span == (-1000, 30000)
+        return
+    with pytest.raises(SizeError, match="the drivers reach from -1.005 to 30 um, more than 1 um past the content"):
+        strip.cell()
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda gates: gates[:-1], "missing swnc6"),
     (lambda gates: gates + [("swpp9", 100000)], "unknown swpp9"),
@@ -287,6 +330,51 @@ def test_legalize_keeps_order_and_bounds():
     assert legalize([2, 2], [5, 5], 0, 10) == [4, 6]
     assert legalize([4, 4], [0, 9], 0, 10) == [0, 6]
     assert legalize([6, 6], [0, 0], 0, 10) is None
+
+
+def test_legalize_refuses_a_row_too_wide_for_a_window_off_zero():
+    assert legalize([6, 6], [5, 5], 2, 14) == [2, 8]
+    assert legalize([6, 6], [5, 5], 3, 14) is None
+    assert legalize([6, 6], [5, 5], 2, 13) is None
+
+
+@pytest.mark.parametrize("ideal, left", [(0, 3), (9, 8)])
+def test_legalize_holds_a_cell_inside_the_window_from_either_side(ideal, left):
+    assert legalize([2], [ideal], 3, 10) == [left]
+
+
+def test_legalize_refuses_widths_without_their_places():
+    with pytest.raises(ValueError, match="2 widths and 1 ideal places do not pair up"):
+        legalize([2, 2], [0], 0, 10)
+
+
+# RISER SEARCH
+# A link is 0.33 um wide and a pad 0.5 um, and met3 keeps 0.3 um between them: two links stand 0.63 um apart, a pad
+# and a link 0.715 um and two pads 0.8 um.
+@pytest.mark.parametrize("start, low, high, links, pads, pad, found", [
+    (0, 0, 630, [0], [], None, 630),
+    (630, 0, 630, [630], [], None, 0),
+    (0, 0, 715, [0], [], 500, 715),
+    (0, 0, 800, [], [0], 500, 800),
+    (800, 0, 800, [], [800], 500, 0),
+])
+def test_a_riser_at_the_end_of_its_window_is_found(kit, start, low, high, links, pads, pad, found):
+    strip = Dac3Latches(kit, 7, spaced(3000), 214500)
+    assert strip.clear_x(start, low, high, links, pads, pad) == found
+
+
+@pytest.mark.parametrize("start, low, high, links, pads, pad", [
+    (0, 0, 625, [0], [], None),
+    (630, 5, 630, [630], [], None),
+    (0, 0, 710, [0], [], 500),
+    (0, 0, 795, [], [0], 500),
+    (800, 5, 800, [], [800], 500),
+    (0, 10, 0, [], [], None),
+])
+def test_no_room_for_a_riser_is_refused(kit, start, low, high, links, pads, pad):
+    strip = Dac3Latches(kit, 7, spaced(3000), 214500)
+    with pytest.raises(ValueError, match=f"no room for a met3 riser near x = {start} nm"):
+        strip.clear_x(start, low, high, links, pads, pad)
 
 
 # THE STUDY'S DECK AGAINST THE DRAWN NETLIST

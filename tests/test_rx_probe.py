@@ -44,6 +44,25 @@ def test_spread_is_over_every_point(probe):
         probe.spread([0.0, 100.0], 100.0)
 
 
+@pytest.mark.parametrize("values", [[90.0, 120.0], [120.0, 90.0], [100.0, 120.0, 90.0], [90.0, 100.0, 120.0]])
+def test_spread_takes_the_extremes_in_either_order(probe, values):
+    assert probe.spread(values, 100.0) == pytest.approx((120 / 90, 30.0))
+
+
+@pytest.mark.parametrize("values, nominal, says", [
+    ([], 100.0, "no resistance"),
+    ([90.0, float("nan")], 100.0, "must be positive"),
+    ([float("nan"), 90.0], 100.0, "must be positive"),
+    ([90.0, float("inf")], 100.0, "must be positive"),
+    ([90.0, -120.0], 100.0, "must be positive"),
+    ([90.0, 120.0], 0.0, "must be positive"),
+    ([90.0, 120.0], float("nan"), "must be positive"),
+])
+def test_a_missing_or_garbled_spread_fails(probe, values, nominal, says):
+    with pytest.raises(ValueError, match=says):
+        probe.spread(values, nominal)
+
+
 def test_the_smallest_spread_is_chosen_in_either_order(probe):
     rows = [{"name": "a", "spread_pct": 30.0}, {"name": "b", "spread_pct": 26.7}, {"name": "c", "spread_pct": 26.71}]
     assert probe.choose(rows)["name"] == "b"

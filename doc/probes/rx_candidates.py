@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -48,7 +49,7 @@ def model_lines(pdk_root, process, res):
 
 
 def candidates(deck):
-    """(name, model, l) of every resistor at the top of the deck, in its order; l is None for a subcircuit of the deck's own."""
+    """(name, model, l) of every resistor at the top of the deck, in its order. l is None for a subcircuit of the deck's own."""
     top = re.sub(r"(?ms)^\.subckt.*?^\.ends.*?$", "", deck)
     found = re.findall(r"(?m)^X(\w+) \S+ \S+ \S+ (\S+)(?: l=(\S+))?\s*$", top)
     if not found:
@@ -78,7 +79,9 @@ def read_run(stdout, stderr, returncode, names):
 
 def spread(values, nominal):
     """max/min, and (max - min)/nominal in %."""
-    if min(values) <= 0 or nominal <= 0:
+    if not values:
+        raise ValueError("no resistance to take the spread of")
+    if not all(math.isfinite(value) and value > 0 for value in [*values, nominal]):
         raise ValueError("resistances must be positive")
     return max(values) / min(values), 100 * (max(values) - min(values)) / nominal
 

@@ -111,7 +111,7 @@ class Kit:
             name=table.get("name", name),
             grid=float(table["grid"]),
             dbu=float(table["dbu"]),
-            vdd=float(table.get("supply", {}).get("vdd", 0)),
+            vdd=_supply(table, name),
             magic_tech=tech_path,
             ring_kinds=list(table.get("ring_kinds", [])),
             digital_ring_kinds=list(table.get("digital_ring_kinds", [])),
@@ -159,9 +159,26 @@ class Kit:
     def model(self, kind):
         return self.models[kind]
 
+    def needed_rule(self, user, key):
+        """The Rule named key. A kit without it is refused, and user names what needs the rule."""
+        if key not in self.rules:
+            raise KitError(f"kit {self.name}: {user} needs rule {key}")
+        return self.rules[key]
+
+
+def _supply(table, name):
+    """The supply voltage of [supply] vdd in V. A kit without one is refused, since the benches would run at 0 V."""
+    supply = table.get("supply")
+    if not isinstance(supply, dict) or "vdd" not in supply:
+        raise KitError(f"kit {name}: no supply voltage is given ([supply] vdd)")
+    vdd = supply["vdd"]
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
+        raise KitError(f"kit {name}: [supply] vdd must be a positive number in V, not {vdd!r}")
+    return float(vdd)
+
 
 def _named_values(table, section, name, shape):
-    """Entries [value, source] of one section, as Rules; shape words the refusal of a bad entry."""
+    """Entries [value, source] of one section as Rules. shape words the refusal of a bad entry."""
     values = {}
     for key, entry in table.get(section, {}).items():
         if not (isinstance(entry, list) and len(entry) == 2 and isinstance(entry[0], (int, float)) and isinstance(entry[1], str)):

@@ -7,6 +7,7 @@ from .draw import instance_name
 TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                                undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "resistor": ("r0", "r1", "b")}  # kit's order
+WIRES = ("ntap", "ptap")  # kinds that join nets and write no card
 
 
 def spice(kit, cell):
@@ -17,8 +18,10 @@ def spice(kit, cell):
     devices, _, _ = cell.flat()
     cards = []
     for device in devices:
-        if device.kind not in TERMINALS:
+        if device.kind in WIRES:
             continue
+        if device.kind not in TERMINALS:
+            raise ValueError(f"cell {cell.name}: device {device.name} is of kind {device.kind!r}, which has no SPICE card")
         nets = device.netlist_terminals()
         cards.append({
             "name": instance_name(kit, device),

@@ -2,6 +2,7 @@ import json
 from dataclasses import dataclass, field
 
 ROLES = ("active", "dummy", "tap", "ring")
+KINDS = ("nfet", "pfet", "resistor", "ntap", "ptap")
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
 
 
@@ -68,7 +69,7 @@ class Template:
 @dataclass
 class Device:
     name: str
-    kind: str  # nfet, pfet, resistor, ntap, ptap
+    kind: str  # one of KINDS
     terminals: dict
     role: str = "active"
     rail: str = None  # every terminal of a dummy goes here
@@ -79,6 +80,8 @@ class Device:
     model: str = None  # in place of the kit's model of the kind
 
     def __post_init__(self):
+        if self.kind not in KINDS:
+            raise ValueError(f"device {self.name}: kind {self.kind!r} is not one of {', '.join(KINDS)}")
         if self.role not in ROLES:
             raise ValueError(f"device {self.name}: role {self.role!r} is not one of {', '.join(ROLES)}")
         if self.role == "dummy" and not self.rail:

@@ -71,6 +71,8 @@ class UprightMos:
 
     def __init__(self, kit, polarity, width, length, dummy=False, gate_line=True, fingers=1, threshold="standard",
                  marker=True):
+        if polarity not in ("n", "p"):
+            raise ValueError(f"transistor polarity {polarity!r} is n or p")
         if fingers < 1:
             raise ValueError("a transistor needs at least one finger")
         if fingers > 1 and (dummy or gate_line):
@@ -92,7 +94,7 @@ class UprightMos:
         if fingers > 1 and self.w < kit.up(1.5):
             raise ValueError("several fingers need a finger width of 1.5 um or more for their two met2 joins")
 
-        # Gap on the right: poly contact, kept off both implants and both diffusions
+        # Gap on the right for the poly contact, kept off both implants and both diffusions
         implant = rule("implant_enclose_diff")
         self.gate_cut = max(implant + rule("psdm_to_poly_licon"), rule("poly_licon_to_diff"))
         pad_right = self.gate_cut + self.licon + rule("poly_enclose_licon_one")

@@ -48,7 +48,7 @@ class UnitArray:
         # Every diffusion must lie within the latch-up distance of a tap contact above or below it. With an even
         # number of rows the farthest diffusion ends short of the middle by the unit's margin.
         self.gap = kit.up(0.3)
-        reach = kit.rules.get("tap_reach_grown", kit.rules["tap_reach"])
+        reach = kit.needed_rule("a unit array", "tap_reach_grown")
         strip = TapStrip(kit, "n" if self.polarity == "p" else "p", self.unit.width).template()
         to_contact = strip.height - max(shape.box[3] for shape in strip.shapes if shape.layer == "licon")
 
@@ -190,7 +190,7 @@ class UnitArray:
             raise SizeError(f"{name}: rows", f"{rows} leaves no room for the met3 joins of {len(self.tracked)} drains")
 
     def column_order(self, counts):
-        """Owner of each chain, every owner's chains side by side; a folded chain is one place in this order."""
+        """Owner of each chain, with every owner's chains side by side. A folded chain is one place in this order."""
         return [owner for owner, count in enumerate(counts) for _ in range(count)]
 
     def node(self, column, index):

@@ -71,6 +71,8 @@ def legalize(widths, ideals, low, high):
 
     None when the cells don't fit between low and high.
     """
+    if len(widths) != len(ideals):
+        raise ValueError(f"{len(widths)} widths and {len(ideals)} ideal places do not pair up")
     if sum(widths) > high - low:
         return None
     clusters = []  # [first, count, width, sum of (ideal - offset in the cluster), x]
@@ -138,6 +140,7 @@ class Dac3Latches:
         if isinstance(width, bool) or not isinstance(width, numbers.Integral) or width <= 0:
             raise SizeError("width", f"{width!r} is not a positive whole number of nm")
         self.kit, self.elements, self.width = kit, elements, width
+        self.link_width = kit.up(0.33)
         expected = {f"{name}{k}" for name, _, _ in SWITCHES for k in range(elements)}
         named = [net for net, _ in gates]
         if sorted(named) != sorted(expected):
@@ -157,7 +160,7 @@ class Dac3Latches:
                 raise SizeError("gates", f"{net} at {x} nm lies outside the content, 0 to {width} nm")
             self.gates[net] = x
 
-        # Drivers: one inverter each, its output contact at the gate's x, and its buffer just left of it
+        # One driver inverter for each gate, with its output contact at the gate's x and its buffer just left of it
         driver, buffer = self.sizes["driver"], self.sizes["buffer"]
         self.driver_stages = {net: inverter(f"drv_{net}", net, driver_input(net), **driver) for net in self.gates}
         self.buffer_stages = {net: inverter(f"buf_{net}", driver_input(net), hold_output(net), **buffer)
@@ -233,7 +236,7 @@ class Dac3Latches:
         kit = self.kit
         half = (pad or self.link_width) // 2
         space = kit.rule("met3_space")
-        for offset in range(0, high - low, kit.step):
+        for offset in range(0, max(start - low, high - start) + kit.step, kit.step):
             for x in (start - offset, start + offset):
                 if low <= x <= high and all(abs(x - other) >= half + space + self.link_width // 2 for other in links) \
                         and all(abs(x - other) >= half + space + kit.up(MET3_PAD) // 2 for other in pads):
@@ -243,7 +246,6 @@ class Dac3Latches:
     def cell(self):
         kit, up = self.kit, self.kit.up
         probe = CmosRow(kit, "probe", [], (0, 1000))
-        self.link_width = up(0.33)
         space = probe.rules.diff_space
 
         # ROWS AND THEIR SPAN
@@ -272,14 +274,14 @@ class Dac3Latches:
                         found.setdefault(gate.net, set()).add(x - layout["left"] + at)
             return {net: sorted(xs) for net, xs in found.items()}
 
-        # Links from the hold row up to the drivers: each hold output over its buffer's gate column, and each switch
-        # gate down from its driver at the gate's x
+        # Links from the hold row up to the drivers. Each hold output rises over its buffer's gate column, and each
+        # switch gate comes down from its driver at the gate's x.
         upward = {hold_output(net): x - self.driver_output - space - self.buffer_width + self.buffer_gate
                   for net, x in self.gates.items()}
         upward.update(self.gates)
 
-        # Links from the latch row up to the hold row: latch outputs and selects, each near its gates. A hold gate's
-        # output can take a lower track, so these keep clear of the upward links too.
+        # Links from the latch row up to the hold row carry the latch outputs and selects, each near its gates. A hold
+        # gate's output can take a lower track, so these keep clear of the upward links too.
         below, above = columns_of(latches), columns_of(hold)
         lower_links = {}
         for k in self.by_element():
@@ -318,8 +320,8 @@ class Dac3Latches:
                              ground_tap=False)
         driver_cell = driver_row.cell()
 
-        # The hold row stands on the latch row's n-tap strip, clear of its n-well; the driver row flipped onto the
-        # hold row's n-tap strip
+        # The hold row stands on the latch row's n-tap strip, clear of its n-well, and the driver row is flipped onto
+        # the hold row's n-tap strip.
         hold_y = kit.snap(latch_row.y["height"] + kit.rule("nwell_enclose_ntap") + kit.rule("ptap_to_nwell") + up(0.12))
         shift = hold_y + hold_row.y["ntap"] + driver_row.y["ntap"] + driver_row.tap_thick
         flip = Transform(0, shift, "MX")

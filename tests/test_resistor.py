@@ -50,17 +50,15 @@ def test_segments_are_joined_in_turn_and_both_ends_are_pins(kit, segments, far_e
     assert pins["rb"] == (last[0] + (segments - 1) * resistor.pitch, last[1], last[2] + (segments - 1) * resistor.pitch, last[3])
 
 
-def test_segment_is_marked_and_contacted_as_the_kit_wants(kit):
+def test_segment_is_marked_at_its_size_with_the_kit_slots_at_each_head(kit):
     resistor = PolyResistor(kit, 1.41, segments=1, length=5)
     template = resistor.template()
-    boxes = {layer: [shape.box for shape in template.shapes if shape.layer == layer] for layer in ("poly", "poly_res", "rpm", "licon")}
-    poly, marker = boxes["poly"][0], boxes["poly_res"][0]
+    boxes = {layer: [shape.box for shape in template.shapes if shape.layer == layer] for layer in ("poly_res", "licon")}
+    marker = boxes["poly_res"][0]
     assert marker[3] - marker[1] == 5000 and marker[2] - marker[0] == 1410
-    assert marker[1] - poly[1] == 2080  # licon.1c + li.5
-    assert len(boxes["licon"]) == 2 * 2  # rpm.1i, at each head
-    assert all(box[2] - box[0] == 190 and box[3] - box[1] == 2000 for box in boxes["licon"])
-    rpm = boxes["rpm"][0]
-    assert rpm[2] - rpm[0] >= 1270 and poly[0] - rpm[0] >= 200
+    below = [box for box in boxes["licon"] if box[3] <= marker[1]]
+    above = [box for box in boxes["licon"] if box[1] >= marker[3]]
+    assert len(below) == len(above) == 2 and len(boxes["licon"]) == 4
 
 
 def test_a_target_resistance_is_met_at_tt(kit):

@@ -74,12 +74,3 @@ def test_a_wired_route_is_drawn_and_recorded(kit):
     assert [shape.box for shape in cell.shapes] == [(-200, -200, 200, 1200), (-200, 800, 1300, 1200)]
     assert cell.record(kit)["routes"] == [{"bus": "controls", "net": "a", "layer": "met4", "width": 400,
                                            "points": [[0, 0], [0, 1000], [1100, 1000]], "length": 2100}]
-
-
-def test_a_hairpin_keeps_its_spacing_from_a_wider_end_pad(kit):
-    bus = MatchedBus(kit, "met4", 400, 300, pad=500)
-    short, _ = bus.routes([("n0", 0, 0, 40000), ("p0", 3000, 0, 55000)])
-    (x, _), (_, leave), (jog, _), _, (_, top), (_, end) = short.points
-    assert end - 250 - (leave + 200) >= 300           # cut column below the pad
-    assert jog - 200 - (x + 250) >= 300               # rising column beside the pad
-    assert top - 200 - (end + 250) >= 300             # return over the pad

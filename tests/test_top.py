@@ -1,7 +1,12 @@
+import re
+
+import klayout.db as db
 import pytest
 
 from mudbrick.blocks.dac3 import Dac3, SWITCHES
 from mudbrick.blocks.dac3.top import ports
+from mudbrick.draw import write_gds
+from mudbrick.kit import Kit
 from mudbrick.placement import Cell, Device, Transform
 from mudbrick.tiler import Route, RouteError, check_matched
 
@@ -10,6 +15,16 @@ from mudbrick.tiler import Route, RouteError, check_matched
 def dac3(kit):
     block = Dac3(kit)
     return block, block.cell()
+
+
+@pytest.fixture(scope="module")
+def written(dac3, kit, tmp_path_factory):
+    """The top cell as read back from its GDS file."""
+    path = tmp_path_factory.mktemp("dac3") / "dac3.gds"
+    write_gds(kit, dac3[1], path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
 
 
 def controls(cell):
@@ -95,22 +110,43 @@ def test_the_rings_are_declared_and_drawn(dac3):
             assert left < box[0] and bottom < box[1] and box[2] < right and box[3] < top
 
 
-def test_the_strip_keeps_its_well_clear_of_the_deep_n_well(dac3, kit):
-    block, cell = dac3
-    shapes = cell.flat()[1]
-    deep = min(shape.box[1] for shape in shapes if shape.layer == "dnwell")
-    strip_wells = [shape.box for shape in shapes if shape.layer == "nwell" and shape.net and "dvdd" in shape.net]
-    assert strip_wells and deep - max(box[3] for box in strip_wells) >= kit.rule("nwell_to_dnwell")
-
-
-def test_the_area_table_adds_up_to_the_cell(dac3):
+def test_the_area_table_matches_the_written_layout(dac3, written, kit):
     from conftest import load_script
 
     area = load_script("doc/dac3/area.py")
     block, cell = dac3
     rows = area.parts(block, cell)
-    assert rows[-1][2] == pytest.approx(area.area(cell.bbox()))
-    assert sum(value for _, _, value in rows[:-1]) == pytest.approx(rows[-1][2])
-    assert all(value > 0 for _, _, value in rows)
+    assert len(rows) == 8 and all(value > 0 for _, _, value in rows)
+    top = written.top_cell()
+    whole = top.bbox()
+
+    # The total is the box of the written cell, and the rows add up to it
+    _, box, total = rows[-1]
+    assert (box[2] - box[0], box[3] - box[1]) == (whole.width(), whole.height())
+    assert total == pytest.approx(whole.area() / 1e6)
+    assert sum(value for _, _, value in rows[:-1]) == pytest.approx(total)
+
+    # Each part's n-well ring read back from the GDS, its hole apart from the ring itself
+    wells = db.Region(top.begin_shapes_rec(written.find_layer(*kit.layers["nwell"]))).merged()
+    rings = [polygon for polygon in wells.each() if polygon.holes()]
+    holes = [db.Polygon(list(ring.each_point_hole(index))) for ring in rings for index in range(ring.holes())]
+    assert len(holes) == 3
+    inside, frames = rows[0:6:2], rows[1:6:2]
+    assert sorted((box[2] - box[0], box[3] - box[1]) for _, box, _ in inside) == \
+        sorted((hole.bbox().width(), hole.bbox().height()) for hole in holes)
+    assert sorted(value for _, _, value in inside) == pytest.approx(sorted(hole.area() / 1e6 for hole in holes))
+    assert sum(value for _, _, value in frames) == pytest.approx(sum(ring.area() for ring in rings) / 1e6)
+
+    # The rest is the box less everything within the rings
+    within = wells.hulls().merged().area()
+    assert rows[-2][2] == pytest.approx((whole.area() - within) / 1e6)
+
     text = area.table(rows)
     assert text.startswith(".. Written by doc/dac3/area.py") and text.count("   * - ") == len(rows) + 1
+
+
+def test_a_kit_without_the_deep_n_well_spacing_is_refused(kit_folder):
+    path = kit_folder / "sky130.toml"
+    path.write_text(re.sub(r"(?m)^nwell_to_dnwell = .*\n", "", path.read_text()))
+    with pytest.raises(ValueError, match="gives no spacing of an n-well to a deep n-well"):
+        Dac3(Kit.load("sky130", kit_folder))

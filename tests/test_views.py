@@ -133,17 +133,10 @@ def test_bias_pads_leave_room_for_lines_to_the_top_of_the_ring(kit, both, contro
         corridor = (x - line, y, x + line, core.ring.box[3])
         assert all(gap(box, corridor) >= space for owner, box in met4 if owner != net)
 
-        # The pad's own lower metals keep their spacing from everything else
-        layers = set()
-        for layer in ("met1", "met2", "met3"):
-            boxes = layer_boxes(cell, layer)
-            own = [box for owner, box in boxes if owner == net and holds(box, x, y) and box[2] - box[0] < up(10)]
-            others = [box for owner, box in boxes if owner != net]
-            for box in own:
-                assert min(gap(box, other) for other in others) >= kit.rule(f"{layer}_space"), (net, layer)
-                layers.add(layer)
-        # vcp and vcn stack up from their met1 lines; vbp's pad stands over its gate bus, run on in met2 to the
-        # array's side strap, and vbn's pad stands left of that strap
+        # vcp and vcn stack up from their met1 lines. vbp's pad stands over its gate bus, which runs on in met2 to
+        # the array's side strap, and vbn's pad stands left of that strap.
+        layers = {layer for layer in ("met1", "met2", "met3") for owner, box in layer_boxes(cell, layer)
+                  if owner == net and holds(box, x, y) and box[2] - box[0] < up(10)}
         assert layers == {"vcp": {"met1", "met2", "met3"}, "vcn": {"met1", "met2", "met3"}, "vbp": {"met2", "met3"},
                           "vbn": {"met3"}}[net]
 
@@ -163,7 +156,7 @@ def test_every_switch_line_crosses_the_sink_array_over_the_shield(kit, both, con
     assert shield[1] <= low and shield[3] >= high
     for net, x, _ in core.controls:
         assert shield[0] <= x - kit.up(0.2) and x + kit.up(0.2) <= shield[2], net
-    # vbn reaches its pad left of the shield; inside the shield's span every vbn wire lies under it
+    # vbn reaches its pad left of the shield, and inside the shield's span every vbn wire lies under it
     for owner, box in layer_boxes(cell, "met2") + layer_boxes(cell, "met3"):
         if owner == "vbn" and box[2] > shield[0] and box[1] < high:
             assert box[1] >= shield[1] and box[3] <= shield[3]

@@ -27,7 +27,7 @@ class Column:
 
 
 class Stage:
-    """One static gate or latch: poly columns over an nMOS and a pMOS island of shared diffusion.
+    """One static gate or latch, as poly columns over an nMOS and a pMOS island of shared diffusion.
 
     n_nodes and p_nodes name the diffusion of each row from the left, one more than the columns. A node whose net
     appears nowhere else in the stage (the middle of a series stack) is left without a contact, unless the net is
@@ -90,7 +90,7 @@ def nand2(name, out, a, b, wn, wp, ln=0.15, lp=0.15):
 
 
 def aoi22(name, out, a1, b1, a2, b2, wn, wp, ln=0.15, lp=0.15):
-    """out = NOT(a1 b1 + a2 b2): the nMOS pairs in series side by side, the pMOS pairs in parallel."""
+    """out = NOT(a1 b1 + a2 b2), with the nMOS pairs in series side by side and the pMOS pairs in parallel."""
     columns = [Column(Gate(net, wn, ln, f"{name}_n{net_name}"), Gate(net, wp, lp, f"{name}_p{net_name}"))
                for net_name, net in (("a1", a1), ("b1", b1), ("b2", b2), ("a2", a2))]
     return Stage(name, columns, [out, f"{name}_m1", "dvss", f"{name}_m2", out],
@@ -112,7 +112,7 @@ def oai21(name, out, a1, a2, b, wn, wp, ln=0.15, lp=0.15):
 
 
 def oai22(name, out, a1, b1, a2, b2, wn, wp, ln=0.15, lp=0.15):
-    """out = NOT((a1 + b1)(a2 + b2)): the pMOS pairs in series side by side, the nMOS pairs in parallel."""
+    """out = NOT((a1 + b1)(a2 + b2)), with the pMOS pairs in series side by side and the nMOS pairs in parallel."""
     columns = [Column(Gate(net, wn, ln, f"{name}_n{net_name}"), Gate(net, wp, lp, f"{name}_p{net_name}"))
                for net_name, net in (("a1", a1), ("b1", b1), ("b2", b2), ("a2", a2))]
     return Stage(name, columns, [f"{name}_y", "dvss", f"{name}_y", out, f"{name}_y"],
@@ -145,13 +145,13 @@ class RowRules:
         self.track = max(self.via1 + 2 * rule("met2_enclose_via1"), self.via2 + 2 * rule("met2_enclose_via2"))
         self.track_pitch = up((self.track + rule("met2_space")) / 1000)
         self.track_end = max(self.via1 // 2 + rule("met2_enclose_via1_one"), self.via2 // 2 + rule("met2_enclose_via2_one"))
-        self.track_end += self.track_end % kit.step
+        self.track_end = -(-self.track_end // kit.step) * kit.step
         self.met2_space = rule("met2_space")
-        # Pad row above the nMOS: clear of the diffusion (licon.14) and of the contacts' li (li.3)
+        # Pad row above the nMOS, clear of the diffusion (licon.14) and of the contacts' li (li.3)
         self.pad_clear = max(rule("poly_licon_to_diff"), self.li_over - self.diff_enclose + self.li_space + self.li_over)
         # Split poly: the nMOS half's pad, poly space, the pMOS half's pad
         self.split = self.licon + 2 * self.pad_end + self.poly_space
-        # pMOS above the last pad row: li.3, and the p+ implant kept off the poly contact (licon.9)
+        # pMOS above the last pad row, clear by li.3 and with the p+ implant kept off the poly contact (licon.9)
         self.pad_to_pdiff = max(self.licon + self.li_over + self.li_space + self.li_over - self.diff_enclose,
                                 self.licon + rule("psdm_to_poly_licon") + self.implant)
         self.n_to_p = rule("ndiff_to_nwell") + rule("nwell_enclose_pdiff")
@@ -171,7 +171,7 @@ class RowRules:
 class Pin:
     net: str
     x: int
-    side: str = "both"  # lower, upper or both: which track group a stub can reach
+    side: str = "both"  # the track group a stub can reach (lower, upper or both)
     features: list = field(default_factory=list)  # ("diff", row, stage, node) or ("pad", level, stage, column)
 
 
@@ -197,16 +197,17 @@ class CmosRow:
     From the bottom: a p-tap strip and met1 rail at ground, the nMOS islands, the channel of poly contacts (one pad
     row, two where a column is split), the pMOS islands and an n-tap strip and rail at supply in the n-well. Every
     signal net is wired on met2 tracks over the row, reached by met1 stubs from the contacts. Tracks below the
-    first pad row (lower) take nMOS contacts and the nMOS halves of split columns; tracks above it (upper) the
-    pMOS ones; a net with both kinds crosses at a contact of its own that has nothing else in its column.
-    risers: net to x of a via2 on the net's track, for wiring on met3 and above. prefer: net to "lower" or "upper".
+    first pad row (lower) take nMOS contacts and the nMOS halves of split columns, and tracks above it (upper)
+    take the pMOS ones. A net with both kinds crosses at a contact of its own that has nothing else in its column.
+    risers maps a net to the x of each via2 on its track, for wiring on met3 and above, and prefer maps a net to
+    "lower" or "upper".
     """
 
     def __init__(self, kit, name, stages, span, ground="dvss", supply="dvdd", risers=None, prefer=None,
                  split_levels=1, ground_tap=True):
         self.kit, self.name = kit, name
         self.rules = RowRules(kit)
-        self.stages = [(stage, kit.snap(x)) for stage, x in stages]  # x: left edge of the stage's diffusion
+        self.stages = [(stage, kit.snap(x)) for stage, x in stages]  # x is the left edge of the stage's diffusion
         self.span = (kit.snap(span[0]), kit.snap(span[1]))
         self.ground, self.supply = ground, supply
         self.risers = {net: [kit.snap(x) for x in xs] for net, xs in (risers or {}).items()}
@@ -442,7 +443,7 @@ class CmosRow:
             for row in ROWS:
                 box("diff", left, islands[row][0], right, islands[row][1])
 
-            # Gates: the template holds the channel, the cell the poly beyond it
+            # Gates, the template holding the channel and the cell the poly beyond it
             for row, column, gate, left_net, right_net in stage.devices():
                 length, width = kit.nm(gate.l), kit.nm(gate.w)
                 half_left, _ = r.halves(length)
@@ -469,8 +470,9 @@ class CmosRow:
             for column, at in enumerate(layout["columns"]):
                 centre = origin + at
                 levels = ("A", "B") if stage.columns[column].split else ("A",)
+                # Rounded up, because a gate of an odd number of grid steps has no half width on the grid
                 half = max(r.pad_width, layout["lengths"][column]) // 2
-                half += half % step
+                half = -(-half // step) * step
                 for level in levels:
                     bottom = y[level]
                     box("poly", centre - half, bottom - r.pad_end, centre + half, bottom + r.licon + r.pad_end)

@@ -12,9 +12,9 @@ class GuardRing:
     digital_ring_kinds, 'plain' on SKY130) draws the same two rings with no deep n-well, so the well net inside is
     the substrate.
 
-    An array's tap strips are linked to the rings: those on the well net on met1 to the p-tap ring, those on the
-    supply on met2 across it to the n-tap ring. The ring then exports the array's ports with its own two nets. A
-    Cell is placed as it is, and its block links and labels it.
+    An array's tap strips on the well net are linked on met1 to the p-tap ring, and those on the supply on met2
+    across it to the n-tap ring. The ring then exports the array's ports with its own two nets. A Cell is placed
+    as it is, and its block links and labels it.
     """
 
     def __init__(self, content, supply="avdd", well="avss", kind=None, clearance=0.5, name=None):
@@ -42,7 +42,7 @@ class GuardRing:
         self.buried = kind not in kit.digital_ring_kinds
         self.supply, self.well = supply, well
         if isinstance(clearance, tuple):
-            # Left, bottom, right and top, as given: the content answers for its own n-well spacing
+            # Left, bottom, right and top are taken as given, because the content answers for its own n-well spacing
             self.clearance = tuple(kit.snap(kit.nm(value)) for value in clearance)
         else:
             self.clearance = (max(kit.up(clearance), kit.rule("nwell_space")),) * 4
@@ -73,7 +73,7 @@ class GuardRing:
         self.hole = (x0 + width, y0 + width, x1 - width, y1 - width)
 
         cell = Cell(self.name, kit)
-        # The content's devices keep their own names: the ring adds no level to the path.
+        # Placed without a name, so the content's devices keep theirs and the ring adds no level to the path
         cell.place("", content)
 
         # WELLS
@@ -98,7 +98,7 @@ class GuardRing:
             for label in content.labels:
                 cell.label(label.text, label.layer, label.x, label.y)
             middle = (x0 + x1) // 2
-            middle -= middle % 5
+            middle -= middle % kit.step
             cell.label(self.supply, "met1_label", middle, y1 - tap_at - tap_thick // 2)
             cell.label(self.well, "met1_label", middle, hole[3] - gap - tap_thick // 2)
             cell.port(*content.ports, self.supply, self.well)
@@ -109,14 +109,15 @@ class GuardRing:
         up, size = self.kit.up, self.kit.rule("via1_size")
         inner_left, inner_right = self.inner[0][0], self.inner[1][1]
         outer_left, outer_right = (sum(self.outer[0]) // 2, sum(self.outer[1]) // 2)
-        outer_left, outer_right = outer_left - outer_left % 5, outer_right - outer_right % 5
+        step = self.kit.step
+        outer_left, outer_right = outer_left - outer_left % step, outer_right - outer_right % step
         for net, (left, low, right, high) in taps:
             if net == self.well:
                 cell.draw("met1", (inner_left, low, left + up(0.2), high), net)
                 cell.draw("met1", (right - up(0.2), low, inner_right, high), net)
             elif net == self.supply:
                 middle = (low + high) // 2
-                middle -= middle % 5
+                middle -= middle % step
                 for x, end in ((left + up(0.2), outer_left), (right - up(0.2), outer_right)):
                     for at in (x, end):
                         cell.draw("via1", (at - size // 2, middle - size // 2, at - size // 2 + size, middle - size // 2 + size), net)

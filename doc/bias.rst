@@ -131,8 +131,8 @@ Currents
 --------
 
 The generator draws 19.69 uA at tt and 27 C, and with the seven pMOS units of the elements the whole DAC draws
-33.50 uA from avdd (figure ``bias.dac_ua`` of the extracted run). That is below our aim of 35 uA at tt and 27 C and
-the specification's 80 uA. The nMOS units return their current to vcm and do not load avdd. The second tail chain
+33.50 uA from avdd (figure ``bias.dac_ua`` of the extracted run). Our aim is 35 uA at every one of the nine points,
+and the specification allows 80 uA. The aim is met at tt and ss and missed at ff (Unit current, under Results). The nMOS units return their current to vcm and do not load avdd. The second tail chain
 adds 2 uA against the generator of one tail chain.
 
 .. list-table::
@@ -159,7 +159,8 @@ Bias resistor
 Rx sets every current of the DAC, so it is the kit's poly resistor with the smallest spread over the three corners
 that signoff builds (ss with the high resistors, ff with the low ones) and 0 to 85 C (design review DR4). We
 measured the candidates at the length that gives about 100 kohm at tt and 27 C with ``doc/probes/rx_candidates.py``,
-which loads each corner as signoff does and puts 1 V across each resistor.
+which loads each corner as signoff does and puts 1 V across each resistor. Its printed table at 65f3585 is kept
+in ``doc/probes/runs/rx_candidates.txt``, and the table below is that run's.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +218,9 @@ Note that ngspice 45 shows no temperature change for res_xhigh_po. Its body is a
 node voltages, and ngspice then drops the model's tc1 and tc2 (about -0.25 %/K in the card), so its real spread is
 wider than the table shows. The 0.35 um res_high_po wins partly because the ss and ff corners also shift the poly
 width by 5.5 nm, which moves a narrow resistor against its sheet corner. Magic extracts the drawn Rx as the same 14
-segments, 99.99 kohm at tt and 27 C.
+segments of 6.21 um (``netlists/dac3_bias.spice`` of ``signoff run signoff/dac3_sky130.toml --only drc,lvs,pex``
+at 65f3585), which the probe's last row gives as 99.99 kohm at tt and 27 C. The kit file's fit of the resistor
+(``PolyResistor.nominal``) puts the same segments at 99.98 kohm.
 
 Benches
 -------
@@ -276,8 +279,8 @@ Unit current
 The unit current is 1.973 uA (source) and 1.959 uA (sink) at tt and 27 C, and it spans 1.741 to 2.258 uA (source)
 and 1.724 to 2.245 uA (sink) over the nine points, -11.8 % to +14.4 %. The spread is Rx's: the high-resistance
 corner at 85 C gives the least current and the low one at 0 C the most. The extracted cell gives the same currents
-to four digits. The whole DAC draws 29.6 to 38.3 uA from avdd (33.50 uA at tt and 27 C), within our aim of 35 uA
-at tt and 27 C, and over it at ff at every temperature (38.34, 37.96 and 36.97 uA).
+to four digits. The whole DAC draws 29.6 to 38.3 uA from avdd (33.50 uA at tt and 27 C). That is within our aim
+of 35 uA at the six points of tt and ss, and over it at ff at every temperature (38.34, 37.96 and 36.97 uA).
 
 Headroom
 ~~~~~~~~
@@ -498,8 +501,7 @@ Open items
   leaves saturation at vcm + 200 mV. No mismatch was run on the generator or the stand-in.
 - The whole DAC draws 37.0 to 38.3 uA at ff, over our aim of 35 uA, because OA_b's tail now carries two unit
   currents.
-- The bias generator is 138.91 um by 48.855 um, 6,786 um2, against 6,547 um2 before the second tail chain and
-  more than the 2,000 um2 that the plan budgets. The top cell ``dac3`` keeps its size, 177.60 um by 141.82 um.
-- ``doc/latches/study.py`` checks that its element deck has the kit's replica stacks, and it now stops, because
-  the deck still has six vcp units. Its deck also feeds the stacks with a third of a unit current, as the generator
-  of chains of four did, so the deck needs the generator's current sizes, not only the count.
+- The bias generator with its ring is 138.91 um by 48.855 um, 6,786 um2 (``dac3_bias.area_um2`` of ``signoff run
+  signoff/dac3_sky130.toml --only drc,lvs,pex`` at 65f3585), against 6,547 um2 before the second tail chain and
+  the 2,000 um2 that the plan budgets. Inside its ring it takes 6,258 um2 (``doc/dac3/area.rst``). The ring box of
+  the top cell ``dac3`` is 154.07 um by 148.95 um, as ``mudbrick compile`` prints it at the same commit.

@@ -126,14 +126,16 @@ Area
 ----
 
 The area row (``dac3.area_um2``, at most 30,000 um2) is measured by ``signoff run signoff/dac3_sky130.toml`` on
-this cell as 23,025 um2 (154.32 um by 149.20 um, implants included). The table splits it by part. It is written
-by ``doc/dac3/area.py`` from the layout that ``mudbrick compile`` draws.
+this cell as 23,025 um2 (154.32 um by 149.20 um, implants included), in the run of ``--only drc,lvs,pex`` at
+65f3585. The table splits it by part. It is written by ``doc/dac3/area.py`` from the layout that ``mudbrick
+compile`` draws.
 
 .. include:: dac3/area.rst
 
 Our own aim of 15,000 um2 is not met. The two source arrays with their dummies and tap strips take 6,230 um2
-(146.25 um by 21.30 um each, from ``Dac3Core`` as compiled), the bias generator takes 6,258 um2 inside its ring
-against the plan's 2,000 um2, and the room beside the generator is unused.
+(146.25 um by 21.30 um each, from ``Dac3Core`` as compiled), the bias generator takes 6,786 um2 with its ring
+(``dac3_bias.area_um2`` of the same run) and 6,258 um2 inside it, against the plan's 2,000 um2, and the room
+beside the generator is unused.
 
 Specification benches
 ---------------------
@@ -423,9 +425,14 @@ The unit current is 2 uA. A pMOS switch conducts with its gate low and an nMOS s
 
 The source and sink sizes are ``source_series`` and ``source_parallel`` in the kit file, 10 in series by 2 in
 parallel for both polarities, as chosen in ``doc/sizing/README.md`` (Chosen sizes): 0.302 % (pMOS) and 0.319 %
-(nMOS) for one composite at ss and 0 C, with the drain-side unit saturated at every corner checked. The first
-probe's 8 by 6 still builds, and so do 12 by 2 and 16 by 2 (see Layout). The switches keep W 1 um, because their drop at 3 uA (finding DR11 in ``doc/design_review.rst``) fits well inside
-the 0.7 V that the pMOS side has between avdd and the highest output voltage.
+(nMOS) for one composite at ss and 0 C. The sizing probe's rerun at 65f3585, at the drain voltages of the present
+bias study, finds the nMOS drain-side unit saturated by 71 mV or more at every point checked. The pMOS one keeps
+29 mV at ff and 0 C but is 2 mV out of saturation at ss and 0 C at 2 uA, where it loses 0.72 % of its current
+against 0.5 V. At the bench's own 1.81 uA there the stand-in keeps 11 mV (``doc/bias.rst``, Headroom), and the
+swing row is met (Specification table). The size is kept, and the pMOS margin at ss and 0 C stays an open finding
+of that rerun. The first probe's 8 by 6 still builds, and so do 12 by 2 and 16 by 2 (see Layout). The switches
+keep W 1 um, because their drop at 3 uA (finding DR11 in ``doc/design_review.rst``) fits well inside the 0.7 V
+that the pMOS side has between avdd and the highest output voltage.
 
 Sizes and counts
 ~~~~~~~~~~~~~~~~
@@ -477,10 +484,32 @@ one by one. It holds the two within 5 %, and they differ by 3.5 %, because the s
 margin while the port is in the middle. The same sum on a 139-element core built alone, run once while the limit
 was set, gave 19.90 mV.
 
-These greatest values are the core's. ``dac3_bias`` is built by the same command, and its own layout fails drc
-(via2.4) and lvs at ``--dummies 2`` and at ``--unit-l`` 2.815 (run with the core at 12 by 2) and 3.3 (at 10 by 2)
-in ``signoff run signoff/dac3_sky130.toml --only drc,lvs``, where ``dac3_core`` passes both. At ``--unit-l`` 2.1
-and 2.2 both cells pass.
+These greatest values are the core's. ``dac3_bias`` and the rest of ``dac3`` are built by the same command. At
+65f3585 we compiled the default command with one argument changed and ran ``signoff run signoff/dac3_sky130.toml
+--only drc,lvs`` on each build. All four cells pass drc and lvs at every setting run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - dac3 (um)
+     - Devices matched by lvs (dac3, core, bias, latches)
+   * - ``--dummies 2``
+     - 163.82 x 171.67
+     - 1,700, 632, 312, 756
+   * - ``--unit-l 3.3``
+     - 154.07 x 185.35
+     - 1,472, 476, 240, 756
+   * - ``--unit-l 2.815``, core at 12 by 2
+     - 154.07 x 179.08
+     - 1,532, 536, 240, 756
+   * - ``--unit-l 2.2``
+     - 154.07 x 154.55
+     - 1,472, 476, 240, 756
+
+The 12 by 2 core came from a copy of the kit file with ``source_series`` at 12, because the compile has no
+argument for the chain shape. drc ran without its density and antenna rules, as in every run of this
+configuration. ``--unit-l`` 2.1 was not run at this commit.
 
 Ports
 ~~~~~

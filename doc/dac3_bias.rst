@@ -77,7 +77,8 @@ Devices
      - one lone transistor each, four fingers of W 5 um, L 5 um, between tap strips
    * - Rx
      - vx to avss
-     - 14 straight segments of 6.21 um of the 0.35 um p+ poly resistor, 99.98 kohm at tt
+     - 14 straight segments of 6.21 um of the 0.35 um p+ poly resistor, 99.99 kohm at tt and 27 C
+       (``doc/probes/runs/rx_candidates.txt``)
 
 The cell has 102 active transistors, 124 dummies and 14 resistor segments. Each decoupling capacitor is one
 four-finger device rather than a UnitArray of four units, which would take five times its area with its dummies.
@@ -130,8 +131,10 @@ the tracks is chosen for supply coupling, as described below.
    * - Wiring capacitance in the extracted netlist
      - 1,760 fF
 
-The figures come from ``mudbrick`` itself (``Dac3Bias.width`` and ``height``) and from ``signoff run
-signoff/dac3_sky130.toml --only drc,lvs,pex``, which prints ``dac3_bias.area_um2`` and ``dac3_bias.wiring_fF``.
+The size comes from ``mudbrick`` itself (``Dac3Bias.width`` and ``height``). The area and the wiring are
+``dac3_bias.area_um2`` and ``dac3_bias.wiring_fF`` of ``signoff run signoff/dac3_sky130.toml --only drc,lvs,pex``
+at 65f3585, and the area counts the ring. Inside its ring the generator takes 6,258 um2 (``doc/dac3/area.rst``).
+Either way it is more than three times the 2,000 um2 that the plan budgets for the bias.
 The width is set by the nMOS mirror (43.875 um) and the pair (88.75 um) side by side, and the height by the two
 mirrors stacked (21.3 um each). The second chain of OA_b's tail widened the nMOS mirror by one column, 4.875 um,
 and the cell with it. The cell of one tail chain was 134.035 um by 48.855 um, 6,547 um2.
@@ -265,15 +268,18 @@ and counts then go through the checks of the devices and arrays. We add three li
 Between the limits the row over the pair decides where the vcn replica stands: on the pair up to a unit of
 10.655 um and down to a pair of 7.035 um, beside it past them. Rows are limited to 8 with one dummy row, and two
 dummy rows leave room for 6. The pair width in brackets passes its own limit but is still refused by the last
-one. The load's drain stubs must also land on the pair's da and vbp tracks, and with the load of W 2 um that
-check refuses nothing that the last limit lets through, so no test reaches it. The tests in
-``tests/test_bias.py`` hold every other limit at both values.
+one. The load's drain stubs must also land on the pair's da and vbp tracks. With the kit's sizes that check refuses
+nothing that the last limit lets through, so its test uses a copy of the kit file with a pair of two units and
+decoupling of W 1.5 um. There a pair of 8.68 um builds and 8.675 um puts the load's vbp stub 0.29 um past the
+track's end. The load moves in steps of 100 nm, so the build just inside the limit leaves 0.62 um, and the
+stub's landing exactly at the track's end is not reached. The da end of the check is reached by no size. The tests
+in ``tests/test_bias.py`` hold every other limit at both values.
 
 Sign-off
 --------
 
-``signoff run signoff/dac3_sky130.toml --only drc,lvs,pex`` after ``make compile`` passes all four cells. For
-``dac3_bias`` DRC finds no violation, LVS matches 240 devices and 7 ports, and PEX extracts 1,760 fF of wiring.
-The top cell ``dac3`` matches 1,192 devices and 23 ports. The bench ``bias`` runs on the extracted netlist at
+``signoff run signoff/dac3_sky130.toml --only drc,lvs,pex`` after ``make compile`` at 65f3585 passes all four
+cells. For ``dac3_bias`` DRC finds no violation, LVS matches 240 devices and 7 ports, and PEX extracts 1,760 fF of
+wiring. The top cell ``dac3`` matches 1,472 devices and 23 ports in the same run. The bench ``bias`` runs on the extracted netlist at
 every corner, and its figures are printed as stretch rows that gate nothing. ``doc/bias.rst`` gives them with the
 runs that made them.

@@ -110,13 +110,16 @@ rails run the full length of each row.
    * - Least spacing of two switch gates
      - 2.35 um (a driver, its buffer and two diffusion spaces)
 
-The size is printed by ``mudbrick compile dac3 --kit sky130``. The area and the wiring capacitance are the
-figures ``dac3_latches.area_um2`` and ``dac3_latches.wiring_fF`` of ``signoff run signoff/dac3_sky130.toml
---only drc,lvs,pex`` on this layout. The strip with the earlier decoder of NOR2, NAND2 and AOI22 gates in one
-logic row was 174.36 um by 10.08 um, because that row needed 169.78 um for seven elements. The two logic rows now
-need 105.66 um and 133.66 um, both under the 146.25 um that the core's arrays take, so the strip is 23.5 um
-narrower and 7.1 um taller. The top cell ``dac3`` is 154.07 um by 148.95 um (23,025 um2 by ``dac3.area_um2`` of
-the same run), against 177.60 um by 141.82 um (25,187 um2) before.
+The size is the ring box that ``mudbrick compile dac3 --kit sky130`` prints. The area and the wiring capacitance
+are the figures ``dac3_latches.area_um2`` and ``dac3_latches.wiring_fF`` of ``signoff run
+signoff/dac3_sky130.toml --only drc,lvs,pex`` at 65f3585. signoff measures the box of every layer, and for the
+strip no implant reaches past the ring, so its area is the ring box's. The strip with the earlier decoder of NOR2,
+NAND2 and AOI22 gates in one logic row was 174.36 um by 10.08 um, because that row needed 169.78 um for seven
+elements. The two logic rows now need 105.66 um and 133.66 um, both under the 146.25 um that the core's arrays
+take, so the strip is 23.5 um narrower and 7.1 um taller. The ring box of the top cell ``dac3`` went from
+177.60 um by 141.82 um to 154.07 um by 148.95 um (22,949 um2), both as the compile prints them. The same run's
+``dac3.area_um2`` is 23,025 um2, because the implants of the top cell reach 0.125 um past its ring on every side
+(154.32 um by 149.20 um).
 
 Placing the strip
 -----------------

@@ -116,12 +116,15 @@ carry and the test or run that covers it. Where nothing in the project covers a 
    * - DR11
      - A minimum switch drops 0.03 to 0.045 V at the highest-current corner, more than the 0.02 V planned.
      - low
-     - The budget is 0.03 V, and switches are widened until the drop fits.
-     - SKY130 probe ``doc/probes/switch_drop.spice`` at 3 uA (W 1 um, L 0.15 um), run at ss, tt and ff at 0 C
-       and 85 C: pMOS 0.055 V at ss and 0 C, 0.024 V at ff and 85 C; nMOS 0.011 V or less. At ss and 0 C the
-       current over the channel conductance gives 0.061 V and 0.0098 V, a second estimate within 11 %. The
-       SKY130 pMOS side has 0.7 V of headroom, so the switches stay at W 1 um there; swing_change on the
-       extracted cells is at most 0.0213 %
+     - The switches stay at W 1 um, L 0.15 um on SKY130, and the drop is allowed past 0.03 V. The pMOS switch
+       drops 0.055 V at ss and 0 C, but the pMOS side has 0.7 V between avdd and the highest output voltage, and
+       the swing row holds with it. On SG13G2, whose pMOS side has 0.4 V, the 0.03 V budget stands and the switches
+       are to be widened until the drop fits (not built yet).
+     - ``doc/probes/run_switch_drop.sh`` runs ``doc/probes/switch_drop.spice`` (3 uA, W 1 um, L 0.15 um) at ss,
+       tt and ff at 0 C and 85 C, and its printed output is ``doc/probes/runs/switch_drop.txt``. pMOS 0.0553 V at
+       ss and 0 C and 0.0236 V at ff and 85 C, nMOS 0.0108 V or less. At ss and 0 C the current over the channel
+       conductance gives 0.0615 V and 0.0098 V, a second estimate within 12 %. swing_change on the extracted cells
+       is at most 0.0213 %
    * - SR1
      - At code all +1 outp carries only the pMOS sources and outn only the nMOS sinks. A supply or ripple bench
        that reads one output reports the pMOS figure (0.5 %/V) while the sinks move by 3 %/V through a cascode
@@ -142,8 +145,9 @@ carry and the test or run that covers it. Where nothing in the project covers a 
      - Each kit sets its own series and parallel counts; SG13G2 takes short pMOS chains, and the sizing probe
        checks saturation at 0 C and at 85 C on both kits.
      - SKY130: the swing_change row on the extracted cells at the nine points (``doc/dac3.rst``, Specification
-       table), 0.0072 to 0.0213 % in the whole runs there; the 85 C check of the sizing probe is not built yet.
-       SG13G2: not built yet
+       table), 0.0072 to 0.0213 % in the whole runs there. The 85 C check of the sizing probe is not built yet,
+       and its 0 C check, rerun at 65f3585 at the present bias study's drain voltages, finds the pMOS 10 x 2
+       2 mV out of saturation at ss and 0 C at 2 uA (``doc/sizing/README.md``). SG13G2: not built yet
    * - DR13
      - The start-up leaker's pull-up Msw has its gate at vcn, which on SG13G2 sits 0.4 to 0.65 V below avdd, so
        at ff and 85 C it conducts and the leakers draw from vbp (about 17 %/V of supply sensitivity, collapse at

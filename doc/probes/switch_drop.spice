@@ -1,8 +1,10 @@
 * Steering switch drop at 3 uA, one pMOS and one nMOS switch, SKY130
-* Run from a folder holding the kit's spinit as .spiceinit, with the .lib path under PDK_ROOT and the corner
-* and temperature edited (ss, tt, ff at 0 and 85 C were run).
+* Runs as written at ss and 0 C from a folder holding the kit's spinit as .spiceinit. ngspice takes PDK_ROOT on
+* the .lib line from the environment.
+* run_switch_drop.sh runs it at ss, tt and ff at 0 and 85 C. It rewrites the corner on the .lib line and the
+* .temp line of a copy, so both must stay single lines in this form.
 
-.lib /path/to/PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp 0
 
 * PMOS SWITCH, source fed 3 uA, drain at VDD/2 + 200 mV
@@ -18,9 +20,8 @@ Vdn dn 0 0.7
 In sn 0 3u
 XM2 dn gn sn 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 
-.op
 .control
-run
+op
 print v(s)-v(d) v(dn)-v(sn)
 * Second estimate of the same drops: the current over the channel conductance at the operating point
 print 3e-6/@m.xm1.msky130_fd_pr__pfet_01v8[gds] 3e-6/@m.xm2.msky130_fd_pr__nfet_01v8[gds]

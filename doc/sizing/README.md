@@ -73,7 +73,8 @@ a higher overdrive and a lower gm/Id.
 ### Long chains
 
 The second run (`--set chains`) probes chains of 10, 12 and 16 units, two in parallel, and 8 x 4, with 8 x 6
-again as the reference. It gives the 8 x 6 figures of the first run again to the last digit.
+again as the reference. It gives the 8 x 6 figures of the first run again to the last digit. Its last run, at
+commit 65f3585, gave every row of this table again exactly.
 
 | size (s x p) | units | nMOS sigma RMS (%) | nMOS with one standard error (%) | vbn (V) | pMOS sigma RMS (%) | pMOS with one standard error (%) | vbp (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -97,62 +98,80 @@ gm/Id is far lower. The 12 x 2 and 16 x 2 rows match the figures quoted in issue
 | pMOS | 6 x 6 | ss_mm | 0 C | 0.5 | 0.352 | 0.344 | 0.5688 | 1.994 |
 | pMOS | 6 x 6 | tt_mm | 27 C | 0.5 | 0.333 | 0.325 | 0.6186 | 1.994 |
 | pMOS | 8 x 6 | ss_mm | 0 C | 0.3 | 0.293 | 0.286 | 0.5384 | 1.990 |
-| nMOS | 10 x 2 | ss_mm | 0 C | 0.302 | 0.320 | 0.313 | 0.8009 | 1.983 |
-| pMOS | 10 x 2 | ss_mm | 0 C | 0.387 | 0.298 | 0.292 | 0.3410 | 1.992 |
+| nMOS | 10 x 2 | ss_mm | 0 C | 0.274 | 0.320 | 0.313 | 0.8009 | 1.981 |
+| pMOS | 10 x 2 | ss_mm | 0 C | 0.349 | 0.289 | 0.283 | 0.3410 | 1.983 |
 
 A given seed gives the same normalised draws at both corners and both drain voltages, so these comparisons are
 paired. Going from ss at 0 C to tt at 27 C lowers the spread by 5 to 7 %, so ss at 0 C is the worse point.
 Lowering the drain voltage magnitude from 0.5 V to 0.3 V leaves the 8 x 6 spread unchanged to 0.001 points. The
-10 x 2 rows are at the VDS that the bias study leaves at ss and 0 C (next section), and move by 0.004 points at
-most against 0.5 V.
+10 x 2 rows are at the VDS that the bias study leaves at ss and 0 C (next section). The nMOS row moves by 0.001
+points against 0.5 V. The pMOS row reads 0.013 points lower, at a VSD where its drain-side unit is 2 mV out of
+saturation.
 
 ## Saturation at the bias study's drain voltage
 
 The pMOS VDS is M1's VSD, the `m1_vsd` figure of the bias bench on the extracted cell
-(`doc/bias/runs/bias_extracted.txt`), because M1 is built like a source and has the same cascode. No run of the bias study records
-the sink's VDS, so the chains run reads it from the same bench (`build/sky130/dac3/bias.spice`) on the compiled
-schematic, at the corner sections that `doc/bias/headroom.py` uses, as the voltage of the node between the stand-in
-sink and its cascode. The lesser of the two swing ends is taken.
+(`doc/bias/runs/bias_extracted.txt`), because M1 is built like a source and has the same cascode. The figures
+used here are the ones that `doc/bias/run_study.sh` wrote for the bias study's rerun on the 10 x 2 sources,
+committed in 4944528. No run of the bias study records the sink's VDS, so the chains run reads it from the same
+bench (`build/sky130/dac3/bias.spice`) on the compiled schematic, at the corner sections that
+`doc/bias/headroom.py` uses, as the voltage of the node between the stand-in sink and its cascode. The lesser of
+the two swing ends is taken. The schematic columns below come from the chains run at commit 65f3585 (see
+Reproducing the tables).
 
 | point | M1 VSD, extracted (V) | M1 VSD, schematic (V) | stand-in source VSD at vcm +/- 200 mV (V) | sink VDS at vcm +/- 200 mV (V) | unit current p / n (uA) |
 | --- | --- | --- | --- | --- | --- |
-| ff, 0 C | 0.4012 | 0.4003 | 0.3997 / 0.4011 | 0.2976 / 0.2951 | 2.265 / 2.265 |
-| ss, 0 C | 0.3874 | 0.3883 | 0.3870 / 0.3882 | 0.3042 / 0.3017 | 1.822 / 1.823 |
+| ff, 0 C | 0.3752 | 0.3743 | 0.3739 / 0.3753 | 0.2940 / 0.2915 | 2.258 / 2.245 |
+| ss, 0 C | 0.3486 | 0.3495 | 0.3485 / 0.3496 | 0.2769 / 0.2745 | 1.812 / 1.804 |
 
-Each composite is therefore checked at 0.401 V (pMOS) and 0.295 V (nMOS) at ff and 0 C, and at 0.387 V and
-0.302 V at ss and 0 C. The stand-in's own source VSD is up to 1.5 mV below M1's at ff and 0 C. Each check is made
-at 2 uA, and at ff and 0 C again at the bench's unit current, 2.265 uA at the low-resistance corner of Rx. The loss is the
-current at the bias study's VDS below the current at 0.5 V (or 0.6 V) on the same gate.
+Each composite is therefore checked at 0.375 V (pMOS) and 0.292 V (nMOS) at ff and 0 C, and at 0.349 V and
+0.274 V at ss and 0 C. The first saturation check took the bias study's figures before its rerun, 0.401 V and
+0.295 V at ff and 0 C and 0.387 V and 0.302 V at ss and 0 C. The pMOS drain voltage is now 26 mV (ff) and 38 mV
+(ss) lower, and the nMOS one 3 mV and 28 mV lower. The stand-in's own source VSD is up to 1.3 mV below M1's at
+ff and 0 C. Each check is made at 2 uA, and at ff and 0 C again at the bench's unit current at the low-resistance
+corner of Rx, 2.258 uA (pMOS) and 2.245 uA (nMOS). The loss is the current at the bias study's VDS below the
+current at 0.5 V (or 0.6 V) on the same gate.
 
 pMOS source:
 
-| size | VDS - Vdsat, ff 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V (%) | VDS - Vdsat, ff 0 C, 2.265 uA (mV) | VDS - Vdsat, ss 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V, ss 0 C (%) | loss at 0.3 V against 0.5 V, ss 0 C (%) |
+| size | VDS - Vdsat, ff 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V (%) | VDS - Vdsat, ff 0 C, 2.258 uA (mV) | VDS - Vdsat, ss 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V, ss 0 C (%) | loss at 0.3 V against 0.5 V, ss 0 C (%) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 10 x 2 | 55 | 0.17 / 0.23 | 36 | 35 | 0.27 / 0.33 | 2.68 |
-| 12 x 2 | 24 | 0.28 / 0.34 | 3 | 4 | 0.48 / 0.54 | 4.46 |
-| 8 x 4 | 165 | 0.08 / 0.13 | 153 | 147 | 0.09 / 0.14 | 0.30 |
-| 16 x 2 | -30 | 0.92 / 1.01 | -54 | -51 | 1.61 / 1.70 | 8.53 |
-| 8 x 6 | 196 | 0.07 / 0.12 | 188 | 180 | 0.08 / 0.13 | 0.22 |
+| 10 x 2 | 29 | 0.32 / 0.38 | 11 | -2 | 0.72 / 0.78 | 2.68 |
+| 12 x 2 | -2 | 0.58 / 0.64 | -22 | -33 | 1.40 / 1.47 | 4.46 |
+| 8 x 4 | 139 | 0.11 / 0.16 | 128 | 110 | 0.15 / 0.20 | 0.30 |
+| 16 x 2 | -55 | 1.86 / 1.94 | -78 | -87 | 3.75 / 3.85 | 8.53 |
+| 8 x 6 | 170 | 0.09 / 0.14 | 162 | 142 | 0.12 / 0.17 | 0.22 |
 
 nMOS sink:
 
-| size | VDS - Vdsat, ff 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V (%) | VDS - Vdsat, ff 0 C, 2.265 uA (mV) | VDS - Vdsat, ss 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V, ss 0 C (%) | loss at 0.3 V against 0.5 V, ss 0 C (%) |
+| size | VDS - Vdsat, ff 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V (%) | VDS - Vdsat, ff 0 C, 2.245 uA (mV) | VDS - Vdsat, ss 0 C, 2 uA (mV) | loss against 0.5 / 0.6 V, ss 0 C (%) | loss at 0.3 V against 0.5 V, ss 0 C (%) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 10 x 2 | 94 | 0.39 / 0.52 | 85 | 99 | 0.36 / 0.49 | 0.37 |
-| 12 x 2 | 78 | 0.35 / 0.47 | 68 | 82 | 0.33 / 0.44 | 0.34 |
-| 8 x 4 | 147 | 0.49 / 0.68 | 142 | 153 | 0.46 / 0.65 | 0.46 |
-| 16 x 2 | 49 | 0.34 / 0.42 | 38 | 53 | 0.31 / 0.40 | 0.32 |
-| 8 x 6 | 161 | 0.52 / 0.73 | 157 | 167 | 0.49 / 0.70 | 0.50 |
+| 10 x 2 | 91 | 0.40 / 0.53 | 83 | 71 | 0.47 / 0.60 | 0.37 |
+| 12 x 2 | 75 | 0.36 / 0.48 | 66 | 54 | 0.45 / 0.56 | 0.34 |
+| 8 x 4 | 144 | 0.50 / 0.69 | 139 | 125 | 0.55 / 0.74 | 0.46 |
+| 16 x 2 | 46 | 0.35 / 0.44 | 36 | 25 | 0.49 / 0.58 | 0.32 |
+| 8 x 6 | 158 | 0.53 / 0.74 | 155 | 139 | 0.58 / 0.79 | 0.50 |
 
-The 8 x 6 margins at the bench's unit current (188 and 157 mV) agree within 2 mV with what `doc/bias/headroom.py`
-reads on the stand-in element at ff and 0 C (186 and 157 mV), so the replica bench and the bias bench agree.
+**The pMOS 10 x 2, the size in the kit, is out of saturation at ss and 0 C.** At 2 uA and 0.349 V its drain-side
+unit sits 2 mV below Vdsat, and the composite carries 0.72 % less than at 0.5 V. At ff and 0 C it keeps 29 mV at
+2 uA and 11 mV at the bench's 2.258 uA. The first check, at the bias study's VSD before its rerun, gave it 55, 36
+and 35 mV. The bench itself runs the unit at 1.81 uA at ss and 0 C, and `doc/bias/headroom.py` reads 11 and 12 mV
+on the stand-in's drain-side unit there (`doc/bias/runs/headroom_ss_0.md`), so the 2 uA check is the harder of the
+two. Either way the pMOS source has almost no margin left at 0 C. The design was not changed here.
+
+The stand-in element of the bias bench is now a 10 x 2 composite. The 10 x 2 margins at the bench's unit current at
+ff and 0 C (11 mV pMOS, 83 mV nMOS) agree within 3 mV with what `doc/bias/headroom.py` read on the stand-in
+(`doc/bias/runs/headroom_ff_0.md`, 8 and 10 mV for the source, 84 and 82 mV for the sink at the two swing ends),
+so the replica bench and the bias bench agree. The first check made the same comparison on the 8 x 6 rows (188 and
+157 mV against 186 and 157 mV) and agreed within 2 mV.
 
 The long pMOS chains run at a VSG of 1.46 to 1.57 V at ss and 0 C, and the drain-side unit gets a small share of
-the 0.4 V. The 16 x 2 pMOS is out of saturation at every point, and the 12 x 2 pMOS keeps only 3 mV at ff and 0 C
-at 2.265 uA and 4 mV at ss and 0 C. The nMOS units run near weak inversion (Vdsat 50 to 73 mV), and every nMOS
-size is saturated by 38 mV or more. The nMOS loss of 0.3 to 0.5 % against 0.5 V comes from the composite's output
-conductance, not from saturation, and it falls as the chains get longer. The pMOS loss at 0.3 V against 0.5 V at
-ss and 0 C matches the 4.5 % (12 x 2) and 8.5 % (16 x 2) quoted in issue 8.
+the 0.35 to 0.38 V. The 16 x 2 and 12 x 2 pMOS are out of saturation at every point. The nMOS units run near weak
+inversion (Vdsat 51 to 73 mV), and every nMOS size is saturated by 25 mV or more. The nMOS loss of 0.35 to 0.58 %
+against 0.5 V comes mostly from the composite's output conductance. At ff and 0 C and 2 uA it falls as the chains
+get longer. At the bench's unit current and at ss and 0 C, where the 16 x 2 keeps 36 and 25 mV, it loses as much
+as the 10 x 2 or more. The pMOS loss at 0.3 V against 0.5 V at ss and 0 C matches the 4.5 % (12 x 2) and 8.5 %
+(16 x 2) quoted in issue 8.
 
 ## Hand estimate
 
@@ -176,20 +195,21 @@ the Monte Carlo figure.
 
 | polarity | size | units | sigma RMS at ss, 0 C (%) | with one standard error (%) | VDS - Vdsat at ff, 0 C (mV) | loss against 0.5 V (%) |
 | --- | --- | --- | --- | --- | --- | --- |
-| nMOS sink | 10 x 2 | 20 | 0.319 | 0.335 | 94 (85 at 2.265 uA) | 0.39 |
-| pMOS source | 10 x 2 | 20 | 0.302 | 0.317 | 55 (36 at 2.265 uA) | 0.17 |
+| nMOS sink | 10 x 2 | 20 | 0.319 | 0.335 | 91 (83 at 2.245 uA) | 0.40 |
+| pMOS source | 10 x 2 | 20 | 0.302 | 0.317 | 29 (11 at 2.258 uA) | 0.32 |
 
 We take the smallest size (fewest units) that meets 0.35 % at ss and 0 C with one standard error added, whose
 drain-side unit is saturated at ff and 0 C at 2 uA and the VDS of the previous section, and that has an even number
 of chains, since the array places each element's chains in mirrored halves. One standard error is 5.1 % of the
 figure, because 10 runs of 20 copies leave 190 degrees of freedom. The rule picks 10 x 2 for both polarities, 20
-units against the 48 of 8 x 6. The 10 x 2 holds at the VDS of ss and 0 C too (0.320 % nMOS, 0.298 % pMOS) and is
-saturated at every point checked, the least margin being the pMOS's 35 mV at ss and 0 C.
+units against the 48 of 8 x 6. The 10 x 2 meets the spread at the VDS of ss and 0 C too (0.320 % nMOS, 0.289 %
+pMOS). The nMOS 10 x 2 is saturated at every point checked, by 71 mV or more. The pMOS 10 x 2 is not. It is 2 mV
+out of saturation at ss and 0 C at 2 uA, and the rule picks it only because it checks saturation at ff and 0 C.
 
 Note that the nMOS 10 x 2 meets the limit by only 0.015 points with the standard error added. Of the two shapes
-named in issue 8, 12 x 2 meets it by far more (0.283 % nMOS, 0.267 % pMOS) in 24 units, but its pMOS keeps only 3
-to 4 mV of saturation margin at ff and 0 C at 2.265 uA and at ss and 0 C, and 16 x 2 puts the pMOS out of
-saturation. A 12 x 2 sink passes both tests with more room on the spread and 78 mV of margin, at four more units.
+named in issue 8, 12 x 2 meets it by far more (0.283 % nMOS, 0.267 % pMOS) in 24 units, but its pMOS is out of
+saturation at every point (2 mV at ff and 0 C at 2 uA, 33 mV at ss and 0 C), and so is the 16 x 2 pMOS. A 12 x 2
+sink passes both tests with more room on the spread and 75 mV of margin (54 mV at ss and 0 C), at four more units.
 The kit file holds 10 x 2 (`source_series` and `source_parallel` in `src/mudbrick/kits/sky130.toml`), drawn as
 folded chains in `dac3_core` (`doc/dac3.rst`).
 
@@ -217,11 +237,14 @@ PDK_ROOT=<kit root> python3 doc/sizing/run_probe.py --set squares --jobs 6 --see
 
 The second made the long-chain rows, the 10 x 2 rows at the bias study's VDS, the drain voltages, the saturation
 tables, the 10 x 2 hand estimate and the present choice. It needs `make compile` first, for the bias bench and the
-schematic of `dac3_bias`. Its printed table is kept as `chains.md`.
+schematic of `dac3_bias`. Its last run was at commit 65f3585, in a fresh clone built with `make compile`, and its
+printed table is kept as `chains.md`.
 
 ```
 PDK_ROOT=<kit root> .venv/bin/python doc/sizing/run_probe.py --set chains --jobs 3 --seeds 10
 ```
+
+The first command was not rerun after the bias study's rerun, since none of its rows depends on the bias study.
 
 Runs are written under `mcprobe` in the system temporary folder unless a folder is given. The script writes a
 `.spiceinit` into every run folder (`set ngbehavior=hsa`, `set ng_nomodcheck`, `set num_threads=1`). Without hsa
@@ -252,13 +275,19 @@ The runs of the second command, three at a time:
 - the two mismatch-free gm/Id runs of the hand estimate of the chosen sizes
 
 The same failure checks apply. The saturation runs also fail on a missing or non-positive current, VDS or Vdsat,
-and the bench runs on a missing or garbled voltage. A size without a saturation margin fails the choice rather than being passed over. None of these
-tripped. The command was run twice and gave every figure again exactly. The slowest Monte Carlo run took 41 s on a
-machine shared with other jobs, and the whole set took 17 to 20 minutes.
+and the bench runs on a missing or garbled voltage. A size without a saturation margin fails the choice rather
+than being passed over. None of these tripped. Before the bias study's rerun the command was run twice and gave
+every figure again exactly, with the slowest Monte Carlo run at 41 s and the whole set at 17 to 20 minutes. The
+run at 65f3585 gave every figure that does not depend on the bias study's VDS again exactly (the Monte Carlo
+rows at 0.5 V, the gate voltages, the margins and losses at 0.3 V at 2 uA and the hand estimates). The figures
+that changed are the drain voltages, the saturation tables, the 10 x 2 rows at the VDS of ss and 0 C and the
+margins of the choice. That run took 8 min 53 s, with the slowest Monte Carlo run at 16 s, on a machine shared
+with other jobs.
 
 Not run: Monte Carlo at the ff, sf and fs corners and the global process variation of the `mc` section,
 temperatures other than 0 C and 27 C, tt at sizes other than 6 x 6, more than 10 seeds, a lone unit, the cascodes,
 and layout parasitics and gradients. The saturation check was not run at the sf and fs corners, at 27 C or 85 C, or
-on the extracted cell, and the bias bench was not run with a long-chain stand-in, whose generator replica would
-carry the new size too. The hand estimate was not run for 12 x 2 or 16 x 2. The unit_mismatch row of the
-specification, on the extracted DAC, is not built yet.
+on the extracted cell, and not at the bench's own unit current at ss and 0 C. The bias bench was run with its
+present 10 x 2 stand-in only, not with a 12 x 2 or 16 x 2 one, whose generator replica would carry that size too.
+The hand estimate was not run for 12 x 2 or 16 x 2. The unit_mismatch row of the specification, on the extracted
+DAC, is not built yet.

@@ -120,7 +120,7 @@ carry and the test or run that covers it. Where nothing in the project covers a 
        drops 0.055 V at ss and 0 C, but the pMOS side has 0.7 V between avdd and the highest output voltage, and
        the swing row holds with it. On SG13G2, whose pMOS side has 0.4 V, the 0.03 V budget stands and the switches
        are to be widened until the drop fits (not built yet).
-     - ``doc/probes/run_switch_drop.sh`` runs ``doc/probes/switch_drop.spice`` (3 uA, W 1 um, L 0.15 um) at ss,
+     - ``doc/probes/switch_drop.py`` runs ``doc/probes/switch_drop.spice`` (3 uA, W 1 um, L 0.15 um) at ss,
        tt and ff at 0 C and 85 C, and its printed output is ``doc/probes/runs/switch_drop.txt``. pMOS 0.0553 V at
        ss and 0 C and 0.0236 V at ff and 85 C, nMOS 0.0108 V or less. At ss and 0 C the current over the channel
        conductance gives 0.0615 V and 0.0098 V, a second estimate within 12 %. swing_change on the extracted cells

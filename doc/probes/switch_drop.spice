@@ -1,7 +1,7 @@
 * Steering switch drop at 3 uA, one pMOS and one nMOS switch, SKY130
 * Runs as written at ss and 0 C from a folder holding the kit's spinit as .spiceinit. ngspice takes PDK_ROOT on
 * the .lib line from the environment.
-* run_switch_drop.sh runs it at ss, tt and ff at 0 and 85 C. It rewrites the corner on the .lib line and the
+* switch_drop.py runs it at ss, tt and ff at 0 and 85 C. It rewrites the corner on the .lib line and the
 * .temp line of a copy, so both must stay single lines in this form.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss

@@ -1,4 +1,4 @@
-Printed by `PDK_ROOT=/opt/pdk .venv/bin/python doc/sizing/run_probe.py RUNDIR --set chains --jobs 3 --seeds 10` at
+Printed by `PDK_ROOT=$PDK_ROOT .venv/bin/python doc/sizing/run_probe.py RUNDIR --set chains --jobs 3 --seeds 10` at
 commit 65f3585, in a clone built with `make compile`. The lines after this paragraph are the script's output
 unchanged (`table.md` of the run folder).
 

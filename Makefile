@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 BUILD := build
 
-.PHONY: all setup compile test pytest signoff record-check record pending bias-study clean
+.PHONY: all setup compile check test pytest signoff record-check record pending bias-study clean
 
 all: setup compile
 
@@ -16,6 +16,10 @@ $(BIN)/mudbrick: pyproject.toml
 
 compile: setup
 	$(BIN)/mudbrick compile dac3 --kit sky130 --elements 7 --unit-w 4 --unit-l 2 --dummies 1 --ring deep
+
+# Own layout rule check: every array in its own closed ring, and no latch in an analogue ring
+check: compile
+	$(BIN)/mudbrick check $(BUILD)/sky130/dac3
 
 pytest: setup
 	$(BIN)/python -m pytest -q
@@ -37,7 +41,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff record-check pending
+test: pytest check signoff record-check pending
 
 # Schematic and extracted runs of the bias generator's benches, hand checks and variants for doc/bias.rst
 bias-study: compile

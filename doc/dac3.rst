@@ -296,6 +296,11 @@ and runs the check that the fault must fail. The results are those of the whole 
      - spec:start_up
      - caught: 31 to 50 pA at outp after both ramps at every point, against at least 7 uA: the zero-current
        state
+   * - latch_ring_removed
+     - the latch strip drawn without its own n-tap ring at dvdd and p-tap ring at dvss; the outer dvss ring of
+       ``dac3`` stays
+     - ``make check`` (``mudbrick check``), which must print "no dvdd ring closes around the array"
+     - LATCH_RING_RESULT
    * - dummy_on_output
      - the drawer wires the top diffusion row of one sink dummy to outp
      - lvs
@@ -308,16 +313,57 @@ and runs the check that the fault must fail. The results are those of the whole 
 The hand estimate of source_w_cut: a source unit 5 % low among six equal ones and seven equal sinks gives a pooled
 sigma of 1.35 %, the square root of (6 x 0.0072^2 + 0.0432^2) / 12, before the mismatch of the sample adds to it.
 The runs read a little less, so the cut takes about 4.6 % off the element's source current.
-The latch_ring_removed fault needs the own ring check of the next work and is on ``signoff/pending``.
 
 Sign-off
 --------
 
 ``signoff run signoff/dac3_sky130.toml`` passes drc (KLayout sky130A_mr deck and Magic's full rules), lvs (Magic
 and netgen) and pex for ``dac3``, ``dac3_core``, ``dac3_bias`` and ``dac3_latches``, the lock check and every
-binding row of the specification, and four of the five planted faults are caught. The verdict is SIGNOFF OPEN
+binding row of the specification, and five of the six planted faults are caught. ``make test`` runs the own ring
+check before it. The verdict is SIGNOFF OPEN
 while ``signoff/pending`` holds the expected miss of cascode_l_halved, the record that signoff keeps for no analog
 run (a tool row, with ``doc/dac3/record.py`` standing in), and the parts of the plan not built yet.
+
+Own ring check
+--------------
+
+signoff judges no ring, so ``mudbrick check build/sky130/dac3`` (``make check``, run by ``make test`` before
+``signoff run``) checks that every array sits in its own ring. Each ring that a block declares in its placement
+names the array, the kind (analogue or digital), the nets and the array's drawn devices (its transistors, dummies
+included, and resistors). The check reads every placement file of the build and the GDS of its cell with
+klayout.db, and the kit file's ``[connectivity]`` gives the layers by role.
+
+- The tap diffusion is joined into nets through the contacts and metals of the kit's stack, and each net takes
+  its name from the labels on its metal. A hole of the merged tap diffusion on one net is a closed ring of that
+  net. A hole over the kit's isolation layer (the deep n-well on SKY130) is an analogue ring.
+- An array passes when, for each of its nets, a closed ring of that net holds all its devices, when the
+  innermost closed ring around them is on one of its nets and of its kind, and, for an analogue array, when no
+  device of a digital array reaches into the hole of the outermost of its own rings.
+- Where a net of the array has no closed ring, the check bridges the net's tap diffusion with growing closings
+  up to 20 um and names each bridge that would close it, with its length along the ring and its box in um. A
+  ring that no such bridge closes is reported as absent.
+
+It prints one line for each array and a verdict line, and exits 0 when every array passes, 1 on a miss, and 2 with
+a message when the build folder, a placement file, a GDS file or its cell is missing or unreadable, when the
+placement names a device or a net that the GDS lacks, when a drawn guard ring has no tap shapes, or when the kit
+gives no ``[connectivity]``. On the compiled ``dac3`` it passes all 28 arrays of the four cells in about 3 s.
+
+``tests/test_rules.py`` builds small cells with klayout.db and their placement records:
+
+- a ring whose diffusion has a gap of one grid step fails and names the gap, and the same ring closed passes;
+- a gap of 20 um is named, and one of 20.005 um is reported as an absent ring;
+- a latch one grid step inside the analogue ring's hole fails, and one step outside passes;
+- a ring that closes on another net fails, and so does an own ring that is not isolated;
+- the innermost ring decides, with the own ring inside or outside the other, drawn in either order;
+- with the latch ring left out and only an outer dvss ring and a dvdd tap strip, the latches fail (DR7);
+- of two arrays, the open one is named whichever is listed first;
+- a missing build folder, a garbled placement, a placement that names a device or net that the GDS lacks, a GDS
+  without its cell, a missing GDS, a guard ring with no tap shapes and a kit without ``[connectivity]`` end with 2;
+- the compiled ``dac3`` passes with a line for each array, and each drawn device belongs to exactly one array.
+
+The check reads net names from labels only, so a ring whose metal carries no label is not seen as a ring of any
+net, and one net named by two labels counts as both. It does not check that the devices of an array are the ones
+that the netlist holds, which lvs does, nor any spacing, which drc does.
 
 Run time
 --------

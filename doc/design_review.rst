@@ -86,9 +86,11 @@ carry and the test or run that covers it. Where nothing in the project covers a 
      - Every array declares its own ring by kind and nets in the placement, and the check fails an array whose
        innermost closed ring is not its own.
      - The placement files of ``dac3_core``, ``dac3_bias``, ``dac3_latches`` and ``dac3`` record each array's
-       ring by kind and nets, and the latch strip's ring as digital at dvdd and dvss (``tests/test_latches.py``,
-       ``tests/test_top.py``). The own ring check that reads them and the fault latch_ring_removed are not built
-       yet
+       ring by kind, nets and devices, and the latch strip's ring as digital at dvdd and dvss
+       (``tests/test_latches.py``, ``tests/test_top.py``). ``mudbrick check`` reads them (``doc/dac3.rst``, Own
+       ring check). ``test_dr7_the_outer_dvss_ring_never_stands_in_for_the_latch_ring`` in
+       ``tests/test_rules.py`` covers the case, and the fault latch_ring_removed runs in every ``signoff run``
+       (LATCH_RING_RESULT_SHORT). SG13G2: not built yet
    * - DR8
      - If the netlister writes a dummy's terminals from the routed nets, a dummy drawn onto outp is written onto
        outp too, and LVS matches.

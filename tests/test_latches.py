@@ -161,13 +161,14 @@ def test_strip_stays_within_the_core_width(strip, core):
 
 def test_ring_is_declared_digital_and_drawn_plain(strip, kit):
     _, cell = strip
-    assert Ring("latches", "digital", ("dvdd", "dvss")) in cell.all_rings()
+    assert ("", Ring("latches", "digital", ("dvdd", "dvss"), r".*")) in cell.all_rings()
     guards = cell.all_guards()
     assert [(guard.kind, guard.nets) for guard in guards] == [("plain", ("dvdd", "dvss"))]
     _, shapes, _ = cell.flat()
     assert not [shape for shape in shapes if shape.layer == "dnwell"]
     record = cell.record(kit)
-    assert record["rings"] == [{"array": "latches", "kind": "digital", "nets": ["dvdd", "dvss"]}]
+    transistors = [device["name"] for device in record["devices"] if device["kind"] in ("nfet", "pfet")]
+    assert record["rings"] == [{"array": "latches", "kind": "digital", "nets": ["dvdd", "dvss"], "devices": transistors}]
 
 
 def test_plain_ring_is_no_analogue_ring(kit):

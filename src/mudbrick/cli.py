@@ -38,6 +38,8 @@ def parser():
     sim.add_argument("--seed", type=int, default=11)
     sim.add_argument("--out", default="build/sim")
     sim.add_argument("--plots", default="doc/dac3/plots")
+    check = commands.add_parser("check", help="check that every array of a build sits in its own closed ring")
+    check.add_argument("build", help="a build folder, such as build/sky130/dac3")
     return top
 
 
@@ -85,6 +87,9 @@ def main(argv=None):
         args = parser().parse_args(argv)
         if args.command == "compile":
             return compile_dac3(args)
+        if args.command == "check":
+            from .rules import main as check
+            return check(args.build)
         if args.command == "sim":
             corners = [corner for corner in args.corners.split(",") if corner]
             if not corners:

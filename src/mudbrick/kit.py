@@ -67,6 +67,7 @@ class Kit:
     resistance: dict = field(default_factory=dict)
     blocks: dict = field(default_factory=dict)
     digital_ring_kinds: list = field(default_factory=list)  # rings of digital blocks, never an analogue --ring
+    connectivity: dict = field(default_factory=dict)  # layers that mudbrick check joins into nets
     source: Path = field(repr=False, default=None)
 
     @classmethod
@@ -121,6 +122,7 @@ class Kit:
             sheets=sheets,
             resistance=resistance,
             blocks={key: value for key, value in table.items() if key in BLOCKS},
+            connectivity=dict(table.get("connectivity", {})),
             source=path,
         )
 

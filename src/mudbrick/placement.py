@@ -1,4 +1,5 @@
 import json
+import re
 from dataclasses import dataclass, field
 
 ROLES = ("active", "dummy", "tap", "ring")
@@ -114,11 +115,19 @@ class Instance:
 
 @dataclass
 class Ring:
-    """The ring that an array needs, declared by kind (analogue or digital) and nets."""
+    """The ring that an array needs, declared by kind (analogue or digital) and nets.
+
+    members matches the names of the array's devices in the cell that declares the ring. By default they are the
+    devices of the instance named after the array.
+    """
 
     array: str
     kind: str
     nets: tuple
+    members: str = None
+
+    def matches(self, name):
+        return re.fullmatch(self.members or rf"{re.escape(self.array)}_.*", name) is not None
 
 
 @dataclass
@@ -212,11 +221,24 @@ class Cell:
                 seen.add(device.name)
         return devices, shapes, labels
 
-    def all_rings(self):
-        found = list(self.rings)
+    def all_rings(self, prefix=""):
+        """(path prefix, Ring) of every ring declared in this cell and the cells it places."""
+        found = [(prefix, ring) for ring in self.rings]
         for instance in self.instances:
-            found += instance.cell.all_rings()
+            found += instance.cell.all_rings(f"{prefix}{instance.name}_" if instance.name else prefix)
         return found
+
+    def ring_members(self, devices):
+        """Each declared ring as a record, with the named devices of its array. A ring without one is refused."""
+        records = []
+        for prefix, ring in self.all_rings():
+            members = [device.name for device in devices
+                       if (device.is_transistor or device.is_resistor) and device.name.startswith(prefix)
+                       and ring.matches(device.name[len(prefix):])]
+            if not members:
+                raise ValueError(f"cell {self.name}: the ring of {prefix}{ring.array} holds no device of its array")
+            records.append({"array": ring.array, "kind": ring.kind, "nets": list(ring.nets), "devices": members})
+        return records
 
     def all_guards(self):
         found = list(self.guards)
@@ -247,7 +269,7 @@ class Cell:
                  "x": device.at.x, "y": device.at.y, "orient": device.at.orient}
                 for device in devices
             ],
-            "rings": [{"array": ring.array, "kind": ring.kind, "nets": list(ring.nets)} for ring in self.all_rings()],
+            "rings": self.ring_members(devices),
             "guards": [{"name": guard.name, "kind": guard.kind, "nets": list(guard.nets), "box": list(guard.box)}
                        for guard in self.all_guards()],
             "routes": [route.record(bus) for bus, route in self.routes],

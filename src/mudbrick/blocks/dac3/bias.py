@@ -390,8 +390,9 @@ class Dac3Bias:
         content = Cell("dac3_bias_content", kit)
         for array in self.arrays:
             content.rings.append(Ring(array.name, "analogue", ("avdd", "avss")))
-        for group in ("cascodes", "start_up", "decoupling"):
-            content.rings.append(Ring(group, "analogue", ("avdd", "avss")))
+        for group, members in (("cascodes", r"m[134]c"), ("start_up", r"msw|msl[12]"), ("decoupling", r"dec_[bc][np]"),
+                               ("rx", r"rx_\d+")):
+            content.rings.append(Ring(group, "analogue", ("avdd", "avss"), members))
         for array in self.arrays:
             content.place(array.name, self.array_cells[array.name], self.tiler.at(*place[array.name]))
 

@@ -238,8 +238,8 @@ class Dac3Core:
         top = source_y + source_array.height
 
         content = Cell("dac3_core_content", kit)
-        for array in ("msink", "msource", "elements"):
-            content.rings.append(Ring(array, "analogue", ("avdd", "avss")))
+        for array, members in (("msink", None), ("msource", None), ("elements", r"e\d+_m\w+")):
+            content.rings.append(Ring(array, "analogue", ("avdd", "avss"), members))
         content.place("msink", sink_cell, self.tiler.at(sink_x, 0))
         content.place("msource", source_cell, self.tiler.at(source_x, source_y))
         content.add(Device("row_ptap", "ptap", {"t": "avss"}, "tap", template=tap, at=self.tiler.at(0, sink_tap)))

@@ -326,7 +326,7 @@ class Dac3Latches:
         shift = hold_y + hold_row.y["ntap"] + driver_row.y["ntap"] + driver_row.tap_thick
         flip = Transform(0, shift, "MX")
         content = Cell("dac3_latches_content", kit)
-        content.rings.append(Ring("latches", "digital", ("dvdd", "dvss")))
+        content.rings.append(Ring("latches", "digital", ("dvdd", "dvss"), r".*"))
         content.place("", latch_cell)
         content.place("", hold_cell, Transform(0, hold_y))
         content.place("", driver_cell, flip)

@@ -18,8 +18,16 @@ benches). SG13G2 follows in later work (see `signoff/pending`).
 
 ```
 make         # creates .venv with the package and compiles dac3 and its three cells into build/sky130/dac3/
-make test    # unit tests, compile, `signoff run signoff/dac3_sky130.toml`, the record check, then signoff/pending
+make test    # unit tests, compile, the own ring check, `signoff run signoff/dac3_sky130.toml`, the record check, then signoff/pending
 ```
+
+`mudbrick check build/sky130/dac3` (`make check`) is the project's own layout rule check, since signoff judges no
+ring. It reads every placement file of the build and the GDS of each cell, and prints a line for every array: its
+cell, its name, the kind and nets of the ring it declares, and whether that ring is closed. It fails an array whose
+own ring does not close around all its devices, whose innermost closed ring is not its own, or, for an analogue
+array, that has a digital device inside its ring, and it names where the gap or the device lies in um. It exits 0
+when every array passes, 1 on a miss, and 2 with a message when a file is missing or unreadable or the placement
+names what the GDS lacks (`doc/dac3.rst`, Own ring check).
 
 `mudbrick sim dac3 --kit sky130 --corners tt,ss,ff --mc 40 --seed 11` runs the specification's benches with
 `signoff sim` and draws the datasheet plots (unit currents by element, current against output voltage, the
@@ -63,7 +71,7 @@ the last run after a change that moves them.
 
 | Path | Contents |
 |---|---|
-| `src/mudbrick/` | kit loader, placement, devices, primitives, tiler, GDS and SPICE writers, command line |
+| `src/mudbrick/` | kit loader, placement, devices, primitives, tiler, GDS and SPICE writers, own ring check, command line |
 | `src/mudbrick/blocks/dac3/` | the DAC's top cell, core, bias generator and latch strip |
 | `src/mudbrick/benches/` | Jinja2 templates of the benches, which `mudbrick compile` renders into ngspice decks |
 | `signoff/` | sign-off configuration, locked limits, pending list |

@@ -300,7 +300,11 @@ and runs the check that the fault must fail. The results are those of the whole 
      - the latch strip drawn without its own n-tap ring at dvdd and p-tap ring at dvss; the outer dvss ring of
        ``dac3`` stays
      - ``make check`` (``mudbrick check``), which must print "no dvdd ring closes around the array"
-     - LATCH_RING_RESULT
+     - caught: on the patched copy the check prints for ``dac3`` "no dvdd ring closes around the array; the
+       innermost closed ring around it is on dvss", and for ``dac3_latches`` that no dvdd and no dvss ring
+       closes, and exits 1. Unpatched, ``make check`` passes all 28 arrays. Both are from 757e475: the fault's
+       command log of ``signoff run signoff/dac3_sky130.toml --only faults``, which was stopped in its clean spec
+       copy before its verdict line, and ``make check`` in the project.
    * - dummy_on_output
      - the drawer wires the top diffusion row of one sink dummy to outp
      - lvs
@@ -346,7 +350,8 @@ klayout.db, and the kit file's ``[connectivity]`` gives the layers by role.
 It prints one line for each array and a verdict line, and exits 0 when every array passes, 1 on a miss, and 2 with
 a message when the build folder, a placement file, a GDS file or its cell is missing or unreadable, when the
 placement names a device or a net that the GDS lacks, when a drawn guard ring has no tap shapes, or when the kit
-gives no ``[connectivity]``. On the compiled ``dac3`` it passes all 28 arrays of the four cells in about 3 s.
+gives no ``[connectivity]``. On the compiled ``dac3`` it passes all 28 arrays of the four cells; two runs of
+``mudbrick check build/sky130/dac3`` at 757e475 took 2.99 and 3.01 s.
 
 ``tests/test_rules.py`` builds small cells with klayout.db and their placement records:
 
@@ -364,6 +369,12 @@ gives no ``[connectivity]``. On the compiled ``dac3`` it passes all 28 arrays of
 The check reads net names from labels only, so a ring whose metal carries no label is not seen as a ring of any
 net, and one net named by two labels counts as both. It does not check that the devices of an array are the ones
 that the netlist holds, which lvs does, nor any spacing, which drc does.
+
+The kit's tap layer must hold taps only. SKY130 draws its taps on a layer of their own (tap, 65/44), which no
+transistor uses. SG13G2 draws taps and transistors on the same Activ layer. If that layer were given as the tap,
+the check would join each transistor's source and drain nets through its diffusion, and it could then report a ring
+as closed on a net that it is not on. There is no SG13G2 kit file yet, and how its taps are told apart from
+transistors is left to that work.
 
 Run time
 --------

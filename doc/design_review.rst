@@ -90,7 +90,8 @@ carry and the test or run that covers it. Where nothing in the project covers a 
        (``tests/test_latches.py``, ``tests/test_top.py``). ``mudbrick check`` reads them (``doc/dac3.rst``, Own
        ring check). ``test_dr7_the_outer_dvss_ring_never_stands_in_for_the_latch_ring`` in
        ``tests/test_rules.py`` covers the case, and the fault latch_ring_removed runs in every ``signoff run``
-       (LATCH_RING_RESULT_SHORT). SG13G2: not built yet
+       (caught: the latches of ``dac3`` have no closed dvdd ring, and their innermost
+       closed ring is on dvss; ``doc/dac3.rst``, Planted faults). SG13G2: not built yet
    * - DR8
      - If the netlister writes a dummy's terminals from the routed nets, a dummy drawn onto outp is written onto
        outp too, and LVS matches.

@@ -104,9 +104,9 @@ def read_layout(path, name):
 
 
 # NETS OF THE TAP DIFFUSION
-def tap_nets(kit, layout, cell):
+def tap_nets(kit, layout, cell, layers):
     """Net name to the merged tap diffusion on it, read from the drawn layers and the labels on the metals."""
-    tap, steps, labels, _ = connectivity(kit)
+    tap, steps, labels, _ = layers
     flat = db.Layout()
     flat.dbu = layout.dbu
     copy = flat.create_cell(cell.name)
@@ -149,9 +149,8 @@ def tap_nets(kit, layout, cell):
     return {name: shapes.merged() for name, shapes in found.items()}
 
 
-def label_texts(kit, layout, cell):
+def label_texts(kit, layout, cell, labels):
     """Every text on the kit's label layers, whether or not it lies on metal."""
-    _, _, labels, _ = connectivity(kit)
     texts = set()
     for layer in labels.values():
         index = layout.find_layer(*kit.layers[layer])
@@ -169,15 +168,15 @@ def drawn(kit, layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
 
 
-def loops(kit, layout, cell, nets):
+def loops(kit, layout, cell, nets, isolation):
     """Every closed ring of tap diffusion in the cell, on each net."""
-    isolation = drawn(kit, layout, cell, connectivity(kit)[3])
+    covered = drawn(kit, layout, cell, isolation)
     found = []
     for net, shapes in nets.items():
         for polygon in shapes.each():
             for index in range(polygon.holes()):
                 hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
-                found.append(Loop(net, hole, hole.area(), (hole - isolation).is_empty()))
+                found.append(Loop(net, hole, hole.area(), (hole - covered).is_empty()))
     return found
 
 
@@ -228,13 +227,15 @@ def gap(shapes, boxes, dbu):
 # THE CHECK
 def check_cell(kit, layout, cell, record):
     dbu = layout.dbu
-    nets = tap_nets(kit, layout, cell)
-    named = label_texts(kit, layout, cell)
+    layers = connectivity(kit)
+    tap, _, labels, isolation = layers
+    nets = tap_nets(kit, layout, cell, layers)
+    named = label_texts(kit, layout, cell, labels)
     for ring in record["rings"]:
         for net in ring["nets"]:
             if net not in named:
                 raise CheckError(f"{record['cell']}: the ring of {ring['array']} is on {net}, which no label of the GDS names")
-    taps = drawn(kit, layout, cell, connectivity(kit)[0])
+    taps = drawn(kit, layout, cell, tap)
     for guard in record["guards"]:
         if (taps & db.Region(db.Box(*guard["box"]))).is_empty():
             raise CheckError(f"{record['cell']}: the ring {guard['name']} on {', '.join(guard['nets'])} has no tap shapes")
@@ -244,7 +245,7 @@ def check_cell(kit, layout, cell, record):
         missing = [name for name in ring["devices"] if name not in boxes]
         if missing:
             raise CheckError(f"{record['cell']}: {ring['array']} names device {missing[0]}, which the GDS lacks")
-    every = loops(kit, layout, cell, nets)
+    every = loops(kit, layout, cell, nets, isolation)
 
     verdicts = []
     for ring in record["rings"]:

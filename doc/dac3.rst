@@ -28,11 +28,11 @@ Ports
    * - avdd, avss
      - supply
      - met1, on the core's n-tap ring and on its sink array's tap strip
-     - analogue supply and ground; avss is the isolated p-well inside the deep n-well
+     - analogue supply, 1.8 V, and ground; avss is the isolated p-well inside the deep n-well
    * - dvdd, dvss
      - supply
      - met1, on the latch strip's rails; dvss also on the outer p-tap ring
-     - latch supply and ground; dvss is the substrate
+     - latch supply, 1.8 V, and ground; dvss is the substrate
    * - vref
      - input
      - met4, at the top edge
@@ -210,11 +210,13 @@ models.
 Specification table
 -------------------
 
-Every binding row is met at every corner and temperature on the extracted cells. The table comes from the whole
-``signoff run signoff/dac3_sky130.toml`` of commit f7e0db9 on 2026-12-20, run under ``taskset -c 0,1`` (Run time,
-below). ``doc/dac3/spec_table.py`` writes it from that run's ``spec/values.csv`` and the locked limits.
-signoff keeps a record of figures for digital blocks only, so ``make record`` copied the same file to
-``runs/dac3_sky130.values.csv``, and ``make test`` holds every later run to it within 2 % with
+Every binding row is met at every corner and temperature on the extracted cells, with avdd and dvdd at 1.8 V.
+With both supplies 5 % low (1.71 V), supply_dc and supply_1mhz fail, and supply_1mhz also fails at 1.8 V where
+slow nMOS meets low-resistance poly, which the corners (ss with high-resistance poly, ff with low) do not pair.
+The table comes from the whole ``signoff run signoff/dac3_sky130.toml`` of commit f7e0db9 on 2026-12-20, run under
+``taskset -c 0,1`` (Run time, below). ``doc/dac3/spec_table.py`` writes it from that run's ``spec/values.csv`` and
+the locked limits. signoff keeps a record of figures for digital blocks only, so ``make record`` copied the same
+file to ``runs/dac3_sky130.values.csv``, and ``make test`` holds every later run to it within 2 % with
 ``doc/dac3/record.py`` (the tool row record:dac3_sky130 on ``signoff/pending``).
 
 .. include:: dac3/spec.rst
